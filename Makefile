@@ -1,0 +1,58 @@
+# Azorel build and verification
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+BUILD := build
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all cells model tests model-lock signoff test lock plots clean
+
+all: cells model
+
+cells: $(NETLISTS)
+
+model: $(BUILD)/model/vco.osdi
+
+# xschem comments out the top cell's .subckt lines, so we restore them to include the file as a subcircuit.
+# A private HOME and an in-memory undo keep parallel xschem runs from failing.
+$(BUILD)/cells/%.spice: cells/%.sch
+	@mkdir -p $(BUILD)/cells $(BUILD)/xschem/$*/.xschem
+	HOME=$(abspath $(BUILD)/xschem/$*) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o $(abspath $(BUILD)/xschem/$*) -N $*.spice $< > $(BUILD)/xschem/$*/xschem.out 2>&1
+	@test -s $(BUILD)/xschem/$*/$*.spice || { cat $(BUILD)/xschem/$*/xschem.out; echo "xschem wrote no netlist for $*"; exit 1; }
+	@if grep -qE '(^| )net[0-9]+( |$$)' $(BUILD)/xschem/$*/$*.spice; then \
+	  echo "cells/$*.sch: a device pin has no label (net<N> in the netlist)"; exit 1; fi
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/xschem/$*/$*.spice > $@
+
+$(BUILD)/model/vco.osdi: model/vco.va
+	@mkdir -p $(BUILD)/model
+	openvaf $< -o $@
+
+# The project's own tests: measurement scripts, then the behavioural loop
+tests: model
+	tclsh tests/all.tcl
+
+model-lock: model
+	tclsh model/run_loop.tcl $(BUILD)/model-lock
+
+signoff: cells model
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: tests model-lock signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# The main job: the whole transistor loop at typical, its verdict and a plot of the lock transient
+lock: cells
+	signoff sim signoff/azorel.toml loop --corner tt
+	tclsh scripts/plot_lock.tcl build/signoff/azorel.sim.loop doc/plots/lock.png
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,320 @@
+# Whole transistor loop at typical, from preset codes and a phase error
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts crossings.tcl]
+
+proc fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set: run this bench through signoff (make lock)"
+    }
+}
+set corner $::env(SIGNOFF_CORNER)
+set dir $::env(SIGNOFF_DIR)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+foreach file [list $header $netlist] {
+    if {![file readable $file]} {
+        fail "cannot read $file"
+    }
+}
+
+# Slow and fast take the two-run form, which rests on the model
+if {$corner ne "tt"} {
+    set handle [open $netlist]
+    set devices [regexp -all -line {^[xX]\S*[mM]\d*\s.*sg13_lv_[np]mos} [read $handle]]
+    close $handle
+    puts "The whole transistor deck ($devices MOS devices in the leaf cells) is judged at typical only."
+    puts "At $corner the loop takes the two-run form (settling run on the model's oscillator and dividers,\
+          ten reference cycles on transistors), which is not built yet."
+    exit 0
+}
+
+# Presets standing in for the sequencer
+set ref_period 5e-9
+set target 6.4e9
+set preset [dict create band 6 wcode 6 vctrl 0.55 kvco 235e6]
+set settle_cycles 100
+set judged_cycles 20
+set phase_error 25e-12
+set edge_level 0.4
+set probe_delay 1e-9
+set enable_edge 4
+set probe_stop 28e-9
+set cpu_seconds 0.0
+
+proc level {bit} {
+    expr {$bit ? "{vdd}" : "0"}
+}
+
+# One deck: the azorel top level with its external loads and sources
+proc write_deck {name vctrl ref_delay enable stop columns saves} {
+    global dir header netlist root preset ref_period
+    set band [dict get $preset band]
+    set wcode [dict get $preset wcode]
+    set lines [list "* azorel loop: $name" \
+        ".include \"$header\"" ".include \"$netlist\"" ".include \"$root/netlist/azorel.spice\"" "" \
+        "vsup vdd 0 {vdd}" \
+        "vref ref_source 0 pulse(0 1.6 $ref_delay 100p 100p [expr {$ref_period / 2 - 100e-12}] $ref_period)" \
+        "rref ref_source ref_in 50"]
+
+    # preset codes and enables
+    foreach bit {3 2 1 0} {
+        lappend lines "vband$bit band$bit 0 [level [expr {($band >> $bit) & 1}]]"
+    }
+    foreach bit {4 3 2 1 0} {
+        lappend lines "vwcode$bit wcode$bit 0 [level [expr {($wcode >> $bit) & 1}]]"
+    }
+    lappend lines "ven en 0 {vdd}" "vhalf half 0 0" "vclamp clamp 0 0" "vdz dz_lock 0 {vdd}"
+
+    # The sampler path and the pump come on together between two reference edges, as at handover, once
+    # the receiver's AC coupling and the oscillator have settled. Flags are cleared until then.
+    if {$enable eq ""} {
+        lappend lines "vss_en ss_en 0 0" "vfll fll_en 0 0" "vclr clr 0 {vdd}"
+    } else {
+        set ramp [expr {$enable + 100e-12}]
+        lappend lines "vss_en ss_en 0 pwl(0 0 $enable 0 $ramp {vdd})" \
+            "vfll fll_en 0 pwl(0 0 $enable 0 $ramp {vdd})" \
+            "vclr clr 0 pwl(0 {vdd} $enable {vdd} $ramp 0)"
+    }
+
+    lappend lines "xtop ref_in outp outn half en ss_en fll_en dz_lock clamp clr band3 band2 band1 band0" \
+        "+ wcode4 wcode3 wcode2 wcode1 wcode0 up_seen dn_seen slow_seen fast_seen win_out trim_cmp clk100 vdd 0 azorel"
+
+    # 300 um of output wire and 50 fF of receiver a side; flags and clk100 into the logic
+    lappend lines "cload_p outp 0 95f" "cload_n outn 0 95f"
+    foreach flag {up_seen dn_seen slow_seen fast_seen win_out trim_cmp clk100} {
+        lappend lines "cload_$flag $flag 0 35f"
+    }
+
+    # loop filter at the preset control voltage; the oscillator starts by itself within 3 ns
+    lappend lines ".ic v(xtop.vctrl)=$vctrl v(xtop.xlpf.vzero)=$vctrl"
+
+    # Without a hint the operating point fails: gmin and source stepping leave the beta multiplier
+    # near its zero-current state, where the comparators' latches do not converge
+    lappend lines ".nodeset v(xtop.xbias.ng)=0.52 v(xtop.xbias.pg)=0.57"
+    lappend lines ".control" "set num_threads=1" "save [join $saves]" \
+        "tran 1p $stop 0 3p" "wrdata [file join $dir $name.data] [join $columns]" "rusage all" ".endc" ".end"
+
+    set path [file join $dir $name.sp]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    return $path
+}
+
+proc simulate {name args} {
+    global dir cpu_seconds
+    set deck [write_deck $name {*}$args]
+    if {[catch {exec ngspice -b $deck >& [file join $dir $name.log]}]} {
+        # ngspice returns non-zero on some warnings, so the log decides
+    }
+    set handle [open [file join $dir $name.log]]
+    set log [read $handle]
+    close $handle
+    if {[regexp -line {^(Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted} $log problem]} {
+        fail "$name: ngspice: $problem (see $dir/$name.log)"
+    }
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+        fail "$name: ngspice printed no analysis time, so the run did not finish (see $dir/$name.log)"
+    }
+    set cpu_seconds [expr {$cpu_seconds + $seconds}]
+    return [file join $dir $name.data]
+}
+
+# Least-squares line through crossing times against their index: start time and period
+proc fit_period {crossings} {
+    set count [llength $crossings]
+    if {$count < 10} {
+        fail "the oscillator made only $count cycles; it did not start"
+    }
+    set sum_index 0.0
+    set sum_time 0.0
+    set sum_index2 0.0
+    set sum_product 0.0
+    set index 0
+    foreach time $crossings {
+        set sum_index [expr {$sum_index + $index}]
+        set sum_time [expr {$sum_time + $time}]
+        set sum_index2 [expr {$sum_index2 + $index * $index}]
+        set sum_product [expr {$sum_product + $index * $time}]
+        incr index
+    }
+    set period [expr {($count * $sum_product - $sum_index * $sum_time) / ($count * $sum_index2 - $sum_index * $sum_index)}]
+    set start [expr {($sum_time - $period * $sum_index) / $count}]
+    return [list $start $period]
+}
+
+proc after_time {times limit} {
+    set result {}
+    foreach time $times {
+        if {$time >= $limit} {
+            lappend result $time
+        }
+    }
+    return $result
+}
+
+proc first_after {times limit what} {
+    set later [after_time $times $limit]
+    if {![llength $later]} {
+        fail "no $what after [format %.3g $limit] s"
+    }
+    return [lindex $later 0]
+}
+
+proc wrap {value period} {
+    set value [expr {fmod($value, $period)}]
+    if {$value > $period / 2} {
+        set value [expr {$value - $period}]
+    } elseif {$value <= -$period / 2} {
+        set value [expr {$value + $period}]
+    }
+    return $value
+}
+
+# Open loop: frequency at a control voltage, and the delays that place the first sampling edge
+set probe_saves {v(xtop.tankp) v(xtop.tankn) v(xtop.isop) v(xtop.ison) v(ref_in) v(xtop.clk_s) v(xtop.ref_cmos)
+    v(xtop.div_out)}
+set probe_columns {
+    osc {v(xtop.tankp)-v(xtop.tankn)}
+    iso {v(xtop.isop)-v(xtop.ison)}
+    ref v(ref_in)
+    clk_s v(xtop.clk_s)
+    ref_cmos v(xtop.ref_cmos)
+    div v(xtop.div_out)
+}
+
+proc probe {name vctrl} {
+    global probe_saves probe_columns edge_level probe_delay probe_stop enable_edge
+    set vdd $::env(SIGNOFF_VDD)
+    set file [simulate $name $vctrl $probe_delay "" $probe_stop [dict values $probe_columns] $probe_saves]
+    set data [crossings::read_wrdata $file {2 4 6 8 10 12}]
+    set times [dict get $data time]
+    set result [dict create]
+    dict set result osc [after_time [crossings::edges $times [dict get $data 2] 0.0] 8e-9]
+    dict set result iso [after_time [crossings::edges $times [dict get $data 4] 0.0] 8e-9]
+    set reference [crossings::edges $times [dict get $data 6] $edge_level]
+    if {[llength $reference] <= $enable_edge} {
+        fail "$name: only [llength $reference] reference edges"
+    }
+    set edge [lindex $reference $enable_edge]
+    dict set result edge $edge
+    dict set result sample_delay [expr {[first_after [crossings::edges $times [dict get $data 8] [expr {$vdd / 2}] fall] \
+        $edge "falling clk_s"] - $edge}]
+    dict set result pfd_delay [expr {[first_after [crossings::edges $times [dict get $data 10] [expr {$vdd / 2}]] \
+        $edge "rising ref_cmos"] - $edge}]
+    dict set result div [after_time [crossings::edges $times [dict get $data 12] [expr {$vdd / 2}]] 8e-9]
+    lassign [fit_period [dict get $result osc]] start period
+    dict set result frequency [expr {1.0 / $period}]
+    return $result
+}
+
+# Control voltage for the target frequency, from a few open-loop runs
+set vctrl [dict get $preset vctrl]
+set gain [dict get $preset kvco]
+set previous {}
+for {set attempt 1} {1} {incr attempt} {
+    set result [probe probe$attempt $vctrl]
+    set frequency [dict get $result frequency]
+    puts [format "probe %d: vctrl %.4f V gives %.4f GHz" $attempt $vctrl [expr {$frequency / 1e9}]]
+    if {abs($frequency - $target) < 1e6} {
+        break
+    }
+    if {$attempt == 4} {
+        fail [format "no control voltage near %.4f V gives %.3f GHz in band %d (last %.4f GHz)" \
+            $vctrl [expr {$target / 1e9}] [dict get $preset band] [expr {$frequency / 1e9}]]
+    }
+    if {[llength $previous] && abs($vctrl - [lindex $previous 0]) > 1e-3} {
+        set gain [expr {($frequency - [lindex $previous 1]) / ($vctrl - [lindex $previous 0])}]
+        if {$gain <= 0} {
+            fail "the oscillator's frequency does not rise with vctrl ([format %.3g $gain] Hz/V)"
+        }
+    }
+    set previous [list $vctrl $frequency]
+    set vctrl [expr {$vctrl + ($target - $frequency) / $gain}]
+    if {$vctrl < 0.35 || $vctrl > 0.85} {
+        fail [format "band %d needs vctrl %.3f V for %.3f GHz, outside 0.35 to 0.85 V" [dict get $preset band] \
+            $vctrl [expr {$target / 1e9}]]
+    }
+}
+
+# Reference moved by shift so that its enabling edge samples phase_error after the crossing seen by the
+# sampler; of the 32 such shifts in a reference period, the one that puts the divider's edge nearest the
+# PFD's reference edge. The oscillator runs free of the reference until then, so its phase stays put.
+lassign [fit_period [dict get $result iso]] iso_start period
+set edge [dict get $result edge]
+set sample_delay [dict get $result sample_delay]
+set pfd_delay [dict get $result pfd_delay]
+set divider [dict get $result div]
+set best {}
+for {set index 0} {$index < 1000} {incr index} {
+    set shift [expr {$iso_start + $index * $period + $phase_error - $sample_delay - $edge}]
+    if {$shift < 0} {
+        continue
+    }
+    if {$shift >= $ref_period} {
+        break
+    }
+    set pfd_edge [expr {$edge + $shift + $pfd_delay}]
+    set misalignment [wrap [expr {$pfd_edge - [lindex $divider [crossings::nearest $pfd_edge $divider]]}] $ref_period]
+    if {![llength $best] || abs($misalignment) < abs([lindex $best 1])} {
+        set best [list $shift $misalignment]
+    }
+}
+if {![llength $best]} {
+    fail "no placement of the reference found"
+}
+lassign $best shift misalignment
+set ref_delay [expr {$probe_delay + $shift}]
+set enable [expr {$edge + $shift - $ref_period / 2}]
+puts [format "reference delay %.4f ns, enabled at %.3f ns: sampling %.1f ps after the crossing, PFD edges %.1f ps apart" \
+    [expr {$ref_delay * 1e9}] [expr {$enable * 1e9}] [expr {$phase_error * 1e12}] [expr {$misalignment * 1e12}]]
+
+# Closed loop
+set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
+set main_saves {v(xtop.tankp) v(xtop.tankn) v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) vsup#branch}
+set main_columns {{v(xtop.tankp)-v(xtop.tankn)} v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) i(vsup)}
+set file [simulate loop $vctrl $ref_delay $enable $stop $main_columns $main_saves]
+
+if {[catch {crossings::verdict $file -cycles $judged_cycles -expect 32 -spread_ps 2.0 -osc 2 -ref 4 \
+        -ref_threshold $edge_level -flags {6 8} -flag_threshold [expr {$::env(SIGNOFF_VDD) / 2}]} verdict]} {
+    fail "lock verdict: $verdict"
+}
+
+# Supply power over the judged cycles
+set data [crossings::read_wrdata $file {14}]
+set times [dict get $data time]
+set start [expr {$stop - $judged_cycles * $ref_period}]
+set charge 0.0
+set last_time {}
+foreach time $times current [dict get $data 14] {
+    if {$time >= $start && $last_time ne ""} {
+        set charge [expr {$charge - 0.5 * ($current + $last_current) * ($time - $last_time)}]
+    }
+    set last_time $time
+    set last_current $current
+}
+set power [expr {$::env(SIGNOFF_VDD) * $charge / ($stop - $start)}]
+
+foreach name {locked cycles_min cycles_max pump_pulses window_drops} {
+    puts "$name = [dict get $verdict $name]"
+}
+foreach name {phase_spread_ps phase_final_ps} {
+    puts [format "%s = %.3f" $name [dict get $verdict $name]]
+}
+
+# phase error when the loop closed, against the phase it settled to
+set data [crossings::read_wrdata $file {2 4}]
+set times [dict get $data time]
+set oscillator [crossings::edges $times [dict get $data 2] 0.0]
+set first [first_after [crossings::edges $times [dict get $data 4] $edge_level] $enable "reference edge"]
+set initial [expr {[crossings::offset $first $oscillator] * 1e12 - [dict get $verdict phase_final_ps]}]
+puts [format "initial_error_ps = %.3f" $initial]
+puts [format "vctrl_preset = %.4f" $vctrl]
+puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+puts [format "cpu_minutes = %.2f" [expr {$cpu_seconds / 60}]]

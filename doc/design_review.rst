@@ -1,0 +1,121 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading and arithmetic with no simulation.
+Eleven faults came back (DR-01 to DR-11) and the architecture carries every fix. A second reading of the
+architecture against the specification gave four more cases (C-1 to C-4). The table keeps, for each, the
+failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet,
+the last column names the key under which it waits in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-01
+     - The FLL parks near the edge of its dead zone (fast corner, +150 ps inside 170 ps). The sampler pulls to
+       the nearest zero crossing up to half an oscillator period away, outside the zone, and the pump and the
+       sampler then balance with the pump firing every cycle.
+     - blocker
+     - Two dead-zone widths from one set of delay cells: D_acq during acquisition, D_lock from handover on
+       (dz_lock rises with ss_en), with D_lock - D_acq at least T_vco/2 + 30 ps. Handover after 128 silent
+       cycles.
+     - ``pfd_cp`` bench (rows ``pfd_zone_gap``, ``pfd_inside_zone_charge``); the model's handover case and the
+       row ``fll_silent`` wait under ``model`` and ``azorel:spec:fll_silent``
+   * - DR-02
+     - Band search on sticky up/down flags reads the sign of the phase, not of the frequency, so a wrong first
+       step can end three bands off and in CALFAIL.
+     - blocker
+     - Decide on cycle-slip flags; no slip within the window means the band is within one step. One correction
+       after the FLL.
+     - Slip flags: ``pfd_cp`` bench (row ``pfd_slip_flags``). Search cases at 195.3 and 204.7 MHz wait under
+       ``logic``
+   * - DR-03
+     - The PFD's own reset pulse (about 250 ps at fast) is wider than the dead zone, so UP and DN both pass every
+       cycle and the flags always set.
+     - blocker
+     - The dead zone gates the difference pulses UP and not DN, DN and not UP, and the flags come from those.
+     - ``pfd_cp`` bench at every corner: rows ``pfd_zero_error_charge``, ``pfd_inside_zone_charge`` and
+       ``pfd_outside_zone_sign`` with both D_acq and D_lock
+   * - DR-04
+     - A 2 mA isolation buffer puts only 0.26 to 0.32 V on the sampler, the loop gain halves and trim ends at its
+       bottom code.
+     - major
+     - Isolation buffer at 5 mA. The trim range is set from the buffer's A at every corner.
+     - ``detector`` bench, row ``sampled_swing`` (A at least 0.5 V)
+   * - DR-05
+     - The varactor covers only 1.10 to 1.20 band steps at slow (overlap 10 to 20 %), and at fast the lowest
+       frequency is above 6.25 GHz.
+     - major
+     - Varactor of at least 1.6 steps at typical, bank span 5.85 to 6.95 GHz, loop rescaled.
+     - ``osc`` bench: rows ``range_low``, ``range_high``, ``band_overlap``
+   * - DR-06
+     - Trim that reads A alone leaves tau's drift with gate delay, and the bandwidth reaches 8.9 to 11.8 MHz at
+       slow.
+     - blocker
+     - Trim closes on A·tau against the reference period with a replica charge and a reference charge on matched
+       rppd and cap_cmim.
+     - First-cut replica comparator in ``gm``; rows ``loop_bandwidth`` and ``phase_margin`` wait under ``model``
+   * - DR-07
+     - The transistor loop has about 450 devices, so a settling run takes 30 to 55 minutes a corner, and CI
+       would take over an hour.
+     - major
+     - Two-run form at every corner, the whole transistor run at typical only, and a CPU table per bench.
+     - ``loop`` bench at typical (row ``lock_typical``) and the CPU table in the README; rows ``lock_settling``
+       and ``lock_cycles`` wait under ``model``
+   * - DR-08
+     - A CML mux that steers the unused input's tail off changes the tank's load by 6.7 to 9 fF, a 17 to 47 MHz
+       step on a mode change.
+     - major
+     - An always-on input stage for each output-buffer input, selection after them. The model applies the
+       measured step at a mode write.
+     - ``osc`` bench, row ``mode_shift``
+   * - DR-09
+     - Lock and lol watched only the FLL, so a sampler slip inside D_lock is never seen and a dead sampler path
+       still shows lock.
+     - major
+     - Window comparator on the held voltage at about A/2, clocked late in the hold; lock after 256 in-window
+       cycles, lol on window exits or pump pulses.
+     - First-cut window comparator in ``gm``; the logic cases wait under ``logic``
+   * - DR-10
+     - The noise arithmetic gave the sampler's kT/C 7 dB low and the g_m stage 11 dB low.
+     - minor
+     - Corrected in the budget.
+     - Tests of the noise budget wait under ``noise_budget``
+   * - DR-11
+     - A band correction waits 300 cycles, so the worst cold start is 18 µs, not 15 µs.
+     - minor
+     - One correction at most; budget 17 µs at slow.
+     - Row ``cold_start`` waits under ``model``
+   * - C-1
+     - With a PFD reset of 100 ps and a band 110 MHz low, the divider edge can land in the reset and be ignored,
+       so "a second reference edge while UP is high" never occurs. BAND reads no slip and stops bands away.
+     - blocker
+     - The slip flags come from flip-flops the PFD reset does not touch, which see two successive edges of one
+       input with none of the other between.
+     - ``pfd_cp`` bench at one- and two-band errors of both signs (row ``pfd_slip_flags``)
+   * - C-2
+     - Locked hot at fast with D_acq/D_lock of 62/170 ps, then cooled: the divider path speeds up by about 50 ps
+       and the offset reaches 190 ps, beyond D_lock, so the pump fires against the sampler.
+     - major
+     - D_lock - D_acq carries the drift of the divider and reference paths and of D_lock itself over
+       temperature and supply at fixed process; our row holds the gap at 160 ps.
+     - Row ``pfd_zone_gap``; the hot-start, cold-end bench waits under ``case_dead_zone_drift``
+   * - C-3
+     - BAND accepts a band within one step at vmid, but at slow the window spans 1.3 steps, so a band 0.9 step
+       low needs vctrl of 0.95 V, above the linear window.
+     - major
+     - Comparators on vctrl at the window edges; before HANDOVER, a vctrl outside moves the band one step that
+       way and FLL runs again. The cold-start case sweeps the reference frequency.
+     - Waits under ``logic`` and ``case_control_window``
+   * - C-4
+     - A reference phase jump in LOCKED fires the pump; ss_en and D_lock stay, and the pump and the sampler
+       balance 17 ps off the crossing with the pump firing every cycle.
+     - major
+     - On lol, clear ss_en and dz_lock and return to FLL with band and trim codes kept, then HANDOVER and LOCKED
+       again. The reference-step case must regain lock.
+     - Waits under ``logic`` and ``case_relock``

@@ -1,0 +1,196 @@
+* Behavioural blocks of the Azorel loop, with the port order of the transistor cells
+
+* Every subcircuit ties its unused ports to vss through 1 Gohm, so that a testbench may leave them open.
+* The digital parts use a 1 ps delay wherever the block's own timing does not matter, because XSPICE
+* defaults every gate and bridge to 1 ns.
+
+* shared digital models
+.model bridge_cmos adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+.model bridge_diff adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
+.model drive_cmos dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 input_load=1f t_rise=20p t_fall=20p)
+.model drive_cml dac_bridge(out_low=0.8 out_high=1.2 out_undef=1.0 input_load=1f t_rise=15p t_fall=15p)
+.model tie_high d_pullup(load=1f)
+.model gate_inv d_inverter(rise_delay=1p fall_delay=1p input_load=1f)
+.model gate_and d_and(rise_delay=1p fall_delay=1p input_load=1f)
+.model gate_or d_or(rise_delay=1p fall_delay=1p input_load=1f)
+.model flop d_dff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+
+* oscillator
+.subckt vco_model outp outn ct vctrl band3 band2 band1 band0 vbias_tail vb_var en vdd vss
++ f_top=6.95e9 f_step=70e6 kvco=225e6 amplitude=1.0
+Nosc outp outn vctrl band3 band2 band1 band0 phase vss osc_va
++ f_top={f_top} f_step={f_step} kvco={kvco} amplitude={amplitude}
+.model osc_va vco
+Rct ct vss 1g
+Rtail vbias_tail vss 1g
+Rvar vb_var vss 1g
+Ren en vss 1g
+.ends
+
+* isolation buffer
+.subckt isobuf_model inp inn outp outn vbias vdd vss gain=0.6 vcm=0.6
+Bp outp vss V = {vcm} + {0.5*gain} * (v(inp) - v(inn))
+Bn outn vss V = {vcm} - {0.5*gain} * (v(inp) - v(inn))
+Rbias vbias vss 1g
+.ends
+
+* track-and-hold, tracking while clk_s is high
+* The switch conductance follows the square of clk_s, so it turns off over about 15 ps and the
+* on-resistance gives a 5 ps time constant. Both span several time steps, because a sharper hold lets
+* the time grid around each edge move the lock point.
+.subckt sampler_model inp inn clk_s clk_sb vsp vsn vdd vss ron=33 cs=150f
+Bp vss vsp I = (v(inp) - v(vsp)) / {ron} * (v(clk_s) / v(vdd))**2
+Bn vss vsn I = (v(inn) - v(vsn)) / {ron} * (v(clk_s) / v(vdd))**2
+Cp vsp vss {cs}
+Cn vsn vss {cs}
+Rp vsp vss 1t
+Rn vsn vss 1t
+Rclkb clk_sb vss 1g
+.ends
+
+* reference receiver and pulse generator
+* The rising pad edge makes clk_s fall. Two matched delay lines from ref_cmos set the start and the
+* width of pul, so the pulse carries no time-step jitter. The width is a parameter, and wcode is ignored.
+.subckt pulser_model ref_in clk_s clk_sb pul ref_cmos clk100 wcode4 wcode3 wcode2 wcode1 wcode0 ss_en vdd vss
++ threshold=0.4 lead=100p width=0.5n
+Rterm ref_in vss 50
+Bclk clk_s vss V = v(vdd) * 0.5 * (1 - tanh((v(ref_in) - {threshold}) / 0.1))
+Bclkb clk_sb vss V = v(vdd) * 0.5 * (1 + tanh((v(ref_in) - {threshold}) / 0.1))
+Bref ref_cmos vss V = v(vdd) * 0.5 * (1 + tanh((v(ref_in) - {threshold}) / 0.02))
+
+* pulse timing
+Tlead ref_cmos vss early vss Z0=50 TD={lead}
+Twidth early vss late vss Z0=50 TD={width}
+Rlate late vss 50
+Bpul pul vss V = v(vdd) * 0.5 * (1 + tanh((v(early) - v(vdd)/2) / 0.02))
++ * 0.5 * (1 - tanh((v(late) - v(vdd)/2) / 0.02))
++ * 0.5 * (1 + tanh((v(ss_en) - v(vdd)/2) / 0.02))
+
+* logic clock
+Aref [ref_cmos] [ref_digital] bridge_cmos
+Aone one tie_high
+Ahalf one ref_digital NULL NULL half NULL toggle_half
+.model toggle_half d_tff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
+Aclk100 [half] [clk100] drive_cmos
+
+Rw4 wcode4 vss 1g
+Rw3 wcode3 vss 1g
+Rw2 wcode2 vss 1g
+Rw1 wcode1 vss 1g
+Rw0 wcode0 vss 1g
+.ends
+
+* g_m stage, window comparator and replica
+* trim_cmp is held low: the replica is not modelled yet.
+.subckt gm_model vsp vsn pul clk_s vctrl ibias vref_win vref_trim win_out trim_cmp vdd vss
++ gm=72u window=0.3
+Bout vctrl vss I = {gm} * (v(vsp) - v(vsn)) * 0.5 * (1 + tanh((v(pul) - v(vdd)/2) / 0.02))
+
+* window comparator, clocked when pul falls
+Bwin inside vss V = v(vdd) * 0.5 * (1 - tanh((abs(v(vsp) - v(vsn)) - {window}) / 0.005))
+Ain [inside] [inside_digital] bridge_cmos
+Apul [pul] [pul_digital] bridge_cmos
+Apuln pul_digital pul_low gate_inv
+Awin inside_digital pul_low NULL NULL win NULL flop
+Aout [win] [win_out] drive_cmos
+
+Rtrim trim_cmp vss 1k
+Rclk clk_s vss 1g
+Rbias ibias vss 1g
+Rwin vref_win vss 1g
+Rref vref_trim vss 1g
+.ends
+
+* loop filter
+.subckt lpf_model vctrl vss r=3.3k c1=60p c2=3p
+R1 vctrl mid {r}
+C1 mid vss {c1}
+C2 vctrl vss {c2}
+.ends
+
+* divide by 2, CML levels
+.subckt div2_model inp inn outp outn ibias vdd vss
+Bin diff vss V = v(inp) - v(inn)
+Ain [diff] [clock] bridge_diff
+Aone one tie_high
+Ahalf one clock NULL NULL half half_n toggle_cml
+.model toggle_cml d_tff(clk_delay=20p set_delay=20p reset_delay=20p ic=0 rise_delay=1p fall_delay=1p)
+Ap [half] [outp] drive_cml
+An [half_n] [outn] drive_cml
+Rbias ibias vss 1g
+.ends
+
+* divide by 16, CMOS output
+.subckt div16_model inp inn div_out vdd vss
+Bin diff vss V = v(inp) - v(inn)
+Ain [diff] [clock] bridge_diff
+Aone one tie_high
+A1 one clock NULL NULL q1 NULL toggle_tspc
+A2 one q1 NULL NULL q2 NULL toggle_tspc
+A3 one q2 NULL NULL q3 NULL toggle_tspc
+A4 one q3 NULL NULL q4 NULL toggle_tspc
+.model toggle_tspc d_tff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
+Aout [q4] [div_out] drive_cmos
+.ends
+
+* PFD, dead zone and pump
+* Only the part of a difference pulse beyond the dead zone pumps: the pulse is ANDed with its own copy
+* delayed by D, so a pulse shorter than D leaves no overlap.
+.subckt pfd_cp_model ref div fll_en dz_lock clamp vmid vctrl up_seen dn_seen slow_seen fast_seen clr ibias vdd vss
++ icp=0.6m d_acq=70p d_lock=250p reset_delay=50p gclamp=1m
+Aref [ref] [ref_digital] bridge_cmos
+Adiv [div] [div_digital] bridge_cmos
+Adz [dz_lock] [dz] bridge_cmos
+Aclr [clr] [clear] bridge_cmos
+Aone one tie_high
+
+* phase-frequency detector
+Aup one ref_digital NULL reset up NULL flop
+Adn one div_digital NULL reset dn NULL flop
+Areset [up dn] reset gate_reset
+.model gate_reset d_and(rise_delay={reset_delay} fall_delay=1p input_load=1f)
+
+* difference pulses
+Aupn up up_low gate_inv
+Adnn dn dn_low gate_inv
+Aupx [up dn_low] up_only gate_and
+Adnx [dn up_low] dn_only gate_and
+
+* dead zone selected by dz_lock
+Adzn dz dz_low gate_inv
+Aua up_only up_acq delay_acq
+Aul up_only up_lock delay_lock
+Ada dn_only dn_acq delay_acq
+Adl dn_only dn_lock delay_lock
+.model delay_acq d_buffer(rise_delay={d_acq} fall_delay={d_acq} input_load=1f)
+.model delay_lock d_buffer(rise_delay={d_lock} fall_delay={d_lock} input_load=1f)
+Aus1 [dz up_lock] up_sel_lock gate_and
+Aus0 [dz_low up_acq] up_sel_acq gate_and
+Auo [up_sel_lock up_sel_acq] up_late gate_or
+Aup_pump [up_only up_late] pump_up gate_and
+Ads1 [dz dn_lock] dn_sel_lock gate_and
+Ads0 [dz_low dn_acq] dn_sel_acq gate_and
+Ado [dn_sel_lock dn_sel_acq] dn_late gate_or
+Adn_pump [dn_only dn_late] pump_dn gate_and
+
+* pump and clamp
+Aup_drive [pump_up] [pump_up_analog] drive_cmos
+Adn_drive [pump_dn] [pump_dn_analog] drive_cmos
+Bpump vss vctrl I = {icp} * 0.5 * (1 + tanh((v(fll_en) - v(vdd)/2) / 0.02))
++ * (0.5 * (1 + tanh((v(pump_up_analog) - 0.6) / 0.02)) - 0.5 * (1 + tanh((v(pump_dn_analog) - 0.6) / 0.02)))
+Bclamp vctrl vmid I = {gclamp} * (v(vctrl) - v(vmid)) * 0.5 * (1 + tanh((v(clamp) - v(vdd)/2) / 0.02))
+
+* sticky flags
+Aup_flag one pump_up NULL clear up_flag NULL flop
+Adn_flag one pump_dn NULL clear dn_flag NULL flop
+Aslow up ref_digital NULL NULL slip_slow NULL flop
+Afast dn div_digital NULL NULL slip_fast NULL flop
+Aslow_flag one slip_slow NULL clear slow_flag NULL flop
+Afast_flag one slip_fast NULL clear fast_flag NULL flop
+Aup_out [up_flag] [up_seen] drive_cmos
+Adn_out [dn_flag] [dn_seen] drive_cmos
+Aslow_out [slow_flag] [slow_seen] drive_cmos
+Afast_out [fast_flag] [fast_seen] drive_cmos
+
+Rbias ibias vss 1g
+.ends

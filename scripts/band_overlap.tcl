@@ -1,0 +1,362 @@
+#!/usr/bin/env tclsh
+# Oscillator range, band overlap and mode shift from the waveforms of the osc bench
+
+namespace eval band_overlap {
+    variable bands 16
+    # vctrl counts as held when within this of its end value
+    variable hold_tolerance 1e-4
+    # half width of the vctrl slice that gives a band's mid frequency
+    variable mid_slice 0.05
+    # mode shift windows (s): length, gap before the switch, settling after it
+    variable mode_window 3e-9
+    variable mode_guard 0.2e-9
+    variable mode_settle 1e-9
+}
+
+proc band_overlap::fail {message} {
+    return -code error -errorcode {BAND_OVERLAP} $message
+}
+
+# Columns of a wrdata file (single scale, names on the first line) as a dict
+proc band_overlap::read_columns {path wanted} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index {}
+    foreach name $wanted {
+        set position [lsearch -exact $names $name]
+        if {$position < 0} {
+            fail "$path: no column '$name' in the header '$names'"
+        }
+        lappend index $position
+    }
+
+    set columns [dict create]
+    foreach name $wanted {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            fail "$path line $row: [llength $fields] fields, expected [llength $names]"
+        }
+        foreach name $wanted position $index {
+            set value [lindex $fields $position]
+            if {![string is double -strict $value]} {
+                fail "$path line $row: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    if {[llength [dict get $columns [lindex $wanted 0]]] < 3} {
+        fail "$path: too few rows"
+    }
+    return $columns
+}
+
+# Times where the signal rises through zero, linearly interpolated
+proc band_overlap::rising_crossings {times values} {
+    set crossings {}
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous_value < 0 && $value >= 0} {
+            set fraction [expr {-$previous_value / ($value - $previous_value)}]
+            lappend crossings [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $crossings
+}
+
+# Linear interpolation of y(x) at the points asked, for x rising
+proc band_overlap::interpolate {xs ys points} {
+    set result {}
+    set last [expr {[llength $xs] - 1}]
+    set i 0
+    foreach point $points {
+        while {$i < $last - 1 && [lindex $xs [expr {$i + 1}]] < $point} {
+            incr i
+        }
+        set x0 [lindex $xs $i]
+        set x1 [lindex $xs [expr {$i + 1}]]
+        set y0 [lindex $ys $i]
+        set y1 [lindex $ys [expr {$i + 1}]]
+        if {$x1 == $x0} {
+            lappend result $y0
+        } else {
+            lappend result [expr {$y0 + ($y1 - $y0) * ($point - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return $result
+}
+
+# One {time frequency} pair for every full period, the time being the period's middle
+proc band_overlap::periods {times values} {
+    set crossings [rising_crossings $times $values]
+    if {[llength $crossings] < 2} {
+        fail "fewer than two rising zero crossings"
+    }
+    set result {}
+    foreach start [lrange $crossings 0 end-1] stop [lrange $crossings 1 end] {
+        lappend result [expr {0.5 * ($start + $stop)}] [expr {1.0 / ($stop - $start)}]
+    }
+    return $result
+}
+
+proc band_overlap::mean {values} {
+    if {[llength $values] == 0} {
+        fail "mean of nothing"
+    }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# Frequency against vctrl of one band: a list of {vctrl frequency} pairs
+proc band_overlap::tuning_curve {path} {
+    set columns [read_columns $path {time vd vc}]
+    set times [dict get $columns time]
+    if {[catch {periods $times [dict get $columns vd]} pairs]} {
+        fail "$path: $pairs"
+    }
+    set middles {}
+    set frequencies {}
+    foreach {middle frequency} $pairs {
+        lappend middles $middle
+        lappend frequencies $frequency
+    }
+    set curve {}
+    foreach vctrl [interpolate $times [dict get $columns vc] $middles] frequency $frequencies {
+        lappend curve $vctrl $frequency
+    }
+    return $curve
+}
+
+# Low end, middle and high end frequency of one band's curve. The middle comes
+# from a straight line through the ramp's periods near the middle of the window.
+proc band_overlap::band_summary {curve {label band}} {
+    variable hold_tolerance
+    variable mid_slice
+    set vctrls {}
+    foreach {vctrl frequency} $curve {
+        lappend vctrls $vctrl
+    }
+    set low [tcl::mathfunc::min {*}$vctrls]
+    set high [tcl::mathfunc::max {*}$vctrls]
+    set middle [expr {0.5 * ($low + $high)}]
+
+    set held_low {}
+    set held_high {}
+    set around_middle {}
+    foreach {vctrl frequency} $curve {
+        if {abs($vctrl - $low) <= $hold_tolerance} {
+            lappend held_low $frequency
+        } elseif {abs($vctrl - $high) <= $hold_tolerance} {
+            lappend held_high $frequency
+        } elseif {abs($vctrl - $middle) <= $mid_slice} {
+            lappend around_middle $vctrl $frequency
+        }
+    }
+    foreach name {held_low held_high} count [list [llength $held_low] [llength $held_high]] {
+        if {$count < 2} {
+            fail "$label: fewer than two periods in the [string map {_ { }} $name] part of the run"
+        }
+    }
+    if {[llength $around_middle] < 4} {
+        fail "$label: fewer than two periods of the ramp near the middle of the window"
+    }
+
+    # the first half of each hold is left to settle
+    set held_low [lrange $held_low [expr {[llength $held_low] / 2}] end]
+    set held_high [lrange $held_high [expr {[llength $held_high] / 2}] end]
+    return [list [mean $held_low] [line_at $around_middle $middle] [mean $held_high]]
+}
+
+# Least-squares straight line through {x y} pairs, evaluated at x
+proc band_overlap::line_at {pairs x} {
+    set xs {}
+    set ys {}
+    foreach {px py} $pairs {
+        lappend xs $px
+        lappend ys $py
+    }
+    set x_mean [mean $xs]
+    set y_mean [mean $ys]
+    set covariance 0.0
+    set variance 0.0
+    foreach px $xs py $ys {
+        set covariance [expr {$covariance + ($px - $x_mean) * ($py - $y_mean)}]
+        set variance [expr {$variance + ($px - $x_mean) ** 2}]
+    }
+    if {$variance == 0} {
+        return $y_mean
+    }
+    return [expr {$y_mean + $covariance / $variance * ($x - $x_mean)}]
+}
+
+# Overlaps in % of the step for codes 0..n-1, each summary {low middle high}.
+# A larger code sits lower, so code k+1 is the lower band of transition k.
+proc band_overlap::overlaps {summaries} {
+    set result {}
+    for {set code 0} {$code < [llength $summaries] - 1} {incr code} {
+        lassign [lindex $summaries $code] upper_low upper_middle
+        lassign [lindex $summaries $code+1] lower_low lower_middle lower_high
+        set step [expr {$upper_middle - $lower_middle}]
+        if {$step <= 0} {
+            fail "band order broken: code [expr {$code + 1}] is not below code $code"
+        }
+        lappend result [expr {100.0 * ($lower_high - $upper_low) / $step}]
+    }
+    return $result
+}
+
+# Smallest overlap and the code of the upper band of that transition
+proc band_overlap::overlap_min {summaries} {
+    set values [overlaps $summaries]
+    set smallest [tcl::mathfunc::min {*}$values]
+    return [list $smallest [lsearch -exact -real $values $smallest]]
+}
+
+# Frequencies in full rate, half rate and full rate again. The half input of
+# outbuf rises once and falls once, and each window ends before the next edge.
+proc band_overlap::mode_frequencies {path} {
+    variable mode_window
+    variable mode_guard
+    variable mode_settle
+    set columns [read_columns $path {time vd half}]
+    set times [dict get $columns time]
+    set halves [dict get $columns half]
+
+    set threshold [expr {0.5 * ([tcl::mathfunc::min {*}$halves] + [tcl::mathfunc::max {*}$halves])}]
+    set above [lmap value $halves {expr {$value - $threshold}}]
+    set rises [rising_crossings $times $above]
+    set falls [rising_crossings $times [lmap value $above {expr {-$value}}]]
+    if {[llength $rises] != 1 || [llength $falls] != 1 || [lindex $falls 0] < [lindex $rises 0]} {
+        fail "$path: half must rise once and then fall once"
+    }
+    set rise [lindex $rises 0]
+    set fall [lindex $falls 0]
+    set windows [list \
+        [expr {$rise - $mode_guard - $mode_window}] [expr {$rise - $mode_guard}] \
+        [expr {$rise + $mode_settle}] [expr {$rise + $mode_settle + $mode_window}] \
+        [expr {$fall + $mode_settle}] [expr {$fall + $mode_settle + $mode_window}]]
+    if {[lindex $windows 3] > $fall - $mode_guard} {
+        fail "$path: half must stay high for [expr {($mode_settle + $mode_window + $mode_guard) * 1e9}] ns"
+    }
+
+    if {[catch {periods $times [dict get $columns vd]} pairs]} {
+        fail "$path: $pairs"
+    }
+    set result {}
+    foreach {start stop} $windows {
+        set inside {}
+        foreach {middle frequency} $pairs {
+            if {$middle > $start && $middle < $stop} {
+                lappend inside $frequency
+            }
+        }
+        if {[llength $inside] < 5} {
+            fail "$path: fewer than five periods between [expr {$start * 1e9}] and [expr {$stop * 1e9}] ns"
+        }
+        lappend result [mean $inside]
+    }
+    return $result
+}
+
+# Step between the modes. Taking the step up and the step back down cancels a
+# linear drift of the oscillator over the three windows.
+proc band_overlap::mode_shift {path} {
+    lassign [mode_frequencies $path] full half again
+    return [expr {abs($half - 0.5 * ($full + $again))}]
+}
+
+# Largest differential peak over the last half of the low hold
+proc band_overlap::swing {path} {
+    variable hold_tolerance
+    set columns [read_columns $path {time vd vc}]
+    set vcs [dict get $columns vc]
+    set low [tcl::mathfunc::min {*}$vcs]
+    set held {}
+    foreach vd [dict get $columns vd] vc $vcs {
+        if {abs($vc - $low) <= $hold_tolerance} {
+            lappend held $vd
+        }
+    }
+    return [tcl::mathfunc::max {*}[lrange $held [expr {[llength $held] / 2}] end]]
+}
+
+# The run time that ngspice printed at the end of the deck
+proc band_overlap::run_seconds {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set times [regexp -all -inline -line {^Total (?:CPU|elapsed) time \(seconds\) = ([0-9.]+)} $text]
+    if {[llength $times] == 0} {
+        fail "$path: no total time from rusage"
+    }
+    return [lindex $times end]
+}
+
+proc band_overlap::report {folder} {
+    variable bands
+    set summaries {}
+    set swings {}
+    puts [format "%4s %10s %10s %10s %10s" band f_low f_mid f_high swing]
+    for {set code 0} {$code < $bands} {incr code} {
+        set path [file join $folder [format band_%02d.dat $code]]
+        set summary [band_summary [tuning_curve $path] $path]
+        lappend summaries $summary
+        lassign $summary low middle high
+        set peak [swing $path]
+        lappend swings $peak
+        puts [format "%4d %10.4f %10.4f %10.4f %10.3f" $code [expr {$low * 1e-9}] [expr {$middle * 1e-9}] \
+                  [expr {$high * 1e-9}] $peak]
+    }
+
+    set lows [lmap summary $summaries {lindex $summary 0}]
+    set highs [lmap summary $summaries {lindex $summary 2}]
+    puts [format "f_min_ghz = %.4f" [expr {[tcl::mathfunc::min {*}$lows] * 1e-9}]]
+    puts [format "f_max_ghz = %.4f" [expr {[tcl::mathfunc::max {*}$highs] * 1e-9}]]
+    lassign [overlap_min $summaries] smallest code
+    puts [format "smallest overlap between codes %d and %d" $code [expr {$code + 1}]]
+    puts [format "overlap_min_pct = %.2f" $smallest]
+    puts [format "swing_min_v = %.3f" [tcl::mathfunc::min {*}$swings]]
+
+    puts [format "mode_shift_mhz = %.4f" [expr {[mode_shift [file join $folder mode.dat]] * 1e-6}]]
+
+    # ngspice here reports elapsed time. It matches CPU time because signoff gives every run a core of its own.
+    set log [file join $folder run.log]
+    if {[file exists $log]} {
+        puts [format "cpu_s = %.1f" [run_seconds $log]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] > 1} {
+        puts stderr "usage: band_overlap.tcl ?folder? (default \$SIGNOFF_DIR)"
+        exit 2
+    }
+    if {[llength $argv] == 1} {
+        set folder [lindex $argv 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set folder $env(SIGNOFF_DIR)
+    } else {
+        puts stderr "band_overlap: no folder given and SIGNOFF_DIR is not set"
+        exit 2
+    }
+    if {[catch {band_overlap::report $folder} message]} {
+        puts stderr "band_overlap: $message"
+        exit 1
+    }
+}

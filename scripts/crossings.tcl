@@ -1,0 +1,265 @@
+# Edge and lock measurements on ngspice wrdata files
+
+namespace eval crossings {
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+proc crossings::fail {code message} {
+    return -code error -errorcode [list CROSSINGS $code] $message
+}
+
+# Read a wrdata file. Column 1 is the time, and every requested column (counted from 1) comes back
+# as a list under its number. Both the paired layout and wr_singlescale are accepted, with or without
+# the header line that wr_vecnames adds.
+proc crossings::read_wrdata {path columns} {
+    variable number
+
+    if {![file readable $path]} {
+        fail MISSING "cannot read $path: no such file or not readable"
+    }
+    set row_pattern "^\\s*(?:$number\\s+)*$number\\s*\$"
+    set times {}
+    foreach column $columns {
+        set values($column) {}
+    }
+    set header 0
+    set width 0
+    set previous_time {}
+    set line_number 0
+
+    # A line that matches the row pattern holds only numbers, so it is read as a Tcl list.
+    set channel [open $path r]
+    try {
+        while {[gets $channel line] >= 0} {
+            incr line_number
+            if {![regexp $row_pattern $line]} {
+                if {[string trim $line] eq ""} {
+                    continue
+                }
+                if {$width == 0 && !$header && [lindex [regexp -inline {\S+} $line] 0] eq "time"} {
+                    set header 1
+                    continue
+                }
+                fail GARBLED "$path line $line_number: garbled line \"[string range [string trim $line] 0 60]\""
+            }
+            if {$width == 0} {
+                set width [llength $line]
+                foreach column $columns {
+                    if {$column < 2 || $column > $width} {
+                        fail EMPTY "$path: column $column is empty (the file has $width columns)"
+                    }
+                }
+            } elseif {[llength $line] != $width} {
+                fail GARBLED "$path line $line_number: [llength $line] columns where the first row has $width"
+            }
+
+            set time [lindex $line 0]
+            if {$previous_time ne "" && $time < $previous_time} {
+                fail GARBLED "$path line $line_number: time goes backwards"
+            }
+            set previous_time $time
+            lappend times $time
+            foreach column $columns {
+                lappend values($column) [lindex $line [expr {$column - 1}]]
+            }
+        }
+    } finally {
+        close $channel
+    }
+
+    if {$width == 0} {
+        fail EMPTY "$path holds no data rows"
+    }
+    set data [dict create time $times]
+    foreach column $columns {
+        dict set data $column $values($column)
+    }
+    return $data
+}
+
+# Times at which values pass through threshold, interpolated linearly between samples.
+# A crossing needs a sample below the threshold followed by one at or above it (rise), or the mirror (fall).
+proc crossings::edges {times values threshold {direction rise}} {
+    if {$direction eq "fall"} {
+        set sign -1.0
+    } elseif {$direction eq "rise"} {
+        set sign 1.0
+    } else {
+        fail USAGE "direction must be rise or fall, not $direction"
+    }
+    set threshold [expr {$sign * $threshold}]
+
+    set result {}
+    set last_time [lindex $times 0]
+    set last_value [expr {$sign * [lindex $values 0]}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set value [expr {$sign * $value}]
+        if {$last_value < $threshold && $value >= $threshold} {
+            lappend result [expr {$last_time + ($threshold - $last_value) * ($time - $last_time) / ($value - $last_value)}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    return $result
+}
+
+# Index of the crossing nearest to an edge.
+proc crossings::nearest {edge crossings} {
+    set total [llength $crossings]
+    if {$total == 0} {
+        fail FLAT "no crossing to measure against"
+    }
+    set index [lsearch -sorted -real -bisect $crossings $edge]
+    if {$index < 0} {
+        return 0
+    }
+    if {$index + 1 < $total
+            && [lindex $crossings [expr {$index + 1}]] - $edge < $edge - [lindex $crossings $index]} {
+        return [expr {$index + 1}]
+    }
+    return $index
+}
+
+# Edge time minus the crossing nearest to edge - anchor, positive when the crossing came first.
+proc crossings::offset {edge crossings {anchor 0.0}} {
+    return [expr {$edge - [lindex $crossings [nearest [expr {$edge - $anchor}] $crossings]]}]
+}
+
+# Oscillator cycles in each period between successive edges, counted between the crossings matched to
+# the two edges. A plain count of the crossings between the edges reads 31 and 33 in turn when a locked
+# loop holds its crossings within their jitter of the edges.
+proc crossings::cycles {edges crossings {anchor 0.0}} {
+    set result {}
+    set previous [nearest [expr {[lindex $edges 0] - $anchor}] $crossings]
+    foreach edge [lrange $edges 1 end] {
+        set index [nearest [expr {$edge - $anchor}] $crossings]
+        lappend result [expr {$index - $previous}]
+        set previous $index
+    }
+    return $result
+}
+
+proc crossings::extremes {values} {
+    set low [lindex $values 0]
+    set high $low
+    foreach value $values {
+        if {$value < $low} {set low $value}
+        if {$value > $high} {set high $value}
+    }
+    return [list $low $high]
+}
+
+# Value at the last sample at or before start.
+proc crossings::value_at {times values start} {
+    set index [lsearch -sorted -real -bisect $times $start]
+    if {$index < 0} {
+        set index 0
+    }
+    return [lindex $values $index]
+}
+
+# Events from start on: rises of a flag, plus one if it is already high at start.
+# With direction fall it counts the drops of a signal that must stay high.
+proc crossings::events {times values threshold start {direction rise}} {
+    set count 0
+    set level [value_at $times $values $start]
+    if {($direction eq "rise" && $level >= $threshold) || ($direction eq "fall" && $level < $threshold)} {
+        incr count
+    }
+    foreach time [edges $times $values $threshold $direction] {
+        if {$time > $start} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Lock verdict over the last judged reference periods of a wrdata file. Columns are counted from 1,
+# with the time in column 1. The flag columns must stay low and the window columns high.
+proc crossings::verdict {path args} {
+    set options [dict create -cycles 20 -expect 32 -spread_ps 2.0 -osc 2 -ref 4 -ref_threshold 0.4 \
+        -flags {6 8} -flag_threshold 0.6 -window {}]
+    if {[llength $args] % 2} {
+        fail USAGE "options come in pairs: $args"
+    }
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            fail USAGE "unknown option $name (known: [join [dict keys $options] {, }])"
+        }
+        dict set options $name $value
+    }
+    foreach name {-cycles -expect -osc -ref} {
+        set value [dict get $options $name]
+        if {![string is integer -strict $value] || $value < 1} {
+            fail USAGE "$name needs a positive integer, not \"$value\""
+        }
+    }
+    foreach name {-spread_ps -ref_threshold -flag_threshold} {
+        set value [dict get $options $name]
+        if {![string is double -strict $value]} {
+            fail USAGE "$name needs a number, not \"$value\""
+        }
+    }
+    foreach column [concat [dict get $options -flags] [dict get $options -window]] {
+        if {![string is integer -strict $column]} {
+            fail USAGE "column numbers must be integers, not \"$column\""
+        }
+    }
+    set cycles [dict get $options -cycles]
+    set osc_column [dict get $options -osc]
+    set ref_column [dict get $options -ref]
+    set flag_columns [dict get $options -flags]
+    set window_columns [dict get $options -window]
+    set level [dict get $options -flag_threshold]
+
+    set data [read_wrdata $path [lsort -unique -integer [concat $osc_column $ref_column $flag_columns $window_columns]]]
+    set times [dict get $data time]
+
+    # reference edges and oscillator crossings
+    set reference [edges $times [dict get $data $ref_column] [dict get $options -ref_threshold]]
+    set needed [expr {$cycles + 1}]
+    if {[llength $reference] < $needed} {
+        fail EDGES "$path: too few reference edges in column $ref_column ([llength $reference], need $needed)"
+    }
+    set oscillator [edges $times [dict get $data $osc_column] 0.0]
+    if {[llength $oscillator] == 0} {
+        fail FLAT "$path: column $osc_column never rises through zero"
+    }
+
+    # judged window
+    # The phase at the last edge anchors the match of edges to crossings, so a lock point near half an
+    # oscillator period does not flip between neighbouring crossings.
+    set judged [lrange $reference end-$cycles end]
+    set start [lindex $judged 0]
+    set final [offset [lindex $reference end] $oscillator]
+    lassign [extremes [cycles $judged $oscillator $final]] cycles_min cycles_max
+    set phases {}
+    foreach edge $judged {
+        lappend phases [offset $edge $oscillator $final]
+    }
+    lassign [extremes $phases] phase_low phase_high
+    set spread_ps [expr {($phase_high - $phase_low) * 1e12}]
+
+    # flags
+    set pump_pulses 0
+    foreach column $flag_columns {
+        incr pump_pulses [events $times [dict get $data $column] $level $start rise]
+    }
+    set window_drops 0
+    foreach column $window_columns {
+        incr window_drops [events $times [dict get $data $column] $level $start fall]
+    }
+
+    set expect [dict get $options -expect]
+    set locked [expr {$cycles_min == $expect && $cycles_max == $expect
+        && $spread_ps < [dict get $options -spread_ps] && $pump_pulses == 0 && $window_drops == 0}]
+    return [dict create \
+        locked $locked \
+        cycles_min $cycles_min \
+        cycles_max $cycles_max \
+        phase_spread_ps $spread_ps \
+        phase_final_ps [expr {$final * 1e12}] \
+        phase_initial_ps [expr {[offset [lindex $reference 0] $oscillator] * 1e12}] \
+        pump_pulses $pump_pulses \
+        window_drops $window_drops]
+}

@@ -1,0 +1,209 @@
+# Static phase error and held swing from the detector bench's per-cycle record
+
+namespace eval static_error {
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable pi [expr {acos(-1)}]
+}
+
+proc static_error::fail {code message} {
+    return -code error -errorcode [list STATIC_ERROR $code] $message
+}
+
+# The record has a "# fosc_hz F" line and one row a reference cycle: cycle, sampling phase in
+# radians, held differential voltage and net charge into vctrl over the cycle.
+proc static_error::read_record {path} {
+    variable number
+
+    if {![file readable $path]} {
+        fail MISSING "cannot read $path: no such file or not readable"
+    }
+    set row_pattern "^\\s*$number\\s+$number\\s+$number\\s+$number\\s*\$"
+    set fosc {}
+    set phases {}
+    set held {}
+    set charges {}
+    set line_number 0
+
+    set channel [open $path r]
+    try {
+        while {[gets $channel line] >= 0} {
+            incr line_number
+            if {[string trim $line] eq ""} {
+                continue
+            }
+            if {[regexp "^#\\s*fosc_hz\\s+($number)\\s*\$" $line -> value]} {
+                set fosc $value
+                continue
+            }
+            if {[string match "#*" [string trimleft $line]]} {
+                continue
+            }
+            if {![regexp $row_pattern $line]} {
+                fail GARBLED "$path line $line_number is not a cycle row: $line"
+            }
+            lassign $line cycle phase voltage charge
+            lappend phases [expr {double($phase)}]
+            lappend held [expr {double($voltage)}]
+            lappend charges [expr {double($charge)}]
+        }
+    } finally {
+        close $channel
+    }
+
+    if {$fosc eq "" || $fosc <= 0} {
+        fail GARBLED "$path gives no oscillator frequency (# fosc_hz line)"
+    }
+    if {[llength $phases] < 8} {
+        fail SHORT "$path has [llength $phases] cycle rows, and the fits need at least 8"
+    }
+    return [dict create fosc [expr {double($fosc)}] phases $phases held $held charges $charges]
+}
+
+proc static_error::wrap {angle} {
+    variable pi
+    set turns [expr {floor(($angle + $pi) / (2 * $pi))}]
+    return [expr {$angle - 2 * $pi * $turns}]
+}
+
+# Least squares of values = a sin(phase) + b cos(phase) + c, returned as
+# {amplitude phase offset} of amplitude * sin(phase - phase0) + offset.
+proc static_error::fit_sine {phases values} {
+    set sums [lrepeat 9 0.0]
+    set right [lrepeat 3 0.0]
+    foreach phase $phases value $values {
+        set basis [list [expr {sin($phase)}] [expr {cos($phase)}] 1.0]
+        for {set i 0} {$i < 3} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $value}]
+            for {set j 0} {$j < 3} {incr j} {
+                set k [expr {3 * $i + $j}]
+                lset sums $k [expr {[lindex $sums $k] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+    lassign [solve3 $sums $right] a b c
+    set amplitude [expr {hypot($a, $b)}]
+    return [list $amplitude [expr {atan2(-$b, $a)}] $c]
+}
+
+# Gaussian elimination with partial pivoting on a 3x3 system given row by row.
+proc static_error::solve3 {matrix right} {
+    set rows {}
+    for {set i 0} {$i < 3} {incr i} {
+        lappend rows [concat [lrange $matrix [expr {3 * $i}] [expr {3 * $i + 2}]] [lindex $right $i]]
+    }
+    set scale 0.0
+    foreach value $matrix {
+        set scale [expr {max($scale, abs($value))}]
+    }
+
+    for {set column 0} {$column < 3} {incr column} {
+        set best $column
+        for {set i [expr {$column + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $rows $i $column]) > abs([lindex $rows $best $column])} {
+                set best $i
+            }
+        }
+        if {abs([lindex $rows $best $column]) <= 1e-9 * $scale} {
+            fail SINGULAR "the sampling phases do not spread over the cycle, so no sine can be fitted"
+        }
+        set swap [lindex $rows $column]
+        lset rows $column [lindex $rows $best]
+        lset rows $best $swap
+
+        set pivot [lindex $rows $column $column]
+        for {set i 0} {$i < 3} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $rows $i $column] / $pivot}]
+            for {set j $column} {$j < 4} {incr j} {
+                lset rows $i $j [expr {[lindex $rows $i $j] - $factor * [lindex $rows $column $j]}]
+            }
+        }
+    }
+
+    set solution {}
+    for {set i 0} {$i < 3} {incr i} {
+        lappend solution [expr {[lindex $rows $i 3] / [lindex $rows $i $i]}]
+    }
+    return $solution
+}
+
+# The loop settles where the charge per cycle crosses zero going down: a phase above the lock
+# point must pull vctrl down. With charge = Q sin(phase - phase_q) + Q0 and Q > 0 that zero is at
+# phase_q + pi + asin(Q0 / Q).
+proc static_error::lock_phase {charge_fit} {
+    variable pi
+    lassign $charge_fit amplitude phase offset
+    if {$amplitude <= abs($offset)} {
+        fail NO_LOCK [format "the charge per cycle never crosses zero (sine %.3g C, offset %.3g C)" \
+            $amplitude $offset]
+    }
+    return [wrap [expr {$phase + $pi + asin($offset / $amplitude)}]]
+}
+
+proc static_error::measure {record} {
+    variable pi
+    set phases [dict get $record phases]
+    lassign [fit_sine $phases [dict get $record held]] held_amplitude phase0 held_offset
+    if {$held_amplitude < 1e-3} {
+        fail NO_SIGNAL [format "the held voltage hardly moves with the sampling phase (%.3g V)" $held_amplitude]
+    }
+    set charge_fit [fit_sine $phases [dict get $record charges]]
+    set phase_lock [lock_phase $charge_fit]
+    set omega [expr {2 * $pi * [dict get $record fosc]}]
+
+    return [dict create \
+        static_error_ps [expr {abs([wrap [expr {$phase_lock - $phase0}]]) / $omega * 1e12}] \
+        a_v $held_amplitude \
+        held_offset_mv [expr {$held_offset * 1e3}] \
+        charge_peak_fc [expr {[lindex $charge_fit 0] * 1e15}]]
+}
+
+# ngspice's rusage gives wall time only, so the deck copies its own user and system ticks from
+# /proc into a file of its own.
+proc static_error::cpu_seconds {path ticks_per_second} {
+    variable number
+    if {![file readable $path]} {
+        fail MISSING "cannot read $path: no such file or not readable"
+    }
+    set channel [open $path r]
+    set text [string trim [read $channel]]
+    close $channel
+    if {![regexp "^($number)\\s+($number)\$" $text -> user system]} {
+        fail GARBLED "$path does not hold two tick counts: $text"
+    }
+    return [expr {($user + $system) / double($ticks_per_second)}]
+}
+
+proc static_error::main {arguments} {
+    global env
+    if {[llength $arguments] > 0} {
+        set record_path [lindex $arguments 0]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set record_path [file join $env(SIGNOFF_DIR) detector_cycles.txt]
+    } else {
+        set record_path detector_cycles.txt
+    }
+
+    set result [measure [read_record $record_path]]
+    puts [format "static_error_ps = %.3f" [dict get $result static_error_ps]]
+    puts [format "a_v = %.4f" [dict get $result a_v]]
+    puts [format "held_offset_mv = %.2f" [dict get $result held_offset_mv]]
+    puts [format "charge_peak_fc = %.2f" [dict get $result charge_peak_fc]]
+
+    set cpu_path [file join [file dirname $record_path] detector_cpu.txt]
+    if {[file exists $cpu_path]} {
+        if {[catch {exec getconf CLK_TCK} ticks_per_second]} {
+            set ticks_per_second 100
+        }
+        puts [format "cpu_s = %.1f" [cpu_seconds $cpu_path $ticks_per_second]]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {static_error::main $argv} message]} {
+        puts stderr "static_error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,151 @@
+# This script generated the wrdata cases in this folder; run it with tclsh to write them again.
+
+set folder [file dirname [file normalize [info script]]]
+set pi [expr {acos(-1.0)}]
+
+# reference pad: 0 to 0.8 V, 100 ps linear edges, edge times at mid swing
+proc reference {time rising high} {
+    foreach edge $rising {
+        set fall [expr {$edge + $high}]
+        if {$time >= $edge - 50e-12 && $time < $fall - 50e-12} {
+            return [expr {min(0.8, 0.8 * ($time - $edge + 50e-12) / 100e-12)}]
+        }
+        if {$time >= $fall - 50e-12 && $time < $fall + 50e-12} {
+            return [expr {0.8 - 0.8 * ($time - $fall + 50e-12) / 100e-12}]
+        }
+    }
+    return 0.0
+}
+
+# raised-cosine step from 0 to 1 over [begin, end]
+proc blend {time begin end} {
+    if {$time <= $begin} {return 0.0}
+    if {$time >= $end} {return 1.0}
+    return [expr {0.5 * (1.0 - cos(acos(-1.0) * ($time - $begin) / ($end - $begin)))}]
+}
+
+# Write rows as ngspice wrdata does: a time column before every value column.
+proc write_pairs {name times columns} {
+    set channel [open [file join $::folder $name] w]
+    foreach time $times row [transpose $columns] {
+        set line ""
+        foreach value $row {
+            append line [format "% .8e % .8e " $time $value]
+        }
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc transpose {columns} {
+    set rows {}
+    set count [llength [lindex $columns 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        set row {}
+        foreach column $columns {
+            lappend row [lindex $column $index]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc grid {stop step} {
+    set times {}
+    set count [expr {int(round($stop / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend times [expr {$index * $step}]
+    }
+    return $times
+}
+
+set edges {1.0105e-9 6.0105e-9 11.0105e-9 16.0105e-9 21.0105e-9}
+
+# sine: 800 MHz, crossings 40 ps ahead of every edge, with three flag columns
+set times [grid 22e-9 50e-12]
+set osc {}
+set ref {}
+set quiet {}
+set pulse {}
+set sticky {}
+foreach time $times {
+    lappend osc [expr {sin(2 * $pi * 800e6 * ($time - [lindex $edges 0] + 40e-12))}]
+    lappend ref [reference $time $edges 2e-9]
+    lappend quiet 0.0
+    lappend pulse [expr {$time >= 8.0e-9 && $time < 8.2e-9 ? 1.2 : 0.0}]
+    lappend sticky [expr {$time >= 3.0e-9 ? 1.2 : 0.0}]
+}
+write_pairs sine.txt $times [list $osc $ref $quiet $pulse $sticky]
+
+# phase ramps of 0.5 ps a reference period, upwards from -20 ps and downwards from +20 ps
+foreach {name start period} {ramp_up.txt -20e-12 1.249875e-9 ramp_down.txt 20e-12 1.250125e-9} {
+    set osc {}
+    set ref {}
+    foreach time $times {
+        lappend osc [expr {sin(2 * $pi * ($time - [lindex $edges 0] + $start) / $period)}]
+        lappend ref [reference $time $edges 2.5e-9]
+    }
+    write_pairs $name $times [list $osc $ref]
+}
+
+# 6.4 GHz with one period of 33 cycles and one of 31, in both orders; the edges see no phase change
+set times [grid 17e-9 15.625e-12]
+foreach {name first second} {count_33_31.txt 1 -1 count_31_33.txt -1 1} {
+    set osc {}
+    set ref {}
+    foreach time $times {
+        set extra [expr {$first * [blend $time 6.5105e-9 10.5105e-9] + $second * [blend $time 11.5105e-9 15.5105e-9]}]
+        lappend osc [expr {sin(2 * $pi * (6.4e9 * ($time - [lindex $edges 0] + 10e-12) + $extra))}]
+        lappend ref [reference $time $edges 2.5e-9]
+    }
+    write_pairs $name $times [list $osc $ref]
+}
+
+# 6.4 GHz locked with the crossings 0.5 ps either side of their lock point at three edges, once with
+# the lock point at the edges and once half an oscillator period ahead of them
+set times [grid 12e-9 [expr {1.0 / 6.4e9 / 12}]]
+foreach {name lead} {straddle.txt 0.0 half_period.txt 78.125e-12} {
+    set osc {}
+    set ref {}
+    foreach time $times {
+        set shift [expr {0.5e-12 * (1 - 2 * [blend $time 1.0105e-9 6.0105e-9] + 2 * [blend $time 6.0105e-9 11.0105e-9])}]
+        lappend osc [expr {sin(2 * $pi * 6.4e9 * ($time - [lindex $edges 0] + $lead - $shift))}]
+        lappend ref [reference $time [lrange $edges 0 2] 2.5e-9]
+    }
+    write_pairs $name $times [list $osc $ref]
+}
+
+# header line and one time column, as wr_vecnames and wr_singlescale write them
+set times [grid 12e-9 50e-12]
+set channel [open [file join $folder header.txt] w]
+puts $channel [format " %-15s %-15s %-15s" time v(outp)-v(outn) v(ref_in)]
+foreach time $times {
+    set osc [expr {sin(2 * $pi * 800e6 * ($time - [lindex $edges 0] + 40e-12))}]
+    puts $channel [format "% .8e % .8e % .8e " $time $osc [reference $time $edges 2e-9]]
+}
+close $channel
+
+# broken files
+set channel [open [file join $folder garbled.txt] w]
+foreach time [grid 1e-9 50e-12] {
+    if {abs($time - 0.5e-9) < 1e-15} {
+        puts $channel [format "% .8e  0.4ab2e-01 % .8e % .8e " $time $time 0.0]
+    } else {
+        puts $channel [format "% .8e % .8e % .8e % .8e " $time 0.0 $time 0.0]
+    }
+}
+close $channel
+
+set channel [open [file join $folder ragged.txt] w]
+foreach time [grid 1e-9 50e-12] {
+    if {abs($time - 0.5e-9) < 1e-15} {
+        puts $channel [format "% .8e % .8e % .8e " $time 0.0 $time]
+    } else {
+        puts $channel [format "% .8e % .8e % .8e % .8e " $time 0.0 $time 0.0]
+    }
+}
+close $channel
+
+set channel [open [file join $folder empty.txt] w]
+puts $channel [format " %-15s %-15s %-15s %-15s" time v(outp)-v(outn) time v(ref_in)]
+close $channel

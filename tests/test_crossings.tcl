@@ -1,0 +1,229 @@
+# Tests of the crossing and lock measurements
+
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts crossings.tcl]
+set cases [file join $here cases crossings]
+set command [file join $here .. scripts lock_verdict.tcl]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc verdict {name args} {
+    return [crossings::verdict [case $name] {*}$args]
+}
+
+# Linear interpolation of the sampled sines is good to about 0.05 ps, so a figure within 0.1 ps
+# of its expected value is shown as that value.
+proc figures {result args} {
+    set values {}
+    foreach {name expected} $args {
+        set value [dict get $result $name]
+        if {abs($value - $expected) <= 0.1} {
+            lappend values $expected
+        } else {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+proc error_code {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    return [dict get $options -errorcode]
+}
+
+proc run_command {args} {
+    set status 0
+    if {[catch {exec [info nameofexecutable] $::command {*}$args 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    return [list $status $output]
+}
+
+# crossings of known signals
+
+test reference-rising-edges {rising reference edges at mid swing, not the falling ones} -body {
+    set data [crossings::read_wrdata [case sine.txt] {4}]
+    set result {}
+    foreach time [crossings::edges [dict get $data time] [dict get $data 4] 0.4] {
+        lappend result [format %.4f [expr {$time * 1e9}]]
+    }
+    set result
+} -result {1.0105 6.0105 11.0105 16.0105 21.0105}
+
+test reference-falling-edges {falling edges come 2 ns after the rising ones} -body {
+    set data [crossings::read_wrdata [case sine.txt] {4}]
+    set result {}
+    foreach time [crossings::edges [dict get $data time] [dict get $data 4] 0.4 fall] {
+        lappend result [format %.4f [expr {$time * 1e9}]]
+    }
+    set result
+} -result {3.0105 8.0105 13.0105 18.0105}
+
+test oscillator-rising-crossings {800 MHz crossings every 1.25 ns, 40 ps ahead of the edges} -body {
+    set data [crossings::read_wrdata [case sine.txt] {2}]
+    set crossings [crossings::edges [dict get $data time] [dict get $data 2] 0.0]
+    set result [llength $crossings]
+    foreach time [lrange $crossings 0 2] expected {970.5 2220.5 3470.5} {
+        lappend result [expr {abs($time * 1e12 - $expected) <= 0.1 ? $expected : $time * 1e12}]
+    }
+    set result
+} -result {17 970.5 2220.5 3470.5}
+
+test offset-sign {a crossing before the edge gives a positive phase} -body {
+    list [crossings::offset 10.0 {5.0 9.5 12.0}] [crossings::offset 10.0 {8.0 10.25 15.0}]
+} -result {0.5 -0.25}
+
+test extremes-both-orders {the lowest and highest values, whatever their order} -body {
+    list [crossings::extremes {3 -1 7 2}] [crossings::extremes {7 2 -1 3}] [crossings::extremes {4}]
+} -result {{-1 7} {-1 7} {4 4}}
+
+# verdicts
+
+test sine-locked {four cycles a period at a steady 40 ps phase} -body {
+    set result [verdict sine.txt -expect 4 -cycles 3 -flags {6}]
+    concat [dict get $result locked] [dict get $result cycles_min] [dict get $result cycles_max] \
+        [figures $result phase_spread_ps 0 phase_initial_ps 40 phase_final_ps 40] [dict get $result pump_pulses]
+} -result {1 4 4 0 40 40 0}
+
+test sine-wrong-count {the same run does not lock when 8 cycles are expected} -body {
+    dict get [verdict sine.txt -expect 8 -cycles 3 -flags {6}] locked
+} -result 0
+
+test count-33-then-31 {one period of 33 cycles, then one of 31} -body {
+    set result [verdict count_33_31.txt -cycles 3 -flags {}]
+    concat [dict get $result locked] [dict get $result cycles_min] [dict get $result cycles_max]
+} -result {0 31 33}
+
+test count-31-then-33 {one period of 31 cycles, then one of 33} -body {
+    set result [verdict count_31_33.txt -cycles 3 -flags {}]
+    concat [dict get $result locked] [dict get $result cycles_min] [dict get $result cycles_max]
+} -result {0 31 33}
+
+test count-last-period {only the judged periods count} -body {
+    set short [verdict count_33_31.txt -cycles 1 -flags {}]
+    set long [verdict count_31_33.txt -cycles 1 -flags {}]
+    list [dict get $short cycles_max] [dict get $long cycles_min]
+} -result {31 33}
+
+test straddle {crossings 0.5 ps either side of the edges still count 32 cycles} -body {
+    set result [verdict straddle.txt -cycles 2 -flags {}]
+    concat [dict get $result locked] [dict get $result cycles_min] [dict get $result cycles_max] \
+        [figures $result phase_initial_ps -0.5 phase_final_ps -0.5 phase_spread_ps 1.0]
+} -result {1 32 32 -0.5 -0.5 1.0}
+
+test half-period {a lock point half an oscillator period from the edges neither flips nor miscounts} -body {
+    set result [verdict half_period.txt -cycles 2 -flags {}]
+    concat [dict get $result locked] [dict get $result cycles_min] [dict get $result cycles_max] \
+        [figures $result phase_initial_ps 77.625 phase_final_ps 77.625 phase_spread_ps 1.0]
+} -result {1 32 32 77.625 77.625 1.0}
+
+test ramp-up {phase rising 0.5 ps a period from -20 ps} -body {
+    set result [verdict ramp_up.txt -expect 4 -cycles 3 -flags {}]
+    concat [dict get $result locked] [figures $result phase_initial_ps -20 phase_final_ps -18 phase_spread_ps 1.5]
+} -result {1 -20 -18 1.5}
+
+test ramp-down {phase falling 0.5 ps a period from +20 ps} -body {
+    set result [verdict ramp_down.txt -expect 4 -cycles 3 -flags {}]
+    concat [dict get $result locked] [figures $result phase_initial_ps 20 phase_final_ps 18 phase_spread_ps 1.5]
+} -result {1 20 18 1.5}
+
+test ramp-spread-limit {a 1.5 ps spread fails a 1.4 ps limit in either direction} -body {
+    list [dict get [verdict ramp_up.txt -expect 4 -cycles 3 -flags {} -spread_ps 1.4] locked] \
+        [dict get [verdict ramp_down.txt -expect 4 -cycles 3 -flags {} -spread_ps 1.4] locked]
+} -result {0 0}
+
+test flag-pulse-in-window {a flag pulse inside the window counts once} -body {
+    set result [verdict sine.txt -expect 4 -cycles 3 -flags {8}]
+    list [dict get $result locked] [dict get $result pump_pulses]
+} -result {0 1}
+
+test flag-pulse-before-window {a pulse that ended before the window does not count} -body {
+    dict get [verdict sine.txt -expect 4 -cycles 2 -flags {8}] pump_pulses
+} -result 0
+
+test flag-high-at-start {a sticky flag already high counts once} -body {
+    list [dict get [verdict sine.txt -expect 4 -cycles 3 -flags {10}] pump_pulses] \
+        [dict get [verdict sine.txt -expect 4 -cycles 3 -flags {6 8 10}] pump_pulses]
+} -result {1 2}
+
+test window-column {a window signal must stay high through the window} -body {
+    list [dict get [verdict sine.txt -expect 4 -cycles 3 -flags {} -window {10}] window_drops] \
+        [dict get [verdict sine.txt -expect 4 -cycles 3 -flags {} -window {6}] locked]
+} -result {0 0}
+
+test header-single-scale {header line and one time column} -body {
+    set result [verdict header.txt -expect 4 -cycles 2 -osc 2 -ref 3 -flags {}]
+    concat [dict get $result locked] [dict get $result cycles_max] [figures $result phase_final_ps 40]
+} -result {1 4 40}
+
+# bad input
+
+test missing-file {a missing file fails} -body {
+    error_code {verdict no_such_file.txt}
+} -result {CROSSINGS MISSING}
+
+test garbled-line {a line that is not numbers fails} -body {
+    error_code {crossings::read_wrdata [case garbled.txt] {2 4}}
+} -result {CROSSINGS GARBLED}
+
+test ragged-line {a short line fails} -body {
+    error_code {crossings::read_wrdata [case ragged.txt] {2 4}}
+} -result {CROSSINGS GARBLED}
+
+test no-rows {a header without data fails} -body {
+    error_code {crossings::read_wrdata [case empty.txt] {2 4}}
+} -result {CROSSINGS EMPTY}
+
+test column-beyond-file {a column the file does not have fails} -body {
+    error_code {verdict sine.txt -expect 4 -cycles 3 -flags {12}}
+} -result {CROSSINGS EMPTY}
+
+test too-few-edges {20 cycles need 21 reference edges} -body {
+    error_code {verdict sine.txt}
+} -result {CROSSINGS EDGES}
+
+test flat-oscillator {an oscillator column that never crosses zero fails} -body {
+    error_code {verdict sine.txt -expect 4 -cycles 3 -osc 6}
+} -result {CROSSINGS FLAT}
+
+test unknown-option {a misspelt option fails} -body {
+    error_code {verdict sine.txt -cycle 3}
+} -result {CROSSINGS USAGE}
+
+# command line
+
+test command-output {the command prints one name = number line per figure} -body {
+    lassign [run_command [case sine.txt] -expect 4 -cycles 3 -flags 6] status output
+    set names {}
+    foreach line [split $output \n] {
+        if {![regexp {^(\w+) = (-?[0-9.]+)$} $line -> name value]} {
+            return "bad line: $line"
+        }
+        lappend names $name
+    }
+    list $status $names [lindex [split $output \n] 0]
+} -result {0 {locked cycles_min cycles_max phase_spread_ps phase_final_ps phase_initial_ps pump_pulses window_drops} {locked = 1}}
+
+test command-missing-file {the command exits non-zero on a missing file} -body {
+    lassign [run_command [case no_such_file.txt]] status output
+    list $status [string match "lock_verdict: cannot read*" $output]
+} -result {1 1}
+
+test command-garbled-file {the command exits non-zero and names the line} -body {
+    lassign [run_command [case garbled.txt] -flags {}] status output
+    list $status [string match "*line 11: garbled line*" $output]
+} -result {1 1}
+
+test command-too-few-edges {the command exits non-zero with too few edges} -body {
+    lassign [run_command [case sine.txt] -expect 4] status output
+    list $status [string match "*too few reference edges*" $output]
+} -result {1 1}
+
+cleanupTests
