@@ -91,8 +91,12 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
         lappend lines "cload_$flag $flag 0 35f"
     }
 
-    # loop filter at the preset control voltage; the oscillator starts by itself within 3 ns
-    lappend lines ".ic v(xtop.vctrl)=$vctrl v(xtop.xlpf.vzero)=$vctrl"
+    # Loop filter at the preset control voltage. The tank gets a 100 mV kick and the dividers a state,
+    # because from their symmetric operating points the start depends on each run's time steps, and the
+    # open-loop run must predict the closed run's oscillator and divider phases.
+    lappend lines ".ic v(xtop.vctrl)=$vctrl v(xtop.xlpf.vzero)=$vctrl v(xtop.tankp)=0.65 v(xtop.tankn)=0.55" \
+        "+ v(xtop.halfp)=1.1 v(xtop.halfn)=0.7 v(xtop.xdiv2.masterp)=1.1 v(xtop.xdiv2.mastern)=0.7" \
+        "+ v(xtop.xdiv16.clk4)=0 v(xtop.xdiv16.clk8)=0 v(xtop.xdiv16.clk16)=0 v(xtop.xdiv16.clk32)=0"
 
     # Without a hint the operating point fails: gmin and source stepping leave the beta multiplier
     # near its zero-current state, where the comparators' latches do not converge

@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=25.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=2e-6 l=25.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {3.3 kohm, same rppd as the g_m degeneration} 40 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vzero}

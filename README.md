@@ -80,4 +80,24 @@ CPU_TABLE
 
 ## Interfaces
 
-INTERFACE_TABLE
+The top level `netlist/azorel.spice` joins the leaf cells. Every current bias is 50 µA sourced into the
+receiving cell by the bias cell's PMOS mirrors, and the receiving cell mirrors it from its own diode-connected
+NMOS. Controls are CMOS levels, and bus bits are separate ports, most significant first.
+
+| Cell | Ports | Function |
+|---|---|---|
+| vco | outp outn ct vctrl band3..band0 vbias_tail vb_var en vdd vss | NMOS cross-coupled pair, PMOS tail into the coil's centre tap, 4-bit cap_cmim bank, MOS varactor; frequency rises with vctrl, a larger band code is a lower band |
+| isobuf | inp inn outp outn vbias vdd vss | AC-coupled 5 mA differential stage, non-inverting, between tank and sampler |
+| sampler | inp inn clk_s clk_sb vsp vsn vdd vss | track-and-hold on cap_cmim, tracking while clk_s is high, and a dummy in antiphase |
+| pulser | ref_in clk_s clk_sb pul ref_cmos clk100 wcode4..wcode0 ss_en vdd vss | 50 ohm termination, self-biased receiver, sampling clocks, pulse of 0.25 to 1.5 ns after the sampling edge, ref/2 |
+| gm | vsp vsn pul clk_s vctrl ibias vref_win vref_trim win_out trim_cmp vdd vss | degenerated pair whose output, -g_m(vsp-vsn), flows into vctrl while pul is high; window comparator; replica trim comparator |
+| lpf | vctrl vss | 3.3 kohm rppd with 60 pF, and 3 pF, cap_cmim |
+| div2 | inp inn outp outn ibias vdd vss | CML master-slave divide-by-2, AC-coupled from the tank |
+| div16 | inp inn div_out vdd vss | CML-to-CMOS converter and four TSPC divide-by-2 stages |
+| pfd_cp | ref div fll_en dz_lock clamp vmid vctrl up_seen dn_seen slow_seen fast_seen clr ibias vdd vss | PFD, dead zone D_acq or D_lock on the difference pulses, 0.6 mA pump (UP sources into vctrl), clamp, sticky pump and slip flags |
+| bias | en ib_vco ib_iso ib_gm ib_div2 ib_pfd ib_out vmid vb_var vref_win vref_trim vdd vss | beta multiplier with start-up, six 50 µA outputs, rppd ladder for vmid and the references |
+| outbuf | fullp fulln halfp halfn half outp outn ibias vdd vss | an always-on input stage for each rate, selection after them by half, CML driver |
+
+The coil is a pi model: 0.5 nH and 1.83 ohm from each end to the centre tap (L_diff 1 nH, Q 11 at 6.4 GHz) and
+25 fF from each end to the substrate. Wire loads are estimated at 0.15 fF/µm from a floorplan of about
+600 x 500 µm and are placed on the nets between blocks in `netlist/azorel.spice`.
