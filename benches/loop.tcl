@@ -37,7 +37,7 @@ if {$corner ne "tt"} {
 # Presets standing in for the sequencer
 set ref_period 5e-9
 set target 6.4e9
-set preset [dict create band 6 wcode 6 vctrl 0.55 kvco 235e6]
+set preset [dict create band 6 wcode 12 vctrl 0.47 kvco 280e6]
 set settle_cycles 100
 set judged_cycles 20
 set phase_error 25e-12

@@ -51,7 +51,7 @@ Debian packages and checks that the others are on the machine.
 ## How the loop bench starts
 
 The loop bench (`benches/loop.tcl`) stands in for the sequencer with preset codes: band 6, pulse-width code
-WCODE, dz_lock high, the sampler path and the pump off. It first runs the deck open loop (28 ns each) until the
+12 (about 0.77 ns), dz_lock high, the sampler path and the pump off. It first runs the deck open loop (28 ns each) until the
 oscillator is within 1 MHz of 6.4 GHz, which gives the preset control voltage. From the same run it places the
 reference so that, at the fifth reference edge, the sampler sees the oscillator's crossing 25 ps early (a sixth
 of a cycle) and the divider's edge lies nearest the PFD's reference edge. The sampler path and the pump then
