@@ -25,7 +25,29 @@ and every row that is not met or not built yet is listed in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `make test` on commit ce2d5ae (`signoff run signoff/azorel.toml`), all from the schematic.
+The detector's static error is the worst of ten fixed-seed mismatch samples at typical; every other figure is
+the worst over tt, slow (ss, 1.14 V, 125 °C, passives wcs) and fast (ff, 1.26 V, -40 °C, passives bcs),
+except where the row names tt alone.
+
+| Row | Figure | Limit | Bench | Status |
+|---|---|---|---|---|
+| Lowest frequency | 5.92 GHz (fast) | at most 6.25 GHz | osc | met |
+| Highest frequency | 6.90 GHz (slow) | at least 6.55 GHz | osc | met |
+| Band overlap | 38.6 % of a step (slow) | at least 30 % | osc | met |
+| Mode shift | 0.085 MHz (fast) | at most 1 MHz | osc | met |
+| Static phase error, mismatch included | 6.05 ps (tt, worst sample; 1.01 ps without mismatch) | at most 5 ps | detector | not met |
+| Held swing A at the sampler (project row) | 0.332 V (slow; 0.438 V at tt, 0.501 V at fast) | at least 0.5 V | detector | not met |
+| Pump charge at zero phase error (project row) | 0.011 fC (fast) | at most 1 fC | pfd_cp | met |
+| Pump charge 20 ps inside the zone (project row) | 0.017 fC (slow) | at most 1 fC | pfd_cp | met |
+| Wrong or missing charge 20 ps outside the zone (project row) | 0 cases | 0 | pfd_cp | met |
+| D_lock - D_acq (project row) | 186 ps (fast; 250 ps at tt) | at least 160 ps | pfd_cp | met |
+| Missed slip flags, one and two bands both ways (project row) | 0 cases | 0 | pfd_cp | met |
+| Lock of the whole transistor loop | locked (spread 1.190 ps, 32 to 32 cycles, 0 pump pulses) | locked | loop, tt | met |
+| Supply power, locked loop | 21.4 mW (tt) | at most 36 mW | loop, tt | met |
+
+The rows of the model (bandwidth, phase margin, spur, jitter, cold start, mode changes), the two-run form at
+slow and fast, the model's agreement and the logic's rows are not built yet and stand in `signoff/pending`.
 
 Every figure above is from the schematic (xschem netlists of the leaf cells with the kit's junction areas and
 the estimated wire loads). No block is drawn yet, so nothing comes from an extracted layout. The runs are the
@@ -63,7 +85,20 @@ low). `scripts/lock_verdict.tcl` does the judging for every loop run, behavioura
 
 ## CPU time
 
-CPU_TABLE
+The loop bench's printed `cpu_minutes` and the benches' `cpu_s` are ngspice's analysis times from the same
+run, with eight runs sharing the machine, so they read a little above a run on an idle core.
+
+| Bench | Runs in `make test` | Minutes a run | Minutes in all |
+|---|---|---|---|
+| osc | 3 corners, 16 band ramps and the mode step each | 10.4 to 10.6 | 31 |
+| detector | 3 corners and 10 mismatch samples at tt | 9.5 to 10.2 | 128 |
+| pfd_cp | 3 corners | 5.7 to 5.9 | 17 |
+| loop | tt: 1 to 4 open-loop runs of 28 ns, then 100 reference cycles closed | 64 | 64 |
+| loop | slow and fast: prints that the deck is judged at typical | 0 | 0 |
+| behavioural loop | tt, 1.5 µs | 1.4 | 1.4 |
+
+The whole transistor deck at typical runs longer than 30 minutes (64 minutes here), and we keep it in
+`make test` as it is; it sets the length of a CI run, about 74 minutes on eight cores.
 
 ## Repository
 

@@ -10,4 +10,4 @@ During track the pair converts the full 6.4 GHz swing into current, and the mirr
 
 ## Fix
 
-We went back to steering the pair's drain current into the mirrors only while pul is high and keeping the output connected. The mirrors then see nothing but the held value, and whatever they have not delivered by the end of the pulse they deliver afterwards, because the charge through a diode-connected mirror is conserved over the cycle. With the same track input the effective g_m is now 70 to 74 µS at all three widths. The price is that the output current is spread over the cycle and not flat inside the pulse.
+We went back to steering the pair's drain current into the mirrors only while pul is high and keeping the output connected. The mirrors then see nothing but the held value, and whatever they have not delivered by the end of the pulse they deliver afterwards, because the charge through a diode-connected mirror is conserved over the cycle. With the same track input the effective g_m of the final stage is 72 to 75 µS at 0.5 and 1.5 ns. At 0.25 ns it is 82 to 85 µS, because the charge moved around the pulse edges adds about 40 ps to the effective width. The price of the scheme is that the output current is spread over the cycle and not flat inside the pulse.
