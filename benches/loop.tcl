@@ -60,10 +60,14 @@ set cycles_run 10
 set top azorel
 set cycles_error 3e-12
 set settle_error 15e-12
-set settle_run 60
+# 70 cycles: at slow the fitted trim code (4) leaves a slow tail, and 60 cycles ended with the last 20
+# spread 2.55 ps (loop bench at slow on 2026-12-20); its 14-cycle time constant gives about 1.5 ps at 70
+set settle_run 70
 set held_delay 1.5e-9
 set flags {up_seen dn_seen slow_seen fast_seen vc_low vc_high win_out trim_cmp}
-set settle_cycles 80
+# The whole deck's 25 ps phase step, in the CI run on commit 6eedcac, undershot to -3.3 ps by cycle 35
+# and crept back 0.08 ps a cycle after it: the 20 cycles ending at 68 spread 1.4 ps against the 2 ps rule.
+set settle_cycles 68
 set judged_cycles 20
 set phase_error 25e-12
 set edge_level 0.4
@@ -173,6 +177,12 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     # the bank, varactor and buffer bias nodes through their coupling capacitors, and their slow
     # recovery moves the frequency by 2 to 4 MHz over the next 60 ns. The first run takes 0.6 V and
     # gives the settled common mode to the later ones. The model's oscillator starts 0.6 of a cycle into its sine, and its dividers start at zero.
+    # The receiver's coupling capacitor starts with the mean voltage it settles to in the first run, so
+    # the sampling edge does not drift behind its 15 ns time constant (doc/failures/loop-receiver-drift.md).
+    # The reference is low until its first edge, so the receiver's input starts that voltage below 0 V.
+    if {[dict exists $warm rx_cap]} {
+        lappend lines [format ".ic v(xtop.xpulser.rx_in)=%.4f" [expr {-[dict get $warm rx_cap]}]]
+    }
     if {$top eq "azorel"} {
         set cm [expr {[dict exists $warm tank_cm] ? [dict get $warm tank_cm] : 0.6}]
         lappend lines [format ".ic v(xtop.vctrl)=%s v(xtop.xlpf.vzero)=%s v(xtop.tankp)=%.4f v(xtop.tankn)=%.4f" \
@@ -184,8 +194,8 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     }
 
     # Without a hint the operating point fails: gmin and source stepping leave the beta multiplier
-    # near its zero-current state, where the comparators' latches do not converge
-    lappend lines ".nodeset v(xtop.xbias.ng)=0.52 v(xtop.xbias.pg)=0.57"
+    # near its zero-current state, where the comparators' latches do not converge (op_hints)
+    lappend lines {*}[lindex $::op_hints $::op_hint]
     lappend lines ".control"
     if {$top ne "azorel"} {
         lappend lines "pre_osdi [file join $root build model vco.osdi]"
@@ -200,9 +210,43 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     return $path
 }
 
+# Hints for the operating point. The trim comparator's latch is active while the reference is low, so
+# the operating point has two solutions there, and which side Newton's method can reach changes with the
+# kick, the control voltage and the taps: at tt with vref_trim at 0.20 V the first probe converged only
+# with repbig high and the second only with it low. Each run takes the first hint, from the last one that
+# worked, with which a 10 ps trial of the same deck converges.
+set op_hints {
+    {".nodeset v(xtop.xbias.ng)=0.52 v(xtop.xbias.pg)=0.57 v(xtop.xgm.repbig)=1.2 v(xtop.xgm.repsmall)=0"}
+    {".nodeset v(xtop.xbias.ng)=0.52 v(xtop.xbias.pg)=0.57 v(xtop.xgm.repbig)=0 v(xtop.xgm.repsmall)=1.2"}
+    {".nodeset v(xtop.xbias.ng)=0.52 v(xtop.xbias.pg)=0.57" ".option rshunt=1e12"}
+    {".nodeset v(xtop.xbias.ng)=0.52 v(xtop.xbias.pg)=0.57 v(xtop.xgm.repbig)=0 v(xtop.xgm.repsmall)=1.2"
+        ".option rshunt=1e12"}
+}
+set op_hint 0
+
+proc converges {name args} {
+    global dir op_hints op_hint
+    set trial ${name}_op
+    set first $op_hint
+    for {set k 0} {$k < [llength $op_hints]} {incr k} {
+        set op_hint [expr {($first + $k) % [llength $op_hints]}]
+        set arguments [lreplace $args 3 3 10e-12]
+        set deck [write_deck $trial {*}$arguments]
+        catch {exec ngspice -b $deck > [file join $dir $trial.log] 2>@1}
+        set handle [open [file join $dir $trial.log]]
+        set log [read $handle]
+        close $handle
+        if {[regexp {Total analysis time} $log] && ![regexp {op failed|Timestep too small|simulation\(s\) aborted} $log]} {
+            return
+        }
+    }
+    fail "$name: no operating point with any of the [llength $op_hints] hints (see $dir/$trial.log)"
+}
+
 # A run goes on as its own ngspice process, so the whole deck can start first and the rest run beside it
 proc launch {name args} {
     global dir
+    converges $name {*}$args
     set deck [write_deck $name {*}$args]
     set channel [open "|ngspice -b [list $deck] >& [list [file join $dir $name.log]]" w]
     return [list $name $channel]
@@ -274,7 +318,7 @@ proc first_after {times limit what} {
 
 # Open loop: frequency at a control voltage, and the delays that place the first sampling edge
 set probe_saves {v(xtop.tankp) v(xtop.tankn) v(xtop.isop) v(xtop.ison) v(ref_in) v(xtop.clk_s) v(xtop.ref_cmos)
-    v(xtop.div_out)}
+    v(xtop.div_out) v(xtop.xpulser.rx_in)}
 set probe_columns {
     osc {v(xtop.tankp)-v(xtop.tankn)}
     iso {v(xtop.isop)-v(xtop.ison)}
@@ -284,8 +328,9 @@ set probe_columns {
     div v(xtop.div_out)
 }
 
-# Settled values that later runs start from: the tank's common mode
-set warm_nodes [dict create tank_cm {(v(xtop.tankp)+v(xtop.tankn))/2}]
+# Settled values that later runs start from: the tank's common mode and the voltage across the reference
+# receiver's coupling capacitor
+set warm_nodes [dict create tank_cm {(v(xtop.tankp)+v(xtop.tankn))/2} rx_cap {v(ref_in)-v(xtop.xpulser.rx_in)}]
 set warm [dict create]
 
 # Mean of a column over the last part of a run
@@ -367,6 +412,20 @@ proc probe {name vctrl stop from} {
     }
     dict set result settled $settled
     return $result
+}
+
+# The loop settles where the transistor detector's held sample crosses zero; the fit's detector walk
+# reads that phase on the isolation buffer's output (fit::detector, held_zero_s), and every run is placed
+# from it. At typical the walk runs now, beside the probes, because the whole deck starts before the fit.
+if {$corner eq "tt"} {
+    set zero_dir [file join $dir zero]
+    file mkdir $zero_dir
+    set zero_edges [fit::walk_edges]
+    set zero_codes [lrepeat [llength $zero_edges] [dict get $preset wcode]]
+    set zero_deck [fit::detector_deck $zero_dir walk $zero_edges $zero_codes]
+    fit::write_spiceinit $zero_dir
+    set zero_run [open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $zero_dir $zero_deck \
+        [file join $zero_dir walk.log]] r]
 }
 
 # Control voltage for the target frequency. The first run is long enough for the bias nodes to settle
@@ -454,11 +513,21 @@ proc place {result phase_error} {
     return [list $ref_delay $enable]
 }
 
+if {$corner eq "tt"} {
+    catch {close $zero_run}
+    set cpu_seconds [expr {$cpu_seconds + [fit::check_log [file join $zero_dir walk.log]]}]
+    set held_zero [dict get [fit::detector [fit::detector_measure $zero_dir walk $zero_edges $zero_codes]] held_zero_s]
+} else {
+    set held_zero [dict get $parameters held_zero_s]
+}
+puts [format "held zero: %.2f ps after the isolation buffer's crossing (detector walk at %s)" \
+    [expr {$held_zero * 1e12}] $corner]
+
 # At typical the whole deck starts first, and the fit, the settling run and the ten cycles run beside it
 set main_saves {v(xtop.tankp) v(xtop.tankn) v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) vsup#branch}
 set main_columns {{v(xtop.tankp)-v(xtop.tankn)} v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) i(vsup)}
 if {$corner eq "tt"} {
-    lassign [place $result $phase_error] ref_delay enable
+    lassign [place $result [expr {$held_zero + $phase_error}]] ref_delay enable
     set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
     set whole_deck [launch loop $vctrl $ref_delay $enable $stop $main_columns $main_saves]
 }
@@ -506,17 +575,33 @@ proc edge_phases {file enable final} {
     return $phases
 }
 
-# Fit, model and settling run: the model's oscillator and dividers, every other block as transistors,
-# from the model's control voltage for 6.4 GHz and a phase error. A failure here leaves the whole deck to
-# be judged, and the bench still fails at its end. The settled phase, in the placement's terms, places
-# the ten transistor cycles that follow.
-set settled_error {}
+# At typical the fit runs here, beside the whole deck; elsewhere it gave the presets. The ten transistor
+# cycles and the settling run both start from it, and a failure leaves the whole deck to be judged, the
+# bench failing at its end.
+if {$corner eq "tt" && [catch {fit::characterise [file join $dir fit]} parameters]} {
+    broken "characterisation" $parameters
+    set parameters {}
+}
+
+# Ten reference cycles on transistors alone, 3 ps from the settled phase, the held sample's zero on
+# transistors (doc/failures/loop-ten-cycles-start.md). They run beside the settling run and are judged
+# after it.
+set cycles_launched {}
 if {[catch {
-    if {$corner eq "tt"} {
-        if {[catch {fit::characterise [file join $dir fit]} parameters]} {
-            fail "characterisation: $parameters"
-        }
-    }
+    lassign [place $result [expr {$held_zero + $cycles_error}]] cycles_delay cycles_enable
+    set cycles_stop [expr {$cycles_enable + ($cycles_run + 1) * $ref_period}]
+    set cycles_launched [launch cycles $vctrl $cycles_delay $cycles_enable $cycles_stop \
+        [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}}] \
+        [concat [lrange $main_saves 0 5] v(xtop.vsp) v(xtop.vsn)]]
+} message]} {
+    broken "ten cycles" $message
+}
+
+# Model and settling run: the model's oscillator and dividers, every other block as transistors, from
+# the model's control voltage for 6.4 GHz and a phase error. A failure here leaves the whole deck to be
+# judged, and the bench still fails at its end.
+set settled_error {}
+if {[llength $parameters] && [catch {
     if {[dict exists $parameters trim_error]} {
         puts "the fit found no trim code ([dict get $parameters trim_error]); the model runs at code $fit::detector_code"
         dict set parameters trim_code $fit::detector_code
@@ -560,7 +645,7 @@ if {[catch {
         }
         set settle_vctrl [expr {$settle_vctrl + ($target - $settle_frequency) / [dict get $parameters kvco_lock_hz_per_v]}]
     }
-    lassign [place $settle_probe $settle_error] settle_delay settle_enable
+    lassign [place $settle_probe [expr {$held_zero + $settle_error}]] settle_delay settle_enable
     set settle_stop [expr {$settle_enable + ($settle_run + 0.5) * $ref_period}]
     set settle_file [finish [launch settling $settle_vctrl $settle_delay $settle_enable $settle_stop \
         [lrange $main_columns 0 5] [lrange $main_saves 0 6]]]
@@ -577,21 +662,19 @@ if {[catch {
         puts [format "settle_%s = %.3f" $name [dict get $settle_verdict $name]]
     }
     set final [expr {[dict get $settle_verdict phase_final_ps] * 1e-12}]
-    set settled_error [expr {$settle_error + $final - [lindex [edge_phases $settle_file $settle_enable $final] 0]}]
+    set settled_error [expr {$held_zero + $settle_error + $final - [lindex [edge_phases $settle_file $settle_enable $final] 0]}]
     puts [format "settled phase: %.2f ps after the crossing in the placement's terms" [expr {$settled_error * 1e12}]]
     puts [format "settle_model_error_pct = %.2f" [compare settling $settle_file $settle_enable $settle_verdict]]
 } message]} {
     set top azorel
     broken "settling run" $message
 }
+if {![llength $parameters]} {
+    broken "settling run" "not run, because the characterisation failed"
+}
 
-# Ten reference cycles on transistors alone, 3 ps from the settled phase
-if {$settled_error ne "" && [catch {
-    lassign [place $result [expr {$settled_error + $cycles_error}]] cycles_delay cycles_enable
-    set cycles_stop [expr {$cycles_enable + ($cycles_run + 1) * $ref_period}]
-    set cycles_file [finish [launch cycles $vctrl $cycles_delay $cycles_enable $cycles_stop \
-        [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}}] \
-        [concat [lrange $main_saves 0 5] v(xtop.vsp) v(xtop.vsn)]]]
+if {[llength $cycles_launched] && [catch {
+    set cycles_file [finish $cycles_launched]
     set lock [expr {[lindex [edge_phases $cycles_file $cycles_enable 0.0] 0] - $cycles_error}]
     set cycles [crossings::correction $cycles_file -cycles $cycles_run -expect 32 -osc 2 -ref 4 \
         -ref_threshold $edge_level -held 12 -held_delay $held_delay -start $cycles_enable -lock $lock \
@@ -605,9 +688,6 @@ if {$settled_error ne "" && [catch {
     }
 } message]} {
     broken "ten cycles" $message
-}
-if {$settled_error eq ""} {
-    broken "ten cycles" "not run, because the settling run gave no settled phase"
 }
 
 if {$corner ne "tt"} {

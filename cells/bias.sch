@@ -138,12 +138,12 @@ C {sg13g2_pr/rppd.sym} 1000 700 0 0 {name=R6 w=1e-6 l=3.68u model=rppd body=vss 
 T {vb_var 0.30 V} 1000 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 670 0 0 {name=l308 lab=vref_lo}
 C {lab_pin.sym} 1000 730 0 0 {name=l309 lab=vb_var}
-C {sg13g2_pr/rppd.sym} 1250 700 0 0 {name=R7 w=1e-6 l=2.89u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {vref_trim 0.26 V, matched to the trim replica} 1250 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1250 700 0 0 {name=R7 w=1e-6 l=7.73u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vref_trim 0.20 V: the replica reads about 0.6 of A/2, so trim_cmp flips at code 12 at tt} 1250 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1250 670 0 0 {name=l310 lab=vb_var}
 C {lab_pin.sym} 1250 730 0 0 {name=l311 lab=vref_trim}
-C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=R8 w=1e-6 l=20.29u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {trim_cmp flips at A*tau = 1.52 ns * vref_trim: tau = 0.89 ns for A = 0.44 V, code 15 of 31 at tt} 1500 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=R8 w=1e-6 l=15.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {R7 + R8 stay 23.18 um, so vb_var above holds 0.30 V} 1500 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 670 0 0 {name=l312 lab=vref_trim}
 C {lab_pin.sym} 1500 730 0 0 {name=l313 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 700 0 0 {name=M18 l=0.13u w=40u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -149,8 +149,9 @@ the last column names the key under which it waits in ``signoff/pending``.
        the detector's samples. The model, the two-run form and the faults in the same order pass 120 minutes.
      - blocker
      - The loop bench is listed first and launches the whole deck as its own ngspice process right after its
-       open-loop probes; the fit, the settling run and the ten cycles run beside it. The run is 80 reference
-       cycles, not 100. The detector walks the phase in 16 steps after 5 settling cycles.
+       open-loop probes; the fit, the settling run and the ten cycles run beside it. The run is 68 reference
+       cycles, not 100: the 25 ps step of the CI run on commit 6eedcac spread 1.4 ps over the 20 cycles ending
+       at 68. The detector walks the phase in 16 steps after 5 settling cycles.
      - Order in ``signoff/azorel.toml``; the CPU table in the README from the CI run
    * - DR-13
      - Static phase error 6.05 ps in the worst of ten mismatch samples against 5 ps.
@@ -163,15 +164,18 @@ the last column names the key under which it waits in ``signoff/pending``.
      - major
      - Buffer current, switch size, C_s and the g_m stage's input load traded together; attempts recorded in the
        isolation buffer's failure notes.
-     - ``detector`` bench, row ``sampled_swing`` at every corner; pending while missed
+     - ``detector`` bench, row ``sampled_swing`` at every corner; pending while missed. The trim's reach: the
+       fit's trim runs find codes 4, 12 and 20 of 31 at slow, tt and fast, inside the range but moving against
+       A (``doc/failures/gm-trim-replica-offset.md``)
    * - DR-15
      - The ladder's vref_win and vref_trim were placeholders, so win_out and trim_cmp meant nothing in the loop.
      - major
      - Real ladder taps for vref_win, vref_trim and the window edges vref_lo and vref_hi. Every loop verdict
        requires win_out in window.
      - ``pfd_cp`` bench rows ``pfd_window_low``, ``pfd_window_high``, ``pfd_window_hysteresis`` and
-       ``pfd_window_sense``; ``-window`` in the loop bench's three verdicts; the detector's printout of the
-       window and trim thresholds waits under ``bias_taps``
+       ``pfd_window_sense``; ``-window`` in the loop bench's three verdicts; the fit's trim and window runs at
+       every corner (``fit trim_code`` and ``fit window_v`` in the model and loop benches' logs, tests
+       ``trim-*`` and ``window-*``); the detector bench's own printout of them waits under ``bias_taps``
    * - DR-16
      - The osc bench loaded the isolation buffer with a capacitor, and pushing was not measured.
      - minor
@@ -198,8 +202,9 @@ the last column names the key under which it waits in ``signoff/pending``.
    * - DR-21
      - The ten-cycle run had no rule of its own and nothing measured a correction of the right sign.
      - major
-     - Start 3 ps from the settling run's settled phase; 32 cycles in each of ten, the phase moving toward the
-       settled phase by at least a third of the offset, win_out in window and no pump pulse.
+     - Start 3 ps from the settled phase, taken on transistors as the held sample's zero in the fit's detector
+       walk at the corner; 32 cycles in each of ten, the phase moving toward the settled phase by at least a
+       third of the offset, win_out in window and no pump pulse.
      - ``crossings::correction`` and its tests ``correction-*``; row ``lock_cycles``
    * - DR-24
      - The whole deck closed 6.2 mV (about 1.7 MHz) away from the probe's control voltage, so a frequency error
@@ -207,6 +212,9 @@ the last column names the key under which it waits in ``signoff/pending``.
      - major
      - The cause was the start: the tank's kick about 0.6 V stepped the bank, varactor and buffer bias nodes,
        which recovered over 60 ns. The kick is now about the settled common mode from a 60 ns first probe, and
-       the bench prints the initial frequency error and the final control voltage.
+       the bench prints the initial frequency error and the final control voltage. A second start effect, the
+       reference receiver's 15 ns AC coupling charging from 0 V, moved the sampling edge by tens of
+       picoseconds over the first cycles; every run after the first probe now starts the coupling capacitor at
+       its settled voltage, and every run is placed from the transistor detector's held zero.
      - ``loop`` bench figures ``initial_frequency_error_mhz`` and ``vctrl_final``; row ``lock_typical``;
-       ``doc/failures/loop-start-frequency.md``
+       ``doc/failures/loop-start-frequency.md``, ``doc/failures/loop-receiver-drift.md``

@@ -387,35 +387,18 @@ proc model::main {} {
         lappend decks [case_deck $folder $parameters [dict create title "cold start at $reference Hz" \
             f_ref $reference stop $model::cold_stop] 1]
     }
-    # The controller leaves reset with band 8 and takes the preset only at about 30 ns, so the mode case
-    # runs in band 8 with the reference that locks there at vmid, or at the nearest vctrl that the
-    # reference range allows. The first reference edge samples the second crossing at the model's
-    # settled phase.
-    set band 8
+    # The mode case starts in lock in the fitted band, at its control voltage for 6.4 GHz. The model sees
+    # the preset band and code from time zero (PRESET_OUTPUTS); the controller itself takes them about
+    # 30 ns after reset. The first reference edge samples the second crossing at the model's settled phase.
+    set band [dict get $parameters band]
     set code [dict get $parameters trim_code]
-    set mode_tuning [tuning $parameters]
-    set mode_frequency [expr {min(max([fit::band_frequency $mode_tuning $band 0.6], 32 * 195.5e6), 32 * 204.5e6)}]
-    set low 0.35
-    set high 0.85
-    set mode_case [expr {$mode_frequency >= [fit::band_frequency $mode_tuning $band $low]
-        && $mode_frequency <= [fit::band_frequency $mode_tuning $band $high]}]
-    if {!$mode_case} {
-        puts "mode change: band 8 cannot lock to any reference from 195.3 to 204.7 MHz inside the control window"
-        lappend missing "the mode change (no reference locks band 8)"
-    }
-    for {set i 0} {$i < 60} {incr i} {
-        set middle [expr {0.5 * ($low + $high)}]
-        if {[fit::band_frequency $mode_tuning $band $middle] < $mode_frequency} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set mode_vctrl [expr {0.5 * ($low + $high)}]
+    set mode_frequency $model::target
+    set mode_vctrl [dict get $parameters vctrl_lock_v]
+    set mode_case 1
     set mode_reference [expr {$mode_frequency / 32}]
     set options [dict create title "mode change in lock" f_ref $mode_reference stop $model::mode_stop vctrl $mode_vctrl \
         ref_delay [expr {(2 - 0.6) / $mode_frequency + $model::settled_phase - 50e-12}] \
-        preset [dict create PRESET_STATE 6 PRESET_BAND $band PRESET_TRIM $code PRESET_LOCK 1]]
+        preset [dict create PRESET_STATE 6 PRESET_BAND $band PRESET_TRIM $code PRESET_LOCK 1 PRESET_OUTPUTS 1]]
     set bus {}
     foreach write $model::mode_writes {
         lassign $write cycle value
@@ -456,8 +439,8 @@ proc model::main {} {
             lappend missing "the mode change (lock lost before the first write)"
             set mode_case 0
         } else {
-            puts [format "mode change: band 8 at %.3f V with a %.2f MHz reference, half rate on and off in lock,\
-                %d code moves and %d lock drops" $mode_vctrl [expr {$mode_reference / 1e6}] $moves $drops]
+            puts [format "mode change: band %d at %.3f V with a %.2f MHz reference, half rate on and off in lock,\
+                %d code moves and %d lock drops" $band $mode_vctrl [expr {$mode_reference / 1e6}] $moves $drops]
         }
     }
 

@@ -28,7 +28,21 @@ module azorel_ctrl_cosim (
 
     azorel_ctrl ctrl (.*);
 
-    assign d_out = {rdata, en, band, wcode, ss_en, fll_en, dz_lock, clamp, clr, half, lock, lol, cal_fail};
+    // With PRESET_OUTPUTS the band and trim code that the model sees are the preset's from time zero, not
+    // the reset values that the controller drives until its preset state is forced, so that a case can
+    // start in lock in any band. The event log keeps the controller's own codes.
+    logic [3:0] band_out;
+    logic [4:0] wcode_out;
+`ifdef PRESET_OUTPUTS
+    logic preset_held = 1'b1;
+    assign band_out  = preset_held ? `PRESET_BAND : band;
+    assign wcode_out = preset_held ? `PRESET_TRIM : wcode;
+`else
+    assign band_out  = band;
+    assign wcode_out = wcode;
+`endif
+
+    assign d_out = {rdata, en, band_out, wcode_out, ss_en, fll_en, dz_lock, clamp, clr, half, lock, lol, cal_fail};
 
     // start from a preset state, for cases that need no cold start
 `ifdef PRESET_STATE
@@ -71,6 +85,9 @@ module azorel_ctrl_cosim (
         release ctrl.losses;
         release ctrl.loss_timer;
         release ctrl.loss_timer_run;
+`endif
+`ifdef PRESET_OUTPUTS
+        preset_held = 1'b0;
 `endif
     end
 `endif

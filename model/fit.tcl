@@ -18,12 +18,20 @@ namespace eval fit {
     variable half_down 12.5e-9
     variable mode_stop 15.5e-9
 
-    # Detector walk: the reference period is longer than 5 ns by 1/8 of an oscillator period, so the
-    # sampling phase walks one cycle in 8 periods while the pulse-width code takes these values.
+    # Detector runs on a tank driven at 6.4 GHz, each after five settling periods: the held sample
+    # starts about 0.2 V off as the buffer and sampler biases settle behind the tank's start and loses a
+    # third of it a period, so two periods left 0.1 V (about 6 ps) and five leave under 0.03 V.
+    # The walk steps the sampling phase through one cycle in 8 periods at code 12 (A, g_m, the held
+    # sine's rising zero). The trim comparator is read where the loop locks, at that zero: first at
+    # the coarse codes, then at every code left between its last low and its first high. The window
+    # comparator is read over phases about that zero, 9 degrees apart out to 49.5 degrees either side,
+    # which reaches A/2 and the slow corner's threshold (about 43 degrees).
     variable detector_fosc 6.4e9
-    variable detector_settle 2
-    variable detector_codes {0 4 8 12 16 20 24 31}
+    variable detector_settle 5
+    variable detector_points 8
     variable detector_code 12
+    variable trim_codes {0 4 8 12 16 20 24 28 31}
+    variable window_degrees {-49.5 -40.5 -31.5 -22.5 -13.5 -4.5 4.5 13.5 22.5 31.5 40.5 49.5}
 
     # Dead-zone walks: dz_lock, first error, step a period, periods, and the side. D_acq is walked up and
     # D_lock down, so each pump direction is seen once. The ranges cover 50 to 130 ps and 210 to 450 ps
@@ -272,19 +280,22 @@ proc fit::sine {phases values} {
 }
 
 # One record a reference period: phase (rad), held (V), charge (C into vctrl), width and lead of the
-# pulse after the sample (s), code, trim (0/1), trim_difference (V, replica minus reference just before
-# the trim comparator decides) and inside (0/1, window comparator). Returns
+# pulse after the sample (s), code, delay of the sample after the reference edge (s), trim (0/1),
+# trim_difference (V, replica minus reference just before the trim comparator decides) and inside
+# (0/1, window comparator). From the walk at one code, returns
 #   a_v              held swing A, differential peak
 #   gm_s             g_m from charge = -g_m * held * width
-#   charge_per_rad   charge per radian at the held sine's rising zero crossing, at walk_code
-#   width_s          pulse width at walk_code
-#   width0_s width_step_s   pulse width at code 0 and per code step
-#   lead_s           pulse start after the sample
-proc fit::detector {records walk_code} {
+#   charge_per_rad   charge per radian at the held sine's rising zero crossing, where the loop locks
+#   width_s lead_s   pulse width, and pulse start after the sample
+#   held_shift_rad   sampling phase of that zero crossing
+#   held_zero_s      that zero crossing as the sample's time after the isolation buffer's rising crossing
+#                    (0 to one oscillator period), from after_buffer (s) in each record
+proc fit::detector {records} {
+    variable detector_fosc
     if {[llength $records] < 8} {
         fail SHORT "the detector walk has [llength $records] periods, too few to fit"
     }
-    set names {phase held charge width lead code}
+    set names {phase held charge width lead after_buffer}
     foreach name $names {
         set $name {}
     }
@@ -309,29 +320,51 @@ proc fit::detector {records walk_code} {
     }
     lassign [least_squares $rows $charge] slope charge_offset
     set gm [expr {-$slope}]
+    set walk_width [mean $width]
 
-    # pulse width against code
+    # Slope at the rising zero crossing of the held sine, where the loop locks: held = A (phase - shift)
+    set charge_per_rad [expr {-$gm * $amplitude * $walk_width}]
+
+    # the same zero on the isolation buffer's output, which the loop bench places its runs from
+    set pi [expr {acos(-1)}]
+    set buffer_sine [sine [lmap t $after_buffer {expr {2 * $pi * $detector_fosc * $t}}] $held]
+    set turns [expr {[dict get $buffer_sine shift] / (2 * $pi)}]
+    set held_zero [expr {($turns - floor($turns)) / $detector_fosc}]
+
+    return [dict create a_v $amplitude gm_s $gm charge_per_rad $charge_per_rad width_s $walk_width \
+        lead_s [mean $lead] charge_offset_c $charge_offset held_shift_rad [dict get $sine shift] \
+        held_zero_s $held_zero]
+}
+
+proc fit::mean {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# Pulse width against code over records of several codes: width0_s at code 0 and width_step_s a code
+proc fit::widths {records} {
     set rows {}
-    foreach c $code {
-        lappend rows [list 1.0 $c]
+    set width {}
+    foreach record $records {
+        foreach name {code width} {
+            if {![dict exists $record $name] || ![string is double -strict [dict get $record $name]]} {
+                fail GARBLED "detector record without a number for $name: $record"
+            }
+        }
+        lappend rows [list 1.0 [dict get $record code]]
+        lappend width [dict get $record width]
+    }
+    if {[llength [lsort -unique [lmap row $rows {lindex $row 1}]]] < 2} {
+        fail SHORT "the pulse width needs records at two codes at least"
     }
     lassign [least_squares $rows $width] width0 width_step
     if {$width_step <= 0} {
         fail SIGN "the pulse does not widen with the code ([format %.3g $width_step] s a step)"
     }
-    set walk_width [expr {$width0 + $width_step * $walk_code}]
-
-    # Slope at the rising zero crossing of the held sine, where the loop locks: held = A (phase - shift)
-    set charge_per_rad [expr {-$gm * $amplitude * $walk_width}]
-
-    set lead_sum 0.0
-    foreach value $lead {
-        set lead_sum [expr {$lead_sum + $value}]
-    }
-
-    return [dict create a_v $amplitude gm_s $gm charge_per_rad $charge_per_rad width_s $walk_width \
-        width_step_s $width_step width0_s $width0 lead_s [expr {$lead_sum / [llength $lead]}] \
-        charge_offset_c $charge_offset held_shift_rad [dict get $sine shift]]
+    return [dict create width0_s $width0 width_step_s $width_step]
 }
 
 # Window comparator threshold (V), the mean of the two sides, each between the largest held voltage
@@ -373,27 +406,21 @@ proc fit::window {records} {
     return [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]
 }
 
-# Pulse-width code where the code search ends: the lowest code at which the trim comparator is high.
-# Returns {code crossing}, the crossing being the code at which replica and reference charges are equal.
-proc fit::trim {records} {
-    set code {}
-    set trim {}
-    set trim_difference {}
+# Trim comparator over a code walk at one phase: low below its flip, high from it on. Returns
+# {below flip}, the highest code read low and the lowest read high.
+proc fit::trim_bracket {records} {
+    set order {}
     foreach record $records {
-        foreach name {code trim trim_difference} {
+        foreach name {code trim} {
             if {![dict exists $record $name] || ![string is double -strict [dict get $record $name]]} {
                 fail GARBLED "detector record without a number for $name: $record"
             }
-            lappend $name [dict get $record $name]
         }
+        lappend order [list [expr {int(round([dict get $record code]))}] [expr {[dict get $record trim] ? 1 : 0}]]
     }
-    # Trim comparator: low below its flip code, high from it on. The walk steps the code coarsely, so
-    # the crossing of the replica and reference charges, linear in the code, places the flip inside
-    # the bracket that the comparator gives.
-    set order [lsort -integer -index 0 [lmap c $code t $trim {list [expr {int(round($c))}] [expr {$t ? 1 : 0}]}]]
     set flip {}
     set below {}
-    foreach pair $order {
+    foreach pair [lsort -integer -index 0 $order] {
         lassign $pair c t
         if {$t && $flip eq ""} {
             set flip $c
@@ -404,27 +431,37 @@ proc fit::trim {records} {
         }
     }
     if {$flip eq ""} {
-        fail TRIM "the trim comparator stays low at every code up to [lindex $order end 0]"
+        fail TRIM "the trim comparator stays low at every code up to [lindex [lsort -integer -index 0 $order] end 0]"
     }
     if {$below eq ""} {
         fail TRIM "the trim comparator is high already at code $flip"
     }
-    set rows {}
-    foreach c $code {
-        lappend rows [list 1.0 $c]
+    return [list $below $flip]
+}
+
+# Pulse-width code where the code search ends: the lowest code at which the trim comparator is high,
+# once the walk has read the code below it. Returns {code crossing}, the crossing being the code at
+# which the line through the replica-minus-reference differences passes zero; the comparator's own
+# offset puts its flip away from that crossing, and the code search follows the comparator.
+proc fit::trim {records} {
+    lassign [trim_bracket $records] below flip
+    if {$flip - $below > 1} {
+        fail OPEN "the walk leaves the trim comparator's flip open between codes $below and $flip"
     }
-    lassign [least_squares $rows $trim_difference] difference0 difference_step
+    set rows {}
+    set difference {}
+    foreach record $records {
+        if {![dict exists $record trim_difference] || ![string is double -strict [dict get $record trim_difference]]} {
+            fail GARBLED "detector record without a number for trim_difference: $record"
+        }
+        lappend rows [list 1.0 [dict get $record code]]
+        lappend difference [dict get $record trim_difference]
+    }
+    lassign [least_squares $rows $difference] difference0 difference_step
     if {$difference_step <= 0} {
         fail SIGN "the replica charge does not grow with the code against the reference"
     }
-    set crossing [expr {-$difference0 / $difference_step}]
-    set trim_code [expr {int(ceil($crossing))}]
-    if {$trim_code <= $below || $trim_code > $flip} {
-        fail TRIM [format "the charges cross at code %.2f, outside the comparator's flip between %d and %d" \
-            $crossing $below $flip]
-    }
-
-    return [list $trim_code $crossing]
+    return [list $flip [expr {-$difference0 / $difference_step}]]
 }
 
 # Dead zone and pump current from walks of the phase error (divider edge after reference edge, s)
@@ -727,17 +764,20 @@ proc fit::first_after {times limit} {
     fail SHORT "no edge after [format %.4g $limit] s"
 }
 
-# Pulser, sampler, isobuf and g_m stage on a tank driven at 6.4 GHz, as in the detector bench
-proc fit::detector_deck {dir} {
+# Pulser, sampler, isobuf and g_m stage on a tank driven at 6.4 GHz, as in the detector bench. edges
+# are the reference's rising edges (s) and codes the pulse-width code of each period; the code changes
+# 3.5 ns after the edge before its period, once the trim comparator has decided and before the sample.
+proc fit::detector_deck {dir name edges codes} {
     variable detector_fosc
-    variable detector_settle
-    variable detector_codes
-    variable reference_period
-    set detector_points [llength $detector_codes]
-    set tref [expr {$reference_period + 1.0 / ($detector_points * $detector_fosc)}]
-    set delay 1e-9
-    set cycles [expr {$detector_settle + $detector_points}]
-    set stop [expr {$delay + ($cycles + 0.5) * $tref}]
+    if {[llength $edges] != [llength $codes] || [llength $edges] < 2} {
+        fail SHORT "a detector run needs a code for each of its reference edges"
+    }
+    set first [lindex $edges 0]
+    set stop [expr {[lindex $edges end] + 7.5e-9}]
+    set ref [list 0 0]
+    foreach edge $edges {
+        lappend ref $edge 0 [expr {$edge + 100e-12}] 1.6 [expr {$edge + 2.5e-9}] 1.6 [expr {$edge + 2.6e-9}] 0
+    }
     set lines [list "vsup vdd 0 {vdd}" "ven en 0 {vdd}" \
         "xbias en ib_vco ib_iso ib_gm ib_div2 ib_pfd ib_out vmid vb_var vref_win vref_trim vref_lo vref_hi vdd 0 bias" \
         "rib_vco ib_vco 0 12k" "rib_div2 ib_div2 0 12k" "rib_pfd ib_pfd 0 12k" "rib_out ib_out 0 12k" \
@@ -748,19 +788,16 @@ proc fit::detector_deck {dir} {
         "rtankp tankp tankcm 220" "rtankn tankn tankcm 220" \
         "ltankp tankp tankcm 0.5n" "ltankn tankn tankcm 0.5n" \
         "ctankp tankp 0 1.19p" "ctankn tankn 0 1.19p" "cw_tankp tankp 0 9f" "cw_tankn tankn 0 9f" \
-        "vref ref_pulse 0 pulse(0 1.6 $delay 100p 100p [expr {$tref / 2 - 100e-12}] $tref)" \
-        "vref_start ref_source ref_pulse pwl(0 0.8 [expr {$delay - 0.3e-9}] 0.8 [expr {$delay - 0.2e-9}] 0)" \
+        "vref ref_pulse 0 pwl([join $ref])" \
+        "vref_start ref_source ref_pulse pwl(0 0.8 [expr {$first - 0.3e-9}] 0.8 [expr {$first - 0.2e-9}] 0)" \
         "rref ref_source ref_in 50" "cw_ref ref_in 0 15f"]
-
-    # The code changes 3.5 ns after each reference edge, once the trim comparator has decided and
-    # before the next sample.
     foreach bit {4 3 2 1 0} {
-        set value [expr {([lindex $detector_codes 0] >> $bit) & 1}]
+        set value [expr {([lindex $codes 0] >> $bit) & 1}]
         set points [list 0 [level $value]]
-        for {set k 1} {$k < $detector_points} {incr k} {
-            set new [expr {([lindex $detector_codes $k] >> $bit) & 1}]
+        for {set k 1} {$k < [llength $codes]} {incr k} {
+            set new [expr {([lindex $codes $k] >> $bit) & 1}]
             if {$new != $value} {
-                set time [expr {$delay + ($detector_settle + $k - 1) * $tref + 3.5e-9}]
+                set time [expr {[lindex $edges [expr {$k - 1}]] + 3.5e-9}]
                 lappend points $time [level $value] [expr {$time + 50e-12}] [level $new]
                 set value $new
             }
@@ -777,28 +814,62 @@ proc fit::detector_deck {dir} {
         "xgm vsp vsn pul clk_s vctrl ib_gm vref_win vref_trim win_out trim_cmp vdd 0 gm" \
         "cw_win_out win_out 0 30f" "cw_trim_cmp trim_cmp 0 30f" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save v(vsp) v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl) v(xgm.crep) v(xgm.cref)" \
+        "save v(vsp) v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl) v(xgm.crep) v(xgm.cref) v(bufp) v(bufn)" \
         "tran 3p $stop 0 3p" \
-        "wrdata [file join $dir detector.data] v(vsp)-v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl)\
-            v(xgm.crep)-v(xgm.cref)" \
+        "wrdata [file join $dir $name.data] v(vsp)-v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl)\
+            v(xgm.crep)-v(xgm.cref) v(bufp)-v(bufn)" \
         "rusage all" ".endc"
-    return [write_deck [file join $dir detector.sp] "fit: detector walk" $lines]
+    return [write_deck [file join $dir $name.sp] "fit: detector, $name" $lines]
 }
 
-proc fit::detector_measure {dir} {
+# Reference edges of the walk: the period is longer than 5 ns by 1/points of an oscillator period
+proc fit::walk_edges {} {
     variable detector_fosc
     variable detector_settle
-    variable detector_codes
-    set detector_points [llength $detector_codes]
+    variable detector_points
+    variable reference_period
+    set period [expr {$reference_period + 1.0 / ($detector_points * $detector_fosc)}]
+    set edges {}
+    for {set k 0} {$k < $detector_settle + $detector_points} {incr k} {
+        lappend edges [expr {1e-9 + $k * $period}]
+    }
+    return $edges
+}
+
+# Reference edges 5 ns apart that put the sample at the phase (rad) plus each offset (rad), after the
+# settling periods at the first offset. delay is the sample's mean time after its reference edge.
+proc fit::phase_edges {phase delay offsets} {
+    variable detector_fosc
+    variable detector_settle
+    variable reference_period
+    set pi [expr {acos(-1)}]
+    set cycle [expr {1.0 / $detector_fosc}]
+    set turns [expr {$detector_fosc * (1e-9 + $delay) - $phase / (2 * $pi)}]
+    set base [expr {1e-9 + (ceil($turns) - $turns) * $cycle}]
+    set edges {}
+    set all [concat [lrepeat $detector_settle [lindex $offsets 0]] $offsets]
+    set k 0
+    foreach offset $all {
+        lappend edges [expr {$base + $k * $reference_period + $offset / (2 * $pi) * $cycle}]
+        incr k
+    }
+    return $edges
+}
+
+# One record a period after the settling ones, from the run's wrdata (see fit::detector)
+proc fit::detector_measure {dir name edges codes} {
+    variable detector_fosc
+    variable detector_settle
     set vdd $::env(SIGNOFF_VDD)
-    set data [crossings::read_wrdata [file join $dir detector.data] {2 3 4 5 6 7 8}]
+    set data [crossings::read_wrdata [file join $dir $name.data] {2 3 4 5 6 7 8 9}]
     set times [dict get $data time]
+    set buffer [crossings::edges $times [dict get $data 9] 0.0]
     set rises [crossings::edges $times [dict get $data 3] [expr {$vdd / 2}]]
     set falls [crossings::edges $times [dict get $data 3] [expr {$vdd / 2}] fall]
     set samples [crossings::edges $times [dict get $data 4] [expr {$vdd / 2}] fall]
     set clock_rises [crossings::edges $times [dict get $data 4] [expr {$vdd / 2}]]
-    if {[llength $rises] < $detector_settle + $detector_points} {
-        fail SHORT "the pulser made [llength $rises] pulses in the detector walk"
+    if {[llength $rises] < [llength $edges]} {
+        fail SHORT "the pulser made [llength $rises] pulses for [llength $edges] reference edges in $name"
     }
 
     # charge by the trapezoid rule between the samples
@@ -815,13 +886,13 @@ proc fit::detector_measure {dir} {
     }
 
     set records {}
-    for {set k 0} {$k < $detector_points} {incr k} {
-        set rise [lindex $rises [expr {$detector_settle + $k}]]
+    for {set k $detector_settle} {$k < [llength $edges]} {incr k} {
+        set rise [lindex $rises $k]
         set index [lsearch -sorted -real -bisect $falls $rise]
         set fall [lindex $falls [expr {$index + 1}]]
         set sample [lindex $samples [lsearch -sorted -real -bisect $samples $rise]]
         if {$fall eq "" || $sample eq "" || $rise - $sample > 1e-9} {
-            fail SHORT "period $k of the detector walk has no sampling edge or no pulse end"
+            fail SHORT "period $k of $name has no sampling edge or no pulse end"
         }
         set next [expr {$rise + 4.5e-9}]
         set turns [expr {$detector_fosc * $sample}]
@@ -829,7 +900,9 @@ proc fit::detector_measure {dir} {
             phase [expr {2 * acos(-1) * ($turns - floor($turns))}] \
             held [crossings::value_at $times [dict get $data 2] [expr {$fall - 20e-12}]] \
             charge [expr {[crossings::value_at $times $charge $next] - [crossings::value_at $times $charge [expr {$rise - 0.3e-9}]]}] \
-            width [expr {$fall - $rise}] lead [expr {$rise - $sample}] code [lindex $detector_codes $k] \
+            width [expr {$fall - $rise}] lead [expr {$rise - $sample}] code [lindex $codes $k] \
+            delay [expr {$sample - [lindex $edges $k]}] \
+            after_buffer [expr {$sample - [lindex $buffer [expr {[lsearch -sorted -real -bisect $buffer $sample]}]]}] \
             trim_difference [crossings::value_at $times [dict get $data 8] [expr {[first_after $clock_rises $fall] - 10e-12}]] \
             trim [expr {[crossings::value_at $times [dict get $data 6] $next] > $vdd / 2}] \
             inside [expr {[crossings::value_at $times [dict get $data 5] $next] > $vdd / 2}]]
@@ -927,9 +1000,12 @@ proc fit::filter_measure {dir} {
 #   kvco_low_hz_per_v kvco_high_hz_per_v kvco_lock_hz_per_v   its gain at 0.35 and 0.85 V and at lock
 #   mode_shift_hz            frequency in half-rate mode minus full rate
 #   div2_delay_s divider_phase_s   tank crossing to the half-rate clock, and to div_out modulo a tank cycle
-#   a_v gm_s width_s width_step_s width0_s lead_s charge_per_rad   detector (fit::detector)
+#   a_v gm_s width_s lead_s charge_per_rad held_shift_rad   detector walk at code 12 (fit::detector)
+#   width0_s width_step_s    pulse width against code over the trim codes (fit::widths)
+#   sample_delay_s           sampling edge after the reference edge
 #   window_v, or window_error    window comparator threshold (fit::window), or why there is none
-#   trim_code trim_crossing, or trim_error   where the code search ends (fit::trim), or why it fails
+#   trim_code trim_crossing, or trim_error   where the code search ends (fit::trim) at the held zero,
+#                            or why it fails
 #   d_acq_s d_lock_s i_cp_a  dead zones and pump current
 #   r_ohm c1_f c2_f          loop filter
 #   cpu_s                    analysis time of the decks
@@ -938,6 +1014,9 @@ proc fit::characterise {dir} {
     variable cpu_seconds
     variable zone_walks
     variable detector_code
+    variable detector_settle
+    variable trim_codes
+    variable window_degrees
     variable window_low
     variable window_high
     variable zone_min_charge
@@ -949,8 +1028,11 @@ proc fit::characterise {dir} {
     file mkdir $dir
     set cpu_seconds 0.0
 
-    # longest first
-    set decks [list [detector_deck $dir]]
+    # The detector's runs come in three steps, each placed by the one before; the oscillator, dead-zone
+    # and filter runs go beside the first.
+    set walk_edges [walk_edges]
+    set walk_codes [lrepeat [llength $walk_edges] $detector_code]
+    set decks [list [detector_deck $dir walk $walk_edges $walk_codes]]
     foreach code $bands {
         lappend decks [osc_deck $dir $code]
     }
@@ -959,6 +1041,44 @@ proc fit::characterise {dir} {
     }
     lappend decks [filter_deck $dir]
     run_decks $decks
+
+    # the walk, and the phase where the loop locks
+    set walk [detector_measure $dir walk $walk_edges $walk_codes]
+    set detector [detector $walk]
+    set delay [mean [lmap record $walk {dict get $record delay}]]
+    set zero [dict get $detector held_shift_rad]
+
+    # coarse trim codes at that phase, and the window comparator over phases about it
+    set pi [expr {acos(-1)}]
+    set coarse_edges [phase_edges $zero $delay [lrepeat [llength $trim_codes] 0.0]]
+    set coarse_codes [concat [lrepeat $detector_settle [lindex $trim_codes 0]] $trim_codes]
+    set offsets [lmap degrees $window_degrees {expr {$degrees * $pi / 180}}]
+    set window_edges [phase_edges $zero $delay $offsets]
+    set window_codes [lrepeat [llength $window_edges] $detector_code]
+    run_decks [list [detector_deck $dir trim_coarse $coarse_edges $coarse_codes] \
+        [detector_deck $dir window $window_edges $window_codes]]
+    set trim_records [detector_measure $dir trim_coarse $coarse_edges $coarse_codes]
+    # The window comparator's flip moves by about 0.01 V with what went before it, so its threshold comes
+    # from this one walk, not from it and the coarse walk together.
+    set window_records [detector_measure $dir window $window_edges $window_codes]
+
+    # every code between the coarse walk's last low and first high
+    set bracket_error {}
+    if {[catch {trim_bracket $trim_records} bracket options]} {
+        if {[lindex [dict get $options -errorcode] 1] ne "TRIM"} {
+            return -options $options $bracket
+        }
+        set bracket_error $bracket
+    } elseif {[lindex $bracket 1] - [lindex $bracket 0] > 1} {
+        set fine_codes {}
+        for {set code [expr {[lindex $bracket 0] + 1}]} {$code < [lindex $bracket 1]} {incr code} {
+            lappend fine_codes $code
+        }
+        set fine_edges [phase_edges $zero $delay [lrepeat [llength $fine_codes] 0.0]]
+        set fine_codes [concat [lrepeat $detector_settle [lindex $fine_codes 0]] $fine_codes]
+        run_decks [list [detector_deck $dir trim_fine $fine_edges $fine_codes]]
+        set trim_records [concat $trim_records [detector_measure $dir trim_fine $fine_edges $fine_codes]]
+    }
 
     set result [dict create]
     set points [dict create]
@@ -985,14 +1105,17 @@ proc fit::characterise {dir} {
     dict set result kvco_high_hz_per_v [band_gain $tuning $band $window_high]
     dict set result kvco_lock_hz_per_v [band_gain $tuning $band $vctrl]
 
-    set records [detector_measure $dir]
-    dict for {name value} [detector $records $detector_code] {
+    dict for {name value} $detector {
         dict set result $name $value
     }
+    dict for {name value} [widths $trim_records] {
+        dict set result $name $value
+    }
+    dict set result sample_delay_s $delay
 
     # A comparator that never changes state leaves its key out and says why, so that the caller can
     # report it and fail after printing what the rest of the fit gives.
-    if {[catch {window $records} value options]} {
+    if {[catch {window $window_records} value options]} {
         if {[lindex [dict get $options -errorcode] 1] ne "WINDOW"} {
             return -options $options $value
         }
@@ -1000,8 +1123,10 @@ proc fit::characterise {dir} {
     } else {
         dict set result window_v $value
     }
-    if {[catch {trim $records} value options]} {
-        if {[lindex [dict get $options -errorcode] 1] ni {TRIM SIGN}} {
+    if {$bracket_error ne ""} {
+        dict set result trim_error $bracket_error
+    } elseif {[catch {trim $trim_records} value options]} {
+        if {[lindex [dict get $options -errorcode] 1] ni {TRIM SIGN OPEN}} {
             return -options $options $value
         }
         dict set result trim_error $value

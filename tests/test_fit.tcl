@@ -139,40 +139,56 @@ proc detector_records {args} {
         set phase [expr {2 * acos(-1) * $k / $points}]
         set held [expr {$amplitude * sin($phase - $shift)}]
         set width [expr {0.25e-9 + 40e-12 * $code}]
+        set after [expr {($phase / (2 * acos(-1)) + 0.25) / 6.4e9}]
+        set after [expr {$after - floor($after * 6.4e9) / 6.4e9}]
         lappend records [dict create phase $phase held $held charge [expr {$sign * $gm * $held * $width}] \
-            width $width lead 100e-12 code $code trim [expr {$code > $flip}] \
+            after_buffer $after width $width lead 100e-12 code $code trim [expr {$code > $flip}] \
             trim_difference [expr {1e-3 * ($code - $flip)}] inside [expr {abs($held) < $window}]]
     }
     return $records
 }
 
-test detector-known {A, g_m, charge per radian at code 12, pulse widths and lead} -body {
-    set result [fit::detector [detector_records] 12]
+test detector-known {A, g_m, charge per radian at the mean width, lead and the held zero} -body {
+    set result [fit::detector [detector_records]]
+    set width [fit::mean [lmap record [detector_records] {dict get $record width}]]
     list [near [dict get $result a_v] 0.4 1e-6] [near [dict get $result gm_s] 60e-6 1e-9] \
-        [near [dict get $result charge_per_rad] [expr {-60e-6 * 0.4 * 0.73e-9}] 1e-18] \
-        [near [dict get $result width_step_s] 40e-12 1e-15] [near [dict get $result lead_s] 100e-12 1e-15] \
-        [near [dict get $result held_shift_rad] 0.3 1e-6]
+        [near [dict get $result charge_per_rad] [expr {-60e-6 * 0.4 * $width}] 1e-18] \
+        [near [dict get $result lead_s] 100e-12 1e-15] [near [dict get $result held_shift_rad] 0.3 1e-6] \
+        [near [dict get $result held_zero_s] [expr {(0.3 / (2 * acos(-1)) + 0.25) / 6.4e9}] 1e-16]
 } -result {1 1 1 1 1 1}
 
+test widths-known {0.25 ns and 40 ps a code from the records' widths} -body {
+    set result [fit::widths [detector_records]]
+    list [near [dict get $result width0_s] 0.25e-9 1e-15] [near [dict get $result width_step_s] 40e-12 1e-15]
+} -result {1 1}
+
+test widths-one-code {records at one code cannot give the width's slope} -body {
+    error_code {fit::widths [lmap record [detector_records] {dict set record code 12}]}
+} -result {FIT SHORT}
+
+test widths-swapped {a pulse that narrows with the code fails} -body {
+    error_code {fit::widths [lmap record [detector_records] {dict set record code [expr {31 - [dict get $record code]}]}]}
+} -result {FIT SIGN}
+
 test detector-swapped-sign {charge into vctrl for a positive held voltage gives a negative g_m} -body {
-    set result [fit::detector [detector_records sign 1] 12]
+    set result [fit::detector [detector_records sign 1]]
     list [expr {[dict get $result gm_s] < 0}] [expr {[dict get $result charge_per_rad] > 0}]
 } -result {1 1}
 
 test detector-double-gm {twice the g_m reads as twice the charge per radian} -body {
-    set single [dict get [fit::detector [detector_records] 12] charge_per_rad]
-    set double [dict get [fit::detector [detector_records gm 120e-6] 12] charge_per_rad]
+    set single [dict get [fit::detector [detector_records]] charge_per_rad]
+    set double [dict get [fit::detector [detector_records gm 120e-6]] charge_per_rad]
     near [expr {$double / $single}] 2.0 1e-6
 } -result 1
 
 test detector-garbled {a record without its held voltage fails} -body {
     set records [detector_records]
     lset records 3 [dict remove [lindex $records 3] held]
-    error_code {fit::detector $records 12}
+    error_code {fit::detector $records}
 } -result {FIT GARBLED}
 
 test detector-short {four periods are too few} -body {
-    error_code {fit::detector [lrange [detector_records] 0 3] 12}
+    error_code {fit::detector [lrange [detector_records] 0 3]}
 } -result {FIT SHORT}
 
 test window-known {window threshold of 0.2 V from a walk of 32 points} -body {
@@ -187,25 +203,59 @@ test window-stuck {a window comparator that never says inside fails} -body {
     error_code {fit::window [detector_records window 0]}
 } -result {FIT WINDOW}
 
-test trim-known {the search ends at code 14 for charges equal at code 13.4} -body {
-    lassign [fit::trim [detector_records]] code crossing
+test trim-known {the search ends at code 14 for a comparator flipping at 13.4, every code walked} -body {
+    lassign [fit::trim [detector_records points 32]] code crossing
     list $code [near $crossing 13.4 1e-6]
 } -result {14 1}
 
+test trim-offset {a comparator flipping at 20.6 ends the search at code 21 whatever the charges say} -body {
+    set records [lmap record [detector_records points 32] {
+        dict set record trim [expr {[dict get $record code] > 20.6}]
+    }]
+    lassign [fit::trim $records] code crossing
+    list $code [near $crossing 13.4 1e-6]
+} -result {21 1}
+
+test trim-bracket {the coarse walk of 8 codes brackets a flip at 13.4 between codes 12 and 16} -body {
+    fit::trim_bracket [detector_records]
+} -result {12 16}
+
+test trim-open {a coarse walk alone leaves the code open} -body {
+    error_code {fit::trim [detector_records]}
+} -result {FIT OPEN}
+
 test trim-stuck {a trim comparator low at every code fails} -body {
-    error_code {fit::trim [detector_records flip 40]}
+    error_code {fit::trim [detector_records flip 40 points 32]}
 } -result {FIT TRIM}
 
 test trim-high {a trim comparator high already at the lowest code fails} -body {
-    error_code {fit::trim [detector_records flip -1]}
+    error_code {fit::trim [detector_records flip -1 points 32]}
+} -result {FIT TRIM}
+
+test trim-falls-again {a comparator that falls again above its flip fails} -body {
+    set records [lmap record [detector_records points 32] {
+        if {[dict get $record code] == 20} {dict set record trim 0}
+        set record
+    }]
+    error_code {fit::trim_bracket $records}
 } -result {FIT TRIM}
 
 test trim-swapped {a replica charge that falls with the code fails} -body {
-    set records [lmap record [detector_records] {
+    set records [lmap record [detector_records points 32] {
         dict set record trim_difference [expr {-[dict get $record trim_difference]}]
     }]
     error_code {fit::trim $records}
 } -result {FIT SIGN}
+
+test phase_edges-place {edges 5 ns apart put the sample 50 ps after each at 1.0 rad plus its offset} -body {
+    set edges [fit::phase_edges 1.0 50e-12 {0.0 0.5}]
+    set phases [lmap edge $edges {
+        set turns [expr {6.4e9 * ($edge + 50e-12)}]
+        expr {2 * acos(-1) * ($turns - floor($turns))}
+    }]
+    list [expr {[llength $edges] - $fit::detector_settle}] [near [lindex $phases 0] 1.0 1e-6] [near [lindex $phases end] 1.5 1e-6] \
+        [near [expr {[lindex $edges 2] - [lindex $edges 1]}] 5e-9 1e-15]
+} -result {2 1 1 1}
 
 # dead zone
 

@@ -106,11 +106,13 @@ Odd columns hold the time. The sampling phase is the reference edge (rising thro
 | Deck | Blocks | What is fitted |
 |---|---|---|
 | osc_0, osc_7, osc_15 | vco with coil, wire loads, isobuf into 220 fF, div2 into div16, outbuf | one frequency a cycle over a 5 ns ramp of vctrl from 0.35 to 0.85 V, fitted to the form above over all three bands; band 7 also gives the mode shift (half on and off at 0.85 V), the delay of div2, and the time from a tank crossing to div_out modulo a tank cycle (the divider's count decides which crossing an edge follows) |
-| detector | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz, as in the detector bench | 8 periods with the sampling phase walking one cycle and the pulse-width code 0 to 31: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the pulse width against code, the window threshold and the trim code |
+| detector walk | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz, as in the detector bench, five settling periods first | 8 periods with the sampling phase walking one cycle at code 12: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the held zero on the isolation buffer's output (where the loop bench places its runs) |
+| trim | the same, reference period exactly 5 ns with the sample at the held zero | codes 0, 4, …, 28, 31, then every code between the last low and first high of trim_cmp: the trim code and the pulse width against code |
+| window | the same, at code 12 | twelve sampling phases 9 degrees apart about the held zero: the window threshold |
 | acq, lock | pfd_cp with the filter held at 0.6 V | the divider's edge walked 10 ps (D_acq, upward) and 20 ps (D_lock, downward) a period: the zone where the charge first passes 2 fC, and the pump current from the slope beyond it |
 | filter | lpf | R, C1 and C2 from the admittance at 1 kHz and 100 MHz |
 
-The detector's charge per radian at the lock point is g_m·A·τ, and the model's g_m is scaled so that the pulser model's own width law (0.25 ns + 1.25 ns·code/31) gives the same charge at the trim code. The trim code is where the search ends, the lowest code at which trim_cmp is high, placed between the walk's codes by the crossing of the replica and reference charges. A comparator that never changes state leaves its value out (`window_error`, `trim_error`), and the model bench then fails after printing the rest.
+The detector's charge per radian at the lock point is g_m·A·τ, and the model's g_m is scaled so that the pulser model's own width law (0.25 ns + 1.25 ns·code/31) gives the same charge at the trim code. The trim code is where the search ends, the lowest code at which trim_cmp is high with the sample at the held zero, where the loop reads it; the crossing of the replica and reference charges is printed beside it and differs by the comparator's offset. A comparator that never changes state leaves its value out (`window_error`, `trim_error`), and the model bench then fails after printing the rest.
 
 ## Model bench
 
@@ -123,26 +125,33 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
   with Z(s) the filter (C2 plus 45 fF of wire) and t_d the pulse's lead plus half its width. The worst bandwidth is the one nearest a limit of 3 to 8 MHz, and the worst margin the smaller.
 - A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step.
 - `lock_us`: cold starts through the controller (d_cosim) with the reference at 195.3 and 204.7 MHz, from reset release to the lock flag, each stopped at lock or at 21 µs. Every start begins at the register default band 8.
-- `mode_code_changes` and `mode_lock_drops`: from a preset lock, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied.
+- `mode_code_changes` and `mode_lock_drops`: from a preset lock in the fitted band at its control voltage for 6.4 GHz, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied. The model sees the preset band and code from time zero (the wrapper's `PRESET_OUTPUTS`), while the controller takes its preset state about 30 ns after reset.
 
 `model::phase_step_response DIR PARAMETERS START` gives the behavioural loop's phase at each reference edge for a start (vctrl, vfilter and phase_error, the sampling phase at the first edge), for the loop bench to compare with transistor runs.
 
 ## Results
 
-Figures from `signoff sim signoff/azorel.toml model` on the schematic, one run a corner. No corner gives `bw_mhz`, `pm_deg`, `lock_us` or the mode figures yet: the transistor trim and window comparators never change state (`doc/failures/model-trim-window-comparators.md`), and the pulser model's second pulse stops the cold start and the mode case (`doc/failures/model-pulser-second-pulse.md`). The loop at the walk's code 12 stands in as a diagnostic.
+Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic, one run a corner on
+2026-12-20, beside the loop benches at the three corners (so the CPU times read high). Every corner prints its
+five figures from parameters fitted in the same run.
 
 | Fitted at the corner | tt | slow | fast |
 |---|---|---|---|
 | band that holds 6.4 GHz, its vctrl | 6, 0.509 V | 5, 0.475 V | 7, 0.635 V |
 | K_VCO at 0.35 / lock / 0.85 V | 160 / 246 / 161 MHz/V | 192 / 229 / 117 MHz/V | 93 / 286 / 220 MHz/V |
 | mode shift (half rate minus full rate) | 0.38 MHz | 0.24 MHz | 0.70 MHz |
-| A, g_m | 0.437 V, 58.2 µS | 0.331 V, 55.6 µS | 0.501 V, 63.2 µS |
-| D_acq, D_lock, pump | 74 ps, 320 ps, 0.66 mA | 102 ps, 421 ps, 0.77 mA | 60 ps, 241 ps, 0.66 mA |
+| A, g_m | 0.439 V, 59.4 µS | 0.331 V, 53.3 µS | 0.499 V, 65.2 µS |
+| trim code (charges equal at), window threshold | 12 (22.9), 0.167 V | 4 (12.3), 0.170 V | 20 (31.9), 0.156 V |
+| D_acq, D_lock, pump | 72 ps, 321 ps, 0.66 mA | 101 ps, 421 ps, 0.77 mA | 59 ps, 241 ps, 0.67 mA |
 | R, C1, C2 | 3.29 kΩ, 60.1 pF, 3.00 pF | 3.69 kΩ, 66.2 pF, 3.30 pF | 2.94 kΩ, 54.1 pF, 2.70 pF |
-| loop at code 12, 0.35 / 0.85 V | 3.01 / 3.02 MHz, 61.3 / 61.4° | 3.55 / 2.26 MHz, 64.2 / 60.3° | 1.88 / 3.64 MHz, 47.8 / 61.0° |
-| phase-step check against the linear loop | 1.2 % | 3.0 % | 0.9 % |
-| cold starts (195.3 / 204.7 MHz) | CALFAIL at 9.0 / 6.8 µs | CALFAIL at 10.7 / 10.1 µs | CALFAIL at 10.2 / 9.4 µs |
-| fit CPU | 292 s | 293 s | 381 s |
-| bench CPU | 19.0 min | 24.4 min | 24.4 min |
+| `bw_mhz`, `pm_deg` (worst window edge) | 3.08 MHz, 61.6° (0.35 V) | 1.41 MHz, 51.4° (0.85 V) | 2.46 MHz, 54.2° (0.35 V) |
+| phase-step check against the linear loop | 3.6 % | 5.2 % | 3.6 % |
+| cold starts, 195.3 / 204.7 MHz (`lock_us` the longer) | 11.68 / 9.35 µs | 12.99 / 11.34 µs | 11.43 / 11.82 µs |
+| mode change: codes moved, lock drops | 0, 0 (band 6) | 0, 0 (band 5) | 0, 0 (band 7) |
+| fit CPU | 888 s | 764 s | 899 s |
+| bench CPU (`cpu_s`) | 31.4 min | 27.7 min | 33.8 min |
 
-K_VCO at the ends of the window is well below the plan's 225 MHz/V (the fit has it peak near the middle), so at code 12 the bandwidth sits at or under the specification's 3 MHz. At tt the bench took 19.0 CPU minutes (fit 292 s, phase step 58 s, cold starts 389 and 296 s, mode case 107 s) and at fast 24.4 (fit 381 s, phase step 48 s, cold starts 479 and 446 s, mode case 107 s), against 20. A cold start that runs on to lock costs more (see the failure note on the case cost). At slow (fit 293 s, phase step 56 s, cold starts 562 and 550 s) no reference from 195.3 to 204.7 MHz locks band 8 inside the window, so the mode case, which must start in the band the controller leaves reset with, does not run there.
+The trim codes move against A over the corners (`doc/failures/gm-trim-replica-offset.md`), and K_VCO at the ends
+of the window is well below the plan's 225 MHz/V, so the bandwidth misses 3 MHz at slow and fast. The bench is
+over its 20 CPU minutes a corner: the fit's detector runs now come in three steps after five settling periods
+each, and a cold start that runs to lock costs 8 to 10 minutes (`doc/failures/model-case-cost.md`).

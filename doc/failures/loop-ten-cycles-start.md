@@ -18,3 +18,16 @@ verdict.
 
 The row `lock_cycles` stays pending. The next attempt places the ten cycles from a short transistor run
 that finds where the held sample crosses zero, rather than from the settling run's phase.
+
+## Attempts
+
+| Attempt | Placement | Result (loop bench, schematic) |
+|---|---|---|
+| 1 | 3 ps from the settling run's settled phase, carried over in the placement's terms | share -1.34 (tt), -2.85 (slow), -0.42 (fast); win_out left the window at the start (commit 7114cf1) |
+| 2 | 3 ps from the held zero of the transistor detector, read by the fit's walk on the isolation buffer's output; the receiver's coupling capacitor started at its settled voltage (`loop-receiver-drift.md`) | fast locked by its rule (moved 3.37 ps of 3, share 1.12); tt share 0.115 and slow -0.26; 32 cycles in each, no pump pulse and no window drop at every corner (`signoff sim signoff/azorel.toml loop --corner C` on 2026-12-20, before this note was committed) |
+
+In attempt 2 the phase first moves away from the held zero for three to five cycles (by 1.0 ps at tt and 1.2 ps at
+slow) and then turns toward it. The probes' frequency still falls by 0.27 to 0.30 MHz from the first half of
+their window to the second at every corner, which alone walks the phase by about 0.2 ps a reference cycle, so
+the control voltage chosen from the probe's mean frequency leaves a frequency error when the ten cycles close.
+The next attempt takes the frequency from the end of a longer probe window.
