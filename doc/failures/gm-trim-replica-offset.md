@@ -23,3 +23,15 @@ Next step: the two followers at the same current density (the baseline follower 
 the peak follower's hold capacitor larger so that it can run at the baseline's current), weighed against the
 gate load on vsp and vsn, then the fit's trim runs at the three corners again. Until then `loop_bandwidth` is
 not met at slow and fast, and the loop bench's two-run form runs at the codes the fit gives.
+
+## Attempts
+
+| Attempt | Change | Replica minus reference, slope a code at slow / tt / fast | Result |
+|---|---|---|---|
+| 0 | as drawn: peak follower 1 µA, baseline follower 20 µA | 0.237 / 0.254 / 0.281 mV | slope nearly flat over the corners; the intercept carries the offset, so the code falls where A falls |
+| 1 | both followers' sinks 2 µm / 0.5 µm, about 10 µA each | 0.077 / 0.124 / 0.165 mV | the replica now grows with A, and A·τ at the codes it would give spreads ±18 % instead of a factor 3.5; but the peak droops about 50 mV over the hold at 10 µA, the replica reads a third of what it did, and vref_trim would have to fall to about 0.05 V to bring the codes into range |
+
+Attempt 1 ran as the fit's detector runs on a copy of the corner's netlist with the two sink sizes changed
+(scratch runs of `fit::characterise` on 2026-12-20, schematic); it is not in the cell, because the loop has not
+run with it. The next attempt keeps the followers equal and restores the replica's swing with a larger hold
+capacitor (about four times CPK) so that the droop stays under 15 mV.
