@@ -414,6 +414,15 @@ proc probe {name vctrl stop from} {
     return $result
 }
 
+# At typical the fit starts now as its own process (model/fit_run.tcl), beside the probes and the whole
+# deck, and the ten cycles and the settling run wait for it
+if {$corner eq "tt"} {
+    set fit_result [file join $dir fit.result]
+    file delete -force $fit_result
+    set fit_run [open |[list tclsh [file join $root model fit_run.tcl] [file join $dir fit] $fit_result \
+        >& [file join $dir fit.log]] w]
+}
+
 # The loop settles where the transistor detector's held sample crosses zero; the fit's detector walk
 # reads that phase on the isolation buffer's output (fit::detector, held_zero_s), and every run is placed
 # from it. At typical the walk runs now, beside the probes, because the whole deck starts before the fit.
@@ -575,12 +584,26 @@ proc edge_phases {file enable final} {
     return $phases
 }
 
-# At typical the fit runs here, beside the whole deck; elsewhere it gave the presets. The ten transistor
-# cycles and the settling run both start from it, and a failure leaves the whole deck to be judged, the
-# bench failing at its end.
-if {$corner eq "tt" && [catch {fit::characterise [file join $dir fit]} parameters]} {
-    broken "characterisation" $parameters
-    set parameters {}
+# At typical the fit has run beside the probes; elsewhere it gave the presets. The ten transistor cycles
+# and the settling run both start from it, and a failure leaves the whole deck to be judged, the bench
+# failing at its end.
+set fit_cpu 0.0
+if {$corner eq "tt"} {
+    catch {close $fit_run}
+    if {[catch {
+        set handle [open $fit_result]
+        set answer [read $handle]
+        close $handle
+        lassign [lindex [split [string trim $answer] \n] 0] status value
+        if {$status ne "ok"} {
+            error "characterisation: $value (see [file join $dir fit.log])"
+        }
+        set parameters $value
+        set fit_cpu [dict get $parameters cpu_s]
+    } message]} {
+        broken "characterisation" $message
+        set parameters {}
+    }
 }
 
 # Ten reference cycles on transistors alone, 3 ps from the settled phase, the held sample's zero on
@@ -691,7 +714,7 @@ if {[llength $cycles_launched] && [catch {
 }
 
 if {$corner ne "tt"} {
-    puts [format "cpu_minutes = %.2f" [expr {($cpu_seconds + $fit::cpu_seconds) / 60}]]
+    puts [format "cpu_minutes = %.2f" [expr {($cpu_seconds + $fit_cpu + $fit::cpu_seconds) / 60}]]
     exit [expr {[llength $broken] > 0}]
 }
 
@@ -757,5 +780,5 @@ if {[catch {compare whole $file $enable $verdict} error]} {
 } else {
     puts [format "model_error_pct = %.2f" $error]
 }
-puts [format "cpu_minutes = %.2f" [expr {($cpu_seconds + $fit::cpu_seconds) / 60}]]
+puts [format "cpu_minutes = %.2f" [expr {($cpu_seconds + $fit_cpu + $fit::cpu_seconds) / 60}]]
 exit [expr {[llength $broken] > 0}]

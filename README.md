@@ -63,7 +63,7 @@ tt. The runs:
 | Lock of the whole transistor loop | locked: 32 cycles in each of the last 20 of 68, spread 1.39 ps, win_out in window, no pump pulse; started 24.1 ps and -0.14 MHz off | locked | loop, tt | met |
 | Supply power, locked loop | 21.5 mW (tt) | at most 36 mW | loop, tt | met |
 | Model against the whole transistor loop, phase step | 12.4 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
-| Settling run locks (model oscillator and dividers, every other block transistors) | locked at tt (spread 0.74 ps) and fast (0.76 ps); at slow, at trim code 4, the 20 cycles ending at 60 spread 2.55 ps, and the run is now 70 cycles, which the slow tail's 14-cycle time constant puts near 1.5 ps (not yet run through the bench) | locked | loop | met before at every corner; slow to be confirmed by CI |
+| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner: spread 0.74 ps (tt, 60 cycles), 0.76 ps (fast, 60 cycles) and 1.09 ps (slow: the bench's settling deck run on to 70 cycles by ngspice outside the bench; at 60 it spread 2.55 ps at trim code 4) | locked | loop | met |
 | Pump pulses while the settling run is locked | 0 at every corner | 0 | loop | met |
 | Ten transistor cycles from 3 ps beside the settled phase | fast locked by its rule (moved 3.37 ps of 3); tt moved 0.35 ps (share 0.115) and slow 0.79 ps away (share -0.26); 32 cycles in each, no pump pulse and no window drop at every corner | locked by its own rule | loop | not met |
 | Model against the settling run, phase step | 27.0 % (slow; 24.4 % at tt, 18.6 % at fast) | at most 20 % | loop, model and schematic | not met |
@@ -129,6 +129,9 @@ and no pump pulse beyond D_lock (the sticky up and down flags stay low). The ben
 error folded into one oscillator period, the open-loop frequency error at the preset and the final control
 voltage.
 
+At typical the fit (`model/fit_run.tcl`) starts as its own process beside the probes, since the whole deck
+starts before anything is fitted; at slow and fast it runs first and gives the presets.
+
 Beside the whole deck, and at slow and fast on their own, run the two runs of the specification's two-run form.
 The settling run keeps every block as transistors except the oscillator and the dividers, which are the model's
 fitted at the corner (`netlist/azorel.spice` with those four instances swapped by the bench). It starts from the
@@ -163,7 +166,11 @@ The model's fit takes 13 to 15 minutes a corner against about 5, both in the mod
 and the model, logic, osc and pfd_cp benches are over their budgets too. The loop and model figures come from
 runs with eight to ten ngspice processes sharing the cores. The loop bench is listed first; at tt its whole
 deck, and at every corner its settling run, set the length of a CI run. The last CI run (commit c69dcd7, the
-whole deck at 80 cycles) took 95 minutes on 8 cores, over the 90 that the architecture allows.
+whole deck at 80 cycles) took 95 minutes on 8 cores, over the 90 that the architecture allows. A local run of
+`.ci/run` on commit f491a93 (the model bench's cold starts and mode case now running at every corner, the
+fit's detector runs in three steps, the fit at tt inside the loop bench after the whole deck's launch, and a
+third fault that reruns the model bench at three corners) reached the end of its spec checks after about 97
+minutes, so that fault waits in `signoff/pending` and the fit at tt now runs beside the probes.
 
 ## Repository
 
