@@ -36,10 +36,9 @@ tt. The runs:
 
 - the pfd_cp, logic and reset benches from a `make test` run on commit 6eedcac;
 - the osc and detector benches from `signoff sim signoff/azorel.toml BENCH --corner C` on commit 191c937;
-- the model and loop benches from `signoff sim signoff/azorel.toml BENCH --corner C` at each corner on
-  2026-12-20, on the circuits and scripts of the commit that adds this paragraph, except that the loop bench
-  then ran the ten cycles before the settling run and the settling run for 60 cycles (now 70, see the
-  settling row).
+- the model and loop benches from a local run of `.ci/run` on commit f491a93 (a clean clone, empty HOME, on
+  2026-12-20), whose circuits and decks are this commit's (this commit runs the fit at tt beside the probes
+  instead of after the whole deck's launch, and leaves out the model-row fault).
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -63,10 +62,10 @@ tt. The runs:
 | Lock of the whole transistor loop | locked: 32 cycles in each of the last 20 of 68, spread 1.39 ps, win_out in window, no pump pulse; started 24.1 ps and -0.14 MHz off | locked | loop, tt | met |
 | Supply power, locked loop | 21.5 mW (tt) | at most 36 mW | loop, tt | met |
 | Model against the whole transistor loop, phase step | 12.4 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
-| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner: spread 0.74 ps (tt, 60 cycles), 0.76 ps (fast, 60 cycles) and 1.09 ps (slow: the bench's settling deck run on to 70 cycles by ngspice outside the bench; at 60 it spread 2.55 ps at trim code 4) | locked | loop | met |
+| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner in 70 cycles: spread 0.71 ps (tt), 1.09 ps (slow, trim code 4) and 0.52 ps (fast) | locked | loop | met |
 | Pump pulses while the settling run is locked | 0 at every corner | 0 | loop | met |
 | Ten transistor cycles from 3 ps beside the settled phase | fast locked by its rule (moved 3.37 ps of 3); tt moved 0.35 ps (share 0.115) and slow 0.79 ps away (share -0.26); 32 cycles in each, no pump pulse and no window drop at every corner | locked by its own rule | loop | not met |
-| Model against the settling run, phase step | 27.0 % (slow; 24.4 % at tt, 18.6 % at fast) | at most 20 % | loop, model and schematic | not met |
+| Model against the settling run, phase step | 27.3 % (slow; 24.5 % at tt, 18.9 % at fast) | at most 20 % | loop, model and schematic | not met |
 | Loop bandwidth after trim | 1.41 MHz (slow, vctrl 0.85 V; 3.08 MHz at tt, 2.46 MHz at fast) | 3 to 8 MHz | model | not met |
 | Phase margin after trim | 51.4° (slow, vctrl 0.85 V; 61.6° at tt, 54.2° at fast) | at least 50° | model | met |
 | Cold start | 12.99 µs (slow, 195.3 MHz) | at most 20 µs | model with the logic | met |
@@ -153,8 +152,8 @@ run on an idle core; the budgets are the architecture's.
 
 | Bench | Runs in `make test` | Minutes a run | Minutes in all | Budget |
 |---|---|---|---|---|
-| loop | every corner: fit, probes, ten cycles beside the settling run; at tt also the whole deck (68 cycles), launched first, and the detector walk beside the probes | 72 (slow) to 127 (tt, of which the whole deck 48.5 and the settling run about 35) | about 275 | 75 a corner |
-| model | 3 corners: block fits (the detector in three steps), linear loop, phase-step check, two cold starts and the mode case | 27.7 to 33.8 (fit 12.7 to 15.0) | 93 | 20 a corner |
+| loop | every corner: fit, probes, ten cycles beside the settling run (70 cycles); at tt also the whole deck (68 cycles), launched first, and the detector walk beside the probes | 91 (fast) to 137 (tt) | 321 | 75 a corner |
+| model | 3 corners: block fits (the detector in three steps), linear loop, phase-step check, two cold starts and the mode case | 51 to 53 (fit 28) | 158 | 20 a corner |
 | logic | once, 18 cases on the model with the controller, 4 at once | 47 | 47 | 15 |
 | detector | 3 corners and 10 mismatch samples at tt, 16 phase steps after 5 settling cycles | 3.0 to 3.4 | 42 | 3 a run |
 | osc | 3 corners, 16 band ramps, the mode step and the supply step | 14.3 to 14.7 | 44 | 5 in all |
@@ -162,15 +161,17 @@ run on an idle core; the budgets are the architecture's.
 | reset | once, Icarus | below 0.1 | below 0.1 | |
 | behavioural loop (`make model-lock`) | tt, 1.5 µs | 1.4 | 1.4 | |
 
-The model's fit takes 13 to 15 minutes a corner against about 5, both in the model bench and in the loop bench,
-and the model, logic, osc and pfd_cp benches are over their budgets too. The loop and model figures come from
-runs with eight to ten ngspice processes sharing the cores. The loop bench is listed first; at tt its whole
+The loop and model figures are ngspice's analysis times in the local CI run on commit f491a93, with up to
+twenty ngspice processes sharing eight cores, so they read well above a run on an idle core (the same fit took
+13 to 15 minutes a corner beside fewer runs). The fit, and the model, logic, osc and pfd_cp benches are over
+their budgets. The loop bench is listed first; at tt its whole
 deck, and at every corner its settling run, set the length of a CI run. The last CI run (commit c69dcd7, the
 whole deck at 80 cycles) took 95 minutes on 8 cores, over the 90 that the architecture allows. A local run of
 `.ci/run` on commit f491a93 (the model bench's cold starts and mode case now running at every corner, the
 fit's detector runs in three steps, the fit at tt inside the loop bench after the whole deck's launch, and a
-third fault that reruns the model bench at three corners) reached the end of its spec checks after about 97
-minutes, so that fault waits in `signoff/pending` and the fit at tt now runs beside the probes.
+third fault that reruns the model bench at three corners) ended its spec checks 89 minutes after it started
+(87 minutes of signoff's spec group), so that fault waits in `signoff/pending`, and the fit at tt now runs beside
+the probes.
 
 ## Repository
 
