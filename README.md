@@ -170,8 +170,8 @@ whole deck at 80 cycles) took 95 minutes on 8 cores, over the 90 that the archit
 `.ci/run` on commit f491a93 (the model bench's cold starts and mode case now running at every corner, the
 fit's detector runs in three steps, the fit at tt inside the loop bench after the whole deck's launch, and a
 third fault that reruns the model bench at three corners) ended its spec checks 89 minutes after it started
-(87 minutes of signoff's spec group), so that fault waits in `signoff/pending`, and the fit at tt now runs beside
-the probes.
+(87 minutes of signoff's spec group) and took 128 minutes in all, its three faults caught, past CI's 120. So that
+fault waits in `signoff/pending`, and the fit at tt now runs beside the probes.
 
 ## Repository
 
