@@ -61,7 +61,7 @@ set top azorel
 set cycles_error 3e-12
 set settle_error 15e-12
 # 70 cycles: at slow the fitted trim code (4) leaves a slow tail, and 60 cycles ended with the last 20
-# spread 2.55 ps (loop bench at slow on 2026-12-20); its 14-cycle time constant gives about 1.5 ps at 70
+# spread 2.55 ps (loop bench at slow on 2026-12-20); at 70 they spread 1.09 ps (local CI run, f491a93)
 set settle_run 70
 set held_delay 1.5e-9
 set flags {up_seen dn_seen slow_seen fast_seen vc_low vc_high win_out trim_cmp}
