@@ -24,11 +24,12 @@ namespace eval model {
     variable check_limit_pct 20
 
     # Logic cases: the cold start runs until lock or 21 us, the mode change 2.5 us from a preset lock
-    # with half rate written on at 0.5 us and off at 1.5 us, counted from just before the first write. A 20 ps step keeps the bridges' jitter
-    # under half the narrowest dead zone (50 ps). The sampler's and pulser's fast edges hold the
-    # step near 3 ps through most of a reference period whatever the limit, so a microsecond of
-    # loop costs 50 to 60 CPU seconds on a loaded machine.
-    variable case_step 20p
+    # with half rate written on at 0.5 us and off at 1.5 us, counted from just before the first write.
+    # Step limit 50 ps: the divider is read from the oscillator's phase and the sampler conducts only
+    # near its sampling edge, so the time points gather at the reference edges, and a cold start at
+    # tt locked at 11.664 us with vctrl 0.69449 V at both 20 and 50 ps (12.98 us at 100 ps). A
+    # microsecond of loop costs about 13 CPU seconds with four runs sharing the machine.
+    variable case_step 50p
     variable cold_references {195.3e6 204.7e6}
     variable cold_stop 21e-6
     variable mode_writes {{100 3} {300 1}}
@@ -37,8 +38,8 @@ namespace eval model {
     variable mode_stop 2.5e-6
     variable reset_release 2e-9
 
-    # The model's dividers take about 165 ps from a tank crossing to div_out (their toggle and bridge
-    # delays), so the case decks add what brings div_out to the fitted phase after a crossing.
+    # The model's divider, read from the oscillator's phase, puts div_out at the fitted phase after a
+    # tank crossing, taken 165 to 321 ps after it (the flip-flops it stands for took about 165 ps).
     variable model_divider_delay 165e-12
 }
 
@@ -131,8 +132,7 @@ proc model::phase_step_deck {dir name parameters start cycles} {
         "xgm vsp vsn pul clk_s vctrl ib_gm vref_win vref_trim win_out trim_cmp vdd 0 gm_model" \
         "+ gm={gm_scaled} window={gm_window} tau_target={gm_tau_target}" \
         "xlpf vctrl 0 lpf_model r={lpf_r} c1={lpf_c1} c2={lpf_c2}" "cvctrl vctrl 0 45f" \
-        "xdiv2 outp outn half_p half_n ib_div2 vdd 0 div2_model" \
-        "xdiv16 half_p half_n div_out vdd 0 div16_model" \
+        "xdiv xvco.phase div_out vdd 0 divider_phase_model delay=[divider_delay $parameters]" \
         "xpfd ref_cmos div_out fll_en dz_lock clamp vmid vctrl vref_lo vref_hi up_seen dn_seen slow_seen fast_seen" \
         "+ vc_low vc_high clr ib_pfd vdd 0 pfd_cp_model icp={pfd_icp} d_acq={pfd_d_acq} d_lock={pfd_d_lock}" \
         ".ic v(vctrl)=$vctrl v(xlpf.mid)=$vfilter v(xvco.phase)=$phase0" \
@@ -207,18 +207,10 @@ proc model::case_deck {folder parameters options {stop_at_lock 0}} {
         gm "gm={gm_scaled} window={gm_window} tau_target={gm_tau_target}" \
         pfd "icp={pfd_icp} d_acq={pfd_d_acq} d_lock={pfd_d_lock} headroom={pfd_headroom}" \
         pulser "lead={pulser_lead}"] $options]
+    set cosim::divider_delay [divider_delay $parameters]
     set deck [cosim::deck $folder $options]
     set text [fit::read_file $deck]
-    set period [expr {1.0 / $model::target}]
-    set extra [expr {fmod([dict get $parameters divider_phase_s] - $model::model_divider_delay + 2 * $period, $period)}]
-    set extra [expr {max($extra, 1e-12)}]
     set replacements [list ".param vdd=1.2\n" ".param vdd=$::env(SIGNOFF_VDD)\n" \
-        "Xdiv16 half_p half_n div_out vdd 0 div16_model\n" [join [list \
-            "Xdiv16 half_p half_n div_model vdd 0 div16_model" \
-            "Adiv_model \[div_model\] \[div_model_digital\] bridge_cmos" \
-            "Adiv_extra div_model_digital div_late divider_extra" \
-            ".model divider_extra d_buffer(rise_delay=$extra fall_delay=$extra input_load=1f)" \
-            "Adiv_late \[div_late\] \[div_out\] drive_cmos" ""] \n] \
         "Xlpf vctrl 0 lpf_model\n" "Xlpf vctrl 0 lpf_model r={lpf_r} c1={lpf_c1} c2={lpf_c2}\nXmode half xvco.phase vdd 0 mode_step_model shift={osc_mode_shift}\n" \
         "params_tt.spice\n" "params_tt.spice\n.include [file join $folder fitted.spice]\n"]
     if {$stop_at_lock} {
@@ -240,6 +232,16 @@ proc model::case_deck {folder parameters options {stop_at_lock 0}} {
     puts -nonewline $handle $text
     close $handle
     return $deck
+}
+
+# Delay of the model's divider from a tank crossing to div_out: the fitted divider phase, which is
+# known modulo a tank cycle, taken between model_divider_delay and a cycle more
+proc model::divider_delay {parameters} {
+    variable model_divider_delay
+    variable target
+    set period [expr {1.0 / $target}]
+    set extra [expr {fmod([dict get $parameters divider_phase_s] - $model_divider_delay + 2 * $period, $period)}]
+    return [format %.4ep [expr {($model_divider_delay + $extra) * 1e12}]]
 }
 
 # The controller's events of a finished case

@@ -47,9 +47,18 @@ Rbias vbias vss 1g
 * The switch conductance follows the square of clk_s, so it turns off over about 15 ps and the
 * on-resistance gives a 5 ps time constant. Both span several time steps, because a sharper hold lets
 * the time grid around each edge move the lock point.
-.subckt sampler_model inp inn clk_s clk_sb vsp vsn vdd vss ron=33 cs=150f
-Bp vss vsp I = (v(inp) - v(vsp)) / {ron} * (v(clk_s) / v(vdd))**2
-Bn vss vsn I = (v(inn) - v(vsn)) / {ron} * (v(clk_s) / v(vdd))**2
+* The switch conducts only over the end of each track phase, from t_open ns after clk_s rises (a 1 V/ns
+* ramp on tr): the held value is the same as after a whole track phase, since the shortest window, 0.30 ns
+* at 204.7 MHz, is 60 time constants, and the solver follows the 6.4 GHz sine through the switch for 0.3
+* to 0.4 ns of each period instead of half of it.
+.subckt sampler_model inp inn clk_s clk_sb vsp vsn vdd vss ron=33 cs=150f t_open=2.15
+Btrack vss tr I = 1m * 0.5 * (1 + tanh((v(clk_s) - v(vdd)/2) / 0.02))
++ - 10m * v(tr) * 0.5 * (1 - tanh((v(clk_s) - v(vdd)/2) / 0.02))
+Ctrack tr vss 1p
+Rtrack tr vss 100meg
+Bopen open vss V = 0.5 * (1 + tanh((v(tr) - {t_open}) / 0.02))
+Bp vss vsp I = (v(inp) - v(vsp)) / {ron} * (v(clk_s) / v(vdd)) * (v(clk_s) / v(vdd)) * v(open)
+Bn vss vsn I = (v(inn) - v(vsn)) / {ron} * (v(clk_s) / v(vdd)) * (v(clk_s) / v(vdd)) * v(open)
 Cp vsp vss {cs}
 Cn vsn vss {cs}
 Rp vsp vss 1t
@@ -155,6 +164,25 @@ A3 one q2 NULL NULL q3 NULL toggle_tspc
 A4 one q3 NULL NULL q4 NULL toggle_tspc
 .model toggle_tspc d_tff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
 Aout [q4] [div_out] drive_cmos
+.ends
+
+* divide by 32 from the oscillator's phase node (xvco.phase of a vco_model instance, in cycles)
+* div_out rises when the phase passes first + 32k, as the div2 and div16 flip-flops above do from a
+* start below first, and falls 16 cycles later, each edge delay after that tank crossing (div_out at
+* 0.6 V). The bridge, the 5 ps filter and half the drive edge add 16.1 to 16.7 ps, measured at a 2 ps
+* step, so the buffer makes up the rest. Counting on the phase rather than on each tank crossing spares
+* the solver the flip-flops' events, about 14 time points a tank cycle. The filter's charge makes the
+* solver place each edge by its truncation error: at a 50 ps step limit div_out moves 4 ps against a 2 ps
+* limit (the flip-flops above: 5 ps), far inside the 72 ps acquisition dead zone.
+.subckt divider_phase_model phase div_out vdd vss delay=165p first=1
+Bsquare square vss V = 0.6 + 0.6 * tanh(200 * sin(2 * pi * (v(phase) - {first}) / 32))
+Rsquare square edge 1k
+Cedge edge vss 5f
+Aedge [edge] [edge_digital] bridge_cmos
+Adelay edge_digital div_late divider_delay
+.model divider_delay d_buffer(rise_delay={delay - 16.4p} fall_delay={delay - 16.4p} input_load=1f)
+Aout [div_late] [div_out] drive_cmos
+Rvdd vdd vss 1g
 .ends
 
 * PFD, dead zone and pump

@@ -4,9 +4,14 @@ namespace eval cosim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Largest time step of the model decks. The adc_bridges that read the divider and the flags
-    # add up to one step of jitter, so 8 ps keeps it a sixth of the narrowest dead zone (50 ps)
-    # while a microsecond of loop costs about 25 CPU seconds.
+    # add up to one step of jitter, so 8 ps keeps it a sixth of the narrowest dead zone (50 ps).
+    # The logic bench's timings were set at this step; the model bench sets its own.
     variable max_step 8p
+
+    # Delay from a tank crossing to div_out of the divider read from the oscillator's phase. 171 ps
+    # gives the 172 ps that the flip-flop dividers (div2_model, div16_model) took at an 8 ps step, to
+    # which the logic bench's timings were set.
+    variable divider_delay 171p
 
     variable defaults {
         title       "case"
@@ -98,6 +103,7 @@ proc cosim::access {options n we addr wdata} {
 proc cosim::deck {folder options} {
     variable root
     variable max_step
+    variable divider_delay
     variable defaults
     set options [dict merge $defaults $options]
     foreach key [dict keys $options] {
@@ -160,22 +166,23 @@ proc cosim::deck {folder options} {
     lappend lines "Xlpf vctrl 0 lpf_model" "Cvctrl vctrl 0 45f" ""
 
     lappend lines "* frequency helper"
-    lappend lines "Xdiv2 outp outn half_p half_n ib_div2 vdd 0 div2_model"
+    # divide by 32, read from the oscillator's phase
+    set divider "xvco.phase %s vdd 0 divider_phase_model delay=$divider_delay"
     if {$div_delay ne ""} {
-        lappend lines "Xdiv16 half_p half_n div_raw vdd 0 div16_model"
+        lappend lines "Xdiv [format $divider div_raw]"
         lappend lines "Adiv_in \[div_raw\] \[div_now\] bridge_cmos"
         lappend lines [format "Adiv_late div_now div_late delay_extra"]
         lappend lines [format ".model delay_extra d_buffer(rise_delay=%.4g fall_delay=%.4g input_load=1f)" $div_delay $div_delay]
         lappend lines "Adiv_out \[div_late\] \[div_out\] drive_cmos"
     } elseif {$div_step eq ""} {
-        lappend lines "Xdiv16 half_p half_n div_out vdd 0 div16_model"
+        lappend lines "Xdiv [format $divider div_out]"
     } else {
         # A second path 50 ps longer is selected between two divider edges, so no edge is lost or doubled.
         lassign $div_step step_time direction
         set cycles [expr {ceil(($step_time - $delay) / $period)}]
         set swap [expr {$delay + $cycles * $period + 0.25 * $period}]
         lassign [expr {$direction eq "later" ? {0 1.2} : {1.2 0}}] before after
-        lappend lines "Xdiv16 half_p half_n div_raw vdd 0 div16_model"
+        lappend lines "Xdiv [format $divider div_raw]"
         lappend lines [format "Vselect select 0 PWL(0 %s %.6e %s %.6e %s)" $before $swap $before [expr {$swap + 20e-12}] $after]
         lappend lines "Adiv_in \[div_raw select\] \[div_now select_digital\] bridge_cmos"
         lappend lines "Adiv_late div_now div_late delay_step"

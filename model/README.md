@@ -37,11 +37,12 @@ The model is compiled with OpenVAF and loaded before the deck is parsed, either 
 |---|---|
 | vco_model | the oscillator above (ct, vbias_tail, vb_var and en are not used) |
 | isobuf_model | gain 0.6 without delay, output common mode 0.6 V |
-| sampler_model | switch of 33 ohm whose conductance follows (clk_s/vdd)², onto 150 fF per side |
+| sampler_model | switch of 33 ohm whose conductance follows (clk_s/vdd)², onto 150 fF per side, conducting only over the end of each track phase (from 2.15 ns after clk_s rises: 0.30 ns at 204.7 MHz, 60 time constants) |
 | pulser_model | 50 ohm termination, clk_s falls as ref_in rises through 0.4 V, pul from a 1 V/ns ramp started by ref_cmos (100 ps lead, width 0.25 ns + code·1.25 ns/31 from wcode), clk100 from a toggle flip-flop |
 | gm_model | current -g_m·(vsp-vsn) into vctrl while pul is high, g_m = 72 µS, window comparator at ±0.3 V clocked by the fall of pul, replica trim comparator high when the pulse is longer than tau_target (0.5 ns, code 6.2) |
 | lpf_model | R 3.3 kohm to C1 60 pF, C2 3 pF |
 | div2_model, div16_model | XSPICE toggle flip-flops, 20 ps for the ÷2 and 30 ps for each ÷2 of the ÷16, about 165 ps from a tank crossing to div_out |
+| divider_phase_model | ÷32 read from the oscillator's phase node: div_out rises as the phase passes 1 + 32k (as the flip-flops do from a start at 0.6) and falls 16 cycles later, each edge `delay` after that tank crossing (an XSPICE buffer after a bridge); the model and logic decks use it in place of div2_model and div16_model |
 | pfd_cp_model | XSPICE PFD with a 50 ps reset delay, dead zone D_acq 70 ps or D_lock 250 ps chosen by dz_lock, 0.6 mA pump whose current fades within 0.1 V of either rail, clamp of 1 kohm, sticky flags set only by pump pulses of 10 ps or more, vc_low and vc_high from vctrl against vref_lo and vref_hi at each reference edge |
 | bias_model | vmid, vb_var and the ladder taps (vref_lo 0.35 V, vref_hi 0.85 V) as fractions of en, which the controller drives to vdd |
 
@@ -57,7 +58,9 @@ Every model deck includes `params_tt.spice`, which holds the parameters at typic
     cosim::run build/cold [dict create f_ref 195.3e6 stop 8e-6 stop_when {lock rise 0}]
     cosim::events build/cold
 
-d_cosim maps the first node of a vector to its most significant bit, and it passes the controller's outputs to ngspice at its next input event, so they arrive up to half a clk100 period after their edge. The decks use an 8 ps maximum step because the adc_bridges that read the divider and the flags add up to one step of jitter. A microsecond of loop with the controller costs 40 to 50 CPU seconds on a shared machine.
+d_cosim maps the first node of a vector to its most significant bit, and it passes the controller's outputs to ngspice at its next input event, so they arrive up to half a clk100 period after their edge. The logic bench's decks use an 8 ps maximum step because the adc_bridges that read the divider and the flags add up to one step of jitter, and its timings were set at that step (the divider's `delay` is 171 ps there, which gives the 172 ps that the flip-flop dividers took at that step). The model bench's cases use 50 ps (below).
+
+Two things set a case's cost, not the step limit: the flip-flop dividers' events on every tank crossing (about 14 time points a tank cycle), and the sampler following the 6.4 GHz sine through its 5 ps time constant for half of each reference period. The divider read from the phase and the sampler that conducts only near its edge leave the time points at the reference edges. A cold start at tt (recorded parameters, the same deck) then ran 11.66 µs to lock in 162 CPU seconds at a 50 ps limit against 400 to 450 before, locking at the same time with the same vctrl (0.69449 V) at 20 and 50 ps; at 100 ps it locked 1.3 µs later, so the model keeps 50 ps.
 
 ## Loop at tt
 
@@ -77,7 +80,7 @@ The detector gain is K_SS = g_m·A·τ/T_ref = 72 µS · 0.6 V · 0.5 ns / 5 ns 
 | pump pulses | 0 |
 | CPU time | 74 s |
 
-A run with a 2 ps maximum step ends at 6.223 ps against 6.215 ps. A time-domain calculation of the linear loop with ideal sampling follows the run within 0.6 ps at every edge.
+A run with a 2 ps maximum step ends at 6.223 ps against 6.215 ps. A time-domain calculation of the linear loop with ideal sampling follows the run within 0.6 ps at every edge. The table predates the sampler that conducts only near its edge: with it, `make model-lock` ends locked at 6.32 ps from 25.4 ps, with no pump pulse and no window drop, in 87 CPU seconds (2026-12-21).
 
 ## Judging a run
 
@@ -124,7 +127,7 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
 
   with Z(s) the filter (C2 plus 45 fF of wire) and t_d the pulse's lead plus half its width. The worst bandwidth is the one nearest a limit of 3 to 8 MHz, and the worst margin the smaller.
 - A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step.
-- `lock_us`: cold starts through the controller (d_cosim) with the reference at 195.3 and 204.7 MHz, from reset release to the lock flag, each stopped at lock or at 21 µs. Every start begins at the register default band 8.
+- `lock_us`: cold starts through the controller (d_cosim) with the reference at 195.3 and 204.7 MHz, from reset release to the lock flag, each stopped at lock or at 21 µs. Every start begins at the register default band 8. The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`); each stays under 3 CPU minutes.
 - `mode_code_changes` and `mode_lock_drops`: from a preset lock in the fitted band at its control voltage for 6.4 GHz, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied. The model sees the preset band and code from time zero (the wrapper's `PRESET_OUTPUTS`), while the controller takes its preset state about 30 ns after reset.
 
 `model::phase_step_response DIR PARAMETERS START` gives the behavioural loop's phase at each reference edge for a start (vctrl, vfilter and phase_error, the sampling phase at the first edge), for the loop bench to compare with transistor runs.
@@ -132,8 +135,8 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
 ## Results
 
 Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic, one run a corner on
-2026-12-20, beside the loop benches at the three corners (so the CPU times read high). Every corner prints its
-five figures from parameters fitted in the same run.
+2026-12-21 (tt beside the logic bench, slow and fast side by side). Every corner prints its five figures from
+parameters fitted in the same run.
 
 | Fitted at the corner | tt | slow | fast |
 |---|---|---|---|
@@ -145,13 +148,15 @@ five figures from parameters fitted in the same run.
 | D_acq, D_lock, pump | 72 ps, 321 ps, 0.66 mA | 101 ps, 421 ps, 0.77 mA | 59 ps, 241 ps, 0.67 mA |
 | R, C1, C2 | 3.29 kΩ, 60.1 pF, 3.00 pF | 3.69 kΩ, 66.2 pF, 3.30 pF | 2.94 kΩ, 54.1 pF, 2.70 pF |
 | `bw_mhz`, `pm_deg` (worst window edge) | 3.08 MHz, 61.6° (0.35 V) | 1.41 MHz, 51.4° (0.85 V) | 2.46 MHz, 54.2° (0.35 V) |
-| phase-step check against the linear loop | 3.6 % | 5.2 % | 3.6 % |
-| cold starts, 195.3 / 204.7 MHz (`lock_us` the longer) | 11.68 / 9.35 µs | 12.99 / 11.34 µs | 11.43 / 11.82 µs |
+| phase-step check against the linear loop | 3.5 % | 5.0 % | 3.5 % |
+| cold starts, 195.3 / 204.7 MHz (`lock_us` the longer) | 13.47 / 9.35 µs | 11.68 / 10.05 µs | 12.74 / 11.82 µs |
 | mode change: codes moved, lock drops | 0, 0 (band 6) | 0, 0 (band 5) | 0, 0 (band 7) |
-| fit CPU | 888 s | 764 s | 899 s |
-| bench CPU (`cpu_s`) | 31.4 min | 27.7 min | 33.8 min |
+| CPU of the cold starts, mode case, phase-step check | 146, 99, 26, 40 s | 139, 115, 27, 31 s | 150, 136, 25, 37 s |
+| fit CPU | 684 s | 609 s | 606 s |
+| bench CPU (`cpu_s`) | 16.6 min | 15.4 min | 15.9 min |
 
 The trim codes move against A over the corners (`doc/failures/gm-trim-replica-offset.md`), and K_VCO at the ends
-of the window is well below the plan's 225 MHz/V, so the bandwidth misses 3 MHz at slow and fast. The bench is
-over its 20 CPU minutes a corner: the fit's detector runs now come in three steps after five settling periods
-each, and a cold start that runs to lock costs 8 to 10 minutes (`doc/failures/model-case-cost.md`).
+of the window is well below the plan's 225 MHz/V, so the bandwidth misses 3 MHz at slow and fast. Each case
+stays under 3 CPU minutes since the divider is read from the oscillator's phase and the sampler conducts only
+near its edge (`doc/failures/model-case-cost.md`); the fit's detector runs, in three steps after five settling
+periods each, take most of the rest.
