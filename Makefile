@@ -8,16 +8,20 @@ BUILD := build
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells model rtl-check tests model-lock signoff test lock plots clean
+.PHONY: all cells model layout layout-plots rtl-check tests model-lock signoff test lock plots clean
 
 all: cells model
 
 cells: $(NETLISTS)
 
 model: $(BUILD)/model/vco.osdi
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 # xschem comments out the top cell's .subckt lines, so we restore them to include the file as a subcircuit.
 # A long port list is wrapped onto commented continuation lines, which are restored too.
@@ -30,6 +34,17 @@ $(BUILD)/cells/%.spice: cells/%.sch
 	@if grep -qE '(^| )net[0-9]+( |$$)' $(BUILD)/xschem/$*/$*.spice; then \
 	  echo "cells/$*.sch: a device pin has no label (net<N> in the netlist)"; exit 1; fi
 	sed -e '/^\*\*\.subckt /,/^\*\.[a-z]*pin /s/^\*+ /+ /' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(BUILD)/xschem/$*/$*.spice > $@
+
+# Each script in layout/ draws its own block and writes CELL.mag and CELL.gds where Magic runs
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
+
+# `make layout-plots` renews the committed pictures of the drawn blocks
+layout-plots: layout
+	@for cell in $(LAYOUTS); do \
+	  klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/layout/$$cell.gds -rd png=doc/plots/$${cell}_layout.png || exit 1; done
 
 # The controller must synthesise; read_slang is built into this Yosys
 rtl-check:
@@ -47,7 +62,7 @@ tests: model
 model-lock: model
 	tclsh model/run_loop.tcl $(BUILD)/model-lock
 
-signoff: cells model
+signoff: cells model layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done
 
