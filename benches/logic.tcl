@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root model cosim.tcl]
+set cosim::niceness 10
 
 # model parameters at typical
 proc model_parameters {} {

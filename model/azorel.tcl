@@ -464,6 +464,8 @@ proc model::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set fit::niceness 10
+    set cosim::niceness 10
     if {[catch {model::main} message]} {
         puts stderr $message
         exit 1

@@ -13,6 +13,10 @@ namespace eval cosim {
     # which the logic bench's timings were set.
     variable divider_delay 171p
 
+    # Priority of the runs (nice); the logic and model benches raise it to 10 to leave the cores to the
+    # loop bench's transistor runs
+    variable niceness 0
+
     variable defaults {
         title       "case"
         f_ref       200e6
@@ -261,7 +265,7 @@ proc cosim::run {folder options} {
     file delete -force [file join $folder ctrl_events.log]
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck > run.log 2>@1}]
+    set status [catch {exec nice -n $cosim::niceness ngspice -b $deck > run.log 2>@1}]
     cd $here
     set handle [open [file join $folder run.log]]
     set log [read $handle]

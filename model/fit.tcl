@@ -4,6 +4,9 @@ namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     variable jobs 2
+    # Priority of the runs (nice). The model bench raises it to 10, so that beside it the loop bench's
+    # whole transistor deck, the longest run of a CI run, keeps a core to itself.
+    variable niceness 0
     variable cpu_seconds 0.0
 
     # oscillator runs: bands, and the control ramp across the window
@@ -603,6 +606,7 @@ proc fit::check_log {path} {
 # Runs decks (paths) as parallel ngspice processes, at most jobs at a time, in their own folders
 proc fit::run_decks {decks} {
     variable jobs
+    variable niceness
     variable cpu_seconds
     variable running
     foreach deck $decks {
@@ -616,7 +620,8 @@ proc fit::run_decks {decks} {
             set deck [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set log [open [file rootname $deck].log w]
-            set pipe [open |[list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh [file dirname $deck] $deck] r]
+            set pipe [open |[list sh -c {cd "$1" && exec nice -n "$3" ngspice -b "$2" 2>&1} sh [file dirname $deck] \
+                $deck $niceness] r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list fit::deck_output $pipe $log]
             incr running

@@ -8,6 +8,8 @@ if {[llength $argv] != 2} {
 }
 lassign $argv dir result
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
+# beside the whole deck, whose core it must not take
+set fit::niceness 10
 set status [catch {fit::characterise $dir} value]
 set handle [open $result w]
 if {$status} {

@@ -25,9 +25,16 @@ that finds where the held sample crosses zero, rather than from the settling run
 |---|---|---|
 | 1 | 3 ps from the settling run's settled phase, carried over in the placement's terms | share -1.34 (tt), -2.85 (slow), -0.42 (fast); win_out left the window at the start (commit 7114cf1) |
 | 2 | 3 ps from the held zero of the transistor detector, read by the fit's walk on the isolation buffer's output; the receiver's coupling capacitor started at its settled voltage (`loop-receiver-drift.md`) | fast locked by its rule (moved 3.37 ps of 3, share 1.12); tt share 0.115 and slow -0.26; 32 cycles in each, no pump pulse and no window drop at every corner (`signoff sim signoff/azorel.toml loop --corner C` on 2026-12-20, before this note was committed) |
+| 3 | as 2, with the control voltage set for the probe's settled frequency rather than its mean: the tank's start kicks vctrl by a few millivolts, which relax through R into C1 with R(C2 + wire), 8 to 12 ns, and from the probe's mean frequency and its change between the window's halves an exponential of that time constant gives the frequency after the window (6.3995 GHz at tt against a mean of 6.3999, and 6.39956 GHz in a 60 ns probe run to check it); the placement allowed for the oscillator running 0.9 to 1.5 ps ahead until the loop closed | worse: moved 1.81 ps away at tt (share -0.60) and 3.41 ps away at slow (-1.14); fast locked (moved 2.22 ps, share 0.74); 32 cycles in each, no pump pulse and no window drop. Ten-cycle runs on 2026-12-21 from a copy of the loop bench, with the fit, probes and settling run replayed from the recorded runs of attempt 2 and the ten cycles simulated |
 
 In attempt 2 the phase first moves away from the held zero for three to five cycles (by 1.0 ps at tt and 1.2 ps at
 slow) and then turns toward it. The probes' frequency still falls by 0.27 to 0.30 MHz from the first half of
 their window to the second at every corner, which alone walks the phase by about 0.2 ps a reference cycle, so
 the control voltage chosen from the probe's mean frequency leaves a frequency error when the ten cycles close.
-The next attempt takes the frequency from the end of a longer probe window.
+Attempt 3 took the frequency after the window from the probe's own drift, which a 60 ns probe run confirmed.
+
+Attempt 3 shows that the ten cycles run faster than even the probe's mean frequency: 0.4 MHz more control
+made the phase run away further and later at tt and slow. So the frequency that the open-loop probe finds is
+not the one the loop runs at once it closes. The step that closes the loop (ss_en with the g_m stage's first
+pulses) is the next suspect. After three recorded attempts `lock_cycles` stays in `signoff/pending` with the
+best figures, those of attempt 2.
