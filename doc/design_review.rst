@@ -67,7 +67,7 @@ the last column names the key under which it waits in ``signoff/pending``.
        would take over an hour.
      - major
      - Two-run form at every corner, the whole transistor run at typical only, and a CPU table per bench.
-     - ``loop`` bench at typical (row ``lock_typical``) and the CPU table in the README; rows ``lock_settling``
+     - ``loop`` bench at typical (row ``lock_typical``) and the run-time table in the README; rows ``lock_settling``
        and ``lock_cycles`` wait under ``model``
    * - DR-08
      - A CML mux that steers the unused input's tail off changes the tank's load by 6.7 to 9 fF, a 17 to 47 MHz
@@ -151,8 +151,11 @@ the last column names the key under which it waits in ``signoff/pending``.
      - The loop bench is listed first and launches the whole deck as its own ngspice process right after its
        open-loop probes; the fit, the settling run and the ten cycles run beside it. The run is 68 reference
        cycles, not 100: the 25 ps step of the CI run on commit 6eedcac spread 1.4 ps over the 20 cycles ending
-       at 68. The detector walks the phase in 16 steps after 5 settling cycles.
-     - Order in ``signoff/azorel.toml``; the CPU table in the README from the CI run
+       at 68. The detector walks the phase in 16 steps after 5 settling cycles. The model's cases run at a
+       50 ps step with the divider read from the oscillator's phase and a sampler that conducts only near its
+       edge (under 3 minutes each), and the model and logic benches run at nice 10 beside the loop bench: in
+       the local CI run on commit be68332 the spec checks took 71 minutes, against 87 before.
+     - Order in ``signoff/azorel.toml``; the run-time table in the README from the CI run
    * - DR-13
      - Static phase error 6.05 ps in the worst of ten mismatch samples against 5 ps.
      - blocker
@@ -198,7 +201,7 @@ the last column names the key under which it waits in ``signoff/pending``.
      - major
      - The loop and model benches characterise with short runs made for the fit (``model/fit.tcl``); the whole
        deck starts from the probes' voltage.
-     - The CPU table in the README from the CI run
+     - The run-time table in the README from the CI run
    * - DR-21
      - The ten-cycle run had no rule of its own and nothing measured a correction of the right sign.
      - major

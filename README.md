@@ -32,13 +32,8 @@ Every figure is the worst over tt, slow (ss, 1.14 V, 125 °C, passives wcs) and 
 passives bcs), except where the row names one corner, and comes from the schematic (xschem netlists of the leaf
 cells with the kit's junction areas and the estimated wire loads) unless it says model. No block is drawn yet,
 so nothing comes from an extracted layout. The static error is the worst of ten fixed-seed mismatch samples at
-tt. The runs:
-
-- the pfd_cp, logic and reset benches from a `make test` run on commit 6eedcac;
-- the osc and detector benches from `signoff sim signoff/azorel.toml BENCH --corner C` on commit 191c937;
-- the model and loop benches from a local run of `.ci/run` on commit f491a93 (a clean clone, empty HOME, on
-  2026-12-20), whose circuits and decks are this commit's (this commit runs the fit at tt beside the probes
-  instead of after the whole deck's launch, and leaves out the model-row fault).
+tt. Every figure comes from a local run of `.ci/run` on commit be68332 (a clean clone, empty HOME, on
+2026-12-21), whose circuits, benches and model are this commit's.
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -61,14 +56,14 @@ tt. The runs:
 | Window comparators of the wrong sense (project row) | 0 cases | 0 | pfd_cp | met |
 | Lock of the whole transistor loop | locked: 32 cycles in each of the last 20 of 68, spread 1.39 ps, win_out in window, no pump pulse; started 24.1 ps and -0.14 MHz off | locked | loop, tt | met |
 | Supply power, locked loop | 21.5 mW (tt) | at most 36 mW | loop, tt | met |
-| Model against the whole transistor loop, phase step | 12.4 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
+| Model against the whole transistor loop, phase step | 12.3 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
 | Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner in 70 cycles: spread 0.71 ps (tt), 1.09 ps (slow, trim code 4) and 0.52 ps (fast) | locked | loop | met |
 | Pump pulses while the settling run is locked | 0 at every corner | 0 | loop | met |
-| Ten transistor cycles from 3 ps beside the settled phase | fast locked by its rule (moved 3.37 ps of 3); tt moved 0.35 ps (share 0.115) and slow 0.79 ps away (share -0.26); 32 cycles in each, no pump pulse and no window drop at every corner | locked by its own rule | loop | not met |
-| Model against the settling run, phase step | 27.3 % (slow; 24.5 % at tt, 18.9 % at fast) | at most 20 % | loop, model and schematic | not met |
+| Ten transistor cycles from 3 ps beside the settled phase | fast locked by its rule (moved 3.37 ps of 3); tt moved 0.35 ps (share 0.115) and slow 0.79 ps away (share -0.26); 32 cycles in each, no pump pulse and no window drop at every corner; the best of three recorded attempts | locked by its own rule | loop | not met |
+| Model against the settling run, phase step | 27.3 % (slow; 24.6 % at tt, 19.0 % at fast) | at most 20 % | loop, model and schematic | not met |
 | Loop bandwidth after trim | 1.41 MHz (slow, vctrl 0.85 V; 3.08 MHz at tt, 2.46 MHz at fast) | 3 to 8 MHz | model | not met |
 | Phase margin after trim | 51.4° (slow, vctrl 0.85 V; 61.6° at tt, 54.2° at fast) | at least 50° | model | met |
-| Cold start | 12.99 µs (slow, 195.3 MHz) | at most 20 µs | model with the logic | met |
+| Cold start | 13.47 µs (tt, 195.3 MHz) | at most 20 µs | model with the logic | met |
 | Codes moved by mode changes | 0 at every corner | 0 | model with the logic | met |
 | Lock drops on mode changes | 0 at every corner | 0 | model with the logic | met |
 | Failed checks of the logic bench | 0 of 20 | 0 | logic, model at tt | met |
@@ -94,7 +89,8 @@ row above that is not met, with its reason, and every part not built.
 The project needs the machine's `signoff` command, which is its sign-off: it runs the benches at the corners,
 judges every row and holds the locked limits. Besides it: ngspice 45 with OSDI and its Icarus library for
 d_cosim (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, xschem, OpenVAF, Tcl 8.6 with tcltest, GNU make,
-the IHP SG13G2 kit under `$PDK_ROOT`, and gnuplot for the plots. `.ci/run` installs the
+the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout for the drawn blocks (`make layout`), and gnuplot for
+the plots. `.ci/run` installs the
 Debian packages and checks that the others are on the machine.
 
 ## How the loop bench runs
@@ -134,7 +130,7 @@ starts before anything is fitted; at slow and fast it runs first and gives the p
 Beside the whole deck, and at slow and fast on their own, run the two runs of the specification's two-run form.
 The settling run keeps every block as transistors except the oscillator and the dividers, which are the model's
 fitted at the corner (`netlist/azorel.spice` with those four instances swapped by the bench). It starts from the
-model's control voltage for 6.4 GHz, 15 ps from the held zero, and runs 60 reference cycles, judged as the whole
+model's control voltage for 6.4 GHz, 15 ps from the held zero, and runs 70 reference cycles, judged as the whole
 deck is; its pump pulses over the judged cycles are `fll_pulses`. The ten reference cycles on transistors
 alone start 3 ps from the transistor detector's settled phase, where its held sample crosses zero as the fit's
 walk at the corner reads it on the isolation buffer's output (the settling run's phase does not carry over from
@@ -144,34 +140,35 @@ window and the pump must not fire (`crossings::correction`). The model's phase-s
 error is held against the settling run and, at typical, against the whole deck; the largest difference as a
 share of the transistor response's peak is `settle_model_error_pct` and `model_error_pct`.
 
-## CPU time
+## Run time
 
-The benches print ngspice's analysis time (`cpu_s`, or `cpu_minutes` for the loop bench). The figures below are
-from the runs named under Results, with eight to twenty runs sharing eight cores, so they read well above a
-run on an idle core; the budgets are the architecture's.
+The benches print ngspice's analysis time (`cpu_s`, or `cpu_minutes` for the loop bench). This ngspice counts
+it as the elapsed time of each run, not its processor time, so runs that share cores, or run at a lower
+priority, read long. The figures below add up those elapsed times, from the local CI run on commit be68332;
+the budgets are the architecture's.
 
 | Bench | Runs in `make test` | Minutes a run | Minutes in all | Budget |
 |---|---|---|---|---|
-| loop | every corner: fit, probes, ten cycles beside the settling run (70 cycles); at tt also the whole deck (68 cycles), launched first, and the detector walk beside the probes | 91 (fast) to 137 (tt) | 321 | 75 a corner |
-| model | 3 corners: block fits (the detector in three steps), linear loop, phase-step check, two cold starts and the mode case | 51 to 53 (fit 28) | 158 | 20 a corner |
-| logic | once, 18 cases on the model with the controller, 4 at once | 47 | 47 | 15 |
-| detector | 3 corners and 10 mismatch samples at tt, 16 phase steps after 5 settling cycles | 3.0 to 3.4 | 42 | 3 a run |
-| osc | 3 corners, 16 band ramps, the mode step and the supply step | 14.3 to 14.7 | 44 | 5 in all |
-| pfd_cp | 3 corners | 6.0 to 6.9 | 20 | 3.5 in all |
+| loop | every corner: fit, probes, ten cycles beside the settling run (70 cycles); at tt also the whole deck (68 cycles), launched first, and the detector walk beside the probes | 72 (slow) to 154 (tt) | 301 | 75 a corner |
+| model | 3 corners: block fits (the detector in three steps), linear loop, phase-step check, two cold starts and the mode case, at nice 10 | 66 to 67 (fit 48 to 50); 15.4 to 16.6 (fit 10 to 11.4) in runs with two benches on the machine | 199 | 20 a corner |
+| logic | once, 18 cases on the model with the controller, 4 at once, at nice 10 | 68; 21 beside one model bench | 68 | 15 |
+| detector | 3 corners and 10 mismatch samples at tt, 16 phase steps after 5 settling cycles | 2.3 to 3.2 | 35 | 3 a run |
+| osc | 3 corners, 16 band ramps, the mode step and the supply step | 9.2 to 10.8 | 29 | 5 in all |
+| pfd_cp | 3 corners | 5.5 to 6.3 | 18 | 3.5 in all |
 | reset | once, Icarus | below 0.1 | below 0.1 | |
-| behavioural loop (`make model-lock`) | tt, 1.5 µs | 1.4 | 1.4 | |
+| behavioural loop (`make model-lock`) | tt, 1.5 µs | 1.5 | 1.5 | |
 
-The loop and model figures are ngspice's analysis times in the local CI run on commit f491a93, with up to
-twenty ngspice processes sharing eight cores, so they read well above a run on an idle core (the same fit took
-13 to 15 minutes a corner beside fewer runs). The fit, and the model, logic, osc and pfd_cp benches are over
-their budgets. The loop bench is listed first; at tt its whole
-deck, and at every corner its settling run, set the length of a CI run. The last CI run (commit c69dcd7, the
-whole deck at 80 cycles) took 95 minutes on 8 cores, over the 90 that the architecture allows. A local run of
-`.ci/run` on commit f491a93 (the model bench's cold starts and mode case now running at every corner, the
-fit's detector runs in three steps, the fit at tt inside the loop bench after the whole deck's launch, and a
-third fault that reruns the model bench at three corners) ended its spec checks 89 minutes after it started
-(87 minutes of signoff's spec group) and took 128 minutes in all, its three faults caught, past CI's 120. So that
-fault waits in `signoff/pending`, and the fit at tt now runs beside the probes.
+Every model case runs at a 50 ps step limit, with the divider read from the oscillator's phase and a sampler that
+conducts only near its edge (`model/README.md`), and stays under 3 minutes (139 to 150 s for a cold start beside
+another bench). The model and logic benches, and the fit that the loop bench runs beside its probes at tt, start
+their ngspice runs at nice 10, so that the loop bench's own runs, above all the whole transistor deck, keep their
+cores. In the local CI run on commit be68332 the spec checks ended 74 minutes after the run started (71 minutes
+of signoff's spec group, against 87 in the run on commit f491a93), and its three faults were caught in the 27
+minutes after them (the vc_low latch's inputs swapped, the band search on the pump flags, and the g_m stage's
+degeneration resistor at twice its length, which drops the model's phase margin to 43.5° at slow and 48.0° at
+fast): 100.5 minutes in all, inside CI's 120 but over the 90 that the architecture allows. The g_m fault reruns
+the model bench at three corners, two at a time, so the fit's length sets that stage. The fit, and the loop,
+logic, osc and pfd_cp benches are over their budgets.
 
 ## Repository
 

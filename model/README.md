@@ -135,7 +135,8 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
 ## Results
 
 Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic, one run a corner on
-2026-12-21 (tt beside the logic bench, slow and fast side by side). Every corner prints its five figures from
+2026-12-21 (tt beside the logic bench, slow and fast side by side). Times are ngspice's analysis times, which
+this ngspice counts as the elapsed time of each run. Every corner prints its five figures from
 parameters fitted in the same run.
 
 | Fitted at the corner | tt | slow | fast |
@@ -151,9 +152,9 @@ parameters fitted in the same run.
 | phase-step check against the linear loop | 3.5 % | 5.0 % | 3.5 % |
 | cold starts, 195.3 / 204.7 MHz (`lock_us` the longer) | 13.47 / 9.35 µs | 11.68 / 10.05 µs | 12.74 / 11.82 µs |
 | mode change: codes moved, lock drops | 0, 0 (band 6) | 0, 0 (band 5) | 0, 0 (band 7) |
-| CPU of the cold starts, mode case, phase-step check | 146, 99, 26, 40 s | 139, 115, 27, 31 s | 150, 136, 25, 37 s |
-| fit CPU | 684 s | 609 s | 606 s |
-| bench CPU (`cpu_s`) | 16.6 min | 15.4 min | 15.9 min |
+| analysis time of the cold starts, mode case, phase-step check | 146, 99, 26, 40 s | 139, 115, 27, 31 s | 150, 136, 25, 37 s |
+| fit, analysis time | 684 s | 609 s | 606 s |
+| bench (`cpu_s`) | 16.6 min | 15.4 min | 15.9 min |
 
 The trim codes move against A over the corners (`doc/failures/gm-trim-replica-offset.md`), and K_VCO at the ends
 of the window is well below the plan's 225 MHz/V, so the bandwidth misses 3 MHz at slow and fast. Each case

@@ -8,6 +8,8 @@ A cold start that reached lock after 10.6 µs (with the pulser model's second pu
 
 ## Fix
 
+The times in this note are ngspice's analysis times, which this ngspice counts as the elapsed time of each run, so the runs that shared the machine read long.
+
 A profile of the cold start at tt (the recorded deck of a model bench run, 3 µs) showed 105,000 time points a microsecond, about 14 a tank cycle, most of them right after each tank crossing: the flip-flop dividers' bridge and toggle events each force a time point, and the step then grows back from a few picoseconds. Two changes to `model/blocks.spice` take them out, and neither changes what the loop sees at a reference edge:
 
 - `divider_phase_model` counts the ÷32 on the oscillator's phase node (div_out rises as the phase passes 1 + 32k, then an XSPICE buffer to the fitted delay), so the solver meets the divider only at its own edges. Against a 2 ps step limit, div_out moves 4 ps at a 50 ps limit (the flip-flops: 5 ps).
