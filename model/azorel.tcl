@@ -26,9 +26,9 @@ namespace eval model {
     # Logic cases: the cold start runs until lock or 21 us, the mode change 2.5 us from a preset lock
     # with half rate written on at 0.5 us and off at 1.5 us, counted from just before the first write.
     # Step limit 50 ps: the divider is read from the oscillator's phase and the sampler conducts only
-    # near its sampling edge, so the time points gather at the reference edges, and a cold start at
-    # tt locked at 11.664 us with vctrl 0.69449 V at both 20 and 50 ps (12.98 us at 100 ps). A
-    # microsecond of loop costs about 13 CPU seconds with four runs sharing the machine.
+    # near its sampling edge, so the time points gather at the reference edges. A recorded cold-start
+    # deck at tt locked at 11.664 us with vctrl 0.69449 V at both 20 and 50 ps (12.98 us at 100 ps),
+    # about 14 s of ngspice's analysis time (elapsed) a microsecond with four runs sharing the machine.
     variable case_step 50p
     variable cold_references {195.3e6 204.7e6}
     variable cold_stop 21e-6

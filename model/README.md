@@ -60,7 +60,7 @@ Every model deck includes `params_tt.spice`, which holds the parameters at typic
 
 d_cosim maps the first node of a vector to its most significant bit, and it passes the controller's outputs to ngspice at its next input event, so they arrive up to half a clk100 period after their edge. The logic bench's decks use an 8 ps maximum step because the adc_bridges that read the divider and the flags add up to one step of jitter, and its timings were set at that step (the divider's `delay` is 171 ps there, which gives the 172 ps that the flip-flop dividers took at that step). The model bench's cases use 50 ps (below).
 
-Two things set a case's cost, not the step limit: the flip-flop dividers' events on every tank crossing (about 14 time points a tank cycle), and the sampler following the 6.4 GHz sine through its 5 ps time constant for half of each reference period. The divider read from the phase and the sampler that conducts only near its edge leave the time points at the reference edges. A cold start at tt (recorded parameters, the same deck) then ran 11.66 µs to lock in 162 CPU seconds at a 50 ps limit against 400 to 450 before, locking at the same time with the same vctrl (0.69449 V) at 20 and 50 ps; at 100 ps it locked 1.3 µs later, so the model keeps 50 ps.
+Two things set a case's cost, not the step limit: the flip-flop dividers' events on every tank crossing (about 14 time points a tank cycle), and the sampler following the 6.4 GHz sine through its 5 ps time constant for half of each reference period. The divider read from the phase and the sampler that conducts only near its edge leave the time points at the reference edges. A cold start at tt (recorded parameters, the same deck) then ran 11.66 µs to lock in 162 s of ngspice's analysis time at a 50 ps limit against 400 to 450 before, locking at the same time with the same vctrl (0.69449 V) at 20 and 50 ps; at 100 ps it locked 1.3 µs later, so the model keeps 50 ps.
 
 ## Loop at tt
 
@@ -158,6 +158,6 @@ parameters fitted in the same run.
 
 The trim codes move against A over the corners (`doc/failures/gm-trim-replica-offset.md`), and K_VCO at the ends
 of the window is well below the plan's 225 MHz/V, so the bandwidth misses 3 MHz at slow and fast. Each case
-stays under 3 CPU minutes since the divider is read from the oscillator's phase and the sampler conducts only
+stays under 3 minutes since the divider is read from the oscillator's phase and the sampler conducts only
 near its edge (`doc/failures/model-case-cost.md`); the fit's detector runs, in three steps after five settling
 periods each, take most of the rest.

@@ -15,4 +15,4 @@ A profile of the cold start at tt (the recorded deck of a model bench run, 3 µs
 - `divider_phase_model` counts the ÷32 on the oscillator's phase node (div_out rises as the phase passes 1 + 32k, then an XSPICE buffer to the fitted delay), so the solver meets the divider only at its own edges. Against a 2 ps step limit, div_out moves 4 ps at a 50 ps limit (the flip-flops: 5 ps).
 - `sampler_model` conducts only over the last 0.3 to 0.4 ns of each track phase (a ramp from clk_s's rise opens it at 2.15 ns), 60 or more time constants, so the held value is the same and the solver follows the sine through the switch for that window only.
 
-On the recorded cold start at 195.3 MHz (tt): lock at 11.664 µs with vctrl 0.69449 V at both 20 and 50 ps limits, 162 CPU seconds at 50 ps against 400 to 450 s before (11.685 µs); at 100 ps it locked at 12.98 µs, so the cases use 50 ps. In a model bench run at tt (`signoff sim signoff/azorel.toml model --corner tt`, beside the logic bench) the cold starts took 146 and 99 CPU seconds, the mode case 26, and the bench 16.6 CPU minutes, of which the fit 11.4. The cold start at 195.3 MHz now locks at 13.47 µs: with the divider at the fitted phase (the flip-flops had added 7 to 9 ps to it at a 20 ps step), band 8 slipped no cycle in the band search's window, so the band moved on vc_low in FLL instead (band 9 at 4.22 µs) and the handover came later. The logic bench, whose timings were set for the flip-flops' 172 ps at its 8 ps step, gets a divider of the same delay; its 18 cases passed in 21 CPU minutes (47 before).
+On the recorded cold start at 195.3 MHz (tt): lock at 11.664 µs with vctrl 0.69449 V at both 20 and 50 ps limits, 162 s at 50 ps against 400 to 450 s before (11.685 µs); at 100 ps it locked at 12.98 µs, so the cases use 50 ps. In a model bench run at tt (`signoff sim signoff/azorel.toml model --corner tt`, beside the logic bench) the cold starts took 146 and 99 CPU seconds, the mode case 26, and the bench 16.6 CPU minutes, of which the fit 11.4. The cold start at 195.3 MHz now locks at 13.47 µs: with the divider at the fitted phase (the flip-flops had added 7 to 9 ps to it at a 20 ps step), band 8 slipped no cycle in the band search's window, so the band moved on vc_low in FLL instead (band 9 at 4.22 µs) and the handover came later. The logic bench, whose timings were set for the flip-flops' 172 ps at its 8 ps step, gets a divider of the same delay; its 18 cases passed in 21 CPU minutes (47 before).
