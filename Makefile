@@ -13,9 +13,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all cells model layout layout-plots rtl-check tests model-lock signoff test lock plots clean
+.PHONY: all setup cells model layout layout-plots rtl-check tests model-lock signoff test lock plots clean
 
 all: cells model
+
+# Debian packages the plots and benches need, installed when missing, and the machine's tools checked
+# before any long run
+setup:
+	@tclsh scripts/setup.tcl
 
 cells: $(NETLISTS)
 
@@ -74,13 +79,14 @@ plots:
 	tclsh scripts/plot_lock.tcl $(RUN)/loop/tt $(PLOTS)/lock.png
 	tclsh scripts/plot_tuning.tcl $(RUN)/osc/tt $(PLOTS)/tuning.png
 
-test: rtl-check tests model-lock signoff
+test: setup
+	$(MAKE) rtl-check tests model-lock signoff
 	$(MAKE) plots
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # The main job: the whole transistor loop at typical, its verdict and a plot of the lock transient
-lock: cells model
+lock: setup cells model
 	signoff sim signoff/azorel.toml loop --corner tt
 	tclsh scripts/plot_lock.tcl build/signoff/azorel.sim.loop doc/plots/lock.png
 
