@@ -289,6 +289,64 @@ proc crossings::wrap {value period} {
     return $value
 }
 
+# Phases (s, edge minus crossing) at the first cycles + 1 reference edges after start, anchored at the
+# first so that a lock point near half a period cannot flip, with the cycle counts between them, the
+# oscillator period, and the pump pulses and window drops from the first edge on.
+proc crossings::early_phases {path options held_column} {
+    set cycles [dict get $options -cycles]
+    set level [dict get $options -flag_threshold]
+    set columns [concat [dict get $options -osc] [dict get $options -ref] $held_column \
+        [dict get $options -flags] [dict get $options -window]]
+    set data [read_wrdata $path [lsort -unique -integer $columns]]
+    set times [dict get $data time]
+
+    set reference {}
+    foreach edge [edges $times [dict get $data [dict get $options -ref]] [dict get $options -ref_threshold]] {
+        if {$edge >= [dict get $options -start]} {
+            lappend reference $edge
+        }
+    }
+    set needed [expr {$cycles + 1}]
+    if {[llength $reference] < $needed} {
+        fail EDGES "$path: [llength $reference] reference edges after the start, need $needed"
+    }
+    set reference [lrange $reference 0 $cycles]
+    set last_hold [expr {[lindex $reference end] + [dict get $options -held_delay]}]
+    if {$last_hold > [lindex $times end]} {
+        fail EDGES "$path: the run ends before the last held sample at [format %.4g $last_hold] s"
+    }
+    set oscillator [edges $times [dict get $data [dict get $options -osc]] 0.0]
+    if {[llength $oscillator] < 2} {
+        fail FLAT "$path: column [dict get $options -osc] never rises through zero"
+    }
+
+    set anchor [offset [lindex $reference 0] $oscillator]
+    lassign [extremes [cycles $reference $oscillator $anchor]] cycles_min cycles_max
+    set phases {}
+    set held {}
+    foreach edge $reference {
+        lappend phases [offset $edge $oscillator $anchor]
+        if {$held_column ne ""} {
+            lappend held [value_at $times [dict get $data $held_column] [expr {$edge + [dict get $options -held_delay]}]]
+        } else {
+            lappend held 0.0
+        }
+    }
+
+    set pump_pulses 0
+    foreach column [dict get $options -flags] {
+        incr pump_pulses [events $times [dict get $data $column] $level [lindex $reference 0] rise]
+    }
+    # the window comparator decides in the first hold, so it is judged from the second edge on
+    set window_drops 0
+    foreach column [dict get $options -window] {
+        incr window_drops [events $times [dict get $data $column] $level [lindex $reference 1] fall]
+    }
+    set period [expr {([lindex $oscillator end] - [lindex $oscillator 0]) / ([llength $oscillator] - 1)}]
+    return [dict create phases $phases held $held period $period cycles_min $cycles_min cycles_max $cycles_max \
+        pump_pulses $pump_pulses window_drops $window_drops]
+}
+
 # Verdict of a run started near lock and judged over its first reference periods after start: the count of
 # oscillator cycles in each, and the correction of the phase toward the lock point. The lock point is -lock
 # (s, edge minus crossing) where it is known; otherwise it is where the held sample (column -held, read
@@ -307,48 +365,9 @@ proc crossings::correction {path args} {
     }
     set options [options $defaults $args $integers $numbers]
     set given [dict get $options -lock]
-    set cycles [dict get $options -cycles]
-    set held_column [dict get $options -held]
-    set level [dict get $options -flag_threshold]
-    set columns [concat [dict get $options -osc] [dict get $options -ref] $held_column \
-        [dict get $options -flags] [dict get $options -window]]
-    set data [read_wrdata $path [lsort -unique -integer $columns]]
-    set times [dict get $data time]
-
-    # the judged edges: the first after start
-    set reference {}
-    foreach edge [edges $times [dict get $data [dict get $options -ref]] [dict get $options -ref_threshold]] {
-        if {$edge >= [dict get $options -start]} {
-            lappend reference $edge
-        }
-    }
-    set needed [expr {$cycles + 1}]
-    if {[llength $reference] < $needed} {
-        fail EDGES "$path: [llength $reference] reference edges after the start, need $needed"
-    }
-    set reference [lrange $reference 0 $cycles]
-    set last_hold [expr {[lindex $reference end] + [dict get $options -held_delay]}]
-    if {$last_hold > [lindex $times end]} {
-        fail EDGES "$path: the run ends before the last held sample at [format %.4g $last_hold] s"
-    }
-    set oscillator [edges $times [dict get $data [dict get $options -osc]] 0.0]
-    if {[llength $oscillator] == 0} {
-        fail FLAT "$path: column [dict get $options -osc] never rises through zero"
-    }
-
-    # phases at the edges, anchored at the first so that a lock point near half a period cannot flip
-    set anchor [offset [lindex $reference 0] $oscillator]
-    lassign [extremes [cycles $reference $oscillator $anchor]] cycles_min cycles_max
-    set phases {}
-    set held {}
-    foreach edge $reference {
-        lappend phases [offset $edge $oscillator $anchor]
-        if {$held_column ne ""} {
-            lappend held [value_at $times [dict get $data $held_column] [expr {$edge + [dict get $options -held_delay]}]]
-        } else {
-            lappend held 0.0
-        }
-    }
+    set run [early_phases $path $options [dict get $options -held]]
+    set phases [dict get $run phases]
+    set held [dict get $run held]
 
     # lock point from held = slope * (phase - lock)
     set count [llength $phases]
@@ -364,8 +383,7 @@ proc crossings::correction {path args} {
     set last [lindex $phases end]
     if {$given ne ""} {
         # the phase at the first edge anchors the matching, so the given lock point is folded next to it
-        set period [expr {([lindex $oscillator end] - [lindex $oscillator 0]) / ([llength $oscillator] - 1)}]
-        set lock [expr {$first + [wrap [expr {$given - $first}] $period]}]
+        set lock [expr {$first + [wrap [expr {$given - $first}] [dict get $run period]]}]
         set slope 0.0
         set share [expr {$first == $lock ? 0.0 : ($first - $last) / ($first - $lock)}]
     } elseif {$variance < 1e-28 || $covariance == 0} {
@@ -383,28 +401,94 @@ proc crossings::correction {path args} {
         }
     }
 
-    set pump_pulses 0
-    foreach column [dict get $options -flags] {
-        incr pump_pulses [events $times [dict get $data $column] $level [lindex $reference 0] rise]
-    }
-    # the window comparator decides in the first hold, so it is judged from the second edge on
-    set window_drops 0
-    foreach column [dict get $options -window] {
-        incr window_drops [events $times [dict get $data $column] $level [lindex $reference 1] fall]
-    }
-
     set expect [dict get $options -expect]
-    set locked [expr {$cycles_min == $expect && $cycles_max == $expect && $share >= [dict get $options -share]
-        && $pump_pulses == 0 && $window_drops == 0}]
+    set locked [expr {[dict get $run cycles_min] == $expect && [dict get $run cycles_max] == $expect
+        && $share >= [dict get $options -share] && [dict get $run pump_pulses] == 0 && [dict get $run window_drops] == 0}]
     return [dict create \
         locked $locked \
-        cycles_min $cycles_min \
-        cycles_max $cycles_max \
+        cycles_min [dict get $run cycles_min] \
+        cycles_max [dict get $run cycles_max] \
         offset_ps [expr {($first - $lock) * 1e12}] \
         moved_ps [expr {($first - $last) * 1e12}] \
         share $share \
         lock_ps [expr {$lock * 1e12}] \
         slope_mv_per_ps [expr {$slope * 1e-9}] \
+        pump_pulses [dict get $run pump_pulses] \
+        window_drops [dict get $run window_drops]]
+}
+
+# Verdict of two runs from the same start, placed -offset_ps either side of the settled phase (the first
+# file's run on either side). Half their phase difference is the loop's correction, whose magnitude must
+# shrink by at least -share of the offset over the judged cycles. Half their sum, from its value at the
+# first edge, is the drift that both runs share, and must stay under the offset. The pair must start the
+# offset apart to within a third of it, and each run must keep its count, its window and a quiet pump.
+proc crossings::pair {first second args} {
+    set defaults [dict create -cycles 10 -expect 32 -osc 2 -ref 4 -ref_threshold 0.4 -held {} -held_delay 1.5e-9 \
+        -start 0.0 -offset_ps 3.0 -share 0.3333 -flags {} -flag_threshold 0.6 -window {}]
+    set integers {-cycles -expect -osc -ref}
+    if {[llength $args] % 2 == 0 && [dict exists $args -held] && [dict get $args -held] ne ""} {
+        lappend integers -held
+    }
+    set options [options $defaults $args $integers {-ref_threshold -held_delay -start -offset_ps -share -flag_threshold}]
+    set offset [expr {[dict get $options -offset_ps] * 1e-12}]
+    if {$offset <= 0} {
+        fail USAGE "-offset_ps needs a positive number, not [dict get $options -offset_ps]"
+    }
+    set one [early_phases $first $options [dict get $options -held]]
+    set other [early_phases $second $options [dict get $options -held]]
+
+    # the second run's phases moved by whole periods to lie next to the first's
+    set period [dict get $one period]
+    set fold [expr {[lindex [dict get $one phases] 0] - [lindex [dict get $other phases] 0]}]
+    set fold [expr {$fold - [wrap $fold $period]}]
+    set corrections {}
+    set sums {}
+    foreach a [dict get $one phases] b [dict get $other phases] {
+        lappend corrections [expr {($a - $b - $fold) / 2}]
+        lappend sums [expr {($a + $b + $fold) / 2}]
+    }
+    set drift 0.0
+    set drifts {}
+    foreach sum $sums {
+        set moved [expr {$sum - [lindex $sums 0]}]
+        lappend drifts $moved
+        if {abs($moved) > abs($drift)} {
+            set drift $moved
+        }
+    }
+    set start [lindex $corrections 0]
+    set end [lindex $corrections end]
+    set shrink [expr {(abs($start) - abs($end)) / $offset}]
+
+    lassign [extremes [list [dict get $one cycles_min] [dict get $other cycles_min]]] cycles_min
+    lassign [extremes [list [dict get $one cycles_max] [dict get $other cycles_max]]] - cycles_max
+    set pump_pulses [expr {[dict get $one pump_pulses] + [dict get $other pump_pulses]}]
+    set window_drops [expr {[dict get $one window_drops] + [dict get $other window_drops]}]
+    set expect [dict get $options -expect]
+    set placed [expr {abs(abs($start) - $offset) <= $offset / 3}]
+    set locked [expr {$placed && $shrink >= [dict get $options -share] && abs($drift) < $offset
+        && $cycles_min == $expect && $cycles_max == $expect && $pump_pulses == 0 && $window_drops == 0}]
+    set scaled {}
+    foreach name {corrections drifts} {
+        set values {}
+        foreach value [set $name] {
+            lappend values [expr {$value * 1e12}]
+        }
+        lappend scaled $values
+    }
+    return [dict create \
+        locked $locked \
+        correction_start_ps [expr {$start * 1e12}] \
+        correction_end_ps [expr {$end * 1e12}] \
+        correction_share $shrink \
+        drift_ps [expr {abs($drift) * 1e12}] \
+        drift_end_ps [expr {[lindex $drifts end] * 1e12}] \
+        corrections_ps [lindex $scaled 0] \
+        drifts_ps [lindex $scaled 1] \
+        cycles_min $cycles_min \
+        cycles_max $cycles_max \
         pump_pulses $pump_pulses \
-        window_drops $window_drops]
+        window_drops $window_drops \
+        held_first [dict get $one held] \
+        held_second [dict get $other held]]
 }

@@ -327,4 +327,85 @@ test correction-given-lock-garbled {a lock point that is no number fails} -body 
     error_code {crossings::correction [case ten_converge.txt] -expect 4 -lock 2ps}
 } -result {CROSSINGS USAGE}
 
+# pairs of ten-period runs 3 ps either side of a lock point at 2 ps
+
+proc pair {first second args} {
+    return [crossings::pair [case $first] [case $second] -expect 4 -flags 8 -window 10 -start 1e-9 {*}$args]
+}
+
+# Figures within 0.1 ps (and the share within 0.03) of the expected values read as those values
+proc pair_figures {result correction_start correction_end drift drift_end share} {
+    set values [list [dict get $result locked]]
+    lappend values {*}[figures $result correction_start_ps $correction_start correction_end_ps $correction_end \
+        drift_ps $drift drift_end_ps $drift_end]
+    set value [dict get $result correction_share]
+    lappend values [expr {abs($value - $share) <= 0.03 ? $share : $value}]
+    return $values
+}
+
+test pair-converge {0.9 a period with a common drift of 0.25 ps a period: 3.0 to 1.05 ps, drift 2.5 ps} -body {
+    pair_figures [pair pair_converge_plus.txt pair_converge_minus.txt] 3.0 1.05 2.5 2.5 0.65
+} -result {1 3.0 1.05 2.5 2.5 0.65}
+
+test pair-converge-minus-first {the run below the lock point first: the correction changes sign, the verdict does not} -body {
+    pair_figures [pair pair_converge_minus.txt pair_converge_plus.txt] -3.0 -1.05 2.5 2.5 0.65
+} -result {1 -3.0 -1.05 2.5 2.5 0.65}
+
+test pair-converge-counts {each run keeps four cycles a period, with no pump pulse and no window drop} -body {
+    set result [pair pair_converge_plus.txt pair_converge_minus.txt]
+    list [dict get $result cycles_min] [dict get $result cycles_max] [dict get $result pump_pulses] \
+        [dict get $result window_drops] [llength [dict get $result corrections_ps]]
+} -result {4 4 0 0 11}
+
+test pair-single-run-blind {the same drift makes the run above the lock point look uncorrected on its own} -body {
+    set result [crossings::correction [case pair_converge_plus.txt] -expect 4 -flags 8 -window 10 -start 1e-9 -lock 2e-12]
+    list [dict get $result locked] [expr {[dict get $result share] < 0}]
+} -result {0 1}
+
+test pair-hold {a pair whose correction stays at 3 ps fails} -body {
+    pair_figures [pair pair_hold_plus.txt pair_hold_minus.txt] 3.0 3.0 1.0 1.0 0.0
+} -result {0 3.0 3.0 1.0 1.0 0.0}
+
+test pair-hold-minus-first {the same pair fails in the other order} -body {
+    pair_figures [pair pair_hold_minus.txt pair_hold_plus.txt] -3.0 -3.0 1.0 1.0 0.0
+} -result {0 -3.0 -3.0 1.0 1.0 0.0}
+
+test pair-drift {a common drift of 4 ps, over the 3 ps offset, fails although the correction is made} -body {
+    pair_figures [pair pair_drift_plus.txt pair_drift_minus.txt] 3.0 1.05 4.0 4.0 0.65
+} -result {0 3.0 1.05 4.0 4.0 0.65}
+
+test pair-drift-minus-first {the same pair fails in the other order} -body {
+    pair_figures [pair pair_drift_minus.txt pair_drift_plus.txt] -3.0 -1.05 4.0 4.0 0.65
+} -result {0 -3.0 -1.05 4.0 4.0 0.65}
+
+test pair-share-bound {the converging pair fails a bound of 0.7 of the offset} -body {
+    dict get [pair pair_converge_plus.txt pair_converge_minus.txt -share 0.7] locked
+} -result 0
+
+test pair-offset-twice {a pair that starts 3 ps apart is not placed 6 ps either side} -body {
+    dict get [pair pair_converge_plus.txt pair_converge_minus.txt -offset_ps 6] locked
+} -result 0
+
+test pair-same-run {one run given twice has no correction to judge: its drift is that run's own, 0.55 ps} -body {
+    set result [pair pair_converge_plus.txt pair_converge_plus.txt]
+    list [dict get $result locked] {*}[figures $result correction_start_ps 0.0 correction_end_ps 0.0 drift_ps 0.55]
+} -result {0 0.0 0.0 0.55}
+
+test pair-missing {a missing second run fails} -body {
+    error_code {pair pair_converge_plus.txt no_such_file.txt}
+} -result {CROSSINGS MISSING}
+
+test pair-garbled {a garbled run fails} -body {
+    error_code {crossings::pair [case garbled.txt] [case pair_converge_minus.txt] -expect 4 -ref 2 -osc 4}
+} -result {CROSSINGS GARBLED}
+
+test pair-short {a run with too few edges after the start fails} -body {
+    error_code {pair pair_converge_plus.txt pair_converge_minus.txt -start 8e-9}
+} -result {CROSSINGS EDGES}
+
+test pair-bad-offset {an offset that is no positive number fails} -body {
+    list [error_code {pair pair_converge_plus.txt pair_converge_minus.txt -offset_ps 3ps}] \
+        [error_code {pair pair_converge_plus.txt pair_converge_minus.txt -offset_ps -3}]
+} -result {{CROSSINGS USAGE} {CROSSINGS USAGE}}
+
 cleanupTests

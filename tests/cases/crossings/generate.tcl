@@ -210,3 +210,45 @@ foreach {name ratio pump drop extra} {
     }
     write_pairs $name $times [list $osc $ref $held $flag $window]
 }
+
+# Pairs of ten-period runs from one start, 3 ps either side of a lock point at 2 ps: the correction
+# 3 ps * ratio^k of opposite sign in the two runs, and a drift of both by the same step each period.
+# The held column is that of the ten-period cases above.
+proc pair_lead_at {time edges lock ratio side step} {
+    set lead [expr {$lock + $side * 3e-12}]
+    set index 0
+    foreach edge $edges {
+        if {$index > 0} {
+            set from [expr {$lock + $side * 3e-12 * $ratio ** ($index - 1) + $step * ($index - 1)}]
+            set to [expr {$lock + $side * 3e-12 * $ratio ** $index + $step * $index}]
+            set lead [expr {$from + ($to - $from) * [blend $time [expr {$edge - 4e-9}] [expr {$edge - 1e-9}]]}]
+            if {$time < $edge} {
+                return $lead
+            }
+        }
+        incr index
+    }
+    return $lead
+}
+foreach {name ratio step} {
+    pair_converge 0.9 0.25e-12
+    pair_hold 1.0 0.1e-12
+    pair_drift 0.9 0.4e-12
+} {
+    foreach {suffix side} {plus 1 minus -1} {
+        set osc {}
+        set ref {}
+        set held {}
+        set flag {}
+        set window {}
+        foreach time $times {
+            set lead [pair_lead_at $time $ten_edges 2e-12 $ratio $side $step]
+            lappend osc [expr {sin(2 * $pi * 800e6 * ($time - [lindex $ten_edges 0] + $lead))}]
+            lappend ref [reference $time $ten_edges 2.5e-9]
+            lappend held [expr {$side * [held_at $time $ten_edges 2e-12 $ratio]}]
+            lappend flag 0.0
+            lappend window 1.2
+        }
+        write_pairs ${name}_$suffix.txt $times [list $osc $ref $held $flag $window]
+    }
+}
