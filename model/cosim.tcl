@@ -5,7 +5,8 @@ namespace eval cosim {
 
     # Largest time step of the model decks. The adc_bridges that read the divider and the flags
     # add up to one step of jitter, so 8 ps keeps it a sixth of the narrowest dead zone (50 ps).
-    # The logic bench's timings were set at this step; the model bench sets its own.
+    # The logic bench's cases were placed at this step, and each case may ask for its own (time_step);
+    # the model bench sets its own.
     variable max_step 8p
 
     # Delay from a tank crossing to div_out of the divider read from the oscillator's phase. 171 ps
@@ -38,6 +39,7 @@ namespace eval cosim {
         params      {}
         stop_when   {}
         spice       {}
+        time_step   {}
     }
 }
 
@@ -236,7 +238,7 @@ proc cosim::deck {folder options} {
     } else {
         lappend lines "save vctrl"
     }
-    lappend lines [format "tran 1n %.6e 0 %s" $stop $max_step]
+    lappend lines [format "tran 1n %.6e 0 %s" $stop [expr {$time_step eq "" ? $max_step : $time_step}]]
     lappend lines "rusage time"
     lappend lines "let vctrl_end = v(vctrl)\[length(v(vctrl)) - 1\]" "echo vctrl_end = \$&vctrl_end"
     lappend lines "let tran_end = time\[length(time) - 1\]" "echo tran_end = \$&tran_end"
@@ -259,13 +261,17 @@ proc cosim::run {folder options} {
     if {[dict exists $options preset]} {
         set defines [dict get $options preset]
     }
+    if {![file executable /usr/bin/time]} {
+        error "cosim: /usr/bin/time is missing, so no processor time can be read"
+    }
     compile $folder $defines
     spiceinit $folder
     set deck [deck $folder $options]
     file delete -force [file join $folder ctrl_events.log]
+    file delete -force [file join $folder cpu.txt]
     set here [pwd]
     cd $folder
-    set status [catch {exec nice -n $cosim::niceness ngspice -b $deck > run.log 2>@1}]
+    set status [catch {exec /usr/bin/time -f "%U %S" -o cpu.txt nice -n $cosim::niceness ngspice -b $deck > run.log 2>@1}]
     cd $here
     set handle [open [file join $folder run.log]]
     set log [read $handle]
@@ -279,7 +285,22 @@ proc cosim::run {folder options} {
     if {![file exists [file join $folder ctrl_events.log]]} {
         error "cosim: the controller wrote no event log in $folder"
     }
-    return $log
+    return "$log\nprocessor_s = [processor_time [file join $folder cpu.txt]]\n"
+}
+
+# User and system seconds that /usr/bin/time wrote for one process
+proc cosim::processor_time {path} {
+    if {![file exists $path]} {
+        error "cosim: no processor time in $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set line [lindex [split [string trim $text] \n] end]
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} $line -> user system]} {
+        error "cosim: unreadable processor time in $path: $line"
+    }
+    return [format %.2f [expr {$user + $system}]]
 }
 
 # The controller's events as a list of {time_s name value}
@@ -300,10 +321,11 @@ proc cosim::events {folder} {
     return $result
 }
 
-# CPU seconds of a run, from ngspice's own count
+# Processor seconds of a run that cosim::run returned. ngspice's own "analysis time" is elapsed
+# time on this machine, so it is not read.
 proc cosim::cpu_seconds {log} {
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
-        error "cosim: no analysis time in the log"
+    if {![regexp -line {^processor_s = ([0-9.]+)$} $log -> seconds]} {
+        error "cosim: no processor time in the log"
     }
     return $seconds
 }

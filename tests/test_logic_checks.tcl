@@ -65,5 +65,38 @@ test registers-wrong-read "a read of 1 from an unused address fails" -body {
     check_registers $events
 } -result {fail {address 5 read 1, not 0}}
 
+proc time_file {text} {
+    global folder
+    set path [file join $folder cpu.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+test processor-sum "user and system seconds are added" -body {
+    cosim::processor_time [time_file "12.34 1.66\n"]
+} -result 14.00
+
+test processor-exit-status "the figures follow time's line on a failed command" -body {
+    cosim::processor_time [time_file "Command exited with non-zero status 1\n3.00 0.50\n"]
+} -result 3.50
+
+test processor-garbled "a garbled time file fails" -body {
+    cosim::processor_time [time_file "0:12.34elapsed\n"]
+} -returnCodes error -match glob -result {cosim: unreadable processor time*}
+
+test processor-missing "a missing time file fails" -body {
+    cosim::processor_time [file join $folder none.txt]
+} -returnCodes error -match glob -result {cosim: no processor time*}
+
+test cpu-not-elapsed "ngspice's analysis time is not taken for processor time" -body {
+    cosim::cpu_seconds "Total analysis time (seconds) = 40.1\n"
+} -returnCodes error -result {cosim: no processor time in the log}
+
+test cpu-from-run "the processor time that cosim::run appends is read" -body {
+    cosim::cpu_seconds "Total analysis time (seconds) = 40.1\nprocessor_s = 21.50\n"
+} -result 21.50
+
 removeDirectory logic_events
 cleanupTests
