@@ -46,11 +46,14 @@ module azorel_ctrl_cosim (
 
     // start from a preset state, for cases that need no cold start
 `ifdef PRESET_STATE
+`ifndef PRESET_TIMER
+`define PRESET_TIMER 0
+`endif
     initial begin
         wait (ctrl.reset_n === 1'b1);
         @(negedge clk100);
         force ctrl.state = `PRESET_STATE;
-        force ctrl.timer = 9'd0;
+        force ctrl.timer = 9'(`PRESET_TIMER);
 `ifdef PRESET_BAND
         force ctrl.band_code = `PRESET_BAND;
 `endif
