@@ -1,5 +1,5 @@
 # Logic bench: the controller RTL closed around the behavioural loop at typical, one check a case
-#   tclsh benches/logic.tcl                  every case, at most LOGIC_JOBS (4) ngspice runs at once
+#   tclsh benches/logic.tcl                  every case, two ngspice runs at once
 #   tclsh benches/logic.tcl -case NAME       one case, in the folder given by -folder
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -44,6 +44,19 @@ set headroom [dict get $model pfd_headroom]
 set vmid 0.6
 set window {0.35 0.85}
 
+# Time steps. The handover cases park the divider 3.5 ps inside D_acq. At a 50 ps step the divider's
+# edge reaches the PFD 2.6 ps later on average and scatters over about 10 ps, which takes the park past
+# D_acq on some edges, so these two keep the 8 ps step at which they were placed. The other cases run
+# at the model bench's 50 ps: their margins to a dead zone are tens of picoseconds, and the sampling
+# phase, which places the dead-path cases 8 ps inside the window, moves by about 0.5 ps.
+set fine_step 8p
+set coarse_step 50p
+
+# Cases that start in FLL only to reach a later event begin their first count 96 cycles in, so that
+# it lasts 32 cycles (0.32 us) instead of 128. The flags are still clean at its start, since clr is
+# held until the preset state is forced.
+set count_skip 96
+
 # The oscillator model's tuning: (f_top / f)^2 = 1 + step * band + c1 * (vctrl - vmid)
 proc band_frequency {band vctrl} {
     global f_top tuning_step tuning_c1 vmid
@@ -65,12 +78,15 @@ proc band_holds {band target} {
     return [expr {[band_frequency $band $low] <= $target && $target <= [band_frequency $band $high]}]
 }
 
-# Reference delay that puts the divider edge x seconds ahead of the reference edge (x < 0: behind).
-# The sampling instant follows the pad delay by 50 ps, and the first divider edge follows the first
-# oscillator crossing by about 165 ps, 9 ps after the second crossing.
+# Reference delay that puts the divider edge x seconds ahead of the reference edge (x < 0: behind),
+# as the PFD's flip-flops see them at the 8 ps step. The constant was set for the flip-flop dividers.
+# With the divider read from the oscillator's phase it left the divider 9 ps later than asked (the
+# handover cases parked 57.5 and 75.1 ps from the reference edge for 66.5 ps), so it is 9 ps larger
+# here, and the handover and dead-path cases take 9 ps off their extra divider delay to keep their
+# sampling phase.
 proc ref_delay_for {x phase vctrl band {extra 0}} {
     set f [band_frequency $band $vctrl]
-    return [expr {(2 - $phase) / $f + $x + $extra - 41e-12}]
+    return [expr {(2 - $phase) / $f + $x + $extra - 32e-12}]
 }
 
 # the loop in lock at 200 MHz in band 8: the crossing 6.2 ps ahead of the sampling instant
@@ -137,7 +153,7 @@ proc case_band {f_ref sense} {
     while {$delay < 0.2e-9} {set delay [expr {$delay + $period}]}
     return [dict create title "band search at [expr {$f_ref / 1e6}] MHz, divider ${sense}ing" \
         f_ref $f_ref ref_delay $delay vctrl $vmid stop 3.5e-6 preset {PRESET_STATE 2} \
-        stop_when {fll_en rise 0}]
+        stop_when {fll_en rise 0} time_step $::coarse_step]
 }
 
 proc check_band {f_ref events} {
@@ -159,11 +175,14 @@ proc check_band {f_ref events} {
 # must move to band 8
 set window_band_ref [expr {[band_frequency 7 0.33] / 32}]
 
+# The pump's first pulses hold vctrl above the window's lower edge until about 0.37 us, so the first
+# count starts 64 cycles in and ends at 0.67 us.
 proc case_window_band {} {
     set f_ref $::window_band_ref
     set vctrl [lock_vctrl 7 $f_ref]
     return [dict create title "first band's lock voltage below the window" f_ref $f_ref vctrl $vctrl \
-        stop 8e-6 preset {PRESET_STATE 3 PRESET_BAND 7 PRESET_TRIM 6} stop_when {lock rise 0.1e-6}]
+        stop 8e-6 preset {PRESET_STATE 3 PRESET_BAND 7 PRESET_TRIM 6 PRESET_TIMER 64} \
+        stop_when {lock rise 0.1e-6} time_step $::coarse_step]
 }
 
 proc check_window_band {events log} {
@@ -188,13 +207,16 @@ proc check_window_band {events log} {
 proc case_handover {sign} {
     global d_acq
     # Parked at 0.95 D_acq. The extra divider delay moves the divider edges against the oscillator's
-    # crossings so that the crossing the sampler pulls to lies about 60 ps further out.
+    # crossings so that the crossing the sampler pulls to lies about 60 ps further out (59.9 and 60.3 ps
+    # at the 8 ps step, to 126 ps from the reference edge). The count is cut to 32 cycles, so handover
+    # comes at 0.35 us and LOCKED at 0.85 us, and the run keeps its 0.6 us in LOCKED.
     set x [expr {$sign * 0.95 * $d_acq}]
-    set extra [expr {$sign > 0 ? 16e-12 : 113e-12}]
+    set extra [expr {$sign > 0 ? 7e-12 : 104e-12}]
     set vctrl [lock_vctrl 8 200e6]
     return [dict create title "handover parked at [expr {$sign > 0 ? "+" : "-"}]0.95 D_acq" f_ref 200e6 \
         vctrl $vctrl ref_delay [ref_delay_for $x 0.6 $vctrl 8 [expr {$extra + 11e-12}]] div_delay $extra \
-        stop 2.4e-6 preset {PRESET_STATE 3 PRESET_BAND 8 PRESET_TRIM 6}]
+        stop 1.44e-6 preset [list PRESET_STATE 3 PRESET_BAND 8 PRESET_TRIM 6 PRESET_TIMER $::count_skip] \
+        time_step $::fine_step]
 }
 
 proc check_handover {events} {
@@ -218,7 +240,7 @@ proc check_handover {events} {
 proc case_slip {} {
     # a 90 ps step of the reference moves the nearest crossing to the next oscillator cycle
     return [dict merge [locked_start] [dict create title "one sampler slip in lock" stop 0.8e-6 \
-        ref_step {0.2e-6 90e-12} stop_when {lol rise 0}]]
+        ref_step {0.2e-6 90e-12} stop_when {lol rise 0} time_step $::coarse_step]]
 }
 
 proc check_slip {events} {
@@ -232,7 +254,7 @@ proc check_slip {events} {
 
 proc case_phase_step {} {
     return [dict merge [locked_start] [dict create title "reference phase step in lock" stop 8e-6 \
-        ref_step {0.2e-6 1e-9} stop_when {lock rise 1e-6}]]
+        ref_step {0.2e-6 1e-9} stop_when {lock rise 1e-6} time_step $::coarse_step]]
 }
 
 proc check_phase_step {events} {
@@ -260,7 +282,8 @@ proc case_registers {} {
     } {
         lappend bus [cosim::access $start $n $we $addr $wdata]
     }
-    return [dict merge $start [dict create title "mode, registers and recalibrate" stop 0.75e-6 bus $bus]]
+    return [dict merge $start [dict create title "mode, registers and recalibrate" stop 0.75e-6 bus $bus \
+        time_step $::coarse_step]]
 }
 
 proc check_mode {events} {
@@ -319,7 +342,8 @@ proc case_reset {} {
     set start [locked_start]
     set from [lindex [cosim::access $start 40 0 0 0] 0 0]
     set to [lindex [cosim::access $start 44 0 0 0] 0 0]
-    return [dict merge $start [dict create title "reset in lock" stop 0.4e-6 reset_at [list $from $to]]]
+    return [dict merge $start [dict create title "reset in lock" stop 0.4e-6 reset_at [list $from $to] \
+        time_step $::coarse_step]]
 }
 
 proc check_reset {events} {
@@ -341,7 +365,7 @@ proc case_reach {side} {
     set rail [expr {$side eq "high" ? 1.2 - $headroom : $headroom}]
     set target [expr {[band_frequency 8 $rail] + ($side eq "high" ? 0.5e6 : -0.5e6)}]
     return [dict create title "target 0.5 MHz beyond the pump's reach, $side edge" f_ref [expr {$target / 32}] \
-        vctrl $rail stop 1.6e-6 preset {PRESET_STATE 3 PRESET_BAND 8 PRESET_TRIM 6} \
+        vctrl $rail stop 1.6e-6 preset {PRESET_STATE 3 PRESET_BAND 8 PRESET_TRIM 6} time_step $::coarse_step \
         stop_when [list [expr {$side eq "high" ? "band3" : "band0"}] [expr {$side eq "high" ? "fall" : "rise"}] 0.1e-6]]
 }
 
@@ -363,7 +387,7 @@ proc check_reach {side events} {
 proc case_div_step {direction} {
     # the later path is selected before the step for the earlier case
     return [dict merge [locked_start] [dict create title "divider delay stepped 50 ps $direction" stop 1.0e-6 \
-        div_step [list 0.2e-6 $direction]]]
+        div_step [list 0.2e-6 $direction] time_step $::coarse_step]]
 }
 
 proc check_div_step {events} {
@@ -379,25 +403,27 @@ proc case_dead {fraction losses} {
     global d_acq
     # Sampler path dead (g_m 0). The FLL is left with a frequency error, and the divider edge starts
     # inside D_acq so that the first count is silent. The divider's extra delay puts the sampling
-    # phase 8 ps inside the lower edge of the window when LOCKED is entered at about 1.81 us, so the
-    # phase walks out of the window during the lock count.
+    # phase 8 ps inside the lower edge of the window when LOCKED is entered, so the phase walks out of
+    # the window during the lock count. The first count is cut to 32 cycles, so LOCKED comes at about
+    # 0.85 us instead of 1.81 us, and the phase at entry is taken 0.96 us earlier.
     set bound [expr {2 * $d_acq * 6.4e9 / 1.28e-6}]
     set error [expr {$fraction * $bound}]
     set rate [expr {$error / 6.4e9}]
     set walk [expr {$rate * 1.28e-6}]
     set x0 [expr {-min($walk / 2, 0.85 * $d_acq)}]
-    set x_entry [expr {$x0 + $rate * 1.78e-6}]
+    set x_entry [expr {$x0 + $rate * (1.78e-6 - $::count_skip * 10e-9)}]
     set offset [expr {fmod(-8e-12 - ($x_entry + 2.8e-12), 78e-12)}]
     if {$offset < 0} {set offset [expr {$offset + 78e-12}]}
-    set extra [expr {max($offset - 11e-12, 1e-12)}]
-    if {$offset < 11e-12} {set extra [expr {$offset + 78e-12 - 11e-12}]}
+    set extra [expr {max($offset - 20e-12, 1e-12)}]
+    if {$offset < 20e-12} {set extra [expr {$offset + 78e-12 - 20e-12}]}
     set vctrl [expr {[lock_vctrl 8 200e6] + $error / $::kvco}]
-    set preset [dict create PRESET_STATE 3 PRESET_BAND 8 PRESET_TRIM 6]
+    set preset [dict create PRESET_STATE 3 PRESET_BAND 8 PRESET_TRIM 6 PRESET_TIMER $::count_skip]
     if {$losses} {dict set preset PRESET_LOSSES $losses}
     return [dict create title "dead sampler path, [format %.0f [expr {$error / 1e3}]] kHz left" f_ref 200e6 \
         vctrl $vctrl ref_delay [ref_delay_for $x0 0.6 $vctrl 8 [expr {$extra + 11e-12}]] div_delay $extra \
         gm {gm=0 window={gm_window} tau_target={gm_tau_target}} \
-        stop 4.5e-6 preset $preset stop_when [list [expr {$losses ? "cal_fail" : "lol"}] rise 0]]
+        stop 3.5e-6 preset $preset stop_when [list [expr {$losses ? "cal_fail" : "lol"}] rise 0] \
+        time_step $::coarse_step]
 }
 
 proc check_dead {events losses} {
@@ -428,7 +454,8 @@ proc case_trim_stuck {} {
         lappend bus [cosim::access $start $n 0 $addr 0]
     }
     return [dict merge $start [dict create title "calibration that cannot succeed" stop 1.55e-6 \
-        preset {PRESET_STATE 4 PRESET_BAND 8} gm {gm={gm_gm} window={gm_window} tau_target=0} bus $bus]]
+        preset {PRESET_STATE 4 PRESET_BAND 8} gm {gm={gm_gm} window={gm_window} tau_target=0} bus $bus \
+        time_step $::coarse_step]]
 }
 
 proc check_trim_stuck {events} {
@@ -529,7 +556,10 @@ if {[lindex $argv 0] eq "-case"} {
 # ---------------------------------------------------------------- every case, a few at once
 
 set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [file join $root build logic]}]
-set jobs [expr {[info exists env(LOGIC_JOBS)] ? $env(LOGIC_JOBS) : 4}]
+
+# Two ngspice runs at once, always. signoff runs eight of its own beside this bench, so the bench's
+# runs come on top of them, and a fixed count keeps the load it adds known.
+set jobs 2
 foreach tool {ngspice iverilog} {
     if {[auto_execok $tool] eq ""} {
         puts stderr "logic: $tool is not on the PATH"
@@ -538,7 +568,11 @@ foreach tool {ngspice iverilog} {
 }
 file mkdir $folder
 
-set queue [dict keys $table]
+# the longest cases first, so that the two runs end close together
+set queue [list phase_step window_band dead_quarter handover_minus handover_plus dead_bound]
+foreach name [dict keys $table] {
+    if {$name ni $queue} {lappend queue $name}
+}
 set running 0
 set failures 0
 set broken {}
@@ -587,7 +621,10 @@ foreach name [dict keys $table] {
                 if {[lindex $line 3] ne "pass"} {incr failures}
                 incr checked
             }
-            cpu {set cpu [expr {$cpu + [lindex $line 2]}]}
+            cpu {
+                puts [format "cpu   %-16s %.1f s" $name [lindex $line 2]]
+                set cpu [expr {$cpu + [lindex $line 2]}]
+            }
             flagged {set flagged [lindex $line 1]}
             error {
                 puts "error $name: [join [lrange $line 2 end]]"
