@@ -48,7 +48,7 @@ set window {0.35 0.85}
 # edge reaches the PFD 2.6 ps later on average and scatters over about 10 ps, which takes the park past
 # D_acq on some edges, so these two keep the 8 ps step at which they were placed. The other cases run
 # at the model bench's 50 ps: their margins to a dead zone are tens of picoseconds, and the sampling
-# phase, which places the dead-path cases 8 ps inside the window, moves by about 0.5 ps.
+# phase, which places the dead-path cases 8 ps inside the window, moves by less than 1 ps.
 set fine_step 8p
 set coarse_step 50p
 
