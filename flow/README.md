@@ -76,10 +76,9 @@ is deterministic here, every stage's database matched).
 
 The block holds 901 cells (116 flip-flops) in 13,902 µm², on a core of 33,530 µm² (41 % used) in a die of
 48,499 µm², about 220 µm square. The power is the flow's report with OpenSTA's default switching activity, not
-a simulated one. A separate `report_power` in `sta` on the same netlist and SPEF at the typical Liberty (1.2 V, 25 °C)
-gives 1.57 mW, or 1.3 mA,
-most of it in the flip-flops' clock pins and the clock tree. That is above the 1.0 mA that the architecture
-budgets for the logic.
+a simulated one. A separate `report_power` in `sta` on the same netlist and SPEF at the typical Liberty
+(1.2 V, 25 °C) gives 1.57 mW, or 1.3 mA, most of it in the flip-flops' clock pins and the clock tree. That is
+above the 1.0 mA that the architecture budgets for the logic.
 
 | Run | Processor time | Wall time |
 |---|---|---|
