@@ -85,10 +85,24 @@ test: setup
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The main job: the whole transistor loop at typical, its verdict and a plot of the lock transient
+# The main job: the whole transistor loop at typical with the two-run form beside it, every verdict and
+# a plot of the lock transient. signoff sim exits non-zero on any missed row, so its output is kept and
+# read back: the plot is always drawn, and the exit status follows the whole loop's lock.
 lock: setup cells model
-	signoff sim signoff/azorel.toml loop --corner tt
-	tclsh scripts/plot_lock.tcl build/signoff/azorel.sim.loop doc/plots/lock.png
+	@mkdir -p $(BUILD)/lock
+	@signoff sim signoff/azorel.toml loop --corner tt 2>&1 | tee $(BUILD)/lock/sim.out; \
+	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/azorel.sim.loop doc/plots/lock.png; plot=$$?; \
+	tclsh scripts/lock_report.tcl $(BUILD)/lock/sim.out signoff/azorel.limits.toml tt || exit 1; exit $$plot
+
+# The controller through the kit's OpenROAD flow, then OpenSTA at slow and fast (flow/README.md)
+.PHONY: flow flow-plots
+flow:
+	tclsh flow/run.tcl
+
+# `make flow-plots` renews doc/plots/flow_layout.png from the last flow run
+flow-plots:
+	klayout -zz -r scripts/plot_flow.py -rd gds=$(BUILD)/flow/results/ihp-sg13g2/azorel_ctrl/base/6_final.gds \
+	  -rd png=doc/plots/flow_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
-# Tests of the flow bench's readers: tclsh flow/report.test
+# Tests of the flow bench's readers
 package require tcltest
 namespace import ::tcltest::*
-source [file join [file dirname [file normalize [info script]]] report.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] flow report.tcl]
 
 # processor time
 test cpu-sum {user and system add up} -body {

@@ -36,7 +36,7 @@ A read of STATUS is a rising edge with we low and addr 3. That edge loads rdata 
 
 `make rtl-check` synthesises the module with Yosys (`read_slang`, `synth`, `check -assert`). The reset bench (`benches/reset.tcl`) runs the RTL alone in Icarus and counts output bits that are X or Z while reset is asserted before the first clock edge and after release.
 
-The logic bench (`benches/logic.tcl`) closes the loop around the behavioural model at typical parameters (`model/params_tt.spice`), with the RTL in Icarus through d_cosim (see `model/README.md`). Cases start from a preset state where they can, to stay inside the bench's CPU time. Each check prints its own line, and the bench prints `failures` and `cal_fail_flagged`.
+The logic bench (`benches/logic.tcl`) closes the loop around the behavioural model at typical parameters (`model/params_tt.spice`), with the RTL in Icarus through d_cosim (see `model/README.md`). Cases start from a preset state where they can, to stay inside the bench's processor-time budget. Each check prints its own line, and the bench prints `failures` and `cal_fail_flagged`.
 
 | Case | Start | Check |
 |---|---|---|
@@ -56,22 +56,22 @@ The fault `tests/faults/band_search_pump_flags.patch` makes the band search read
 
 ## Results
 
-From `signoff sim signoff/azorel.toml logic --corner tt` on commit f977bdc, on the behavioural model at typical with its plan values (no fit yet), two cases at a time on a machine with a load of about 11 on 8 cores. Every check passed: `failures = 0`, `cal_fail_flagged = 1`, and 1840 CPU seconds in all (1689 in an earlier run at a load of about 7). The reset bench printed `unknown_outputs = 0`, and `make rtl-check` passed.
+From `signoff sim signoff/azorel.toml logic` on commit 80d3d09, on the behavioural model at typical parameters, two cases at a time beside other benches. Every check passed: `failures = 0`, `cal_fail_flagged = 1`, and 482 processor seconds in all (8.0 minutes, read from `/usr/bin/time` around each ngspice run), against the bench's budget of 15. Every case runs at the model bench's 50 ps step except the two handover cases, which keep 8 ps: they park the divider 3.5 ps inside D_acq, and at 50 ps the divider edge reaches the PFD about 2.6 ps later and scatters over about 10 ps, enough to cross D_acq on some edges. window_band, the handover cases and the dead-path cases start part way into their first FLL count (`PRESET_TIMER` in the wrapper), so that count is shorter than 128 cycles.
 
-| Case | Result | CPU s |
+| Case | Result | Processor s |
 |---|---|---|
-| band_195_lead, band_195_lag | band 10 after 2 moves, at 1.50 and 1.39 µs | 70, 69 |
-| band_205_lead, band_205_lag | band 6 after 2 moves, at 1.39 and 1.49 µs | 68, 74 |
-| window_band | band 7 to 8 at the end of the first count (1.32 µs), lock at 6.99 µs, vctrl 0.644 V | 380 |
-| handover_plus, handover_minus | handover at 1.31 µs, no pump pulse or loss of lock to 2.4 µs | 116, 148 |
-| slip | lol at 0.41 µs, no pump pulse | 27 |
-| phase_step | lol at 0.24 µs, lock again at 5.91 µs with band 8 and code 6 | 318 |
-| registers | mode, register and recalibrate checks passed | 40 |
-| reset | passed | 22 |
-| reach_high, reach_low | band moved 1.27 and 1.32 µs after FLL entry, one pump flag and no slip flag before | 67, 70 |
-| div_later, div_earlier | no pump pulse, lock held to 1 µs | 46, 45 |
-| dead_quarter | in window for 1 µs from 1.54 µs, out at 2.55 µs, loss at 2.67 µs, lock never rose | 118 |
-| dead_bound | in window from 1.71 to 2.03 µs, third loss and CALFAIL at 2.19 µs | 93 |
-| trim_stuck | cal_fail at 1.34 µs with code 0, band 8 and code 0 read back | 68 |
+| band_195_lead, band_195_lag | band 10 after 2 moves, at 1.620 and 1.521 µs | 21, 20 |
+| band_205_lead, band_205_lag | band 6 after 2 moves, at 1.437 and 1.537 µs | 19, 21 |
+| window_band | band 7 to 8 at 0.681 µs, lock at 6.359 µs, vctrl 0.605 V | 79 |
+| handover_plus, handover_minus | handover at 0.350 µs, no pump pulse or loss of lock to 1.44 µs | 51, 48 |
+| slip | lol at 0.410 µs | 5 |
+| phase_step | lol at 0.241 µs, lock again at 5.911 µs with band 8 and code 6 | 75 |
+| registers | mode, register and recalibrate checks passed (reads 0, 8, 6 and 0x61) | 9 |
+| reset | passed | 6 |
+| reach_high, reach_low | band 8 to 7 and to 9, 1.274 and 1.320 µs after FLL entry | 18, 17 |
+| div_later, div_earlier | no pump pulse, lock held to 1 µs | 14, 16 |
+| dead_quarter | lock never rose, loss of lock at 1.710 µs | 25 |
+| dead_bound | lock never rose, third loss and CALFAIL at 1.230 µs | 14 |
+| trim_stuck | cal_fail at 1.340 µs, band 8 and code 0 read back | 25 |
 
-The bench needs about twice the 15 CPU minutes planned for it. A microsecond of the model with the controller costs 40 to 60 CPU seconds here, and window_band and phase_step alone need the whole lock count of 2.56 µs after a relock. With the band search fault applied, band_195_lead ended in band 8 and band_195_lag in band 12, and both failed.
+With the band search fault applied to a copy of commit 80d3d09, band_195_lag ended in band 12 and band_205_lead in band 4, and the bench failed with 2 failures. The other two band cases landed on the right band, because the pump flags carry the sign of the phase error rather than of the frequency error.

@@ -23,7 +23,7 @@ The bench prints `setup_slack_ns` and `hold_slack_ns` (worst over both corners),
 (the detailed router's final count from its metrics) and `cpu_s` (user and system seconds of the flow and
 both STA runs, from `/usr/bin/time`). A failed flow, a missing report or a slack that can't be read stops the
 bench with a message and a non-zero exit. The readers in `flow/report.tcl` are tested by
-`tclsh flow/report.test`.
+`tclsh tests/test_flow_report.tcl`, which `make test` runs with the other tests.
 
 | Corner | Liberty | Parasitics |
 |---|---|---|
