@@ -11,12 +11,17 @@ Azorel detector: pulser, sampler, isolation buffer and g_m stage over one walk o
 
 * The reference period is one 16th of an oscillator period longer than 5 ns, so the sampling
 * phase steps 2 pi / 16 a cycle and 16 recorded cycles cover one oscillator period evenly.
+* After the walk the reference runs at exactly 5 ns, placed by the control section, for the
+* comparator reads: ntrim cycles at the held zero and nwindow on each side of it.
 .param vdd=1.2
 .param fosc=6.4e9 tref={5n + 1/(16*fosc)}
 .param tdelay=1n nsettle=5 ncycles=16
-.param tstop={tdelay + (nsettle + ncycles)*tref + 100p}
+.param ntrim=5 nwindow=2
+.param twalk={tdelay + (nsettle + ncycles)*tref}
+.param tstop={twalk + (ntrim + 1 + 2*nwindow)*5n + 200p}
 .param itank=2.43m ctank=1.19p
 .csparam tstop={tstop} fosc={fosc} tref={tref} tdelay={tdelay} nsettle={nsettle} ncycles={ncycles}
+.csparam twalk={twalk} ntrim={ntrim} nwindow={nwindow}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -51,8 +56,9 @@ Vref_start ref_source ref_pulse pwl(0 0.8 {tdelay - 0.3n} 0.8 {tdelay - 0.2n} 0)
 Rref ref_source ref_in 50
 Cwire_ref ref_in 0 15f
 
-* pulse width code, 6 for about 0.5 ns
+* pulse width code, 6 for about 0.5 ns over the walk
 .param wcode=6
+.csparam wcode={wcode}
 Vwcode4 wcode4 0 {vdd*floor(wcode/16)}
 Vwcode3 wcode3 0 {vdd*(floor(wcode/8) - 2*floor(wcode/16))}
 Vwcode2 wcode2 0 {vdd*(floor(wcode/4) - 2*floor(wcode/8))}
@@ -81,33 +87,238 @@ xgm vsp vsn pul clk_s vctrl ib_gm vref_win vref_trim win_out trim_cmp vdd 0 gm
 Cwire_win_out win_out 0 30f
 Cwire_trim_cmp trim_cmp 0 30f
 
+* The g_m stage's latches regenerate at the operating point with equal inputs (held zero, empty
+* replica capacitors), and gmin stepping left each at a balanced mid-rail solution (trim_cmp 0.61 V
+* at tt) that a nodeset did not move, so each starts on one side. Gmin stepping is still needed:
+* the direct solution diverges from its first iteration at the pulser's input, ref_in and its
+* rppd termination, where no node floats.
+.ic v(xgm.above)=0 v(xgm.notabove)={vdd} v(xgm.below)=0 v(xgm.notbelow)={vdd}
+.ic v(xgm.repbig)=0 v(xgm.repsmall)={vdd} v(trim_cmp)=0 v(xgm.trimb)={vdd}
+
 .control
 set num_threads=1
+
+* Stop 4 ns into the walk's last cycle, when its sample is held and both comparators have decided
+let walk_stop = twalk - tref + 4n
+stop when time = $&walk_stop
 * 31 steps an oscillator cycle: against 3 ps the static error moved 0.01 ps and A 0.2 %
 tran 5p $&tstop 0 5p
+
+* held sample and window comparator of each walk cycle, and the phase where the held sine
+* crosses zero rising
+let held_walk = vector(ncycles)
+let phase_walk = vector(ncycles)
+let inside_walk = vector(ncycles)
+let trim_walk = vector(ncycles)
+let supply = v(vdd)[length(time) - 1]
 let vheld = v(vsp) - v(vsn)
-
-echo "# fosc_hz $&fosc" > detector_cycles.txt
-echo "# cycle phase_rad held_v charge_c" >> detector_cycles.txt
-
-* One row a cycle, from the middle of the reference edge to the next. The measures print
-* nothing, so the log carries no stray name = number lines.
+let sine_part = 0
+let cosine_part = 0
 let k = 0
-let width_sum = 0
 while k < ncycles
   let tedge = tdelay + 50p + (nsettle + k)*tref
   let turns = fosc*tedge
   let phase = 2*pi*(turns - floor(turns))
-  let tstart = -1
   let tend = -1
   let held = -1e3
-  let charge = -1
-  meas tran tstart when v(pul)=0.6 rise=1 from=$&tedge to=$&tedge+tref > /dev/null
+  let inside = -1
+  let trim = -1
+  let read_time = tedge - 50p + 3.5n
   meas tran tend when v(pul)=0.6 fall=1 from=$&tedge to=$&tedge+tref > /dev/null
   let thold = tend - 20p
   meas tran held find vheld at=$&thold > /dev/null
+  meas tran inside find v(win_out) at=$&read_time > /dev/null
+  meas tran trim find v(trim_cmp) at=$&read_time > /dev/null
+  if tend < tedge | held < -100 | inside = -1 | trim = -1
+    echo "Error: detector: no held sample or comparator read in walk cycle $&k"
+    quit 1
+  end
+  let held_walk[k] = held
+  let phase_walk[k] = phase
+  let inside_walk[k] = inside gt supply/2
+  let trim_walk[k] = trim gt supply/2
+  let sine_part = sine_part + held*sin(phase)
+  let cosine_part = cosine_part - held*cos(phase)
+  let k = k + 1
+end
+* atan2(cosine_part, sine_part) for the evenly spaced phases
+let zero = atan(cosine_part/sine_part)
+if sine_part < 0
+  let zero = zero + pi
+end
+
+* Window comparator over the walk. Its latch remembers the last decision, so the threshold is
+* taken after a decision inside, as in lock: each side's bracket comes from the walk's reads that
+* follow an inside read, the largest held voltage inside and the smallest outside.
+let amplitude = 2*sqrt(sine_part^2 + cosine_part^2)/ncycles
+echo "# stage code offset_rad held_v trim inside" > detector_comparators.txt
+let inside_high = 0
+let outside_high = amplitude
+let inside_low = 0
+let outside_low = -amplitude
+let k = 0
+while k < ncycles
+  let offset = phase_walk[k] - zero
+  let offset = offset - 2*pi*floor((offset + pi)/(2*pi))
+  let held = held_walk[k]
+  let inside = inside_walk[k]
+  let trim = trim_walk[k]
+  echo "walk $&wcode $&offset $&held $&trim $&inside" >> detector_comparators.txt
+  if k > 0
+    if inside_walk[k - 1]
+      if inside & held > inside_high
+        let inside_high = held
+      end
+      if inside = 0 & held > 0 & held < outside_high
+        let outside_high = held
+      end
+      if inside & held < inside_low
+        let inside_low = held
+      end
+      if inside = 0 & held < 0 & held > outside_low
+        let outside_low = held
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* The comparator cycles run at exactly 5 ns from the first edge after the walk that samples at
+* the held zero. Each read is 3.5 ns after the cycle's edge, as the fit reads them; the next cycle's
+* code and edge are set there, after the trim decision and before the next sample.
+let turns = fosc*(twalk + 50p) - zero/(2*pi)
+let first_edge = (ceil(turns) + zero/(2*pi))/fosc - 50p
+
+* Trim comparator at the held zero: the successive approximation of the logic's code search,
+* from 16 down, a code dropped when trim_cmp reads high. A search that ends at code 0 has not read
+* code 0, so one more cycle reads it. After each of the first 2*nwindow trim reads, a window read
+* halves one side's bracket, the two sides in turn, at the phase that gives the bracket's middle
+* on the held sine.
+* The held zero of the fixed 5 ns period sits about 1 ps from the walk's, and the held sample
+* settles toward it over several cycles, so each trim read moves the phase by its own held
+* voltage over A.
+let zero_shift = 0
+let code = 16
+let bit = 16
+let offset = 0
+let cycle = 0
+let trim_done = 0
+let zero_read = 0
+let window_reads = 0
+let window_next = 0
+while trim_done = 0 | window_reads < 2*nwindow
+  let bits = code
+  let weight = 16
+  while weight > 0.5
+    let level = supply*floor(bits/weight)
+    let bits = bits - weight*floor(bits/weight)
+    if weight = 16
+      alter vwcode4 dc = $&level
+    end
+    if weight = 8
+      alter vwcode3 dc = $&level
+    end
+    if weight = 4
+      alter vwcode2 dc = $&level
+    end
+    if weight = 2
+      alter vwcode1 dc = $&level
+    end
+    if weight = 1
+      alter vwcode0 dc = $&level
+    end
+    let weight = weight/2
+  end
+  let offset = zero_shift
+  if window_next
+    let target = (inside_high + outside_high)/2
+    if window_reads - 2*floor(window_reads/2) = 1
+      let target = (inside_low + outside_low)/2
+    end
+    let ratio = target/amplitude
+    if abs(ratio) > 0.95
+      let ratio = 0.95*ratio/abs(ratio)
+    end
+    let offset = zero_shift + atan(ratio/sqrt(1 - ratio^2))
+  end
+  let edge = first_edge + cycle*5n + offset/(2*pi*fosc)
+  alter @vref[pulse] = [ 0 1.6 $&edge 100p 100p 2.4n 5n ]
+  let read_time = edge + 3.5n
+  stop when time = $&read_time
+  resume
+
+  let vheld = v(vsp) - v(vsn)
+  let tend = -1
+  let held = -1e3
+  meas tran tend when v(pul)=0.6 fall=1 from=$&edge to=$&read_time > /dev/null
+  let thold = tend - 20p
+  meas tran held find vheld at=$&thold > /dev/null
+  if tend < edge | held < -100
+    echo "Error: detector: no held sample in comparator cycle $&cycle"
+    quit 1
+  end
+  let trim = v(trim_cmp)[length(time) - 1] gt supply/2
+  let inside = v(win_out)[length(time) - 1] gt supply/2
+  let cycle = cycle + 1
+
+  if window_next
+    echo "window $&code $&offset $&held $&trim $&inside" >> detector_comparators.txt
+    if window_reads - 2*floor(window_reads/2) = 0
+      if inside
+        let inside_high = held
+      else
+        let outside_high = held
+      end
+    else
+      if inside
+        let inside_low = held
+      else
+        let outside_low = held
+      end
+    end
+    let window_reads = window_reads + 1
+    let window_next = 0
+  else
+    echo "trim $&code $&offset $&held $&trim $&inside" >> detector_comparators.txt
+    let zero_shift = zero_shift - held/amplitude
+    if zero_read
+      let trim_done = 1
+    else
+      if trim
+        let code = code - bit
+      end
+      let bit = bit/2
+      if bit >= 1
+        let code = code + bit
+      else
+        if code = 0
+          let zero_read = 1
+        else
+          let trim_done = 1
+        end
+      end
+    end
+    let window_next = window_reads lt 2*nwindow
+  end
+end
+
+* walk records: one row a cycle, from the middle of the reference edge to the next. The measures
+* print nothing, so the log carries no stray name = number lines.
+echo "# fosc_hz $&fosc" > detector_cycles.txt
+echo "# cycle phase_rad held_v charge_c" >> detector_cycles.txt
+let k = 0
+let width_sum = 0
+while k < ncycles
+  let tedge = tdelay + 50p + (nsettle + k)*tref
+  let phase = phase_walk[k]
+  let held = held_walk[k]
+  let tstart = -1
+  let tend = -1
+  let charge = -1
+  meas tran tstart when v(pul)=0.6 rise=1 from=$&tedge to=$&tedge+tref > /dev/null
+  meas tran tend when v(pul)=0.6 fall=1 from=$&tedge to=$&tedge+tref > /dev/null
   meas tran charge integ i(vctrl) from=$&tedge to=$&tedge+tref > /dev/null
-  if tstart < 0 | tend < tstart | held < -100 | charge = -1
+  if tstart < 0 | tend < tstart | charge = -1
     echo "detector: measurement missing in cycle $&k" >> detector_cycles.txt
   end
   echo "$&k $&phase $&held $&charge" >> detector_cycles.txt
@@ -117,7 +328,7 @@ end
 let tau = width_sum/ncycles
 echo "# tau_s $&tau" >> detector_cycles.txt
 
-* rusage reports wall time only, so keep the user and system ticks for the post script
+* ngspice's own user and system ticks ($$ is its process), for the post script
 echo `cut -d" " -f14-15 /proc/$$/stat` > detector_cpu.txt
 .endc
 .end

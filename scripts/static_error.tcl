@@ -182,6 +182,131 @@ proc static_error::measure {record} {
     return $result
 }
 
+# The comparator record has one row a read: stage (walk, trim or window), pulse-width code, phase
+# offset from the held zero (rad), held voltage, trim_cmp and win_out (0 or 1), in the order of
+# the reads. Every row is a window read; only the trim rows, read at the held zero, count for the
+# trim.
+proc static_error::read_comparators {path} {
+    variable number
+    if {![file readable $path]} {
+        fail MISSING "cannot read $path: no such file or not readable"
+    }
+    set row_pattern "^\\s*(walk|trim|window)\\s+($number)\\s+($number)\\s+($number)\\s+(\[01\])\\s+(\[01\])\\s*\$"
+    set trim {}
+    set window {}
+    set line_number 0
+    set channel [open $path r]
+    try {
+        while {[gets $channel line] >= 0} {
+            incr line_number
+            if {[string trim $line] eq "" || [string match "#*" [string trimleft $line]]} {
+                continue
+            }
+            if {![regexp $row_pattern $line -> stage code offset held trim_state inside]} {
+                fail GARBLED "$path line $line_number is not a comparator read: $line"
+            }
+            if {$stage eq "trim"} {
+                if {$code != round($code) || $code < 0 || $code > 31} {
+                    fail GARBLED "$path line $line_number has no pulse-width code from 0 to 31: $line"
+                }
+                lappend trim [list [expr {int(round($code))}] $trim_state]
+            }
+            lappend window [list [expr {double($held)}] $inside]
+        }
+    } finally {
+        close $channel
+    }
+    if {[llength $trim] == 0} {
+        fail SHORT "$path has no trim comparator read"
+    }
+    return [dict create trim $trim window $window]
+}
+
+# Code at which trim_cmp changes state, from {code state} reads in any order. It must change
+# exactly once over the codes read, between two adjacent codes. Returns {code sense}: the lowest
+# code in the new state, and 1 if trim_cmp rises with the code or -1 if it falls.
+proc static_error::trim_flip {reads} {
+    set states [dict create]
+    foreach read $reads {
+        lassign $read code state
+        if {[dict exists $states $code] && [dict get $states $code] != $state} {
+            fail TRIM "trim_cmp reads both high and low at code $code"
+        }
+        dict set states $code $state
+    }
+    set codes [lsort -integer [dict keys $states]]
+    set flips {}
+    set previous {}
+    foreach code $codes {
+        if {$previous ne "" && [dict get $states $code] != [dict get $states $previous]} {
+            lappend flips [list $previous $code]
+        }
+        set previous $code
+    }
+    set level [expr {[dict get $states [lindex $codes 0]] ? "high" : "low"}]
+    if {[llength $flips] == 0} {
+        fail NO_FLIP "trim_cmp reads $level at every code read, [lindex $codes 0] to [lindex $codes end],\
+            so the trim has no code at the held zero"
+    }
+    if {[llength $flips] > 1} {
+        fail TRIM "trim_cmp changes state [llength $flips] times over the codes: [join $flips {, }]"
+    }
+    lassign [lindex $flips 0] below flip
+    if {$flip - $below > 1} {
+        fail OPEN "trim_cmp changes state between codes $below and $flip, and the codes between were not read"
+    }
+    return [list $flip [expr {[dict get $states $flip] ? 1 : -1}]]
+}
+
+# The window comparator's latch remembers its last decision, so only the reads that follow an
+# inside read count for the thresholds: the loop meets the window's edges from inside.
+proc static_error::after_inside {reads} {
+    set kept {}
+    set previous {}
+    foreach read $reads {
+        if {$previous ne "" && [lindex $previous 1]} {
+            lappend kept $read
+        }
+        set previous $read
+    }
+    return $kept
+}
+
+# Window comparator thresholds from {held inside} reads: on each side of zero, halfway between
+# the largest held voltage read inside and the smallest read outside. Returns {high low}, the
+# positive and the negative threshold (V).
+proc static_error::window_thresholds {reads} {
+    set thresholds {}
+    foreach side {1 -1} name {positive negative} {
+        set inside_max {}
+        set outside_min {}
+        foreach read $reads {
+            lassign $read held inside
+            set value [expr {$side * $held}]
+            if {$value <= 0} {
+                continue
+            }
+            if {$inside} {
+                if {$inside_max eq "" || $value > $inside_max} {
+                    set inside_max $value
+                }
+            } elseif {$outside_min eq "" || $value < $outside_min} {
+                set outside_min $value
+            }
+        }
+        if {$inside_max eq "" || $outside_min eq ""} {
+            set seen [expr {$inside_max eq "" ? "outside" : "inside"}]
+            fail WINDOW "win_out reads only $seen on the $name side of the held zero"
+        }
+        if {$inside_max > $outside_min} {
+            fail WINDOW [format "win_out reads inside at %.4f V beyond an outside read at %.4f V on the %s side" \
+                [expr {$side * $inside_max}] [expr {$side * $outside_min}] $name]
+        }
+        lappend thresholds [expr {0.5 * $side * ($inside_max + $outside_min)}]
+    }
+    return $thresholds
+}
+
 # ngspice's rusage gives wall time only, so the deck copies its own user and system ticks from
 # /proc into a file of its own.
 proc static_error::cpu_seconds {path ticks_per_second} {
@@ -200,12 +325,15 @@ proc static_error::cpu_seconds {path ticks_per_second} {
 
 proc static_error::main {arguments} {
     global env
-    if {[llength $arguments] > 0} {
-        set record_path [lindex $arguments 0]
-    } elseif {[info exists env(SIGNOFF_DIR)]} {
-        set record_path [file join $env(SIGNOFF_DIR) detector_cycles.txt]
+    if {[llength $arguments] == 3} {
+        lassign $arguments record_path comparator_path cpu_path
+    } elseif {[llength $arguments] == 0} {
+        set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+        set record_path [file join $folder detector_cycles.txt]
+        set comparator_path [file join $folder detector_comparators.txt]
+        set cpu_path [file join $folder detector_cpu.txt]
     } else {
-        set record_path detector_cycles.txt
+        fail USAGE "usage: static_error.tcl ?cycles comparators ticks? (default: the files in \$SIGNOFF_DIR)"
     }
 
     set record [read_record $record_path]
@@ -213,20 +341,26 @@ proc static_error::main {arguments} {
         fail MISSING "$record_path gives no pulse width (# tau_s line)"
     }
     set result [measure $record]
+    set comparators [read_comparators $comparator_path]
+    lassign [trim_flip [dict get $comparators trim]] trim_code trim_sense
+    lassign [window_thresholds [after_inside [dict get $comparators window]]] window_high window_low
+    if {[catch {exec getconf CLK_TCK} ticks_per_second] || ![string is integer -strict $ticks_per_second]} {
+        fail MISSING "getconf CLK_TCK gives no clock tick rate: $ticks_per_second"
+    }
+    set cpu [cpu_seconds $cpu_path $ticks_per_second]
+
     puts [format "static_error_ps = %.3f" [dict get $result static_error_ps]]
     puts [format "a_v = %.4f" [dict get $result a_v]]
     puts [format "held_offset_mv = %.2f" [dict get $result held_offset_mv]]
     puts [format "charge_peak_fc = %.2f" [dict get $result charge_peak_fc]]
     puts [format "tau_ns = %.4f" [dict get $result tau_ns]]
     puts [format "a_tau_vns = %.4f" [dict get $result a_tau_vns]]
-
-    set cpu_path [file join [file dirname $record_path] detector_cpu.txt]
-    if {[file exists $cpu_path]} {
-        if {[catch {exec getconf CLK_TCK} ticks_per_second]} {
-            set ticks_per_second 100
-        }
-        puts [format "cpu_s = %.1f" [cpu_seconds $cpu_path $ticks_per_second]]
-    }
+    puts [format "trim_code = %d" $trim_code]
+    puts [format "trim_sense = %d" $trim_sense]
+    puts [format "window_v = %.4f" [expr {0.5 * ($window_high - $window_low)}]]
+    puts [format "window_high_v = %.4f" $window_high]
+    puts [format "window_low_v = %.4f" $window_low]
+    puts [format "cpu_s = %.1f" $cpu]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

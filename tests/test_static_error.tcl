@@ -83,7 +83,136 @@ test cpu-ticks {1234 user and 56 system ticks at 100 a second} -body {
     format %.2f [static_error::cpu_seconds [case cpu_ticks.txt] 100]
 } -result 12.90
 
+# comparator reads after the walk: the logic's search from code 16 and a bisection each side
+
+proc comparator_file {name rows} {
+    return [makeFile "# stage code offset_rad held_v trim inside\n[join $rows \n]" $name]
+}
+
+proc trim_rows {flip {rising 1}} {
+    set rows {}
+    set code 16
+    set bit 16
+    while {$bit >= 1} {
+        set high [expr {($code >= $flip) == $rising}]
+        lappend rows [list trim $code 0 0.001 $high 1]
+        if {$high == $rising} {
+            incr code -$bit
+        }
+        set bit [expr {$bit / 2}]
+        if {$bit >= 1} {
+            incr code $bit
+        }
+    }
+    if {$code == 0} {
+        lappend rows [list trim 0 0 0.001 [expr {!$rising}] 1]
+    }
+    return $rows
+}
+
+proc window_rows {} {
+    return {
+        {walk 6 0.0 0.0010 0 1}
+        {window 11 0.5236 0.2200 0 0}
+        {window 11 0.2618 0.1139 0 1}
+        {walk 6 0.0 0.0010 0 1}
+        {window 11 0.4581 0.1950 0 1}
+        {window 11 -0.5236 -0.2200 0 0}
+        {window 11 -0.1309 -0.0576 0 0}
+        {walk 6 0.0 0.0010 0 1}
+        {window 11 -0.1963 -0.0859 0 1}
+        {window 11 -0.2618 -0.1139 0 0}
+    }
+}
+
+proc comparators {name rows} {
+    return [static_error::read_comparators [comparator_file $name $rows]]
+}
+
+test trim-flip-known {the search from 16 finds a flip at code 11, each read on its own row} -body {
+    set reads [dict get [comparators flip11.txt [concat [trim_rows 11] [window_rows]]] trim]
+    list [lmap read $reads {lindex $read 0}] [static_error::trim_flip $reads]
+} -result {{16 8 12 10 11} {11 1}}
+
+test trim-flip-falling {trim_cmp that falls with the code gives the same flip and sense -1} -body {
+    set reads {{16 0} {8 1} {12 0} {10 1} {11 0}}
+    list [static_error::trim_flip $reads] [static_error::trim_flip [lreverse $reads]]
+} -result {{11 -1} {11 -1}}
+
+test trim-flip-order {reads in either order give the same flip} -body {
+    set reads {{16 1} {8 0} {12 1} {10 0} {11 1} {9 0}}
+    list [static_error::trim_flip $reads] [static_error::trim_flip [lreverse $reads]]
+} -result {{11 1} {11 1}}
+
+test trim-flip-ends {flips at code 1 and code 31, each bracketed by the reads of the search} -body {
+    set low [lmap row [trim_rows 1] {list [lindex $row 1] [lindex $row 4]}]
+    set high [lmap row [trim_rows 31] {list [lindex $row 1] [lindex $row 4]}]
+    list [static_error::trim_flip $low] [static_error::trim_flip $high]
+} -result {{1 1} {31 1}}
+
+test window-after-inside {reads after an outside read are left out, so a latch that holds outside longer moves nothing} -body {
+    set reads {{0.0 1} {0.30 0} {0.15 0} {0.0 1} {0.15 1} {0.0 1} {0.22 0} {0.0 1} {-0.18 1} {-0.30 0} {-0.08 0}}
+    list [static_error::after_inside $reads] \
+        [lmap value [static_error::window_thresholds [static_error::after_inside $reads]] {format %.3f $value}]
+} -result {{{0.30 0} {0.15 1} {0.0 1} {0.22 0} {-0.18 1} {-0.30 0}} {0.185 -0.240}}
+
+test window-known {thresholds at +0.2075 and -0.0999 V from reads in either order} -body {
+    set reads {{0.0010 1} {0.2200 0} {0.1950 1} {-0.2200 0} {-0.0859 1} {-0.1139 0} {0.1139 1}}
+    list [lmap value [static_error::window_thresholds $reads] {format %.4f $value}] \
+        [lmap value [static_error::window_thresholds [lreverse $reads]] {format %.4f $value}]
+} -result {{0.2075 -0.0999} {0.2075 -0.0999}}
+
+test window-record {the record's reads after an inside read give +0.2075 and -0.0999 V} -body {
+    set reads [dict get [comparators window.txt [concat [trim_rows 11] [window_rows]]] window]
+    lmap value [static_error::window_thresholds [static_error::after_inside $reads]] {format %.4f $value}
+} -result {0.2075 -0.0999}
+
 # bad input
+
+test trim-no-flip {trim_cmp low at every code read fails and says so} -body {
+    set reads {{16 0} {24 0} {28 0} {30 0} {31 0}}
+    list [error_code {static_error::trim_flip $reads}] \
+        [catch {static_error::trim_flip $reads} message] $message
+} -result {{STATIC_ERROR NO_FLIP} 1 {trim_cmp reads low at every code read, 16 to 31, so the trim has no code at the held zero}}
+
+test trim-two-flips {trim_cmp that rises, falls and rises again fails} -body {
+    error_code {static_error::trim_flip {{4 0} {8 1} {12 0} {16 1}}}
+} -result {STATIC_ERROR TRIM}
+
+test trim-open {a flip between codes 8 and 12 with nothing read between fails} -body {
+    error_code {static_error::trim_flip {{0 0} {4 0} {8 0} {12 1} {16 1}}}
+} -result {STATIC_ERROR OPEN}
+
+test trim-contradiction {one code read both high and low fails} -body {
+    error_code {static_error::trim_flip {{11 0} {11 1} {12 1}}}
+} -result {STATIC_ERROR TRIM}
+
+test window-one-side {win_out never outside on the negative side fails} -body {
+    set reads {{0.22 0} {0.11 1} {-0.11 1} {-0.22 1}}
+    error_code {static_error::window_thresholds $reads}
+} -result {STATIC_ERROR WINDOW}
+
+test window-not-monotonic {win_out inside beyond an outside read fails} -body {
+    set reads {{0.10 0} {0.15 1} {0.22 0} {-0.1 1} {-0.2 0}}
+    error_code {static_error::window_thresholds $reads}
+} -result {STATIC_ERROR WINDOW}
+
+test comparators-garbled {a comparator row with a word for its trim state fails} -body {
+    error_code {comparators garbled_reads.txt {{trim 16 0 0.001 high 1}}}
+} -result {STATIC_ERROR GARBLED}
+
+test comparators-bad-code {a trim row with code 32 fails} -body {
+    error_code {comparators bad_code.txt {{trim 32 0 0.001 1 1}}}
+} -result {STATIC_ERROR GARBLED}
+
+test comparators-no-trim {a record with window reads only fails} -body {
+    error_code {comparators window_only.txt [window_rows]}
+} -result {STATIC_ERROR SHORT}
+
+test comparators-missing {a missing comparator record fails} -body {
+    error_code {static_error::read_comparators [case no_such_file.txt]}
+} -result {STATIC_ERROR MISSING}
+
 
 test missing-file {a missing record fails} -body {
     error_code {static_error::read_record [case no_such_file.txt]}
@@ -119,29 +248,57 @@ test cpu-garbled {a tick file without two numbers fails} -body {
 
 # command line
 
+proc run_case {record {comparator_rows {}} {ticks cpu_ticks.txt}} {
+    if {$comparator_rows eq ""} {
+        set comparator_rows [concat [trim_rows 11] [window_rows]]
+    }
+    return [run_command [case $record] [comparator_file command_reads.txt $comparator_rows] [case $ticks]]
+}
+
 test command-output {the command prints the figures as name = number and exits 0} -body {
-    lassign [run_command [case lag_3ps.txt]] status output
-    set names {}
+    lassign [run_case lag_3ps.txt] status output
+    set figures {}
     foreach line [split [string trim $output] \n] {
         if {[regexp {^(\w+) = (-?[0-9.]+)$} $line -> name value]} {
-            lappend names $name
+            lappend figures $name
+            if {$name in {trim_code trim_sense window_v cpu_s}} {
+                lappend figures $value
+            }
         }
     }
-    list $status $names
-} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns}}
+    list $status $figures
+} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_code 11 trim_sense 1 window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
 
 test command-failure {a garbled record exits 1 and names the line} -body {
-    lassign [run_command [case garbled.txt]] status output
+    lassign [run_case garbled.txt] status output
     list $status [string match "*line 7 is not a cycle row*" $output]
 } -result {1 1}
 
 test command-no-width {a record without the pulse width exits 1} -body {
-    lassign [run_command [case no_tau.txt]] status output
+    lassign [run_case no_tau.txt] status output
     list $status [string match "*no pulse width*" $output]
 } -result {1 1}
 
 test command-missing {a missing record exits 1} -body {
-    lindex [run_command [case no_such_file.txt]] 0
+    lindex [run_case no_such_file.txt] 0
+} -result 1
+
+test command-no-flip {a trim search with no flip exits 1 and prints no figure} -body {
+    lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 24 0 0.001 0 1}} [window_rows]]] status output
+    list $status [regexp {static_error_ps|trim_code} $output] [string match "*no code at the held zero*" $output]
+} -result {1 0 1}
+
+test command-no-ticks {a missing tick file exits 1, never cpu_s = 0} -body {
+    lassign [run_case lag_3ps.txt {} no_such_ticks.txt] status output
+    list $status [regexp {cpu_s} $output] [string match "*cannot read*" $output]
+} -result {1 0 1}
+
+test command-garbled-ticks {a garbled tick file exits 1} -body {
+    lindex [run_case lag_3ps.txt {} cpu_garbled.txt] 0
+} -result 1
+
+test command-usage {one or two arguments are a usage error} -body {
+    lindex [run_command [case lag_3ps.txt]] 0
 } -result 1
 
 cleanupTests
