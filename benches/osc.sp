@@ -10,8 +10,10 @@ osc: oscillator band sweep and output buffer mode shift
 .param b3={vdd*floor(code/8)} b2={vdd*(floor(code/4)-2*floor(code/8))}
 .param b1={vdd*(floor(code/2)-2*floor(code/4))} b0={vdd*(code-2*floor(code/2))}
 
-* sweep: start-up and low hold, ramp, high hold
-.param tlow=7n tramp=14n tstop=20n
+* sweep: start-up and low hold, ramp, high hold. The script averages the second half of each
+* hold; the frequency is within 1 MHz of its low-hold value from 1 ns after start-up, and the
+* high hold's tail rises by about 2 MHz over the 5 ns after the ramp.
+.param tlow=5n tramp=10n tstop=14n
 * outbuf's half input is high from tup to tdown, which lie past the end of a sweep run
 .param tup=100n tdown=110n
 * the supply rises by dvsup from tsup_up to tsup_down, likewise past the end of the other runs;
@@ -94,29 +96,31 @@ set wr_vecnames
 foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   alterparam code = $band
   reset
-  tran 3p 20n
+  tran 3p 14n
   let vd = v(tankp)-v(tankn)
   let vc = v(vctrl)
   wrdata band_{$band}.dat vd vc
   destroy all
 end
 
-* mode shift at the band that holds 6.4 GHz mid-window, then pushing by a supply step up and back
+* mode shift at the band that holds 6.4 GHz mid-window, then pushing by a supply step up and back,
+* each window 2 ns long and the first 10 ns after start-up
 alterparam code = 7
 alterparam vlow = 0.6
 alterparam vhigh = 0.6
-alterparam tup = 13.2n
-alterparam tdown = 17.5n
-alterparam tsup_up = 21.7n
-alterparam tsup_down = 26.5n
+alterparam tup = 12.2n
+alterparam tdown = 15.4n
+alterparam tsup_up = 18.6n
+alterparam tsup_down = 22.3n
 reset
-tran 3p 31.4n
+tran 3p 26n
 let vd = v(tankp)-v(tankn)
 let half = v(half)
 let supply = v(vdd)
 wrdata mode.dat vd half
 wrdata push.dat vd supply
 
-rusage totalcputime
+* ngspice's own user and system ticks ($$ is its process), for the script
+echo `cut -d" " -f14-15 /proc/$$/stat` > osc_cpu.txt
 .endc
 .end

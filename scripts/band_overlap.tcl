@@ -8,7 +8,7 @@ namespace eval band_overlap {
     # half width of the vctrl slice that gives a band's mid frequency
     variable mid_slice 0.05
     # mode shift windows (s): length, gap before the switch, settling after it
-    variable mode_window 3e-9
+    variable mode_window 2e-9
     variable mode_guard 0.2e-9
     variable mode_settle 1e-9
     # settling after each supply step of the pushing run
@@ -345,19 +345,22 @@ proc band_overlap::swing {path} {
     return [tcl::mathfunc::max {*}[lrange $held [expr {[llength $held] / 2}] end]]
 }
 
-# The run time that ngspice printed at the end of the deck
-proc band_overlap::run_seconds {path} {
+# Processor seconds of the ngspice run, from the user and system ticks that the deck copied
+# from its own /proc entry
+proc band_overlap::cpu_seconds {path ticks_per_second} {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set text [string trim [read $channel]]
     close $channel
-    set times [regexp -all -inline -line {^Total (?:CPU|elapsed) time \(seconds\) = ([0-9.]+)} $text]
-    if {[llength $times] == 0} {
-        fail "$path: no total time from rusage"
+    if {![regexp {^([0-9]+)\s+([0-9]+)$} $text -> user system]} {
+        fail "$path does not hold two tick counts: $text"
     }
-    return [lindex $times end]
+    if {![string is integer -strict $ticks_per_second] || $ticks_per_second <= 0} {
+        fail "no clock tick rate: $ticks_per_second"
+    }
+    return [expr {($user + $system) / double($ticks_per_second)}]
 }
 
 proc band_overlap::report {folder} {
@@ -388,11 +391,10 @@ proc band_overlap::report {folder} {
     puts [format "mode_shift_mhz = %.4f" [expr {[mode_shift [file join $folder mode.dat]] * 1e-6}]]
     puts [format "pushing_mhz_per_v = %.2f" [expr {[pushing [file join $folder push.dat]] * 1e-6}]]
 
-    # ngspice here reports elapsed time. It matches CPU time because signoff gives every run a core of its own.
-    set log [file join $folder run.log]
-    if {[file exists $log]} {
-        puts [format "cpu_s = %.1f" [run_seconds $log]]
+    if {[catch {exec getconf CLK_TCK} ticks_per_second]} {
+        fail "getconf CLK_TCK failed: $ticks_per_second"
     }
+    puts [format "cpu_s = %.1f" [cpu_seconds [file join $folder osc_cpu.txt] $ticks_per_second]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

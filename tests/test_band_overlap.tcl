@@ -22,12 +22,12 @@ proc read_table {path} {
     return $rows
 }
 
-# vctrl of a sweep run: held at 0.35 V, ramped from 7 to 14 ns, held at 0.85 V
+# vctrl of a sweep run: held at 0.35 V, ramped from 5 to 10 ns, held at 0.85 V
 proc sweep_vctrl {time} {
-    if {$time < 7e-9} {
+    if {$time < 5e-9} {
         return 0.35
-    } elseif {$time < 14e-9} {
-        return [expr {0.35 + 0.5 * ($time - 7e-9) / 7e-9}]
+    } elseif {$time < 10e-9} {
+        return [expr {0.35 + 0.5 * ($time - 5e-9) / 5e-9}]
     }
     return 0.85
 }
@@ -41,7 +41,7 @@ proc write_band {path f_mid k_vco} {
     puts $channel " time vd vc"
     set phase 0.0
     set time 0.0
-    while {$time <= 20e-9} {
+    while {$time <= 14e-9} {
         puts $channel [format "%.10e %.10e %.10e" $time [expr {0.9 * sin($phase)}] [sweep_vctrl $time]]
         for {set i 0} {$i < $substeps} {incr i} {
             set vctrl [sweep_vctrl [expr {$time + ($i + 0.5) * $step / $substeps}]]
@@ -52,15 +52,15 @@ proc write_band {path f_mid k_vco} {
     close $channel
 }
 
-# The mode run: half is high from 13.2 to 17.5 ns and the frequency drifts
+# The mode run: half is high from 12.2 to 15.4 ns and the frequency drifts
 proc write_mode {path f0 drift shift} {
     set step 2e-12
     set channel [open $path w]
     puts $channel " time vd half"
     set phase 0.0
     set time 0.0
-    while {$time <= 21.7e-9} {
-        set half [expr {$time > 13.2e-9 && $time < 17.5e-9 ? 1.2 : 0.0}]
+    while {$time <= 18.6e-9} {
+        set half [expr {$time > 12.2e-9 && $time < 15.4e-9 ? 1.2 : 0.0}]
         puts $channel [format "%.10e %.10e %.10e" $time [expr {0.9 * sin($phase)}] $half]
         set frequency [expr {$f0 + $drift * $time + ($half > 0.6 ? $shift : 0.0)}]
         set phase [expr {$phase + 2 * acos(-1) * $frequency * $step}]
@@ -69,16 +69,16 @@ proc write_mode {path f0 drift shift} {
     close $channel
 }
 
-# The pushing run: the supply steps up at 21.7 ns and back down at 26.5 ns, with 100 ps edges
+# The pushing run: the supply steps up at 18.6 ns and back down at 22.3 ns, with 100 ps edges
 proc push_supply {time step} {
-    if {$time < 21.7e-9 || $time > 26.6e-9} {
+    if {$time < 18.6e-9 || $time > 22.4e-9} {
         return 1.2
-    } elseif {$time < 21.8e-9} {
-        return [expr {1.2 + $step * ($time - 21.7e-9) / 100e-12}]
-    } elseif {$time < 26.5e-9} {
+    } elseif {$time < 18.7e-9} {
+        return [expr {1.2 + $step * ($time - 18.6e-9) / 100e-12}]
+    } elseif {$time < 22.3e-9} {
         return [expr {1.2 + $step}]
     }
-    return [expr {1.2 + $step * (26.6e-9 - $time) / 100e-12}]
+    return [expr {1.2 + $step * (22.4e-9 - $time) / 100e-12}]
 }
 
 proc write_push {path f0 drift pushing step} {
@@ -87,7 +87,7 @@ proc write_push {path f0 drift pushing step} {
     puts $channel " time vd supply"
     set phase 0.0
     set time 0.0
-    while {$time <= 31.4e-9} {
+    while {$time <= 26e-9} {
         set supply [push_supply $time $step]
         puts $channel [format "%.10e %.10e %.10e" $time [expr {0.9 * sin($phase)}] $supply]
         set frequency [expr {$f0 + $drift * $time + $pushing * ($supply - 1.2)}]
@@ -108,8 +108,8 @@ proc synthetic_run {folder} {
     write_mode [file join $folder mode.dat] $f0 $drift $shift
     lassign [lindex [read_table [file join $cases push.txt]] 0] f0 drift pushing step
     write_push [file join $folder push.dat] $f0 $drift $pushing $step
-    set channel [open [file join $folder run.log] w]
-    puts $channel "Total elapsed time (seconds) = 123.456"
+    set channel [open [file join $folder osc_cpu.txt] w]
+    puts $channel "12300 50"
     close $channel
 }
 
@@ -297,6 +297,30 @@ test push-missing {a folder without push.dat fails} -setup {
     list $status [string match "*cannot read*push.dat*" $output]
 } -cleanup {
     removeDirectory nopush
+} -result {1 1}
+
+test cpu-missing {a run without its tick file fails, never cpu_s = 0} -setup {
+    set folder [makeDirectory nocpu]
+    synthetic_run $folder
+    file delete $folder/osc_cpu.txt
+} -body {
+    lassign [run_script $folder] status output
+    list $status [string match "*cannot read*osc_cpu.txt*" $output] [regexp {cpu_s} $output]
+} -cleanup {
+    removeDirectory nocpu
+} -result {1 1 0}
+
+test cpu-garbled {a tick file without two counts fails} -setup {
+    set folder [makeDirectory badcpu]
+    synthetic_run $folder
+    set channel [open $folder/osc_cpu.txt w]
+    puts $channel "12300"
+    close $channel
+} -body {
+    lassign [run_script $folder] status output
+    list $status [string match "*does not hold two tick counts*" $output]
+} -cleanup {
+    removeDirectory badcpu
 } -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
