@@ -11,8 +11,9 @@ osc: oscillator band sweep and output buffer mode shift
 .param b1={vdd*(floor(code/2)-2*floor(code/4))} b0={vdd*(code-2*floor(code/2))}
 
 * sweep: start-up and low hold, ramp, high hold. The script averages the second half of each
-* hold; the frequency is within 1 MHz of its low-hold value from 1 ns after start-up, and the
-* high hold's tail rises by about 2 MHz over the 5 ns after the ramp.
+* hold. The frequency still falls by up to 4 MHz over the low hold and rises by about 2 MHz over
+* the 5 ns after the ramp, so shorter holds read a band's ends inward: the overlap and the range
+* read smaller, never larger.
 .param tlow=5n tramp=10n tstop=14n
 * outbuf's half input is high from tup to tdown, which lie past the end of a sweep run
 .param tup=100n tdown=110n

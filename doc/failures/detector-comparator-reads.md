@@ -1,0 +1,40 @@
+# Detector bench: the window comparator remembers its last decision
+
+The detector bench now reads both comparators of the g_m stage itself. After the 16-step phase walk the
+reference runs at exactly 5 ns from the held zero that the walk's sine gives. The trim comparator is read
+there by the same successive approximation as the logic's code search (code 16 first, five reads), and
+between those reads the window comparator bisects each side's bracket twice. The bracket comes from the
+walk: the largest held voltage read inside and the smallest read outside. Each read is 3.5 ns after its
+reference edge. `scripts/static_error.tcl` prints `trim_code` (the lowest code read high, with the code
+below it read low), `trim_sense` and `window_v` (the mean of the two sides, as the fit gives it), with the
+sides as `window_high_v` and `window_low_v`.
+
+## What we saw
+
+A first form of the bench bisected both sides from the held zero out to 60 degrees, one read after the
+other (hand run of the bench at tt, schematic). On the negative side it read outside at -0.111 V and inside
+at -0.051 V, while the walk had read inside at -0.183 V. The outside reads came after an outside read, the
+inside one at -0.183 V after an inside read.
+
+## Cause
+
+The window comparator's latch keeps its last decision, and a read after an outside decision leans toward
+outside by more than 0.1 V at tt. The fit's window run walks from -49.5 to +49.5 degrees, so its negative
+side is read coming from outside and its positive side coming from inside, which may explain part of the
+0.045 V by which the fit's window sat above the held zero (`doc/failures/model-trim-window-comparators.md`).
+
+## Fix, in the bench
+
+Every window read that counts follows an inside read: each bisection read comes right after a trim read at
+the held zero, and only the walk's reads that follow an inside read set the bracket. This is the case the
+loop meets, since in lock the comparator has read inside for many cycles. With this order the thresholds at
+tt are +0.214 and -0.216 V (`signoff sim signoff/azorel.toml detector --corner tt` on commit f0f18b7,
+schematic), symmetric about the held zero. The cell itself is not changed. A latch that forgets its last
+decision (reset of both sides before each decision) would make the threshold independent of history.
+
+## The held zero at a fixed period
+
+At the fixed 5 ns period the held sample at the walk's zero reads -0.017 V in the first cycle and settles
+toward about +0.007 V over ten cycles, about 1.4 ps from the walk's zero. So each trim read moves the next
+read's phase by its own held voltage over A, and the trim reads at tt lie within 0.016 V of zero. At about
+30 codes a volt (the fit's walk over ±0.4 V moved the flip 12 codes) that is half a code.
