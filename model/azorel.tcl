@@ -14,7 +14,7 @@ namespace eval model {
 
     # The model's maximum time step. The adc_bridges of the dividers and the PFD add up to one step of
     # timing jitter, and 3 ps is well inside the dead zones (50 to 450 ps) and 1/50 of an oscillator
-    # cycle (156 ps), so a 750 ns phase-step run stays near 40 CPU seconds.
+    # cycle (156 ps). The bench's own 500 ns check takes about 30 processor seconds.
     variable max_step 3e-12
     variable step_cycles 150
 
@@ -22,21 +22,32 @@ namespace eval model {
     # constant), so a start at 16 ps is a step of about 10 ps, well inside the sine's linear part.
     variable check_error 16e-12
     variable check_limit_pct 20
+    variable check_cycles 100
 
-    # Logic cases: the cold start runs until lock or 21 us, the mode change 2.5 us from a preset lock
+    # Logic cases: the cold starts run until lock or CALFAIL, the mode change 2.5 us from a preset lock
     # with half rate written on at 0.5 us and off at 1.5 us, counted from just before the first write.
     # Step limit 50 ps: the divider is read from the oscillator's phase and the sampler conducts only
     # near its sampling edge, so the time points gather at the reference edges. A recorded cold-start
-    # deck at tt locked at 11.664 us with vctrl 0.69449 V at both 20 and 50 ps (12.98 us at 100 ps),
-    # about 14 s of ngspice's analysis time (elapsed) a microsecond with four runs sharing the machine.
+    # deck at tt locked at 11.664 us with vctrl 0.69449 V at both 20 and 50 ps (12.98 us at 100 ps).
     variable case_step 50p
     variable cold_references {195.3e6 204.7e6}
-    variable cold_stop 21e-6
+    variable cold_limit 21e-6
     variable mode_writes {{100 3} {300 1}}
     variable mode_from 0.45e-6
     variable settled_phase 7e-12
     variable mode_stop 2.5e-6
     variable reset_release 2e-9
+
+    # The band search ends in a band whose frequency at vmid lies within a band step of the target
+    # (no slip in its window), and the FLL starts there. The worst of those is the one the FLL must move
+    # most often, and the cold start is measured from it.
+    variable search_margin 1.0
+    variable pump_headroom 0.1
+
+    # The sampler model opens t_open after clk_s rises and must settle its 5 ps time constant before
+    # the sampling edge, so a reference low for less than this leaves it holding a stale value.
+    # 0.25 ns is 50 time constants; 204.7 MHz at half duty is low for 2.443 ns against 2.40.
+    variable sampler_settle 0.25e-9
 
     # The model's divider, read from the oscillator's phase, puts div_out at the fitted phase after a
     # tank crossing, taken 165 to 321 ps after it (the flip-flops it stands for took about 165 ps).
@@ -141,6 +152,7 @@ proc model::phase_step_deck {dir name parameters start cycles} {
         "tran 1p $stop 0 $max_step" \
         "wrdata [file join $dir $name.data] v(outp)-v(outn) v(ref_in) v(up_seen) v(dn_seen) v(vctrl)" \
         "rusage all" ".endc" ".end"
+    check_reference [join $lines \n]
     set path [file join $dir $name.sp]
     set handle [open $path w]
     puts $handle [join $lines \n]
@@ -228,6 +240,7 @@ proc model::case_deck {folder parameters options {stop_at_lock 0}} {
     if {$stop_at_lock} {
         regsub -line {^meas tran vctrl_end .*$} $text "" text
     }
+    check_reference $text
     set handle [open $deck w]
     puts -nonewline $handle $text
     close $handle
@@ -242,6 +255,147 @@ proc model::divider_delay {parameters} {
     set period [expr {1.0 / $target}]
     set extra [expr {fmod([dict get $parameters divider_phase_s] - $model_divider_delay + 2 * $period, $period)}]
     return [format %.4ep [expr {($model_divider_delay + $extra) * 1e12}]]
+}
+
+# Integer constants of the controller RTL (localparam int NAME = value)
+proc model::controller_constants {{path {}}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root rtl azorel_ctrl.sv]
+    }
+    set constants [dict create]
+    foreach {line name value} [regexp -all -inline -line {^\s*localparam\s+int\s+(\w+)\s*=\s*(\d+)\s*;} \
+            [fit::read_file $path]] {
+        dict set constants $name $value
+    }
+    foreach name {BIAS_CYCLES SETTLE_CYCLES SLIP_CYCLES SEARCH_STEPS MOVES_MAX} {
+        if {![dict exists $constants $name]} {
+            fail "$path has no localparam int $name"
+        }
+    }
+    return $constants
+}
+
+# Longest time from the bias state to FLL: the bias count and every search step to the end of its
+# slip window, in cycles of clk100 (half the reference)
+proc model::search_time {constants f_ref} {
+    dict with constants {}
+    return [expr {($BIAS_CYCLES + $SEARCH_STEPS * ($SETTLE_CYCLES + $SLIP_CYCLES)) * 2.0 / $f_ref}]
+}
+
+# Band moves the FLL makes from a first band: each count reads a slip when the target lies beyond the
+# pump's reach (low to high) and vc_low or vc_high when its control voltage lies outside the window,
+# and moves one band toward it. Returns the number of moves, or {} where more than moves_max are needed.
+proc model::fll_moves {tuning band target window reach moves_max} {
+    lassign $window low high
+    lassign $reach bottom top
+    for {set moves 0} {$moves <= $moves_max} {incr moves} {
+        if {$band < 0 || $band > 15} {
+            return {}
+        }
+        set vctrl [fit::band_voltage $tuning $band $target $bottom $top]
+        if {$vctrl eq ""} {
+            set higher [expr {$target > [fit::band_frequency $tuning $band $top]}]
+        } elseif {$vctrl < $low || $vctrl > $high} {
+            set higher [expr {$vctrl > $high}]
+        } else {
+            return $moves
+        }
+        # a band higher in frequency has the lower code
+        incr band [expr {$higher ? -1 : 1}]
+    }
+    return {}
+}
+
+# The worst first band of FLL for a reference: of the bands whose frequency at vmid lies within
+# margin band steps of the target, the one that needs the most moves, and of equals the one farthest
+# from the target at vmid. Returns {band moves}, moves {} where the FLL cannot reach lock.
+proc model::worst_first_band {tuning f_ref vmid window reach moves_max margin} {
+    set target [expr {32.0 * $f_ref}]
+    set worst {}
+    for {set band 0} {$band < 16} {incr band} {
+        set frequency [fit::band_frequency $tuning $band $vmid]
+        set neighbour [fit::band_frequency $tuning [expr {$band < 15 ? $band + 1 : $band - 1}] $vmid]
+        set distance [expr {abs($frequency - $target)}]
+        if {$distance > $margin * abs($frequency - $neighbour)} continue
+        set moves [fll_moves $tuning $band $target $window $reach $moves_max]
+        set rank [expr {$moves eq "" ? $moves_max + 1 : $moves}]
+        if {![llength $worst] || $rank > [lindex $worst 2] || $rank == [lindex $worst 2] && $distance > [lindex $worst 3]} {
+            set worst [list $band $moves $rank $distance]
+        }
+    }
+    if {![llength $worst]} {
+        fail [format "no band lies within a band step of %.4f GHz at vmid" [expr {$target / 1e9}]]
+    }
+    return [lrange $worst 0 1]
+}
+
+# A SPICE number with its scale suffix (100p, 2.5n, 4meg), or {} where it is none
+proc model::spice_number {token} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[fpnumkgt])?[a-z]*$} $token -> value suffix]} {
+        return {}
+    }
+    set scale [dict get {"" 1 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $suffix]]
+    return [expr {$value * $scale}]
+}
+
+# Shortest low phase of the reference in a deck's text, between the 0.4 V crossings at ref_in (the
+# middle of each ramp): each PULSE source on a ref_ node, and across a switch from one to another
+# (Bref ref_source ... time < T ? v(ref_a) : v(ref_b)).
+proc model::reference_low_phase {text} {
+    set number $fit::number
+    set sources [dict create]
+    foreach {line node values} [regexp -all -inline -line -nocase "^v\\S*\\s+(ref_\\w+)\\s+0\\s+pulse\\s*\\((\[^)\]*)\\)" $text] {
+        set fields [lmap token [regexp -all -inline {\S+} $values] {spice_number $token}]
+        if {[llength $fields] != 7 || "" in $fields} {
+            fail "unreadable reference pulse: [string trim $line]"
+        }
+        dict set sources [string tolower $node] $fields
+    }
+    if {![dict size $sources]} {
+        fail "the deck has no reference pulse"
+    }
+    set shortest Inf
+    dict for {node fields} $sources {
+        lassign $fields low high delay rise fall width period
+        set shortest [expr {min($shortest, $period - $rise / 2 - $width - $fall / 2)}]
+    }
+    if {[regexp -line -nocase "^b\\S*\\s+ref_source\\s+0\\s+v\\s*=\\s*time\\s*<\\s*($number)\\s*\\?\\s*v\\((\\w+)\\)\\s*:\\s*v\\((\\w+)\\)" \
+            $text -> swap before after]} {
+        foreach node [list $before $after] {
+            if {![dict exists $sources [string tolower $node]]} {
+                fail "the reference switches to $node, which has no pulse"
+            }
+        }
+        set crossings {}
+        foreach node [list $before $after] {
+            lassign [dict get $sources [string tolower $node]] - - delay rise fall width period
+            set last_rise [expr {$delay + $rise / 2 + floor(($swap - $delay - $rise / 2) / $period) * $period}]
+            set last_fall [expr {$last_rise + $rise / 2 + $width + $fall / 2}]
+            if {$last_fall > $swap} {
+                fail "the reference switches from $before to $after while $node is high"
+            }
+            lappend crossings $last_fall [expr {$last_rise + $period}]
+        }
+        set shortest [expr {min($shortest, [lindex $crossings 3] - [lindex $crossings 0])}]
+    }
+    return $shortest
+}
+
+# Fails where a deck's reference is low too briefly for the sampler model to settle after it opens
+proc model::check_reference {text} {
+    variable sampler_settle
+    variable root
+    if {![regexp -line {^\.subckt sampler_model .*t_open=([0-9.]+)} [fit::read_file [file join $root model blocks.spice]] -> opening]} {
+        fail "blocks.spice gives the sampler model no t_open"
+    }
+    set needed [expr {$opening * 1e-9 + $sampler_settle}]
+    set low [reference_low_phase $text]
+    if {$low < $needed} {
+        fail [format "the reference is low for %.3f ns, and the sampler model, open from %.2f ns after clk_s rises,\
+            needs %.2f ns to hold a settled value" [expr {$low * 1e9}] $opening [expr {$needed * 1e9}]]
+    }
+    return $low
 }
 
 # The controller's events of a finished case
@@ -266,6 +420,25 @@ proc model::lock_time {events} {
         }
     }
     return [list {} $state]
+}
+
+# Band moves of a case started in FLL from the band first: band changes after the controller first reads
+# FLL, less the preset's own change to first, which the controller's output takes a cycle later
+proc model::band_moves {events first} {
+    set start {}
+    set moves {}
+    foreach event $events {
+        lassign $event time name value
+        if {$start eq "" && $name eq "state" && $value eq "3"} {
+            set start $time
+        } elseif {$start ne "" && $name eq "band" && $time >= $start} {
+            lappend moves $value
+        }
+    }
+    if {[lindex $moves 0] eq $first} {
+        set moves [lrange $moves 1 end]
+    }
+    return [llength $moves]
 }
 
 # Mode change: band and trim code moves, lock drops and register writes after from, and the lock flag
@@ -329,11 +502,15 @@ proc model::main {} {
     set parameters [fit::characterise [file join $dir fit]]
     set fit_cpu [dict get $parameters cpu_s]
     foreach name {f_top_hz step c1 d1 c2 d2 c3 d3 tuning_rms_hz tuning_worst_hz band vctrl_lock_v kvco_low_hz_per_v
-            kvco_high_hz_per_v kvco_lock_hz_per_v mode_shift_hz div2_delay_s divider_phase_s a_v gm_s width0_s
-            width_step_s lead_s charge_per_rad d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
+            kvco_high_hz_per_v kvco_lock_hz_per_v mode_shift_hz div2_delay_s divider_phase_s a_v gm_s
+            width0_s width_step_s lead_s charge_per_rad held_zero_s receiver_v d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
         puts [format "fit %s: %.6g" $name [dict get $parameters $name]]
     }
-    puts [format "fit cpu: %.1f s" $fit_cpu]
+    foreach point [dict get $parameters held_points] {
+        puts [format "fit band %d held at %.3f V: %.2f MHz" [dict get $parameters held_band] {*}[lreplace $point 1 1 \
+            [expr {[lindex $point 1] / 1e6}]]]
+    }
+    puts [format "fit cpu: %.1f processor seconds" $fit_cpu]
 
     # Without a working comparator the model runs on stand-ins so that the rest can be seen, and the
     # bench fails at the end: the walk's code for the trim, A/2 for the window.
@@ -366,7 +543,7 @@ proc model::main {} {
     # phase-step check of the behavioural loop against the linear loop at its operating point
     set vctrl [dict get $parameters vctrl_lock_v]
     set response [phase_step_response [file join $dir model] $parameters \
-        [dict create vctrl $vctrl vfilter $vctrl phase_error $check_error]]
+        [dict create vctrl $vctrl vfilter $vctrl phase_error $check_error] $model::check_cycles]
     set phases [dict get $response phases]
     set final [lindex $phases end]
     set loop [loop $parameters [dict get $parameters kvco_lock_hz_per_v]]
@@ -382,12 +559,23 @@ proc model::main {} {
         fail "the pump fired during the phase step"
     }
 
-    # logic cases: the two cold starts and the mode change, run side by side
+    # Logic cases: a cold start at each end of the reference range and the mode change, side by side.
+    # Each cold start begins in FLL in its worst first band, with vctrl at vmid as the clamp leaves it,
+    # and the bias and a band search of every step at full length are added to its lock time.
+    set constants [controller_constants]
+    set vdd $::env(SIGNOFF_VDD)
+    set tuning [tuning $parameters]
     set decks {}
+    set starts {}
     foreach reference $model::cold_references {
+        lassign [worst_first_band $tuning $reference [expr {$vdd / 2}] [list $fit::window_low $fit::window_high] \
+            [list $model::pump_headroom [expr {$vdd - $model::pump_headroom}]] [dict get $constants MOVES_MAX] \
+            $model::search_margin] first moves
         set folder [file join $dir cold_[expr {round($reference / 1e5)}]]
-        lappend decks [case_deck $folder $parameters [dict create title "cold start at $reference Hz" \
-            f_ref $reference stop $model::cold_stop] 1]
+        dict set starts $reference [list $folder $first $moves]
+        lappend decks [case_deck $folder $parameters [dict create title "cold start at $reference Hz from band $first" \
+            f_ref $reference vctrl [expr {$vdd / 2}] preset [dict create PRESET_STATE 3 PRESET_BAND $first] \
+            stop [expr {$model::cold_limit - [search_time $constants $reference]}]] 1]
     }
     # The mode case starts in lock in the fitted band, at its control voltage for 6.4 GHz. The model sees
     # the preset band and code from time zero (PRESET_OUTPUTS); the controller itself takes them about
@@ -415,19 +603,24 @@ proc model::main {} {
     # A start that ends without lock (CALFAIL stops the run, as lock does) leaves lock_us unprinted
     set worst_lock 0.0
     foreach reference $model::cold_references {
-        set folder [file join $dir cold_[expr {round($reference / 1e5)}]]
+        lassign [dict get $starts $reference] folder first moves
         set events [case_events $folder]
         lassign [lock_time $events] time state
+        set search [search_time $constants $reference]
+        set predicted [expr {$moves eq "" ? "no lock" : "$moves band moves"}]
         if {$time eq ""} {
             set end [lindex $events end 0]
-            puts [format "cold start at %.1f MHz: no lock, state %s (7 is CALFAIL) at %.2f us" \
-                [expr {$reference / 1e6}] $state [expr {$end * 1e6}]]
+            puts [format "cold start at %.1f MHz from band %d (%s predicted): no lock, state %s (7 is CALFAIL) at %.2f us" \
+                [expr {$reference / 1e6}] $first $predicted $state [expr {$end * 1e6}]]
             lappend missing [format "a lock time at %.1f MHz" [expr {$reference / 1e6}]]
             set worst_lock {}
         } else {
-            puts [format "cold start at %.1f MHz: lock after %.3f us" [expr {$reference / 1e6}] [expr {$time * 1e6}]]
+            set total [expr {$time + $search}]
+            puts [format "cold start at %.1f MHz from band %d (%s predicted, %s made): lock %.3f us after FLL began,\
+                %.3f us with the bias and the whole band search" [expr {$reference / 1e6}] $first $predicted \
+                [band_moves $events $first] [expr {$time * 1e6}] [expr {$total * 1e6}]]
             if {$worst_lock ne ""} {
-                set worst_lock [expr {max($worst_lock, $time)}]
+                set worst_lock [expr {max($worst_lock, $total)}]
             }
         }
     }
@@ -464,8 +657,9 @@ proc model::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    # The whole transistor deck of the loop bench is the longest run of a CI run. At nice 10 our runs
+    # give it its core whenever more runs than cores are waiting, and take the same processor time.
     set fit::niceness 10
-    set cosim::niceness 10
     if {[catch {model::main} message]} {
         puts stderr $message
         exit 1

@@ -3,44 +3,73 @@
 namespace eval fit {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+
+    # Parallel ngspice processes of the fit and of the model bench's cases
     variable jobs 2
-    # Priority of the runs (nice). The model bench raises it to 10, so that beside it the loop bench's
-    # whole transistor deck, the longest run of a CI run, keeps a core to itself.
+    # Priority of the runs (nice). The model bench and the fit beside the loop bench's probes raise it to
+    # 10, so that the whole transistor deck, the longest run of a CI run, keeps its core when the machine
+    # is oversubscribed.
     variable niceness 0
+    # processor seconds (user and system) of every ngspice process run here
     variable cpu_seconds 0.0
 
-    # oscillator runs: bands, and the control ramp across the window
-    variable bands {0 7 15}
-    variable mode_band 7
+    # Oscillator runs. The bank's end bands are held at four control voltages, which fixes the tuning
+    # fit over the bank. The band that holds 6.4 GHz then starts below the window and steps up through
+    # it in equal steps, edges included, and takes the mode step at its top. After a step the frequency
+    # creeps on by 10 to 20 % of the step over a few nanoseconds (the varactors' bias behind their
+    # coupling capacitors), so each level is measured after the fastest part of that, and equal steps
+    # leave every held point about the same lag, which the slopes between them do not see.
+    variable bands {0 15}
+    variable band_levels {0.35 0.5 0.7 0.85}
+    variable held_levels {0.25 0.35 0.45 0.55 0.65 0.75 0.85}
     variable window_low 0.35
     variable window_high 0.85
-    variable ramp_start 2.5e-9
-    variable ramp_end 7.5e-9
-    variable ramp_stop 8e-9
-    variable half_up 9.5e-9
-    variable half_down 12.5e-9
-    variable mode_stop 15.5e-9
+    variable osc_first 2.5e-9
+    variable osc_first_from 1.6e-9
+    variable level_time 1.3e-9
+    variable held_time 1.5e-9
+    variable level_settle 0.3e-9
+    variable held_settle 0.6e-9
+    variable mode_time 1.5e-9
+    variable mode_settle 0.6e-9
+    variable end_step 3e-12
+    variable osc_step 2e-12
+    # The held band's points weigh this much more than the end bands' in the tuning fit, so that the
+    # model follows the measured band where the loop runs.
+    variable held_weight 10.0
 
-    # Detector runs on a tank driven at 6.4 GHz, each after five settling periods: the held sample
-    # starts about 0.2 V off as the buffer and sampler biases settle behind the tank's start and loses a
-    # third of it a period, so two periods left 0.1 V (about 6 ps) and five leave under 0.03 V.
-    # The walk steps the sampling phase through one cycle in 8 periods at code 12 (A, g_m, the held
-    # sine's rising zero). The trim comparator is read where the loop locks, at that zero: first at
-    # the coarse codes, then at every code left between its last low and its first high. The window
-    # comparator is read over phases about that zero, 9 degrees apart out to 49.5 degrees either side,
-    # which reaches A/2 and the slow corner's threshold (about 43 degrees).
+    # Detector runs on a tank driven at 6.4 GHz, at a 6 ps step limit: against 3 ps, A, g_m, the held
+    # zero and the trim comparator's inputs move by under 0.4 %, 0.02 ps and 0.01 mV. The reference
+    # receiver starts in the state it settles to (from a run of the pulser alone), so the sampling edge
+    # does not drift and one settling period serves the walk. The walk steps the sampling phase through
+    # one cycle in 8 periods at code 12 (A, g_m, the held sine's rising zero). The trim comparator is
+    # then read where the loop locks, at that zero, by a 5-step successive approximation as the
+    # controller's, after four periods in which the replica's peak follower charges to its level (at the
+    # first decision the charge difference is 0.02 mV, a tenth of a code, from settled). The window comparator
+    # is read last, at phases where the held sine is 0.25, 0.375, 0.5 and 0.625 of A either side of the
+    # zero, which bracket thresholds from 15 to 39 degrees. The walk's own window readings are no use
+    # for it: after each 45 degree step the comparator read outside at 0.14 V, where it reads inside at
+    # a held phase (tt).
     variable detector_fosc 6.4e9
+    variable detector_step 6e-12
+    # settling periods of a walk whose receiver starts unsettled, as the loop bench's own
     variable detector_settle 5
+    variable walk_settle 1
+    variable trim_settle 4
     variable detector_points 8
     variable detector_code 12
-    variable trim_codes {0 4 8 12 16 20 24 28 31}
-    variable window_degrees {-49.5 -40.5 -31.5 -22.5 -13.5 -4.5 4.5 13.5 22.5 31.5 40.5 49.5}
+    variable trim_steps 5
+    variable window_degrees {-38.68 -30 -22.02 -14.48 14.48 22.02 30 38.68}
+    variable receiver_periods 12
 
     # Dead-zone walks: dz_lock, first error, step a period, periods, and the side. D_acq is walked up and
     # D_lock down, so each pump direction is seen once. The ranges cover 50 to 130 ps and 210 to 450 ps
     # with five periods to spare beyond the zone.
-    variable zone_walks {acq {0 30e-12 10e-12 20 1} lock {1 180e-12 20e-12 24 -1}}
+    variable zone_walks {acq {0 30e-12 15e-12 12 1} lock {1 180e-12 30e-12 15 -1}}
     variable zone_min_charge 2e-15
+    # Against a 20 ps step limit, 50 ps moves D_acq by 0.4 ps, D_lock by 8 ps and the pump current by 3 %
+    # at tt, and takes 40 % fewer iterations.
+    variable zone_step 50e-12
 
     variable reference_period 5e-9
 }
@@ -110,19 +139,6 @@ proc fit::least_squares {rows values} {
 
 # Oscillator
 
-# One point a cycle between successive rising crossings of the tank: the control voltage at the middle
-# of the cycle and the frequency. Only cycles between start and stop count.
-proc fit::cycle_frequencies {times wave control {start 0.0} {stop Inf}} {
-    set crossings [crossings::edges $times $wave 0.0]
-    set points {}
-    foreach first [lrange $crossings 0 end-1] second [lrange $crossings 1 end] {
-        if {$first < $start || $second > $stop} continue
-        set middle [expr {0.5 * ($first + $second)}]
-        lappend points [list [crossings::value_at $times $control $middle] [expr {1.0 / ($second - $first)}]]
-    }
-    return $points
-}
-
 # Frequency of a band from the tuning fit. The bank and the varactor add capacitance, so we fit
 #   (f_top / f)^2 = 1 + step * code + (c1 + d1 * code) * dv + (c2 + d2 * code) * dv^2 + (c3 + d3 * code) * dv^3
 # with dv = vctrl - 0.6 V over every measured band at once, and the same constants give the bands we
@@ -156,8 +172,9 @@ proc fit::band_gain {tuning code vctrl} {
     return [expr {-0.5 * [dict get $tuning f_top] * $slope / pow($load, 1.5)}]
 }
 
-# points: dict of band code -> list of {vctrl frequency}
-proc fit::tuning {points} {
+# points: dict of band code -> list of {vctrl frequency}; weights: dict of band code -> weight of its
+# points (1 where absent)
+proc fit::tuning {points {weights {}}} {
     set rows {}
     set values {}
     set codes [dict keys $points]
@@ -165,9 +182,10 @@ proc fit::tuning {points} {
         fail SHORT "the tuning fit needs at least two bands, got [llength $codes]"
     }
     dict for {code list} $points {
-        if {[llength $list] < 10} {
-            fail SHORT "band $code has [llength $list] cycles, too few to fit"
+        if {[llength $list] < 4} {
+            fail SHORT "band $code has [llength $list] points, too few to fit"
         }
+        set weight [expr {[dict exists $weights $code] ? [dict get $weights $code] : 1.0}]
         foreach point $list {
             lassign $point vctrl frequency
             if {![string is double -strict $vctrl] || ![string is double -strict $frequency] || $frequency <= 0} {
@@ -178,8 +196,8 @@ proc fit::tuning {points} {
             foreach power {1 2 3} {
                 lappend row [expr {pow($dv, $power)}] [expr {$code * pow($dv, $power)}]
             }
-            lappend rows $row
-            lappend values [expr {1e18 / ($frequency * $frequency)}]
+            lappend rows [lmap value $row {expr {$weight * $value}}]
+            lappend values [expr {$weight * 1e18 / ($frequency * $frequency)}]
         }
     }
     lassign [least_squares $rows $values] a b c1 d1 c2 d2 c3 d3
@@ -208,24 +226,58 @@ proc fit::tuning {points} {
     return $tuning
 }
 
-# Band whose 6.4 GHz control voltage lies inside the window and nearest its middle
+# Gain at the edges of the window from held points {vctrl frequency} of one band: the slope between the
+# two lowest control voltages and between the two highest. Returns {low high} in Hz/V.
+proc fit::edge_gains {points} {
+    set points [lsort -real -index 0 $points]
+    set distinct {}
+    foreach point $points {
+        lassign $point vctrl frequency
+        foreach name {vctrl frequency} {
+            if {![string is double -strict [set $name]]} {
+                fail GARBLED "bad held point \"$point\""
+            }
+        }
+        if {[llength $distinct] && abs($vctrl - [lindex $distinct end 0]) < 1e-6} {
+            fail GARBLED "two held points at [format %.3f $vctrl] V"
+        }
+        lappend distinct $point
+    }
+    if {[llength $distinct] < 3} {
+        fail SHORT "[llength $distinct] held points, too few for the gain at both edges"
+    }
+    set gains {}
+    foreach pair [list [lrange $distinct 0 1] [lrange $distinct end-1 end]] {
+        lassign $pair first second
+        lappend gains [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
+    }
+    return $gains
+}
+
+# Control voltage inside the window at which a band gives the target, or {} where it cannot
+proc fit::band_voltage {tuning code target low high} {
+    if {$target < [band_frequency $tuning $code $low] || $target > [band_frequency $tuning $code $high]} {
+        return {}
+    }
+    set a $low
+    set b $high
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($a + $b)}]
+        if {[band_frequency $tuning $code $middle] < $target} {
+            set a $middle
+        } else {
+            set b $middle
+        }
+    }
+    return [expr {0.5 * ($a + $b)}]
+}
+
+# Band whose target control voltage lies inside the window and nearest its middle
 proc fit::target_band {tuning target low high} {
     set best {}
     for {set code 0} {$code < 16} {incr code} {
-        set f_low [band_frequency $tuning $code $low]
-        set f_high [band_frequency $tuning $code $high]
-        if {$target < $f_low || $target > $f_high} continue
-        set a $low
-        set b $high
-        for {set i 0} {$i < 60} {incr i} {
-            set middle [expr {0.5 * ($a + $b)}]
-            if {[band_frequency $tuning $code $middle] < $target} {
-                set a $middle
-            } else {
-                set b $middle
-            }
-        }
-        set vctrl [expr {0.5 * ($a + $b)}]
+        set vctrl [band_voltage $tuning $code $target $low $high]
+        if {$vctrl eq ""} continue
         if {![llength $best] || abs($vctrl - 0.5 * ($low + $high)) < abs([lindex $best 1] - 0.5 * ($low + $high))} {
             set best [list $code $vctrl]
         }
@@ -591,7 +643,8 @@ proc fit::read_file {path} {
     return $text
 }
 
-# The log decides: ngspice returns non-zero on some warnings and zero on some failures
+# The log decides: ngspice returns non-zero on some warnings and zero on some failures. Returns
+# ngspice's analysis time, which it counts as elapsed time, not processor time.
 proc fit::check_log {path} {
     set log [read_file $path]
     if {[regexp -line {^(Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted.*$|^.*failed.*$} $log problem]} {
@@ -603,14 +656,30 @@ proc fit::check_log {path} {
     return $seconds
 }
 
-# Runs decks (paths) as parallel ngspice processes, at most jobs at a time, in their own folders
+# Processor seconds (user and system) of one process, from the file /usr/bin/time -f "%U %S" wrote;
+# a failed process puts a status line before them
+proc fit::process_seconds {path} {
+    variable number
+    set lines [split [string trim [read_file $path]] \n]
+    if {![regexp "^($number) ($number)\$" [lindex $lines end] -> user system]} {
+        fail GARBLED "no processor times in $path"
+    }
+    return [expr {$user + $system}]
+}
+
+# Runs decks (paths) as parallel ngspice processes, at most jobs at a time, in their own folders, each
+# under /usr/bin/time for its processor time
 proc fit::run_decks {decks} {
     variable jobs
     variable niceness
     variable cpu_seconds
     variable running
+    if {![file executable /usr/bin/time]} {
+        fail SETUP "/usr/bin/time is missing (Debian package time): the runs' processor time cannot be read"
+    }
     foreach deck $decks {
         write_spiceinit [file dirname $deck]
+        file delete -force [file rootname $deck].time
     }
     set queue $decks
     set running 0
@@ -620,8 +689,8 @@ proc fit::run_decks {decks} {
             set deck [lindex $queue 0]
             set queue [lrange $queue 1 end]
             set log [open [file rootname $deck].log w]
-            set pipe [open |[list sh -c {cd "$1" && exec nice -n "$3" ngspice -b "$2" 2>&1} sh [file dirname $deck] \
-                $deck $niceness] r]
+            set pipe [open |[list sh -c {cd "$1" && exec nice -n "$3" /usr/bin/time -f "%U %S" -o "$4" ngspice -b "$2" 2>&1} \
+                sh [file dirname $deck] $deck $niceness [file rootname $deck].time] r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list fit::deck_output $pipe $log]
             incr running
@@ -629,7 +698,15 @@ proc fit::run_decks {decks} {
         vwait fit::running
     }
     foreach deck $decks {
-        set cpu_seconds [expr {$cpu_seconds + [check_log [file rootname $deck].log]}]
+        if {[file exists [file rootname $deck].time]} {
+            set cpu_seconds [expr {$cpu_seconds + [process_seconds [file rootname $deck].time]}]
+        }
+    }
+    foreach deck $decks {
+        check_log [file rootname $deck].log
+        if {![file exists [file rootname $deck].time]} {
+            fail MISSING "no processor time for $deck"
+        }
     }
 }
 
@@ -677,36 +754,62 @@ proc fit::level {bit} {
     expr {$bit ? "{vdd}" : "0"}
 }
 
+# Held levels of an oscillator run, each {name vctrl from to}: the control voltage, and the span over
+# which its frequency is measured, settle after the level starts. The first level holds from the kick;
+# with mode, the last level's voltage holds on with the output buffer's half input low (level before),
+# high (half) and low again (after), each as long. The last entry is {end stop}.
+proc fit::osc_schedule {levels time settle mode} {
+    variable osc_first
+    variable osc_first_from
+    variable mode_time
+    variable mode_settle
+    set schedule [list [list 0 [lindex $levels 0] $osc_first_from $osc_first]]
+    set start $osc_first
+    set index 0
+    foreach vctrl [lrange $levels 1 end] {
+        set end [expr {$start + $time}]
+        lappend schedule [list [incr index] $vctrl [expr {$start + $settle}] $end]
+        set start $end
+    }
+    if {$mode} {
+        foreach name {before half after} {
+            set end [expr {$start + $mode_time}]
+            lappend schedule [list $name [lindex $levels end] [expr {$start + $mode_settle}] $end]
+            set start $end
+        }
+    }
+    lappend schedule [list end $start]
+    return $schedule
+}
+
 # Oscillator with coil, wire loads and its readers: isobuf into the sampler's load, div2 into div16,
-# outbuf into its output wire. The control voltage ramps across the window, and the mode band then
-# holds at the top of the window while outbuf's half input rises and falls.
-proc fit::osc_deck {dir code} {
-    variable window_low
-    variable window_high
-    variable ramp_start
-    variable ramp_end
-    variable ramp_stop
-    variable mode_band
-    variable half_up
-    variable half_down
-    variable mode_stop
+# outbuf into its output wire, with vctrl held at each level of the schedule in turn. The operating
+# point is the circuit's own, and a 100 mV differential kick starts the tank.
+proc fit::osc_deck {dir code schedule step} {
     set lines [list "vsup vdd 0 {vdd}" "ven en 0 {vdd}"]
     foreach bit {3 2 1 0} {
         lappend lines "vb$bit band$bit 0 [level [expr {($code >> $bit) & 1}]]"
     }
-    set stop $ramp_stop
-    set half "vhalf half_source 0 0"
-    if {$code == $mode_band} {
-        set stop $mode_stop
-        set half "vhalf half_source 0 pwl(0 0 $half_up 0 [expr {$half_up + 100e-12}] {vdd} $half_down {vdd}\
-            [expr {$half_down + 100e-12}] 0)"
+    set control [list 0 [lindex $schedule 0 1]]
+    set half [list 0 0]
+    foreach entry [lrange $schedule 1 end-1] previous [lrange $schedule 0 end-2] {
+        lassign $entry name vctrl
+        set start [lindex $previous 3]
+        lappend control $start [lindex $previous 1] [expr {$start + 50e-12}] $vctrl
+        if {$name eq "half"} {
+            lappend half $start 0 [expr {$start + 100e-12}] {{vdd}}
+        } elseif {$name eq "after"} {
+            lappend half $start {{vdd}} [expr {$start + 100e-12}] 0
+        }
     }
+    set stop [lindex $schedule end 1]
     lappend lines \
-        "vctl vctrl 0 pwl(0 $window_low $ramp_start $window_low $ramp_end $window_high)" \
+        "vctl vctrl 0 pwl([join $control])" \
         "cw_vctrl vctrl 0 45f" \
         "xvco tankp tankn ct vctrl band3 band2 band1 band0 ib_vco vb_var en vdd 0 vco" \
         "xcoil tankp tankn ct 0 coil" \
         "cw_tankp tankp 0 27f" "cw_tankn tankn 0 27f" \
+        "ikick tankn tankp pulse(0 2m 10p 10p 10p 30p 1)" \
         "xbias en ib_vco ib_iso ib_gm ib_div2 ib_pfd ib_out vmid vb_var vref_win vref_trim vref_lo vref_hi vdd 0 bias" \
         "rgm ib_gm 0 10k" "rpfd ib_pfd 0 10k" "cw_vmid vmid 0 30f" "cw_vb_var vb_var 0 30f" \
         "xiso tankp tankn samp samn ib_iso vdd 0 isobuf" \
@@ -715,42 +818,42 @@ proc fit::osc_deck {dir code} {
         "cw_halfp halfp 0 15f" "cw_halfn halfn 0 15f" \
         "xdiv16 halfp halfn div_out vdd 0 div16" "cw_div div_out 0 15f" "cin_pfd div_out 0 5f" \
         "xout tankp tankn halfp halfn half outp outn ib_out vdd 0 outbuf" \
-        $half "rhalf half_source half 1k" "cw_half half 0 30f" \
+        "vhalf half_source 0 pwl([join $half])" "rhalf half_source half 1k" "cw_half half 0 30f" \
         "cw_outp outp 0 95f" "cw_outn outn 0 95f" \
-        ".ic v(tankp)=0.65 v(tankn)=0.55 v(halfp)=1.1 v(halfn)=0.7 v(xdiv2.masterp)=1.1 v(xdiv2.mastern)=0.7" \
+        ".ic v(halfp)=1.1 v(halfn)=0.7 v(xdiv2.masterp)=1.1 v(xdiv2.mastern)=0.7" \
         "+ v(xdiv16.clk4)=0 v(xdiv16.clk8)=0 v(xdiv16.clk16)=0 v(xdiv16.clk32)=0" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(tankp) v(tankn) v(vctrl) v(halfp) v(halfn) v(div_out) v(half)" \
-        "tran 2p $stop 0 2p" \
+        "tran $step $stop 0 $step" \
         "wrdata [file join $dir osc_$code.data] v(tankp)-v(tankn) v(vctrl) v(halfp)-v(halfn) v(div_out) v(half)" \
         "rusage all" ".endc"
     return [write_deck [file join $dir osc_$code.sp] "fit: oscillator band $code" $lines]
 }
 
-proc fit::osc_measure {dir code} {
-    variable ramp_start
-    variable ramp_end
-    variable mode_band
-    variable half_up
-    variable half_down
-    variable mode_stop
-    variable ramp_stop
+# Frequencies at the held levels. Returns a dict: points, {vctrl frequency} at each numbered level;
+# and with the mode levels, mode_shift_hz (half rate less the mean of full rate before and after, so
+# that the frequency's creep after the last step cancels), div2_delay_s and divider_phase_s.
+proc fit::osc_measure {dir code schedule} {
     set data [crossings::read_wrdata [file join $dir osc_$code.data] {2 3 4 5 6}]
     set times [dict get $data time]
     set wave [dict get $data 2]
     set result [dict create points {}]
-    foreach point [cycle_frequencies $times $wave [dict get $data 3] $ramp_start $ramp_end] {
-        dict lappend result points $point
+    set measured [dict create]
+    foreach entry [lrange $schedule 0 end-1] {
+        lassign $entry name vctrl from to
+        set control [crossings::value_at $times [dict get $data 3] $to]
+        if {abs($control - $vctrl) > 1e-3} {
+            fail GARBLED "band $code: vctrl reads [format %.4f $control] V at level $name, not $vctrl V"
+        }
+        set frequency [mean_frequency $times $wave $from $to]
+        dict set measured $name $frequency
+        if {[string is integer -strict $name]} {
+            dict lappend result points [list $vctrl $frequency]
+        }
     }
-    if {[llength [dict get $result points]] < 20} {
-        fail SHORT "band $code: the oscillator made [llength [dict get $result points]] cycles on the ramp"
-    }
-    if {$code == $mode_band} {
+    if {[dict exists $measured half]} {
         set vdd $::env(SIGNOFF_VDD)
-        set full1 [mean_frequency $times $wave [expr {$ramp_end + 0.5e-9}] [expr {$half_up - 0.1e-9}]]
-        set half [mean_frequency $times $wave [expr {$half_up + 1.0e-9}] [expr {$half_down - 0.1e-9}]]
-        set full2 [mean_frequency $times $wave [expr {$half_down + 1.0e-9}] $mode_stop]
-        dict set result mode_shift_hz [expr {$half - 0.5 * ($full1 + $full2)}]
+        dict set result mode_shift_hz [expr {[dict get $measured half] - 0.5 * ([dict get $measured before] + [dict get $measured after])}]
         set tank [crossings::edges $times $wave 0.0]
         set divided [crossings::edges $times [dict get $data 4] 0.0]
         set output [crossings::edges $times [dict get $data 5] [expr {$vdd / 2}]]
@@ -769,20 +872,117 @@ proc fit::first_after {times limit} {
     fail SHORT "no edge after [format %.4g $limit] s"
 }
 
-# Pulser, sampler, isobuf and g_m stage on a tank driven at 6.4 GHz, as in the detector bench. edges
-# are the reference's rising edges (s) and codes the pulse-width code of each period; the code changes
-# 3.5 ns after the edge before its period, once the trim comparator has decided and before the sample.
-proc fit::detector_deck {dir name edges codes} {
-    variable detector_fosc
-    if {[llength $edges] != [llength $codes] || [llength $edges] < 2} {
-        fail SHORT "a detector run needs a code for each of its reference edges"
-    }
-    set first [lindex $edges 0]
-    set stop [expr {[lindex $edges end] + 7.5e-9}]
+# The reference as the detector runs see it: pulses 2.5 ns high from each edge, through 50 ohm. Held
+# at its mean until just before its first edge, unless the receiver starts settled.
+proc fit::reference_lines {edges {held 1}} {
     set ref [list 0 0]
     foreach edge $edges {
         lappend ref $edge 0 [expr {$edge + 100e-12}] 1.6 [expr {$edge + 2.5e-9}] 1.6 [expr {$edge + 2.6e-9}] 0
     }
+    set first [lindex $edges 0]
+    set start 0
+    if {$held} {
+        set start "pwl(0 0.8 [expr {$first - 0.3e-9}] 0.8 [expr {$first - 0.2e-9}] 0)"
+    }
+    return [list "vref ref_pulse 0 pwl([join $ref])" "vref_start ref_source ref_pulse $start" \
+        "rref ref_source ref_in 50" "cw_ref ref_in 0 15f"]
+}
+
+# The pulser alone on the detector runs' reference, for the state its receiver settles to. The
+# receiver's input swings about 0.1 V over each period behind its 150 fF coupling, and settles with
+# the coupling's 15 ns time constant.
+proc fit::receiver_deck {dir} {
+    variable receiver_periods
+    variable reference_period
+    variable detector_code
+    set edges {}
+    for {set k 0} {$k < $receiver_periods} {incr k} {
+        lappend edges [expr {1e-9 + $k * $reference_period}]
+    }
+    set lines [concat [list "vsup vdd 0 {vdd}"] [reference_lines $edges]]
+    foreach bit {4 3 2 1 0} {
+        lappend lines "vwcode$bit wcode$bit 0 [level [expr {($detector_code >> $bit) & 1}]]"
+    }
+    set stop [expr {[lindex $edges end] + 0.5e-9}]
+    lappend lines "vss_en ss_en 0 {vdd}" \
+        "xpulser ref_in clk_s clk_sb pul ref_cmos clk100 wcode4 wcode3 wcode2 wcode1 wcode0 ss_en vdd 0 pulser" \
+        "cw_ref_cmos ref_cmos 0 15f" "cw_clk100 clk100 0 30f" "cw_clk_s clk_s 0 4.5f" "cw_clk_sb clk_sb 0 4.5f" \
+        "cw_pul pul 0 4.5f" \
+        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save v(xpulser.rx_in)" \
+        "tran 10p $stop 0 20p" \
+        "wrdata [file join $dir receiver.data] v(xpulser.rx_in)" \
+        "rusage all" ".endc"
+    return [write_deck [file join $dir receiver.sp] "fit: reference receiver" $lines]
+}
+
+# The receiver's input lead (s) before the receiver run's last edge, where a detector run whose
+# reference is low from its start and first rises at lead starts it (.ic)
+proc fit::receiver_measure {dir lead} {
+    variable receiver_periods
+    variable reference_period
+    if {$lead <= 0 || $lead >= 2.4e-9} {
+        fail RANGE "a first reference edge [format %.3g $lead] s into a run is outside the reference's low phase"
+    }
+    set data [crossings::read_wrdata [file join $dir receiver.data] {2}]
+    set last [expr {1e-9 + ($receiver_periods - 1) * $reference_period}]
+    if {[lindex [dict get $data time] end] < $last} {
+        fail SHORT "the receiver run ends before its last reference edge"
+    }
+    return [crossings::value_at [dict get $data time] [dict get $data 2] [expr {$last - $lead}]]
+}
+
+# The code search as the controller's, on the wcode nodes: from code 16, each decision reads trim_cmp
+# and clears the bit under test when it is high (the code is too large), then sets the next bit down.
+# Each bit is a 1 pF node that a conductance pulls to its new level only inside the decision's 50 ps
+# window, so the search needs no event-driven part. decisions are the times at which trim_cmp is read.
+proc fit::search_lines {decisions} {
+    set vdd $::env(SIGNOFF_VDD)
+    set lines {}
+    set windows {}
+    set k 0
+    foreach time $decisions {
+        lappend lines "vdecide$k decide$k 0 pwl(0 0 $time 0 [expr {$time + 5e-12}] 1            [expr {$time + 50e-12}] 1 [expr {$time + 55e-12}] 0)"
+        incr k
+    }
+    lappend lines "btrim trim_high 0 V = 0.5 * (1 + tanh((v(trim_cmp) - $vdd / 2) / 0.02))"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set test [expr {4 - $bit}]
+        set terms {}
+        if {$test < [llength $decisions]} {
+            lappend terms "v(decide$test) * v(trim_high) * (0 - v(wcode$bit))"
+        }
+        set set [expr {3 - $bit}]
+        if {$set >= 0 && $set < [llength $decisions]} {
+            lappend terms "v(decide$set) * ($vdd - v(wcode$bit))"
+        }
+        if {![llength $terms]} {
+            set terms 0
+        }
+        lappend lines "bcode$bit 0 wcode$bit I = 0.2 * ([join $terms { + }])" "ccode$bit wcode$bit 0 1p" \
+            "rcode$bit wcode$bit 0 1g"
+    }
+    return $lines
+}
+
+# Pulser, sampler, isobuf and g_m stage on a tank driven at 6.4 GHz, as in the detector bench. edges
+# are the reference's rising edges (s) and codes the pulse-width code of each period; the code changes
+# 3.5 ns after the edge before its period, once the trim comparator has decided and before the sample.
+# With receiver, the receiver's input starts at that voltage (fit::receiver_measure) and the reference
+# is low until its first edge. With search, a list of reference edges, the code search
+# (fit::search_lines) sets the code from 16 and decides 4.3 ns after each of those edges, when trim_cmp
+# has settled, and codes is not used.
+proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
+    variable detector_fosc
+    variable detector_step
+    if {[llength $search]} {
+        set codes [lrepeat [llength $edges] 16]
+    }
+    if {[llength $edges] != [llength $codes] || [llength $edges] < 2} {
+        fail SHORT "a detector run needs a code for each of its reference edges"
+    }
+    set vdd $::env(SIGNOFF_VDD)
+    set stop [expr {[lindex $edges end] + 7.5e-9}]
     set lines [list "vsup vdd 0 {vdd}" "ven en 0 {vdd}" \
         "xbias en ib_vco ib_iso ib_gm ib_div2 ib_pfd ib_out vmid vb_var vref_win vref_trim vref_lo vref_hi vdd 0 bias" \
         "rib_vco ib_vco 0 12k" "rib_div2 ib_div2 0 12k" "rib_pfd ib_pfd 0 12k" "rib_out ib_out 0 12k" \
@@ -792,22 +992,32 @@ proc fit::detector_deck {dir name edges codes} {
         "itankn tankcm tankn sin(0 -2.43m $detector_fosc 0 0 0)" \
         "rtankp tankp tankcm 220" "rtankn tankn tankcm 220" \
         "ltankp tankp tankcm 0.5n" "ltankn tankn tankcm 0.5n" \
-        "ctankp tankp 0 1.19p" "ctankn tankn 0 1.19p" "cw_tankp tankp 0 9f" "cw_tankn tankn 0 9f" \
-        "vref ref_pulse 0 pwl([join $ref])" \
-        "vref_start ref_source ref_pulse pwl(0 0.8 [expr {$first - 0.3e-9}] 0.8 [expr {$first - 0.2e-9}] 0)" \
-        "rref ref_source ref_in 50" "cw_ref ref_in 0 15f"]
-    foreach bit {4 3 2 1 0} {
-        set value [expr {([lindex $codes 0] >> $bit) & 1}]
-        set points [list 0 [level $value]]
-        for {set k 1} {$k < [llength $codes]} {incr k} {
-            set new [expr {([lindex $codes $k] >> $bit) & 1}]
-            if {$new != $value} {
-                set time [expr {[lindex $edges [expr {$k - 1}]] + 3.5e-9}]
-                lappend points $time [level $value] [expr {$time + 50e-12}] [level $new]
-                set value $new
+        "ctankp tankp 0 1.19p" "ctankn tankn 0 1.19p" "cw_tankp tankp 0 9f" "cw_tankn tankn 0 9f"]
+    set lines [concat $lines [reference_lines $edges [expr {$receiver eq ""}]]]
+    set initial {}
+    if {$receiver ne ""} {
+        lappend initial [format "v(xpulser.rx_in)=%.5f" $receiver]
+    }
+    if {[llength $search]} {
+        set lines [concat $lines [search_lines [lmap edge $search {expr {$edge + 4.3e-9}}]]]
+        lappend initial "v(wcode4)=$vdd v(wcode3)=0 v(wcode2)=0 v(wcode1)=0 v(wcode0)=0"
+    } else {
+        foreach bit {4 3 2 1 0} {
+            set value [expr {([lindex $codes 0] >> $bit) & 1}]
+            set points [list 0 [level $value]]
+            for {set k 1} {$k < [llength $codes]} {incr k} {
+                set new [expr {([lindex $codes $k] >> $bit) & 1}]
+                if {$new != $value} {
+                    set time [expr {[lindex $edges [expr {$k - 1}]] + 3.5e-9}]
+                    lappend points $time [level $value] [expr {$time + 50e-12}] [level $new]
+                    set value $new
+                }
             }
+            lappend lines "vwcode$bit wcode$bit 0 pwl([join $points])"
         }
-        lappend lines "vwcode$bit wcode$bit 0 pwl([join $points])"
+    }
+    if {[llength $initial]} {
+        lappend lines ".ic [join $initial]"
     }
     lappend lines "vss_en ss_en 0 {vdd}" \
         "xpulser ref_in clk_s clk_sb pul ref_cmos clk100 wcode4 wcode3 wcode2 wcode1 wcode0 ss_en vdd 0 pulser" \
@@ -817,25 +1027,29 @@ proc fit::detector_deck {dir name edges codes} {
         "xsampler bufp bufn clk_s clk_sb vsp vsn vdd 0 sampler" "cw_vsp vsp 0 4.5f" "cw_vsn vsn 0 4.5f" \
         "vctrl vctrl 0 0.6" \
         "xgm vsp vsn pul clk_s vctrl ib_gm vref_win vref_trim win_out trim_cmp vdd 0 gm" \
-        "cw_win_out win_out 0 30f" "cw_trim_cmp trim_cmp 0 30f" \
-        ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "save v(vsp) v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl) v(xgm.crep) v(xgm.cref) v(bufp) v(bufn)" \
-        "tran 3p $stop 0 3p" \
+        "cw_win_out win_out 0 30f" "cw_trim_cmp trim_cmp 0 30f"
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "save v(vsp) v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl) v(xgm.crep) v(xgm.cref) v(bufp) v(bufn)\
+            v(wcode4) v(wcode3) v(wcode2) v(wcode1) v(wcode0)" \
+        "tran $detector_step $stop 0 $detector_step" \
         "wrdata [file join $dir $name.data] v(vsp)-v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl)\
-            v(xgm.crep)-v(xgm.cref) v(bufp)-v(bufn)" \
+            v(xgm.crep)-v(xgm.cref) v(bufp)-v(bufn) v(wcode4) v(wcode3) v(wcode2) v(wcode1) v(wcode0)" \
         "rusage all" ".endc"
     return [write_deck [file join $dir $name.sp] "fit: detector, $name" $lines]
 }
 
 # Reference edges of the walk: the period is longer than 5 ns by 1/points of an oscillator period
-proc fit::walk_edges {} {
+proc fit::walk_edges {{settle {}}} {
     variable detector_fosc
     variable detector_settle
     variable detector_points
     variable reference_period
+    if {$settle eq ""} {
+        set settle $detector_settle
+    }
     set period [expr {$reference_period + 1.0 / ($detector_points * $detector_fosc)}]
     set edges {}
-    for {set k 0} {$k < $detector_settle + $detector_points} {incr k} {
+    for {set k 0} {$k < $settle + $detector_points} {incr k} {
         lappend edges [expr {1e-9 + $k * $period}]
     }
     return $edges
@@ -843,16 +1057,19 @@ proc fit::walk_edges {} {
 
 # Reference edges 5 ns apart that put the sample at the phase (rad) plus each offset (rad), after the
 # settling periods at the first offset. delay is the sample's mean time after its reference edge.
-proc fit::phase_edges {phase delay offsets} {
+proc fit::phase_edges {phase delay offsets {settle {}}} {
     variable detector_fosc
     variable detector_settle
     variable reference_period
+    if {$settle eq ""} {
+        set settle $detector_settle
+    }
     set pi [expr {acos(-1)}]
     set cycle [expr {1.0 / $detector_fosc}]
     set turns [expr {$detector_fosc * (1e-9 + $delay) - $phase / (2 * $pi)}]
     set base [expr {1e-9 + (ceil($turns) - $turns) * $cycle}]
     set edges {}
-    set all [concat [lrepeat $detector_settle [lindex $offsets 0]] $offsets]
+    set all [concat [lrepeat $settle [lindex $offsets 0]] $offsets]
     set k 0
     foreach offset $all {
         lappend edges [expr {$base + $k * $reference_period + $offset / (2 * $pi) * $cycle}]
@@ -861,12 +1078,16 @@ proc fit::phase_edges {phase delay offsets} {
     return $edges
 }
 
-# One record a period after the settling ones, from the run's wrdata (see fit::detector)
-proc fit::detector_measure {dir name edges codes} {
+# One record a period after the settling ones, from the run's wrdata (see fit::detector). Without
+# codes, each period's code is read from the wcode inputs as its pulse starts.
+proc fit::detector_measure {dir name edges codes {settle {}}} {
     variable detector_fosc
     variable detector_settle
+    if {$settle eq ""} {
+        set settle $detector_settle
+    }
     set vdd $::env(SIGNOFF_VDD)
-    set data [crossings::read_wrdata [file join $dir $name.data] {2 3 4 5 6 7 8 9}]
+    set data [crossings::read_wrdata [file join $dir $name.data] {2 3 4 5 6 7 8 9 10 11 12 13 14}]
     set times [dict get $data time]
     set buffer [crossings::edges $times [dict get $data 9] 0.0]
     set rises [crossings::edges $times [dict get $data 3] [expr {$vdd / 2}]]
@@ -891,7 +1112,7 @@ proc fit::detector_measure {dir name edges codes} {
     }
 
     set records {}
-    for {set k $detector_settle} {$k < [llength $edges]} {incr k} {
+    for {set k $settle} {$k < [llength $edges]} {incr k} {
         set rise [lindex $rises $k]
         set index [lsearch -sorted -real -bisect $falls $rise]
         set fall [lindex $falls [expr {$index + 1}]]
@@ -899,13 +1120,21 @@ proc fit::detector_measure {dir name edges codes} {
         if {$fall eq "" || $sample eq "" || $rise - $sample > 1e-9} {
             fail SHORT "period $k of $name has no sampling edge or no pulse end"
         }
+        if {[llength $codes]} {
+            set code [lindex $codes $k]
+        } else {
+            set code 0
+            foreach column {10 11 12 13 14} {
+                set code [expr {2 * $code + ([crossings::value_at $times [dict get $data $column] $rise] > $vdd / 2)}]
+            }
+        }
         set next [expr {$rise + 4.5e-9}]
         set turns [expr {$detector_fosc * $sample}]
         lappend records [dict create \
             phase [expr {2 * acos(-1) * ($turns - floor($turns))}] \
             held [crossings::value_at $times [dict get $data 2] [expr {$fall - 20e-12}]] \
             charge [expr {[crossings::value_at $times $charge $next] - [crossings::value_at $times $charge [expr {$rise - 0.3e-9}]]}] \
-            width [expr {$fall - $rise}] lead [expr {$rise - $sample}] code [lindex $codes $k] \
+            width [expr {$fall - $rise}] lead [expr {$rise - $sample}] code $code \
             delay [expr {$sample - [lindex $edges $k]}] \
             after_buffer [expr {$sample - [lindex $buffer [expr {[lsearch -sorted -real -bisect $buffer $sample]}]]}] \
             trim_difference [crossings::value_at $times [dict get $data 8] [expr {[first_after $clock_rises $fall] - 10e-12}]] \
@@ -919,6 +1148,7 @@ proc fit::detector_measure {dir name edges codes} {
 # driver's 1 kohm; the divider's edge moves by step each period from 0 outward, once each way
 proc fit::zone_deck {dir name lock first step cycles sign} {
     variable reference_period
+    variable zone_step
     set start 10e-9
     set div_period [expr {$reference_period + $sign * $step}]
     set div_start [expr {$start + $sign * ($first - $step)}]
@@ -937,7 +1167,7 @@ proc fit::zone_deck {dir name lock first step cycles sign} {
         ".ic v(xdut.up_eval)={vdd} v(xdut.dn_eval)={vdd} v(xdut.slow_hit)=0 v(xdut.fast_hit)=0" \
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save i(vhold) v(ref) v(div)" \
-        "tran 5p $stop 0 20p" \
+        "tran 5p $stop 0 $zone_step" \
         "wrdata [file join $dir $name.data] i(vhold) v(ref) v(div)" \
         "rusage all" ".endc"]
     return [write_deck [file join $dir $name.sp] "fit: dead zone $name" $lines]
@@ -1000,27 +1230,42 @@ proc fit::filter_measure {dir} {
 
 # Runs the short decks in dir and returns the fitted parameters (SI units):
 #   f_top_hz step c1 d1 c2 d2 c3 d3   tuning fit of every band (fit::band_frequency)
-#   tuning_rms_hz tuning_worst_hz      its error over the measured cycles
+#   tuning_rms_hz tuning_worst_hz      its error over the held points
 #   band, vctrl_lock_v       band that holds 6.4 GHz nearest the middle of the window, and its voltage
-#   kvco_low_hz_per_v kvco_high_hz_per_v kvco_lock_hz_per_v   its gain at 0.35 and 0.85 V and at lock
+#   held_band held_points    the band held across the window, and its points {vctrl frequency} there
+#   kvco_low_hz_per_v kvco_high_hz_per_v   its gain between the two lowest and the two highest held
+#                            points (the window's outer 0.1 V)
+#   kvco_lock_hz_per_v       the tuning fit's gain at the lock voltage
 #   mode_shift_hz            frequency in half-rate mode minus full rate
 #   div2_delay_s divider_phase_s   tank crossing to the half-rate clock, and to div_out modulo a tank cycle
-#   a_v gm_s width_s lead_s charge_per_rad held_shift_rad   detector walk at code 12 (fit::detector)
-#   width0_s width_step_s    pulse width against code over the trim codes (fit::widths)
+#   a_v gm_s width_s lead_s charge_per_rad held_shift_rad held_zero_s   detector walk at code 12
+#                            (fit::detector)
+#   receiver_v               start of the receiver's input in the detector runs (fit::receiver_measure)
+#   width0_s width_step_s    pulse width against code (fit::widths)
 #   sample_delay_s           sampling edge after the reference edge
 #   window_v, or window_error    window comparator threshold (fit::window), or why there is none
 #   trim_code trim_crossing, or trim_error   where the code search ends (fit::trim) at the held zero,
-#                            or why it fails
+#                            or why it fails; trim_codes, the codes it tried
 #   d_acq_s d_lock_s i_cp_a  dead zones and pump current
 #   r_ohm c1_f c2_f          loop filter
-#   cpu_s                    analysis time of the decks
+#   cpu_s                    processor seconds of the fit's ngspice processes
 proc fit::characterise {dir} {
     variable bands
+    variable band_levels
+    variable held_levels
+    variable level_time
+    variable held_time
+    variable held_settle
+    variable level_settle
+    variable end_step
+    variable osc_step
+    variable held_weight
     variable cpu_seconds
     variable zone_walks
     variable detector_code
-    variable detector_settle
-    variable trim_codes
+    variable walk_settle
+    variable trim_settle
+    variable trim_steps
     variable window_degrees
     variable window_low
     variable window_high
@@ -1031,89 +1276,93 @@ proc fit::characterise {dir} {
         }
     }
     file mkdir $dir
-    set cpu_seconds 0.0
+    set before $cpu_seconds
 
-    # The detector's runs come in three steps, each placed by the one before; the oscillator, dead-zone
-    # and filter runs go beside the first.
-    set walk_edges [walk_edges]
-    set walk_codes [lrepeat [llength $walk_edges] $detector_code]
-    set decks [list [detector_deck $dir walk $walk_edges $walk_codes]]
+    # the receiver, the bank's end bands, the dead zones and the filter
+    set decks [list [receiver_deck $dir]]
+    set end_schedule [osc_schedule $band_levels $level_time $level_settle 0]
     foreach code $bands {
-        lappend decks [osc_deck $dir $code]
+        lappend decks [osc_deck $dir $code $end_schedule $end_step]
     }
     dict for {name walk} $zone_walks {
         lappend decks [zone_deck $dir $name {*}$walk]
     }
     lappend decks [filter_deck $dir]
     run_decks $decks
+    set points [dict create]
+    foreach code $bands {
+        dict set points $code [dict get [osc_measure $dir $code $end_schedule] points]
+    }
+    lassign [target_band [tuning $points] 6.4e9 $window_low $window_high] held_band
 
-    # the walk, and the phase where the loop locks
-    set walk [detector_measure $dir walk $walk_edges $walk_codes]
+    # the walk, and the band that holds 6.4 GHz across the window with its mode step and dividers
+    set walk_edges [walk_edges $walk_settle]
+    set walk_codes [lrepeat [llength $walk_edges] $detector_code]
+    set held_schedule [osc_schedule $held_levels $held_time $held_settle 1]
+    if {$held_band in $bands} {
+        fail RANGE "band $held_band holds 6.4 GHz, one of the bank's end bands"
+    }
+    set receiver [receiver_measure $dir [lindex $walk_edges 0]]
+    run_decks [list [detector_deck $dir walk $walk_edges $walk_codes $receiver] \
+        [osc_deck $dir $held_band $held_schedule $osc_step]]
+    set walk [detector_measure $dir walk $walk_edges $walk_codes $walk_settle]
     set detector [detector $walk]
     set delay [mean [lmap record $walk {dict get $record delay}]]
     set zero [dict get $detector held_shift_rad]
+    set held [osc_measure $dir $held_band $held_schedule]
+    set inside {}
+    foreach point [dict get $held points] {
+        if {[lindex $point 0] >= $window_low - 1e-9 && [lindex $point 0] <= $window_high + 1e-9} {
+            lappend inside $point
+        }
+    }
+    dict set held points $inside
 
-    # coarse trim codes at that phase, and the window comparator over phases about it
+    # code search at that zero, then the window comparator over phases about it
     set pi [expr {acos(-1)}]
-    set coarse_edges [phase_edges $zero $delay [lrepeat [llength $trim_codes] 0.0]]
-    set coarse_codes [concat [lrepeat $detector_settle [lindex $trim_codes 0]] $trim_codes]
-    set offsets [lmap degrees $window_degrees {expr {$degrees * $pi / 180}}]
-    set window_edges [phase_edges $zero $delay $offsets]
-    set window_codes [lrepeat [llength $window_edges] $detector_code]
-    run_decks [list [detector_deck $dir trim_coarse $coarse_edges $coarse_codes] \
-        [detector_deck $dir window $window_edges $window_codes]]
-    set trim_records [detector_measure $dir trim_coarse $coarse_edges $coarse_codes]
-    # The window comparator's flip moves by about 0.01 V with what went before it, so its threshold comes
-    # from this one walk, not from it and the coarse walk together.
-    set window_records [detector_measure $dir window $window_edges $window_codes]
+    set offsets [concat [lrepeat $trim_steps 0.0] [lmap degrees $window_degrees {expr {$degrees * $pi / 180}}]]
+    set search_edges [phase_edges $zero $delay $offsets $trim_settle]
+    set decisions [lrange $search_edges $trim_settle [expr {$trim_settle + $trim_steps - 1}]]
+    run_decks [list [detector_deck $dir search $search_edges {} [receiver_measure $dir [lindex $search_edges 0]] \
+        $decisions]]
+    set records [detector_measure $dir search $search_edges {} $trim_settle]
+    set trim_records [lrange $records 0 [expr {$trim_steps - 1}]]
+    set window_records [lrange $records $trim_steps end]
 
-    # every code between the coarse walk's last low and first high
-    set bracket_error {}
-    if {[catch {trim_bracket $trim_records} bracket options]} {
-        if {[lindex [dict get $options -errorcode] 1] ne "TRIM"} {
-            return -options $options $bracket
-        }
-        set bracket_error $bracket
-    } elseif {[lindex $bracket 1] - [lindex $bracket 0] > 1} {
-        set fine_codes {}
-        for {set code [expr {[lindex $bracket 0] + 1}]} {$code < [lindex $bracket 1]} {incr code} {
-            lappend fine_codes $code
-        }
-        set fine_edges [phase_edges $zero $delay [lrepeat [llength $fine_codes] 0.0]]
-        set fine_codes [concat [lrepeat $detector_settle [lindex $fine_codes 0]] $fine_codes]
-        run_decks [list [detector_deck $dir trim_fine $fine_edges $fine_codes]]
-        set trim_records [concat $trim_records [detector_measure $dir trim_fine $fine_edges $fine_codes]]
-    }
-
+    # tuning over the bank, weighted to the held band
     set result [dict create]
-    set points [dict create]
-    foreach code $bands {
-        set osc [osc_measure $dir $code]
-        dict set points $code [dict get $osc points]
-        foreach name {mode_shift_hz div2_delay_s divider_phase_s} {
-            if {[dict exists $osc $name]} {
-                dict set result $name [dict get $osc $name]
-            }
-        }
-    }
-    set tuning [tuning $points]
+    dict set points $held_band [dict get $held points]
+    set tuning [tuning $points [dict create $held_band $held_weight]]
     dict set result f_top_hz [dict get $tuning f_top]
     foreach name {step c1 d1 c2 d2 c3 d3} {
         dict set result $name [dict get $tuning $name]
     }
     dict set result tuning_rms_hz [dict get $tuning rms_hz]
     dict set result tuning_worst_hz [dict get $tuning worst_hz]
-    lassign [target_band $tuning 6.4e9 $window_low $window_high] band vctrl
+    foreach name {mode_shift_hz div2_delay_s divider_phase_s} {
+        dict set result $name [dict get $held $name]
+    }
+    # The held band stays the band in use while it holds 6.4 GHz inside the window, since its gain
+    # was measured; the end bands only predicted it.
+    set band $held_band
+    set vctrl [band_voltage $tuning $band 6.4e9 $window_low $window_high]
+    if {$vctrl eq ""} {
+        fail RANGE "the held band $held_band does not hold 6.4 GHz inside the control window"
+    }
     dict set result band $band
     dict set result vctrl_lock_v $vctrl
-    dict set result kvco_low_hz_per_v [band_gain $tuning $band $window_low]
-    dict set result kvco_high_hz_per_v [band_gain $tuning $band $window_high]
+    dict set result held_band $held_band
+    dict set result held_points [dict get $held points]
+    lassign [edge_gains [dict get $held points]] low high
+    dict set result kvco_low_hz_per_v $low
+    dict set result kvco_high_hz_per_v $high
     dict set result kvco_lock_hz_per_v [band_gain $tuning $band $vctrl]
 
     dict for {name value} $detector {
         dict set result $name $value
     }
-    dict for {name value} [widths $trim_records] {
+    dict set result receiver_v $receiver
+    dict for {name value} [widths [concat $walk $trim_records]] {
         dict set result $name $value
     }
     dict set result sample_delay_s $delay
@@ -1128,9 +1377,8 @@ proc fit::characterise {dir} {
     } else {
         dict set result window_v $value
     }
-    if {$bracket_error ne ""} {
-        dict set result trim_error $bracket_error
-    } elseif {[catch {trim $trim_records} value options]} {
+    dict set result trim_codes [lmap record $trim_records {dict get $record code}]
+    if {[catch {trim $trim_records} value options]} {
         if {[lindex [dict get $options -errorcode] 1] ni {TRIM SIGN OPEN}} {
             return -options $options $value
         }
@@ -1151,7 +1399,7 @@ proc fit::characterise {dir} {
     dict for {name value} [filter_measure $dir] {
         dict set result $name $value
     }
-    dict set result cpu_s $cpu_seconds
+    dict set result cpu_s [expr {$cpu_seconds - $before}]
     return $result
 }
 

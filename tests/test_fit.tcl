@@ -37,24 +37,61 @@ test least_squares-singular {points that fix only one coefficient fail} -body {
 
 # oscillator
 
-test cycle_frequencies-ramp {frequency against vctrl from the ramp case: 6.3 GHz + 200 MHz/V} -body {
-    set data [crossings::read_wrdata [case ramp.data] {2 3}]
-    set points [fit::cycle_frequencies [dict get $data time] [dict get $data 2] [dict get $data 3] 1.2e-9 5.8e-9]
+# Held levels on the fit's own schedule: 6.3 GHz + 200 MHz/V, 1 MHz up in half rate, div2 40 ps and
+# div_out 100 ps after a tank crossing
+set held_schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1]
+
+test osc_measure-held {each level's frequency, the mode step and the dividers' delays} -body {
+    set env(SIGNOFF_VDD) 1.2
+    set result [fit::osc_measure $cases 3 $held_schedule]
     set worst 0.0
-    foreach point $points {
+    foreach point [dict get $result points] {
         lassign $point vctrl frequency
         set worst [expr {max($worst, abs($frequency - 6.3e9 - 200e6 * ($vctrl - 0.6)))}]
     }
-    list [expr {[llength $points] > 25}] [expr {$worst < 1e6}]
-} -result {1 1}
+    list [llength [dict get $result points]] [expr {$worst < 0.1e6}] [near [dict get $result mode_shift_hz] 1e6 0.05e6] \
+        [near [dict get $result div2_delay_s] 40e-12 2e-12] [near [dict get $result divider_phase_s] 100e-12 3e-12]
+} -result {7 1 1 1 1}
 
-test cycle_frequencies-garbled {a garbled ramp file fails} -body {
-    error_code {crossings::read_wrdata [case ramp_garbled.data] {2 3}}
+test osc_measure-wrong-schedule {a schedule whose levels the run did not hold fails} -body {
+    set env(SIGNOFF_VDD) 1.2
+    error_code {fit::osc_measure $cases 3 [lreplace $held_schedule 2 2 [lreplace [lindex $held_schedule 2] 1 1 0.5]]}
+} -result {FIT GARBLED}
+
+test wrdata-garbled {a garbled oscillator file fails} -body {
+    error_code {crossings::read_wrdata [file join $cases ramp_garbled.data] {2 3}}
 } -result {CROSSINGS GARBLED}
 
-test cycle_frequencies-missing {a missing ramp file fails} -body {
-    error_code {crossings::read_wrdata [case no_such.data] {2 3}}
+test osc_measure-missing {a missing run fails} -body {
+    error_code {fit::osc_measure $cases 4 $held_schedule}
 } -result {CROSSINGS MISSING}
+
+test osc_schedule-levels {levels follow one another, each measured after its settling} -body {
+    set schedule [fit::osc_schedule {0.35 0.6 0.85} 1e-9 0.3e-9 0]
+    lassign [lindex $schedule 1] name vctrl from to
+    list [llength $schedule] $name $vctrl [near $from [expr {$fit::osc_first + 0.3e-9}] 1e-15] \
+        [near [lindex $schedule end 1] [expr {$fit::osc_first + 2e-9}] 1e-15]
+} -result {4 1 0.6 1 1}
+
+test edge_gains-known {200 and 100 MHz/V between the outer pairs of held points, in any order} -body {
+    set points {{0.85 6.45e9} {0.35 6.35e9} {0.6 6.42e9} {0.45 6.37e9} {0.75 6.44e9}}
+    lassign [fit::edge_gains $points] low high
+    list [near $low 200e6 1] [near $high 100e6 1]
+} -result {1 1}
+
+test edge_gains-short {two points cannot give both edges} -body {
+    error_code {fit::edge_gains {{0.35 6.35e9} {0.85 6.45e9}}}
+} -result {FIT SHORT}
+
+test edge_gains-repeated {two points at one voltage fail} -body {
+    error_code {fit::edge_gains {{0.35 6.35e9} {0.35 6.36e9} {0.85 6.45e9}}}
+} -result {FIT GARBLED}
+
+test mean_frequency-held {mean frequency of the first measured level is 6.23 GHz} -body {
+    set data [crossings::read_wrdata [file join $cases osc_3.data] {2 3}]
+    lassign [lindex $held_schedule 0] name vctrl from to
+    near [fit::mean_frequency [dict get $data time] [dict get $data 2] $from $to] 6.23e9 0.1e6
+} -result 1
 
 # Known tuning: step 0.025 a code, gain falling with the bank
 set known [dict create f_top 6.9e9 step 0.025 c1 -0.09 d1 0.001 c2 0.02 d2 0 c3 0.1 d3 0]
@@ -84,6 +121,19 @@ test band_gain-sign {the gain is positive where frequency rises with vctrl, abou
     set numeric [expr {([fit::band_frequency $known 6 0.601] - [fit::band_frequency $known 6 0.599]) / 0.002}]
     list [expr {$gain > 100e6 && $gain < 250e6}] [near $gain $numeric 1e5]
 } -result {1 1}
+
+test tuning-weighted {a band of weight 10 is followed more closely than an unweighted one} -body {
+    set points [tuning_points $known {0 15}]
+    dict set points 7 {}
+    foreach vctrl {0.35 0.45 0.55 0.65 0.75 0.85} {
+        dict lappend points 7 [list $vctrl [expr {[fit::band_frequency $known 7 $vctrl] + 5e6 * ($vctrl - 0.6) / 0.25}]]
+    }
+    set plain [fit::tuning $points]
+    set weighted [fit::tuning $points {7 10.0}]
+    set error_plain [expr {abs([fit::band_frequency $plain 7 0.85] - [fit::band_frequency $known 7 0.85] - 5e6)}]
+    set error_weighted [expr {abs([fit::band_frequency $weighted 7 0.85] - [fit::band_frequency $known 7 0.85] - 5e6)}]
+    expr {$error_weighted < 0.5 * $error_plain}
+} -result 1
 
 test tuning-one-band {one band cannot fix the bank step} -body {
     error_code {fit::tuning [tuning_points $known {7}]}
@@ -389,6 +439,34 @@ test linear-step-response {a 10 ps step crosses zero near edge 18, undershoots b
     set lowest [tcl::mathfunc::min {*}$response]
     list [expr {$crossing >= 16 && $crossing <= 20}] [near [expr {$lowest / 10e-12}] -0.17 0.03] \
         [expr {abs([lindex $response end]) < 0.01e-12}]
+} -result {1 1 1}
+
+test process_seconds-known {user and system seconds add up} -body {
+    near [fit::process_seconds [makeFile "12.50 0.75" time_ok.txt]] 13.25 1e-9
+} -result 1
+
+test process_seconds-failed-run {the times after a failed run's status line still count} -body {
+    near [fit::process_seconds [makeFile "Command exited with non-zero status 1\n3.00 0.50" time_failed.txt]] 3.5 1e-9
+} -result 1
+
+test process_seconds-garbled {a file without the two times fails} -body {
+    error_code {fit::process_seconds [makeFile "Command terminated by signal 9" time_garbled.txt]}
+} -result {FIT GARBLED}
+
+test process_seconds-missing {a missing file fails} -body {
+    error_code {fit::process_seconds [file join $cases no_such.time]}
+} -result {FIT MISSING}
+
+test receiver_measure-range {a first edge outside the reference's low phase fails} -body {
+    list [error_code {fit::receiver_measure $cases 3e-9}] [error_code {fit::receiver_measure $cases 0}]
+} -result {{FIT RANGE} {FIT RANGE}}
+
+test search_lines-bits {the first decision clears bit 4 on trim_cmp and sets bit 3, the last touches bit 0 alone} -body {
+    set env(SIGNOFF_VDD) 1.2
+    set lines [join [fit::search_lines {10e-9 15e-9 20e-9 25e-9 30e-9}] \n]
+    list [regexp {bcode4 0 wcode4 I = 0.2 \* \(v\(decide0\) \* v\(trim_high\) \* \(0 - v\(wcode4\)\)\)} $lines] \
+        [regexp {bcode3 0 wcode3 I = 0.2 \* \(v\(decide1\) \* v\(trim_high\) \* \(0 - v\(wcode3\)\) \+ v\(decide0\) \* \(1.2 - v\(wcode3\)\)\)} $lines] \
+        [regexp {bcode0 0 wcode0 I = 0.2 \* \(v\(decide4\) \* v\(trim_high\) \* \(0 - v\(wcode0\)\) \+ v\(decide3\) \* \(1.2 - v\(wcode0\)\)\)} $lines]
 } -result {1 1 1}
 
 cleanupTests

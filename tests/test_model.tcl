@@ -86,4 +86,108 @@ test loop_rows-worst-end {the low K_VCO end sets the bandwidth whichever end it 
     list [expr {$low < 3e6}] [near $low $high 1]
 } -result {1 1}
 
+# Reference pulses as cosim::deck writes them: 100 ps ramps, high for half a period less a ramp
+proc reference {f_ref {low_cut 0.0}} {
+    set period [expr {1.0 / $f_ref}]
+    format "Vref_a ref_source 0 PULSE(0 1.6 3.0e-10 1.000e-10 1.000e-10 %.6e %.6e)\nRref ref_source ref_in 50\n" \
+        [expr {$period / 2 - 100e-12 + $low_cut}] $period
+}
+
+test reference_low_phase-known {a 200 MHz reference is low for 2.5 ns, 204.7 MHz for 2.443 ns} -body {
+    list [near [model::reference_low_phase [reference 200e6]] 2.5e-9 1e-15] \
+        [near [model::reference_low_phase [reference 204.7e6]] 2.4426e-9 1e-13]
+} -result {1 1}
+
+test check_reference-short-low {a reference low for 2.3 ns fails the sampler model's opening} -body {
+    error_message {model::check_reference [reference 200e6 0.2e-9]}
+} -result {model: the reference is low for 2.300 ns, and the sampler model, open from 2.15 ns after clk_s rises, needs 2.40 ns to hold a settled value}
+
+test check_reference-range-ends {both ends of the reference range pass} -body {
+    list [expr {[model::check_reference [reference 195.3e6]] > 2.5e-9}] [expr {[model::check_reference [reference 204.7e6]] < 2.45e-9}]
+} -result {1 1}
+
+test reference_low_phase-step {a reference stepped 300 ps earlier while low is low 300 ps less once} -body {
+    set text "Vref_a ref_a 0 PULSE(0 1.6 3e-10 1e-10 1e-10 2.4e-09 5e-09)\nVref_b ref_b 0 PULSE(0 1.6 0 1e-10 1e-10 2.4e-09 5e-09)\n"
+    append text "Bref ref_source 0 V = time < 1.405e-8 ? v(ref_a) : v(ref_b)\n"
+    near [model::reference_low_phase $text] 2.2e-9 1e-15
+} -result 1
+
+test check_reference-step-fails {that step fails the check, a step 300 ps later passes} -body {
+    set text "Vref_a ref_a 0 PULSE(0 1.6 3e-10 1e-10 1e-10 2.4e-09 5e-09)\nVref_b ref_b 0 PULSE(0 1.6 6e-10 1e-10 1e-10 2.4e-09 5e-09)\n"
+    append text "Bref ref_source 0 V = time < 1.405e-8 ? v(ref_a) : v(ref_b)\n"
+    list [string match "model: the reference is low for 2.200 ns*" [error_message {model::check_reference [string map {6e-10 0} $text]}]] \
+        [near [model::check_reference $text] 2.5e-9 1e-15]
+} -result {1 1}
+
+test check_reference-none {a deck without a reference pulse fails} -body {
+    error_message {model::check_reference "Rref ref_source ref_in 50\n"}
+} -result {model: the deck has no reference pulse}
+
+test spice_number-suffixes {scale suffixes and units after them, and a token that is no number} -body {
+    list [model::spice_number 100p] [model::spice_number 2.5n] [model::spice_number 4meg] [model::spice_number 1.6] \
+        [model::spice_number 20ps] [model::spice_number {{vdd}}]
+} -result {1e-10 2.5e-9 4000000.0 1.6 2e-11 {}}
+
+test check_reference-suffixes {the phase-step deck's reference, written with suffixes, is low for 2.5 ns} -body {
+    near [model::check_reference "vref ref_source 0 pulse(0 1.6 2.1e-10 100p 100p 2.4e-09 5e-09)"] 2.5e-9 1e-15
+} -result 1
+
+test check_reference-garbled {a reference pulse with an expression in it fails} -body {
+    error_message {model::check_reference "vref ref_source 0 pulse(0 {vdd} 2.1e-10 100p 100p 2.4e-09 5e-09)"}
+} -result {model: unreadable reference pulse: vref ref_source 0 pulse(0 {vdd} 2.1e-10 100p 100p 2.4e-09 5e-09)}
+
+test controller_constants-rtl {the controller's counts from its RTL} -body {
+    set constants [model::controller_constants]
+    dict with constants {}
+    list $BIAS_CYCLES $SEARCH_STEPS [expr {$SETTLE_CYCLES + $SLIP_CYCLES}] $MOVES_MAX
+} -result {200 4 80 2}
+
+test controller_constants-missing {an RTL without the bias count fails} -body {
+    error_message {model::controller_constants [makeFile "localparam int SEARCH_STEPS = 4;" no_bias.sv]}
+} -result "model: [file join [temporaryDirectory] no_bias.sv] has no localparam int BIAS_CYCLES"
+
+test search_time-known {bias and four whole search steps: 520 cycles of clk100, 5.2 us at 200 MHz} -body {
+    set constants {BIAS_CYCLES 200 SETTLE_CYCLES 16 SLIP_CYCLES 64 SEARCH_STEPS 4}
+    list [near [model::search_time $constants 200e6] 5.2e-6 1e-12] [near [model::search_time $constants 195.3e6] 5.3251e-6 1e-9]
+} -result {1 1}
+
+# Bands about 63 MHz apart near 6.4 GHz at 190 to 200 MHz/V: (f_top / f)^2 = 1 + step code + c1 (vctrl - 0.6)
+set tuning [dict create f_top 6.95e9 step 0.022869 c1 -0.071 d1 0 c2 0 d2 0 c3 0 d3 0]
+set window {0.35 0.85}
+set reach {0.1 1.1}
+
+test fll_moves-none {a band whose lock voltage lies inside the window needs no move} -body {
+    lassign [fit::target_band $tuning 6.4e9 0.35 0.85] band
+    model::fll_moves $tuning $band 6.4e9 $window $reach 2
+} -result 0
+
+test fll_moves-window {band 7 holds 6.4 GHz at 0.33 V: one window move; band 6 cannot reach it: a slip, then that move} -body {
+    list [expr {[fit::band_voltage $tuning 7 6.4e9 0.1 1.1] < 0.35}] [model::fll_moves $tuning 7 6.4e9 $window $reach 2] \
+        [model::fll_moves $tuning 6 6.4e9 $window $reach 2]
+} -result {1 1 2}
+
+test fll_moves-calfail {a band three steps away cannot lock with two moves} -body {
+    model::fll_moves $tuning 5 6.4e9 $window $reach 2
+} -result {}
+
+test worst_first_band-higher {at 200 MHz band 7, above the target, needs a move and band 8 none} -body {
+    model::worst_first_band $tuning 200e6 0.6 $window $reach 2 1.0
+} -result {7 1}
+
+test worst_first_band-lower {at 201.25 MHz band 8, below the target, needs a move and band 7 none} -body {
+    model::worst_first_band $tuning 201.25e6 0.6 $window $reach 2 1.0
+} -result {8 1}
+
+test worst_first_band-none {a target no band comes near at vmid fails} -body {
+    error_message {model::worst_first_band $tuning 150e6 0.6 $window $reach 2 1.0}
+} -result {model: no band lies within a band step of 4.8000 GHz at vmid}
+
+test band_moves-known {band changes after FLL begins, the preset's own change a cycle later excluded} -body {
+    model::band_moves {{0 band 8} {0 state 0} {30e-9 state 3} {35e-9 band 6} {1.3e-6 band 7} {2.6e-6 band 6} {3e-6 state 4}} 6
+} -result 2
+
+test band_moves-default-band {a start in the register's own band has no preset change to leave out} -body {
+    model::band_moves {{0 band 8} {0 state 0} {30e-9 state 3} {1.3e-6 band 9} {3e-6 state 4}} 8
+} -result 1
+
 cleanupTests

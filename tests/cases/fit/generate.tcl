@@ -37,3 +37,50 @@ write_file ramp_garbled.data [join [lreplace [lrange $rows 0 40] 20 20 "4.000000
 write_file finished_run.txt "Circuit: * fit\n\nNo. of Data Rows : 1234\nTotal analysis time (seconds) = 12.5\n"
 write_file error_run.txt "Circuit: * fit\nError on line 12 or its substitute:\nUnable to find definition of model\nTotal analysis time (seconds) = 0.01\n"
 write_file unfinished_run.txt "Circuit: * fit\n Reference value :  3.02556e-08\n"
+
+# Held oscillator levels on the fit's own schedule (band 3, with the mode step): f = 6.3 GHz +
+# 200 MHz/V * (vctrl - 0.6), 1 MHz higher while half is high; div2 toggles 40 ps after each rising
+# tank crossing and div_out rises 100 ps after every 32nd and falls 16 later. 4 ps rows.
+# Columns: time, wave, vctrl, div2 (differential), div_out, half.
+source [file join $folder .. .. .. model fit.tcl]
+set schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1]
+set segments {}
+set start 0.0
+foreach entry [lrange $schedule 0 end-1] {
+    lassign $entry name vctrl from to
+    lappend segments [list $start $to $vctrl [expr {$name eq "half" ? 1e6 : 0.0}]]
+    set start $to
+}
+set stop [lindex $schedule end 1]
+set rows [list "time v(tankp)-v(tankn) v(vctrl) v(halfp)-v(halfn) v(div_out) v(half)"]
+set cycles 0.0
+set crossings {}
+set segment 0
+for {set k 0} {$k * 4e-12 <= $stop} {incr k} {
+    set time [expr {$k * 4e-12}]
+    while {$segment < [llength $segments] - 1 && $time > [lindex $segments $segment 1]} {
+        incr segment
+    }
+    lassign [lindex $segments $segment] - - vctrl shift
+    set frequency [expr {6.3e9 + 200e6 * ($vctrl - 0.6) + $shift}]
+    if {$k > 0} {
+        set before $cycles
+        set cycles [expr {$cycles + $frequency * 4e-12}]
+        if {floor($cycles) > floor($before)} {
+            lappend crossings [expr {$time - ($cycles - floor($cycles)) / $frequency}]
+        }
+    }
+    set count [llength $crossings]
+    set div2 [expr {$count % 2 ? 0.5 : -0.5}]
+    if {$count && $time - [lindex $crossings end] < 40e-12} {
+        set div2 [expr {-$div2}]
+    }
+    set divided [expr {($count - 1) % 32}]
+    set div_out [expr {$count && $divided < 16 ? 1.2 : 0.0}]
+    if {$count && $time - [lindex $crossings end] < 100e-12 && $divided in {0 16}} {
+        set div_out [expr {1.2 - $div_out}]
+    }
+    lappend rows [format "%.6e %.6e %.6e %.3f %.3f %.3f" $time [expr {sin(2 * $pi * $cycles)}] $vctrl $div2 $div_out \
+        [expr {$shift > 0 ? 1.2 : 0.0}]]
+}
+write_file osc_3.data [join $rows \n]\n
