@@ -426,7 +426,15 @@ if $?vc_low & $?vc_high
 end
 echo "vc_errors = $vc_errors"
 
-* ngspice keeps no CPU-time vector, so read its own /proc entry
-echo cpu_s = `awk 'BEGIN{p="self"; for(i=0;i<6;i++){f="/proc/" p "/stat"; getline l < f; close(f); split(l,a," "); if(a[2]=="(ngspice)"){printf "%.1f", (a[14]+a[15])/100; exit} p=a[4]}}'`
+* processor time from ngspice's own user and system ticks ($$ is its process); ngspice lowercases
+* a set line, hence the grep for the tick rate
+set ticks = ( `cut -d" " -f14-15 /proc/$$/stat` )
+set tick_rate = `getconf -a | grep -i '^clk_tck ' | tr -s ' ' | cut -d' ' -f2`
+if $#ticks ne 2 | $#tick_rate ne 1
+  echo "Error: pfd_cp: no processor time for this run"
+  quit 1
+end
+let cpu = ($ticks[1] + $ticks[2])/$tick_rate
+echo "cpu_s = $&cpu"
 .endc
 .end

@@ -1,0 +1,36 @@
+# pfd_cp bench: over its processor budget
+
+The architecture gives the pfd_cp bench 4 processor minutes a corner. In the local CI run on commit be68332
+it read 5.5 to 6.3 minutes of ngspice's elapsed time. Its `cpu_s` now comes from ngspice's own ticks, and a
+run without them fails.
+
+## Where the time goes
+
+A hand run at tt (schematic, five to six other simulations on the 8 cores) of the bench with its dead-zone
+and pump runs started 4 ns in, in place of 10 ns, and the fine zone runs at 20 ps steps, printed the
+processor time after each analysis:
+
+| Part | Runs | Processor time |
+|---|---|---|
+| coarse zone ramps, D_acq and D_lock | 2 | 58 s |
+| fine zone runs and the runs 20 ps inside and outside | 8 | 75 s |
+| pump current, three levels and fll_en low | 4 | 50 s |
+| window comparators | 1 | 31 s |
+| slip flags | 4 | about 100 s (32 s for the first) |
+
+The same bench under signoff read `cpu_s = 283.8` (4.7 minutes), with every row met at tt.
+
+## Attempts
+
+| Attempt | Change | cpu_s at tt | Result |
+|---|---|---|---|
+| 1 | dead-zone and pump runs from 4 ns, fine zone runs at 20 ps steps | 283.8 s | all rows met; kept out, because it was not run at slow and fast |
+| 2 | as 1, fine zone runs at 40 ps, pump runs at 100 ps and half a cycle shorter | 281.8 s | no saving, since the step control sets the steps at the pulse edges; D_acq moved from 73.0 to 80.8 ps and the pump spread from 8.9 to 14.1 %, so it was dropped |
+
+Both runs were `signoff sim signoff/azorel.toml pfd_cp --corner tt` on the working tree after commit
+da976a8. The bench is as it was, apart from `cpu_s`.
+
+The time lies in the edges, so the way left is fewer cycles. The coarse ramps cross the whole ±220 and
+±600 ps although only the cycles next to each onset decide it. Two walks outward from zero, each stopped
+one cycle past its onset, would roughly halve them. The slip runs must keep their approach of 30 and 15
+cycles, because that range is where a wrong flag would show.
