@@ -503,7 +503,7 @@ proc model::main {} {
     set fit_cpu [dict get $parameters cpu_s]
     foreach name {f_top_hz step c1 d1 c2 d2 c3 d3 tuning_rms_hz tuning_worst_hz band vctrl_lock_v kvco_low_hz_per_v
             kvco_high_hz_per_v kvco_lock_hz_per_v mode_shift_hz div2_delay_s divider_phase_s a_v gm_s
-            width0_s width_step_s lead_s charge_per_rad held_zero_s receiver_v d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
+            width0_s width_step_s lead_s charge_per_rad held_zero_s search_held_v receiver_v d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
         puts [format "fit %s: %.6g" $name [dict get $parameters $name]]
     }
     foreach point [dict get $parameters held_points] {

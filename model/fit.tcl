@@ -45,11 +45,12 @@ namespace eval fit {
     # one cycle in 8 periods at code 12 (A, g_m, the held sine's rising zero). The trim comparator is
     # then read where the loop locks, at that zero, by a 5-step successive approximation as the
     # controller's, after four periods in which the replica's peak follower charges to its level (at the
-    # first decision the charge difference is 0.02 mV, a tenth of a code, from settled). The window comparator
-    # is read last, at phases where the held sine is 0.25, 0.375, 0.5 and 0.625 of A either side of the
-    # zero, which bracket thresholds from 15 to 39 degrees. The walk's own window readings are no use
-    # for it: after each 45 degree step the comparator read outside at 0.14 V, where it reads inside at
-    # a held phase (tt).
+    # first decision the charge difference is 0.02 mV, a tenth of a code, from settled). At the walk's
+    # zero the search's held voltage reads about 0.035 V, since a sample that stays at one phase differs
+    # from one that steps 45 degrees a period (tt). The window comparator is read in a last run, after
+    # one settling period, where a sample at a fixed phase holds 0.10, 0.16, 0.22 and 0.28 V either side
+    # of zero, placed from A and the search's held voltage. The walk's own window readings are no use for
+    # it: after each 45 degree step the comparator read outside at 0.14 V (tt).
     variable detector_fosc 6.4e9
     variable detector_step 6e-12
     # settling periods of a walk whose receiver starts unsettled, as the loop bench's own
@@ -59,7 +60,7 @@ namespace eval fit {
     variable detector_points 8
     variable detector_code 12
     variable trim_steps 5
-    variable window_degrees {-38.68 -30 -22.02 -14.48 14.48 22.02 30 38.68}
+    variable window_held {0.10 0.16 0.22 0.28}
     variable receiver_periods 12
 
     # Dead-zone walks: dz_lock, first error, step a period, periods, and the side. D_acq is walked up and
@@ -459,6 +460,29 @@ proc fit::window {records} {
     }
 
     return [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]
+}
+
+# Phase offsets (rad) from the held zero at which a sample held at one phase reads each of the held
+# voltages on either side of zero, from the amplitude and the held voltage read at the zero itself.
+# Negative side first, outward from the zero, then the positive side outward.
+proc fit::window_offsets {amplitude offset targets} {
+    set offsets {}
+    foreach side {-1 1} {
+        set side_offsets {}
+        foreach target $targets {
+            set ratio [expr {($target - $side * $offset) / $amplitude}]
+            if {$ratio <= 0 || $ratio >= 1} {
+                fail WINDOW "a held voltage of [format %.2f [expr {$side * $target}]] V lies beyond the held sine\
+                    (A [format %.3f $amplitude] V, [format %+.3f $offset] V at the zero)"
+            }
+            lappend side_offsets [expr {$side * asin($ratio)}]
+        }
+        if {$side < 0} {
+            set side_offsets [lreverse $side_offsets]
+        }
+        set offsets [concat $offsets $side_offsets]
+    }
+    return $offsets
 }
 
 # Trim comparator over a code walk at one phase: low below its flip, high from it on. Returns
@@ -1240,6 +1264,7 @@ proc fit::filter_measure {dir} {
 #   div2_delay_s divider_phase_s   tank crossing to the half-rate clock, and to div_out modulo a tank cycle
 #   a_v gm_s width_s lead_s charge_per_rad held_shift_rad held_zero_s   detector walk at code 12
 #                            (fit::detector)
+#   search_held_v            held voltage of the code search's samples, at the walk's zero
 #   receiver_v               start of the receiver's input in the detector runs (fit::receiver_measure)
 #   width0_s width_step_s    pulse width against code (fit::widths)
 #   sample_delay_s           sampling edge after the reference edge
@@ -1266,7 +1291,7 @@ proc fit::characterise {dir} {
     variable walk_settle
     variable trim_settle
     variable trim_steps
-    variable window_degrees
+    variable window_held
     variable window_low
     variable window_high
     variable zone_min_charge
@@ -1318,16 +1343,30 @@ proc fit::characterise {dir} {
     }
     dict set held points $inside
 
-    # code search at that zero, then the window comparator over phases about it
-    set pi [expr {acos(-1)}]
-    set offsets [concat [lrepeat $trim_steps 0.0] [lmap degrees $window_degrees {expr {$degrees * $pi / 180}}]]
-    set search_edges [phase_edges $zero $delay $offsets $trim_settle]
-    set decisions [lrange $search_edges $trim_settle [expr {$trim_settle + $trim_steps - 1}]]
+    # code search at that zero
+    set search_edges [phase_edges $zero $delay [lrepeat $trim_steps 0.0] $trim_settle]
+    set decisions [lrange $search_edges $trim_settle end]
     run_decks [list [detector_deck $dir search $search_edges {} [receiver_measure $dir [lindex $search_edges 0]] \
         $decisions]]
-    set records [detector_measure $dir search $search_edges {} $trim_settle]
-    set trim_records [lrange $records 0 [expr {$trim_steps - 1}]]
-    set window_records [lrange $records $trim_steps end]
+    set trim_records [detector_measure $dir search $search_edges {} $trim_settle]
+
+    # the window comparator about the zero that a sample at one phase holds
+    set offset [mean [lmap record $trim_records {dict get $record held}]]
+    dict set detector search_held_v $offset
+    set window_records {}
+    set window_error {}
+    if {[catch {window_offsets [dict get $detector a_v] $offset $window_held} offsets options]} {
+        if {[lindex [dict get $options -errorcode] 1] ne "WINDOW"} {
+            return -options $options $offsets
+        }
+        set window_error $offsets
+    } else {
+        set window_edges [phase_edges $zero $delay $offsets 1]
+        set window_codes [lrepeat [llength $window_edges] $detector_code]
+        run_decks [list [detector_deck $dir window $window_edges $window_codes \
+            [receiver_measure $dir [lindex $window_edges 0]]]]
+        set window_records [detector_measure $dir window $window_edges $window_codes 1]
+    }
 
     # tuning over the bank, weighted to the held band
     set result [dict create]
@@ -1369,7 +1408,9 @@ proc fit::characterise {dir} {
 
     # A comparator that never changes state leaves its key out and says why, so that the caller can
     # report it and fail after printing what the rest of the fit gives.
-    if {[catch {window $window_records} value options]} {
+    if {$window_error ne ""} {
+        dict set result window_error $window_error
+    } elseif {[catch {window $window_records} value options]} {
         if {[lindex [dict get $options -errorcode] 1] ne "WINDOW"} {
             return -options $options $value
         }

@@ -253,6 +253,15 @@ test window-stuck {a window comparator that never says inside fails} -body {
     error_code {fit::window [detector_records window 0]}
 } -result {FIT WINDOW}
 
+test window_offsets-known {phases where a sample at one phase holds 0.1 and 0.2 V either side, 0.04 V at the zero} -body {
+    set offsets [fit::window_offsets 0.4 0.04 {0.1 0.2}]
+    lmap offset $offsets {format %.3f [expr {0.4 * sin($offset) + 0.04}]}
+} -result {-0.200 -0.100 0.100 0.200}
+
+test window_offsets-beyond {a held voltage beyond the sine fails} -body {
+    error_code {fit::window_offsets 0.2 0.04 {0.1 0.18}}
+} -result {FIT WINDOW}
+
 test trim-known {the search ends at code 14 for a comparator flipping at 13.4, every code walked} -body {
     lassign [fit::trim [detector_records points 32]] code crossing
     list $code [near $crossing 13.4 1e-6]
