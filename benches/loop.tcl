@@ -1,6 +1,7 @@
 # Whole transistor loop at typical, from preset codes and a phase error
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+fconfigure stdout -buffering line
 source [file join $root scripts crossings.tcl]
 source [file join $root model azorel.tcl]
 
@@ -35,13 +36,82 @@ foreach file [list $header $netlist] {
 # anything is fitted; elsewhere the band, trim code and control voltage come from the corner's fit.
 set ref_period 5e-9
 set target 6.4e9
-set cpu_seconds 0.0
+set bench_start [clock milliseconds]
+
+# Processor time. Each ngspice run of the bench's own is wrapped in /usr/bin/time; the fit's and the
+# model's runs, started inside model/fit.tcl, are read from this process's reaped children in
+# /proc/self/stat, which at the end also gives the bench's total.
+if {![file executable /usr/bin/time]} {
+    fail "/usr/bin/time is missing (Debian package time), so the bench cannot read its processor time"
+}
+set cpu_parts [dict create]
+proc children_cpu {} {
+    set handle [open /proc/self/stat]
+    set text [read $handle]
+    close $handle
+    set fields [split [string trim [string range $text [expr {[string last ")" $text] + 2}] end]]]
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double([exec getconf CLK_TCK])}]
+}
+proc add_cpu {part seconds} {
+    if {[dict exists $::cpu_parts $part]} {
+        set seconds [expr {[dict get $::cpu_parts $part] + $seconds}]
+    }
+    dict set ::cpu_parts $part $seconds
+}
+# "%U %S" from a time file; a non-zero exit puts a line of its own before it
+proc time_file_cpu {path} {
+    if {[catch {open $path} handle]} {
+        fail "no processor time in $path"
+    }
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set numbers [lindex $lines end]
+    if {[llength $numbers] != 2 || ![string is double -strict [lindex $numbers 0]]
+            || ![string is double -strict [lindex $numbers 1]]} {
+        fail "no processor time in $path"
+    }
+    return [expr {[lindex $numbers 0] + [lindex $numbers 1]}]
+}
+proc minutes_since_start {} {
+    expr {([clock milliseconds] - $::bench_start) / 60000.0}
+}
+
+# ngspice processes of this bench at once, the fit's two included: four at typical, where the whole deck
+# holds one for most of the bench, and three elsewhere. Every run waits for a free one.
+set slots [expr {$corner eq "tt" ? 4 : 3}]
+set running [dict create]
+proc alive {pid} {
+    if {[catch {open /proc/$pid/stat} handle]} {
+        return 0
+    }
+    set text [read $handle]
+    close $handle
+    return [expr {[lindex [string range $text [expr {[string last ")" $text] + 2}] end] 0] ne "Z"}]
+}
+proc busy {} {
+    set count 0
+    dict for {name entry} $::running {
+        lassign $entry pid weight
+        if {[alive $pid]} {
+            incr count $weight
+        }
+    }
+    return $count
+}
+proc wait_slot {{needed 1}} {
+    while {[busy] + $needed > $::slots} {
+        after 3000
+    }
+}
+
 if {$corner eq "tt"} {
     set preset [dict create band 6 wcode 12 vctrl 0.47 kvco 280e6]
 } else {
+    set before [children_cpu]
     if {[catch {fit::characterise [file join $dir fit]} parameters]} {
         fail "characterisation: $parameters"
     }
+    add_cpu fit [expr {[children_cpu] - $before}]
     if {[dict exists $parameters trim_error]} {
         puts "the fit found no trim code ([dict get $parameters trim_error]); code $fit::detector_code stands in"
         dict set parameters trim_code $fit::detector_code
@@ -60,14 +130,22 @@ set cycles_run 10
 set top azorel
 set cycles_error 3e-12
 set settle_error 15e-12
-# 70 cycles: at slow the fitted trim code (4) leaves a slow tail, and 60 cycles ended with the last 20
-# spread 2.55 ps (loop bench at slow on 2026-12-20); at 70 they spread 1.09 ps (local CI run, f491a93)
-set settle_run 70
+# The settling run's length comes from the model's own phase-step response at the corner: the first
+# length whose last 20 cycles spread under half the 2 ps rule, and a margin, since the model and the
+# settling run differ by about a quarter of the peak. 70 cycles, the most, kept the slow corner's tail
+# (trim code 4) to a 1.09 ps spread in the local CI run on f491a93.
+set settle_max 70
+set settle_margin 5
+set settle_spread 1e-12
 set held_delay 1.5e-9
 set flags {up_seen dn_seen slow_seen fast_seen vc_low vc_high win_out trim_cmp}
-# The whole deck's 25 ps phase step, in the CI run on commit 6eedcac, undershot to -3.3 ps by cycle 35
-# and crept back 0.08 ps a cycle after it: the 20 cycles ending at 68 spread 1.4 ps against the 2 ps rule.
-set settle_cycles 68
+# The whole deck is the critical path, so it runs 45 cycles. Its 25 ps step over 68 cycles (CI run on
+# commit 6eedcac) undershot to -3.3 ps by cycle 35 and crept back 0.08 ps a cycle, a 1.4 ps spread over
+# cycles 48 to 68; cycles 25 to 45 hold the undershoot's flat bottom. A smaller step does not serve the
+# model's row: placed at 10 ps (loop bench at tt, 2026-12-21) the run started 6.0 ps off, moved
+# 1.0 ps away over three cycles as the sampler path started, and its difference from the model was 35 %
+# of that small peak.
+set settle_cycles 45
 set judged_cycles 20
 set phase_error 25e-12
 set edge_level 0.4
@@ -75,8 +153,10 @@ set probe_delay 1e-9
 set probe_tolerance 0.3e6
 set warm_stop 60e-9
 set warm_window 10e-9
-set enable_edge 4
-set probe_stop 24e-9
+# The loop closes at the third reference edge: every run starts from the settled tank common mode and
+# the receiver's settled coupling voltage, so nothing is left to settle over longer warm-ups.
+set enable_edge 2
+set probe_stop 18e-9
 set probe_from 6e-9
 
 proc level {bit} {
@@ -224,55 +304,71 @@ set op_hints {
 }
 set op_hint 0
 
+# A deck's operating point depends on its top level, control voltage and settled start alone (the
+# reference and the enables are low at time zero), so a start that has converged once needs no trial.
+set converged [dict create]
 proc converges {name args} {
-    global dir op_hints op_hint
+    global dir op_hints op_hint converged
+    set key [list $::top [lindex $args 0] $::warm]
+    if {[dict exists $converged $key]} {
+        set op_hint [dict get $converged $key]
+        return
+    }
     set trial ${name}_op
     set first $op_hint
     for {set k 0} {$k < [llength $op_hints]} {incr k} {
         set op_hint [expr {($first + $k) % [llength $op_hints]}]
         set arguments [lreplace $args 3 3 10e-12]
         set deck [write_deck $trial {*}$arguments]
-        catch {exec ngspice -b $deck > [file join $dir $trial.log] 2>@1}
+        catch {exec /usr/bin/time -f "%U %S" -o [file join $dir $trial.time] ngspice -b $deck \
+            > [file join $dir $trial.log] 2>@1}
+        add_cpu trials [time_file_cpu [file join $dir $trial.time]]
         set handle [open [file join $dir $trial.log]]
         set log [read $handle]
         close $handle
         if {[regexp {Total analysis time} $log] && ![regexp {op failed|Timestep too small|simulation\(s\) aborted} $log]} {
+            dict set converged $key $op_hint
             return
         }
     }
     fail "$name: no operating point with any of the [llength $op_hints] hints (see $dir/$trial.log)"
 }
 
-# A run goes on as its own ngspice process, so the whole deck can start first and the rest run beside it
-proc launch {name args} {
+# A run goes on as its own ngspice process, once a slot is free, so the whole deck can start first and
+# the rest run beside it. part names the run's share of the processor time.
+proc launch {part name args} {
     global dir
+    wait_slot
     converges $name {*}$args
     set deck [write_deck $name {*}$args]
-    set channel [open "|ngspice -b [list $deck] >& [list [file join $dir $name.log]]" w]
-    return [list $name $channel]
+    set channel [open |[list /usr/bin/time -f "%U %S" -o [file join $dir $name.time] ngspice -b $deck \
+        >& [file join $dir $name.log]] w]
+    dict set ::running $name [list [lindex [pid $channel] 0] 1]
+    return [list $name $channel $part]
 }
 
 proc finish {run} {
-    global dir cpu_seconds
-    lassign $run name channel
+    global dir
+    lassign $run name channel part
     if {[catch {close $channel}]} {
         # ngspice returns non-zero on some warnings, so the log decides
     }
+    dict unset ::running $name
+    add_cpu $part [time_file_cpu [file join $dir $name.time]]
     set handle [open [file join $dir $name.log]]
     set log [read $handle]
     close $handle
     if {[regexp -line {^(Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted} $log problem]} {
         fail "$name: ngspice: $problem (see $dir/$name.log)"
     }
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log -> seconds]} {
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]} {
         fail "$name: ngspice printed no analysis time, so the run did not finish (see $dir/$name.log)"
     }
-    set cpu_seconds [expr {$cpu_seconds + $seconds}]
     return [file join $dir $name.data]
 }
 
-proc simulate {name args} {
-    return [finish [launch $name {*}$args]]
+proc simulate {part name args} {
+    return [finish [launch $part $name {*}$args]]
 }
 
 # Least-squares line through crossing times against their index: start time and period
@@ -352,7 +448,7 @@ proc tail_mean {times values from} {
     return [expr {$sum / $span}]
 }
 
-proc probe {name vctrl stop from} {
+proc probe {name vctrl stop from {part probes}} {
     global probe_saves probe_columns edge_level probe_delay enable_edge warm_nodes warm_window top
     set vdd $::env(SIGNOFF_VDD)
     set saves $probe_saves
@@ -361,7 +457,7 @@ proc probe {name vctrl stop from} {
     dict for {node expression} $nodes {
         lappend columns $expression
     }
-    set file [simulate $name $vctrl $probe_delay "" $stop $columns $saves]
+    set file [simulate $part $name $vctrl $probe_delay "" $stop $columns $saves]
     set numbers {}
     for {set column 2} {$column <= 2 * [llength $columns]} {incr column 2} {
         lappend numbers $column
@@ -377,8 +473,15 @@ proc probe {name vctrl stop from} {
     }
     set edge [lindex $reference $enable_edge]
     dict set result edge $edge
-    dict set result sample_delay [expr {[first_after [crossings::edges $times [dict get $data 8] [expr {$vdd / 2}] fall] \
-        $edge "falling clk_s"] - $edge}]
+    set sampling [crossings::edges $times [dict get $data 8] [expr {$vdd / 2}] fall]
+    dict set result sample_delay [expr {[first_after $sampling $edge "falling clk_s"] - $edge}]
+    set delays {}
+    foreach reference_edge $reference {
+        if {![catch {first_after $sampling $reference_edge "falling clk_s"} falling]} {
+            lappend delays [format %.1f [expr {($falling - $reference_edge) * 1e12}]]
+        }
+    }
+    dict set result sample_delays $delays
     dict set result pfd_delay [expr {[first_after [crossings::edges $times [dict get $data 10] [expr {$vdd / 2}]] \
         $edge "rising ref_cmos"] - $edge}]
     dict set result div [after_time [crossings::edges $times [dict get $data 12] [expr {$vdd / 2}]] $from]
@@ -419,8 +522,9 @@ proc probe {name vctrl stop from} {
 if {$corner eq "tt"} {
     set fit_result [file join $dir fit.result]
     file delete -force $fit_result
-    set fit_run [open |[list tclsh [file join $root model fit_run.tcl] [file join $dir fit] $fit_result \
-        >& [file join $dir fit.log]] w]
+    set fit_run [open |[list /usr/bin/time -f "%U %S" -o [file join $dir fit.time] \
+        tclsh [file join $root model fit_run.tcl] [file join $dir fit] $fit_result >& [file join $dir fit.log]] w]
+    dict set running fit [list [lindex [pid $fit_run] 0] $fit::jobs]
 }
 
 # The loop settles where the transistor detector's held sample crosses zero; the fit's detector walk
@@ -433,8 +537,9 @@ if {$corner eq "tt"} {
     set zero_codes [lrepeat [llength $zero_edges] [dict get $preset wcode]]
     set zero_deck [fit::detector_deck $zero_dir walk $zero_edges $zero_codes]
     fit::write_spiceinit $zero_dir
-    set zero_run [open |[list sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $zero_dir $zero_deck \
-        [file join $zero_dir walk.log]] r]
+    set zero_run [open |[list sh -c {cd "$1" && exec /usr/bin/time -f "%U %S" -o "$4" ngspice -b "$2" > "$3" 2>&1} \
+        sh $zero_dir $zero_deck [file join $zero_dir walk.log] [file join $zero_dir walk.time]] r]
+    dict set running walk [list [lindex [pid $zero_run] 0] 1]
 }
 
 # Control voltage for the target frequency. The first run is long enough for the bias nodes to settle
@@ -464,6 +569,7 @@ for {set attempt 1} {1} {incr attempt} {
     set frequency [dict get $result frequency]
     puts [format "probe %d: vctrl %.4f V gives %.4f GHz, %+.2f MHz from the first half of its window to the second" \
         $attempt $vctrl [expr {$frequency / 1e9}] [expr {[dict get $result drift] / 1e6}]]
+    puts "probe $attempt: falling clk_s after each reference edge (ps): [dict get $result sample_delays]"
     if {$attempt > 1 && abs($frequency - $target) < $probe_tolerance} {
         break
     }
@@ -524,7 +630,9 @@ proc place {result phase_error} {
 
 if {$corner eq "tt"} {
     catch {close $zero_run}
-    set cpu_seconds [expr {$cpu_seconds + [fit::check_log [file join $zero_dir walk.log]]}]
+    dict unset running walk
+    fit::check_log [file join $zero_dir walk.log]
+    add_cpu probes [time_file_cpu [file join $zero_dir walk.time]]
     set held_zero [dict get [fit::detector [fit::detector_measure $zero_dir walk $zero_edges $zero_codes]] held_zero_s]
 } else {
     set held_zero [dict get $parameters held_zero_s]
@@ -532,16 +640,50 @@ if {$corner eq "tt"} {
 puts [format "held zero: %.2f ps after the isolation buffer's crossing (detector walk at %s)" \
     [expr {$held_zero * 1e12}] $corner]
 
-# At typical the whole deck starts first, and the fit, the settling run and the ten cycles run beside it
+# At typical the whole deck starts first, and the fit, the settling run and the ten cycles run beside it.
+# The held sample, the filter's inner node, the divider and ref_cmos are kept for the comparison with
+# the model.
 set main_saves {v(xtop.tankp) v(xtop.tankn) v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) vsup#branch}
 set main_columns {{v(xtop.tankp)-v(xtop.tankn)} v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) i(vsup)}
+set extra_saves {v(xtop.vsp) v(xtop.vsn) v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
+set extra_columns {{v(xtop.vsp)-v(xtop.vsn)} v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
 if {$corner eq "tt"} {
     lassign [place $result [expr {$held_zero + $phase_error}]] ref_delay enable
     set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
-    set whole_deck [launch loop $vctrl $ref_delay $enable $stop $main_columns $main_saves]
+    set whole_deck [launch whole loop $vctrl $ref_delay $enable $stop [concat $main_columns $extra_columns] \
+        [concat $main_saves $extra_saves]]
+    puts [format "whole deck launched %.1f minutes into the bench" [minutes_since_start]]
 }
 
 set amplitude [dict get $result amplitude]
+
+# The model's phase-step response, one ngspice process in model/fit.tcl, in a slot of the bench's
+proc model_step {folder parameters start cycles} {
+    wait_slot
+    set before [children_cpu]
+    set response [model::phase_step_response $folder $parameters $start $cycles]
+    add_cpu model [expr {[children_cpu] - $before}]
+    return $response
+}
+
+# Settling run's length: the model's response from the settling run's error, and the first length whose
+# last judged cycles spread under settle_spread, with settle_margin cycles more, at most settle_max
+proc settle_length {parameters} {
+    global dir settle_error settle_max settle_margin settle_spread judged_cycles
+    set start [dict create vctrl [dict get $parameters vctrl_lock_v] vfilter [dict get $parameters vctrl_lock_v] \
+        phase_error [expr {$model::settled_phase + $settle_error}]]
+    set phases [dict get [model_step [file join $dir model_length] $parameters $start $settle_max] phases]
+    for {set length $judged_cycles} {$length < [llength $phases]} {incr length} {
+        lassign [crossings::extremes [lrange $phases [expr {$length - $judged_cycles}] $length]] low high
+        if {$high - $low < $settle_spread} {
+            puts [format "settling length: the model's cycles %d to %d spread %.2f ps" \
+                [expr {$length - $judged_cycles}] $length [expr {($high - $low) * 1e12}]]
+            return [expr {min($length + $settle_margin, $settle_max)}]
+        }
+    }
+    puts "settling length: the model does not settle within $settle_max cycles"
+    return $settle_max
+}
 
 # The model's response from the same error against its own settled phase, as a run's phases from the
 # first edge after closing. One correction run makes the model's first error equal the run's.
@@ -553,7 +695,7 @@ proc compare {name file enable verdict} {
     set start [dict create vctrl [dict get $parameters vctrl_lock_v] vfilter [dict get $parameters vctrl_lock_v] \
         phase_error [expr {$model::settled_phase + $initial}]]
     for {set attempt 1} {$attempt <= 2} {incr attempt} {
-        set response [model::phase_step_response [file join $dir model_$name] $parameters $start [llength $phases]]
+        set response [model_step [file join $dir model_$name] $parameters $start [llength $phases]]
         set model_phases [dict get $response phases]
         set model_final [lindex $model_phases end]
         set model_initial [expr {[lindex $model_phases 0] - $model_final}]
@@ -563,6 +705,127 @@ proc compare {name file enable verdict} {
     puts [format "%s against the model: first error %.2f ps and %.2f ps, model pump pulses %d" $name \
         [expr {$initial * 1e12}] [expr {$model_initial * 1e12}] [dict get $response pump_pulses]]
     return $error
+}
+
+# Where the model's oscillator meets the transistor blocks, against the fit: the held swing A from the held
+# samples' slope against the phase, the filter's charge per radian in a reference cycle from its two
+# capacitors' voltages, the divider's edge after the tank's crossing and its distance from ref_cmos.
+# The held column is followed by the filter's inner node, the divider and ref_cmos.
+proc detector_figures {label file enable phases final held_column} {
+    global target parameters held_delay
+    set omega [expr {2 * acos(-1) * $target}]
+    set vdd $::env(SIGNOFF_VDD)
+    set zero_column [expr {$held_column + 2}]
+    set divider_column [expr {$held_column + 4}]
+    set ref_column [expr {$held_column + 6}]
+    set data [crossings::read_wrdata $file [list 2 4 12 $held_column $zero_column $divider_column $ref_column]]
+    set times [dict get $data time]
+    set edges {}
+    foreach edge [crossings::edges $times [dict get $data 4] 0.4] {
+        if {$edge > $enable} {
+            lappend edges $edge
+        }
+    }
+    set c1 [expr {[dict exists $parameters c1_f] ? [dict get $parameters c1_f] : 60e-12}]
+    set c2 [expr {[dict exists $parameters c2_f] ? [dict get $parameters c2_f] : 3e-12}]
+    set angles {}
+    set held {}
+    set charges {}
+    set count [expr {min([llength $edges], [llength $phases]) - 1}]
+    foreach edge [lrange $edges 0 $count-1] next [lrange $edges 1 $count] phase [lrange $phases 0 $count-1] {
+        lappend angles [expr {$omega * ($phase - $final)}]
+        lappend held [crossings::value_at $times [dict get $data $held_column] [expr {$edge + $held_delay}]]
+        set charge 0.0
+        foreach column [list $zero_column 12] capacitance [list $c1 $c2] {
+            set values [dict get $data $column]
+            set charge [expr {$charge + $capacitance * ([crossings::value_at $times $values $next]
+                - [crossings::value_at $times $values $edge])}]
+        }
+        lappend charges $charge
+    }
+    set swing [slope $angles $held]
+    set per_radian [slope $angles $charges]
+
+    # divider edges, folded into one tank period after the crossing, and against ref_cmos
+    set tank [crossings::edges $times [dict get $data 2] 0.0]
+    set period [expr {1.0 / $target}]
+    set after_tank {}
+    set after_ref {}
+    set references [crossings::edges $times [dict get $data $ref_column] [expr {$vdd / 2}]]
+    foreach edge [crossings::edges $times [dict get $data $divider_column] [expr {$vdd / 2}]] {
+        if {$edge <= $enable} {
+            continue
+        }
+        set delay [crossings::wrap [crossings::offset $edge $tank] $period]
+        lappend after_tank [expr {$delay < 0 ? $delay + $period : $delay}]
+        if {[llength $references]} {
+            lappend after_ref [crossings::wrap [crossings::offset $edge $references] 5e-9]
+        }
+    }
+    if {![llength $after_tank] || ![llength $after_ref]} {
+        fail "$label: no divider or ref_cmos edge after the loop closed"
+    }
+    set divider_model [expr {fmod([dict get $parameters divider_phase_s], $period)}]
+    set charge_model [expr {[dict get $parameters gm_s] * [dict get $parameters a_v]
+        * ([dict get $parameters width0_s] + [dict get $parameters trim_code] * [dict get $parameters width_step_s])}]
+    puts [format "%s: held swing %.3f V (fit %.3f V), charge %.1f fC/rad (fit %.1f fC/rad), divider %.1f ps after the\
+tank's crossing (fit %.1f ps), %.1f ps from ref_cmos" $label [expr {abs($swing)}] [dict get $parameters a_v] \
+        [expr {abs($per_radian) * 1e15}] [expr {$charge_model * 1e15}] [expr {[mean $after_tank] * 1e12}] \
+        [expr {$divider_model * 1e12}] [expr {[mean $after_ref] * 1e12}]]
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc slope {xs ys} {
+    set mean_x [mean $xs]
+    set mean_y [mean $ys]
+    set covariance 0.0
+    set variance 0.0
+    foreach x $xs y $ys {
+        set covariance [expr {$covariance + ($x - $mean_x) * ($y - $mean_y)}]
+        set variance [expr {$variance + ($x - $mean_x) ** 2}]
+    }
+    if {$variance == 0} {
+        fail "no phase change to fit a slope to"
+    }
+    return [expr {$covariance / $variance}]
+}
+
+# Processor time of every run, the fit's included, and at typical the whole deck's alone
+proc report_cpu {} {
+    global cpu_parts corner
+    set parts {}
+    dict for {part seconds} $cpu_parts {
+        lappend parts [format "%s %.2f" $part [expr {$seconds / 60}]]
+    }
+    puts "processor minutes by part: [join $parts {, }]"
+    if {$corner eq "tt"} {
+        puts [format "whole_cpu_minutes = %.2f" [expr {[dict get $cpu_parts whole] / 60}]]
+    }
+    puts [format "cpu_minutes = %.2f" [expr {[children_cpu] / 60}]]
+}
+
+# The held samples and the sampling edges of the pair's runs after the loop closes
+proc pair_starts {pair_files pair pair_enables} {
+    global edge_level
+    foreach run $pair_files held [list [dict get $pair held_first] [dict get $pair held_second]] {
+        set data [crossings::read_wrdata $run {4 16}]
+        set times [dict get $data time]
+        set sampling [crossings::edges $times [dict get $data 16] [expr {$::env(SIGNOFF_VDD) / 2}] fall]
+        set delays {}
+        foreach edge [crossings::edges $times [dict get $data 4] $edge_level] {
+            if {$edge > [tcl::mathfunc::min {*}$pair_enables] && ![catch {first_after $sampling $edge "falling clk_s"} falling]} {
+                lappend delays [format %.1f [expr {($falling - $edge) * 1e12}]]
+            }
+        }
+        set samples {}
+        foreach value $held {
+            lappend samples [format %.3f $value]
+        }
+        puts "[file rootname [file tail $run]]: held samples (V) $samples; falling clk_s after the pad's edges (ps) $delays"
+    }
 }
 
 # Phases at the reference edges after enable, each folded into one oscillator period about final
@@ -587,9 +850,28 @@ proc edge_phases {file enable final} {
 # At typical the fit has run beside the probes; elsewhere it gave the presets. The ten transistor cycles
 # and the settling run both start from it, and a failure leaves the whole deck to be judged, the bench
 # failing at its end.
-set fit_cpu 0.0
+# The ten-cycle pair: two runs on transistors alone from the probe's start, 3 ps either side of the held
+# sample's zero on transistors (doc/failures/loop-ten-cycles-start.md), judged on half their difference
+# and half their sum. They run beside the settling run.
+set pair_runs {}
+set pair_enables {}
+if {[catch {
+    foreach {side sign} {plus 1 minus -1} {
+        lassign [place $result [expr {$held_zero + $sign * $cycles_error}]] delay enable
+        set pair_stop [expr {$enable + ($cycles_run + 0.5) * $ref_period + $held_delay + 0.1e-9}]
+        lappend pair_runs [launch pair cycles_$side $vctrl $delay $enable $pair_stop \
+            [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}} v(xtop.vctrl) v(xtop.clk_s)] \
+            [concat [lrange $main_saves 0 6] v(xtop.vsp) v(xtop.vsn) v(xtop.clk_s)]]
+        lappend pair_enables $enable
+    }
+} message]} {
+    broken "ten cycles" $message
+}
+
 if {$corner eq "tt"} {
     catch {close $fit_run}
+    dict unset running fit
+    add_cpu fit [time_file_cpu [file join $dir fit.time]]
     if {[catch {
         set handle [open $fit_result]
         set answer [read $handle]
@@ -599,31 +881,15 @@ if {$corner eq "tt"} {
             error "characterisation: $value (see [file join $dir fit.log])"
         }
         set parameters $value
-        set fit_cpu [dict get $parameters cpu_s]
     } message]} {
         broken "characterisation" $message
         set parameters {}
     }
 }
 
-# Ten reference cycles on transistors alone, 3 ps from the settled phase, the held sample's zero on
-# transistors (doc/failures/loop-ten-cycles-start.md). They run beside the settling run and are judged
-# after it.
-set cycles_launched {}
-if {[catch {
-    lassign [place $result [expr {$held_zero + $cycles_error}]] cycles_delay cycles_enable
-    set cycles_stop [expr {$cycles_enable + ($cycles_run + 1) * $ref_period}]
-    set cycles_launched [launch cycles $vctrl $cycles_delay $cycles_enable $cycles_stop \
-        [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}}] \
-        [concat [lrange $main_saves 0 5] v(xtop.vsp) v(xtop.vsn)]]
-} message]} {
-    broken "ten cycles" $message
-}
-
 # Model and settling run: the model's oscillator and dividers, every other block as transistors, from
 # the model's control voltage for 6.4 GHz and a phase error. A failure here leaves the whole deck to be
 # judged, and the bench still fails at its end.
-set settled_error {}
 if {[llength $parameters] && [catch {
     if {[dict exists $parameters trim_error]} {
         puts "the fit found no trim code ([dict get $parameters trim_error]); the model runs at code $fit::detector_code"
@@ -650,12 +916,14 @@ if {[llength $parameters] && [catch {
         dict set parameters kvco_lock_hz_per_v [fit::band_gain $tuning $band $model_vctrl]
     }
     model::write_params $dir $parameters
+    set settle_run [settle_length $parameters]
+    puts "settle_cycles_run = $settle_run"
 
     settling_top [file join $dir settling.spice] [dict get $parameters divider_phase_s] $amplitude
     set top azorel_settling
     set settle_vctrl [dict get $parameters vctrl_lock_v]
     for {set attempt 1} {1} {incr attempt} {
-        set settle_probe [probe settle_probe$attempt $settle_vctrl $probe_stop $probe_from]
+        set settle_probe [probe settle_probe$attempt $settle_vctrl $probe_stop $probe_from settling]
         set settle_frequency [dict get $settle_probe frequency]
         puts [format "settling probe %d: vctrl %.4f V gives %.4f GHz" $attempt $settle_vctrl \
             [expr {$settle_frequency / 1e9}]]
@@ -670,8 +938,8 @@ if {[llength $parameters] && [catch {
     }
     lassign [place $settle_probe [expr {$held_zero + $settle_error}]] settle_delay settle_enable
     set settle_stop [expr {$settle_enable + ($settle_run + 0.5) * $ref_period}]
-    set settle_file [finish [launch settling $settle_vctrl $settle_delay $settle_enable $settle_stop \
-        [lrange $main_columns 0 5] [lrange $main_saves 0 6]]]
+    set settle_file [finish [launch settling settling $settle_vctrl $settle_delay $settle_enable $settle_stop \
+        [concat [lrange $main_columns 0 5] $extra_columns] [concat [lrange $main_saves 0 6] $extra_saves]]]
     set top azorel
 
     set settle_verdict [crossings::verdict $settle_file -cycles $judged_cycles -expect 32 -spread_ps 2.0 -osc 2 -ref 4 \
@@ -687,7 +955,11 @@ if {[llength $parameters] && [catch {
     set final [expr {[dict get $settle_verdict phase_final_ps] * 1e-12}]
     set settled_error [expr {$held_zero + $settle_error + $final - [lindex [edge_phases $settle_file $settle_enable $final] 0]}]
     puts [format "settled phase: %.2f ps after the crossing in the placement's terms" [expr {$settled_error * 1e12}]]
+    set settle_phases [edge_phases $settle_file $settle_enable $final]
     puts [format "settle_model_error_pct = %.2f" [compare settling $settle_file $settle_enable $settle_verdict]]
+    if {[catch {detector_figures settling $settle_file $settle_enable $settle_phases $final 14} message]} {
+        puts stderr "loop: settling run's detector figures: $message"
+    }
 } message]} {
     set top azorel
     broken "settling run" $message
@@ -696,30 +968,50 @@ if {![llength $parameters]} {
     broken "settling run" "not run, because the characterisation failed"
 }
 
-if {[llength $cycles_launched] && [catch {
-    set cycles_file [finish $cycles_launched]
-    set lock [expr {[lindex [edge_phases $cycles_file $cycles_enable 0.0] 0] - $cycles_error}]
-    set cycles [crossings::correction $cycles_file -cycles $cycles_run -expect 32 -osc 2 -ref 4 \
-        -ref_threshold $edge_level -held 12 -held_delay $held_delay -start $cycles_enable -lock $lock \
-        -flags {6 8} -window {10} -flag_threshold [expr {$::env(SIGNOFF_VDD) / 2}]]
-    puts "cycles_locked = [dict get $cycles locked]"
-    foreach name {cycles_min cycles_max pump_pulses window_drops} {
-        puts "cycles_$name = [dict get $cycles $name]"
+# The pair's verdict. At slow the trim's code 4 leaves a weak loop, which may not make the correction.
+if {[llength $pair_runs] == 2 && [catch {
+    set pair_files {}
+    foreach run $pair_runs {
+        lappend pair_files [finish $run]
     }
-    foreach name {offset_ps moved_ps share lock_ps} {
-        puts [format "cycles_%s = %.3f" $name [dict get $cycles $name]]
+    set pair [crossings::pair {*}$pair_files -cycles $cycles_run -expect 32 -osc 2 -ref 4 \
+        -ref_threshold $edge_level -held 12 -held_delay $held_delay -start [tcl::mathfunc::min {*}$pair_enables] \
+        -offset_ps [expr {$cycles_error * 1e12}] -flags {6 8} -window {10} \
+        -flag_threshold [expr {$::env(SIGNOFF_VDD) / 2}]]
+    puts "cycles_locked = [dict get $pair locked]"
+    foreach name {cycles_min cycles_max pump_pulses window_drops} {
+        puts "cycles_[string map {cycles_ {}} $name] = [dict get $pair $name]"
+    }
+    foreach name {correction_start_ps correction_end_ps correction_share drift_ps drift_end_ps} {
+        puts [format "cycles_%s = %.3f" $name [dict get $pair $name]]
+    }
+    foreach name {corrections_ps drifts_ps} {
+        set values {}
+        foreach value [dict get $pair $name] {
+            lappend values [format %.2f $value]
+        }
+        puts "ten-cycle pair, [string map {_ps {}} $name] by reference edge (ps): $values"
+    }
+
+    # The held sample at the first edges and the sampling edge's delay after the pad's edge: the sampler
+    # path's start and the receiver both move the pair's common phase.
+    if {[catch {pair_starts $pair_files $pair $pair_enables} message]} {
+        puts stderr "loop: the pair's start figures: $message"
     }
 } message]} {
     broken "ten cycles" $message
+} elseif {[llength $pair_runs] != 2} {
+    broken "ten cycles" "the pair did not start"
 }
 
 if {$corner ne "tt"} {
-    puts [format "cpu_minutes = %.2f" [expr {($cpu_seconds + $fit_cpu + $fit::cpu_seconds) / 60}]]
+    report_cpu
     exit [expr {[llength $broken] > 0}]
 }
 
 # Whole deck
 set file [finish $whole_deck]
+puts [format "whole deck ended %.1f minutes into the bench" [minutes_since_start]]
 
 if {[catch {crossings::verdict $file -cycles $judged_cycles -expect 32 -spread_ps 2.0 -osc 2 -ref 4 \
         -ref_threshold $edge_level -flags {6 8} -window {10} -flag_threshold [expr {$::env(SIGNOFF_VDD) / 2}]} verdict]} {
@@ -775,10 +1067,18 @@ puts [format "initial_frequency_error_mhz = %.3f" [expr {($frequency - $target) 
 puts [format "vctrl_preset = %.4f" $vctrl]
 puts [format "vctrl_final = %.4f" $vctrl_final]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
-if {[catch {compare whole $file $enable $verdict} error]} {
+if {![llength $parameters]} {
+    broken "model agreement" "no fit to run the model from"
+} elseif {[catch {compare whole $file $enable $verdict} error]} {
     broken "model agreement" $error
 } else {
     puts [format "model_error_pct = %.2f" $error]
 }
-puts [format "cpu_minutes = %.2f" [expr {($cpu_seconds + $fit_cpu + $fit::cpu_seconds) / 60}]]
+if {[catch {
+    set final [expr {[dict get $verdict phase_final_ps] * 1e-12}]
+    detector_figures "whole deck" $file $enable [edge_phases $file $enable $final] $final 16
+} message]} {
+    puts stderr "loop: whole deck's detector figures: $message"
+}
+report_cpu
 exit [expr {[llength $broken] > 0}]
