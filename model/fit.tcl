@@ -48,9 +48,11 @@ namespace eval fit {
     # first decision the charge difference is 0.02 mV, a tenth of a code, from settled). At the walk's
     # zero the search's held voltage reads about 0.035 V, since a sample that stays at one phase differs
     # from one that steps 45 degrees a period (tt). The window comparator is read in a last run, after
-    # one settling period, where a sample at a fixed phase holds 0.10, 0.16, 0.22 and 0.28 V either side
-    # of zero, placed from A and the search's held voltage. The walk's own window readings are no use for
-    # it: after each 45 degree step the comparator read outside at 0.14 V (tt).
+    # one settling period, about where a sample at a fixed phase holds 0.04, 0.11, 0.18 and 0.25 V either
+    # side of zero, placed from A and the search's held voltage. The samples land up to 0.05 V farther
+    # out than placed, the run's phase stepping from one to the next, and the threshold comes from what
+    # they hold. At tt the comparator flips near -0.11 and +0.18 V. The walk's own window readings are no
+    # use for it: after each 45 degree step the comparator read outside at 0.14 V (tt).
     variable detector_fosc 6.4e9
     variable detector_step 6e-12
     # settling periods of a walk whose receiver starts unsettled, as the loop bench's own
@@ -60,7 +62,7 @@ namespace eval fit {
     variable detector_points 8
     variable detector_code 12
     variable trim_steps 5
-    variable window_held {0.10 0.16 0.22 0.28}
+    variable window_held {0.04 0.11 0.18 0.25}
     variable receiver_periods 12
 
     # Dead-zone walks: dz_lock, first error, step a period, periods, and the side. D_acq is walked up and
