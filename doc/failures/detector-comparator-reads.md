@@ -32,9 +32,26 @@ tt are +0.214 and -0.216 V (`signoff sim signoff/azorel.toml detector --corner t
 schematic), symmetric about the held zero. The cell itself is not changed. A latch that forgets its last
 decision (reset of both sides before each decision) would make the threshold independent of history.
 
+| Corner | trim_code | window_v | window_high_v | window_low_v | cpu_s |
+|---|---|---|---|---|---|
+| tt | 12 | 0.215 V | +0.214 V | -0.216 V | 283 s |
+| slow | 11 | 0.213 V | +0.208 V | -0.218 V | 273 s |
+| fast | 8 | 0.213 V | +0.244 V | -0.183 V | 284 s |
+
+These come from `signoff sim signoff/azorel.toml detector --corner CORNER` on commit f0f18b7, nominal runs,
+schematic. The fit gave codes 4, 12 and 20 at slow, tt and fast (`doc/failures/gm-trim-replica-offset.md`),
+so the two disagree at slow and fast by 7 and 12 codes. The fit reads its coarse codes upward from code 0
+after a walk at code 12, and the bench reads them by successive approximation at the held zero, so the
+comparator's history differs; we have not found which of the two the loop's code search would follow.
+
 ## The held zero at a fixed period
 
 At the fixed 5 ns period the held sample at the walk's zero reads -0.017 V in the first cycle and settles
 toward about +0.007 V over ten cycles, about 1.4 ps from the walk's zero. So each trim read moves the next
-read's phase by its own held voltage over A, and the trim reads at tt lie within 0.016 V of zero. At about
-30 codes a volt (the fit's walk over ±0.4 V moved the flip 12 codes) that is half a code.
+read's phase by its own held voltage over A. The trim reads lie within 0.017 V of zero at tt and within
+0.036 V at slow, where the first read is about 2 ps off. At about 30 codes a volt (the fit's walk over
+±0.4 V moved the flip 12 codes) that is one code at most.
+
+A trim read that follows a window read also keeps some of that read's held voltage: at fast the trim read
+after a window read at +0.290 V held +0.028 V. So a trim code can be one code off, and the record
+(`detector_comparators.txt` in the run folder) gives the held voltage of every read.
