@@ -710,7 +710,9 @@ proc compare {name file enable verdict} {
 # Where the model's oscillator meets the transistor blocks, against the fit: the held swing A from the held
 # samples' slope against the phase, the filter's charge per radian in a reference cycle from its two
 # capacitors' voltages, the divider's edge after the tank's crossing and its distance from ref_cmos.
-# The held column is followed by the filter's inner node, the divider and ref_cmos.
+# The held column is followed by the filter's inner node, the divider and ref_cmos. The first six cycles
+# are left out of the slopes, because the held sample starts about 0.2 V off when the sampler path
+# comes on and loses a third of that a cycle, in step with the phase.
 proc detector_figures {label file enable phases final held_column} {
     global target parameters held_delay
     set omega [expr {2 * acos(-1) * $target}]
@@ -732,7 +734,7 @@ proc detector_figures {label file enable phases final held_column} {
     set held {}
     set charges {}
     set count [expr {min([llength $edges], [llength $phases]) - 1}]
-    foreach edge [lrange $edges 0 $count-1] next [lrange $edges 1 $count] phase [lrange $phases 0 $count-1] {
+    foreach edge [lrange $edges 6 $count-1] next [lrange $edges 7 $count] phase [lrange $phases 6 $count-1] {
         lappend angles [expr {$omega * ($phase - $final)}]
         lappend held [crossings::value_at $times [dict get $data $held_column] [expr {$edge + $held_delay}]]
         set charge 0.0

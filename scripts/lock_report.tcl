@@ -1,10 +1,10 @@
 # Verdicts of the loop bench at one corner from the figures it printed, against the locked rows
-#   tclsh scripts/lock_report.tcl SIM_OUTPUT LIMITS.toml ?CORNER?
+#   tclsh scripts/lock_report.tcl OUTPUT LIMITS.toml ?CORNER?
 # At tt it exits 0 when the whole transistor loop locked (loop.locked is 1) and 1 otherwise, whatever
 # the other rows; at another corner, where no whole deck runs, it exits 1 when a row is missed.
 
 if {[llength $argv] < 2 || [llength $argv] > 3} {
-    puts stderr "usage: lock_report.tcl SIM_OUTPUT LIMITS.toml ?CORNER?"
+    puts stderr "usage: lock_report.tcl OUTPUT LIMITS.toml ?CORNER?"
     exit 2
 }
 lassign $argv output limits corner
@@ -23,11 +23,16 @@ proc read_text {path} {
     return $text
 }
 
-# figures: "name = value" lines, with or without the bench's name before them; the last one counts
+# Figures: the bench's own "name = value" lines (its command.log under the sim's folder), or signoff's
+# summary line "loop tt: name=value, name=value ..."; the last value of a name counts
 set figures [dict create]
 foreach line [split [read_text $output] \n] {
-    if {[regexp "^\\s*(?:loop\[.:\]\\s*)?(\[a-z_\]+)\\s*=\\s*($number)\\s*\$" $line -> name value]} {
+    if {[regexp "^\\s*(\[a-z_\]+)\\s*=\\s*($number)\\s*\$" $line -> name value]} {
         dict set figures $name $value
+    } elseif {[regexp {^loop [a-z]+: } $line]} {
+        foreach {- name value} [regexp -all -inline "(\[a-z_\]+)=($number)" $line] {
+            dict set figures $name $value
+        }
     }
 }
 
