@@ -68,7 +68,7 @@ namespace eval fit {
     # Dead-zone walks: dz_lock, first error, step a period, periods, and the side. D_acq is walked up and
     # D_lock down, so each pump direction is seen once. The ranges cover 50 to 130 ps and 210 to 450 ps
     # with five periods to spare beyond the zone.
-    variable zone_walks {acq {0 30e-12 15e-12 12 1} lock {1 180e-12 30e-12 15 -1}}
+    variable zone_walks {acq {0 30e-12 15e-12 14 1} lock {1 180e-12 30e-12 15 -1}}
     variable zone_min_charge 2e-15
     # Against a 20 ps step limit, 50 ps moves D_acq by 0.4 ps, D_lock by 8 ps and the pump current by 3 %
     # at tt, and takes 40 % fewer iterations.
@@ -86,12 +86,26 @@ source [file join $fit::root scripts crossings.tcl]
 # Linear least squares
 
 # Solves the normal equations of rows (lists of regressors) against values. Gaussian elimination with
-# partial pivoting; a singular system means the data cannot fix every coefficient.
+# partial pivoting; a singular system means the data cannot fix every coefficient. Each regressor is
+# scaled to a largest magnitude of 1 first, so that the test for a singular system does not depend on
+# its unit (seconds against 1 in a line through errors of 100 ps).
 proc fit::least_squares {rows values} {
     set count [llength [lindex $rows 0]]
     if {[llength $rows] < $count} {
         fail SHORT "[llength $rows] points for $count coefficients"
     }
+    set scales {}
+    for {set j 0} {$j < $count} {incr j} {
+        set largest 0.0
+        foreach row $rows {
+            set largest [expr {max($largest, abs([lindex $row $j]))}]
+        }
+        if {$largest == 0.0} {
+            fail SINGULAR "the points do not fix coefficient $j"
+        }
+        lappend scales $largest
+    }
+    set rows [lmap row $rows {lmap value $row scale $scales {expr {double($value) / $scale}}}]
     for {set i 0} {$i < $count} {incr i} {
         for {set j 0} {$j <= $count} {incr j} {
             set matrix($i,$j) 0.0
@@ -135,7 +149,7 @@ proc fit::least_squares {rows values} {
     }
     set result {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend result [expr {$matrix($i,$count) / $matrix($i,$i)}]
+        lappend result [expr {$matrix($i,$count) / $matrix($i,$i) / [lindex $scales $i]}]
     }
     return $result
 }

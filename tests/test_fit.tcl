@@ -31,6 +31,11 @@ test least_squares-line {a line through exact points} -body {
     list [near $a 1 1e-9] [near $b 2 1e-9]
 } -result {1 1}
 
+test least_squares-small-unit {a line through three points 15 ps apart, in seconds, is fixed} -body {
+    lassign [fit::least_squares {{1 150e-12} {1 165e-12} {1 180e-12}} {97e-15 115e-15 125e-15}] a b
+    list [near $b [expr {28e-15 / 30e-12}] 0.01] [near [expr {$a + $b * 165e-12}] [expr {337e-15 / 3}] 1e-17]
+} -result {1 1}
+
 test least_squares-singular {points that fix only one coefficient fail} -body {
     error_code {fit::least_squares {{1 2} {1 2} {1 2}} {1 2 3}}
 } -result {FIT SINGULAR}
