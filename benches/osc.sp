@@ -110,11 +110,11 @@ alterparam code = 7
 alterparam vlow = 0.6
 alterparam vhigh = 0.6
 alterparam tup = 12.2n
-alterparam tdown = 15.4n
-alterparam tsup_up = 18.6n
-alterparam tsup_down = 22.3n
+alterparam tdown = 15.5n
+alterparam tsup_up = 18.7n
+alterparam tsup_down = 22.5n
 reset
-tran 3p 26n
+tran 3p 26.2n
 let vd = v(tankp)-v(tankn)
 let half = v(half)
 let supply = v(vdd)

@@ -52,15 +52,15 @@ proc write_band {path f_mid k_vco} {
     close $channel
 }
 
-# The mode run: half is high from 12.2 to 15.4 ns and the frequency drifts
+# The mode run: half is high from 12.2 to 15.5 ns and the frequency drifts
 proc write_mode {path f0 drift shift} {
     set step 2e-12
     set channel [open $path w]
     puts $channel " time vd half"
     set phase 0.0
     set time 0.0
-    while {$time <= 18.6e-9} {
-        set half [expr {$time > 12.2e-9 && $time < 15.4e-9 ? 1.2 : 0.0}]
+    while {$time <= 18.7e-9} {
+        set half [expr {$time > 12.2e-9 && $time < 15.5e-9 ? 1.2 : 0.0}]
         puts $channel [format "%.10e %.10e %.10e" $time [expr {0.9 * sin($phase)}] $half]
         set frequency [expr {$f0 + $drift * $time + ($half > 0.6 ? $shift : 0.0)}]
         set phase [expr {$phase + 2 * acos(-1) * $frequency * $step}]
@@ -69,16 +69,16 @@ proc write_mode {path f0 drift shift} {
     close $channel
 }
 
-# The pushing run: the supply steps up at 18.6 ns and back down at 22.3 ns, with 100 ps edges
+# The pushing run: the supply steps up at 18.7 ns and back down at 22.5 ns, with 100 ps edges
 proc push_supply {time step} {
-    if {$time < 18.6e-9 || $time > 22.4e-9} {
+    if {$time < 18.7e-9 || $time > 22.6e-9} {
         return 1.2
-    } elseif {$time < 18.7e-9} {
-        return [expr {1.2 + $step * ($time - 18.6e-9) / 100e-12}]
-    } elseif {$time < 22.3e-9} {
+    } elseif {$time < 18.8e-9} {
+        return [expr {1.2 + $step * ($time - 18.7e-9) / 100e-12}]
+    } elseif {$time < 22.5e-9} {
         return [expr {1.2 + $step}]
     }
-    return [expr {1.2 + $step * (22.4e-9 - $time) / 100e-12}]
+    return [expr {1.2 + $step * (22.6e-9 - $time) / 100e-12}]
 }
 
 proc write_push {path f0 drift pushing step} {
@@ -87,7 +87,7 @@ proc write_push {path f0 drift pushing step} {
     puts $channel " time vd supply"
     set phase 0.0
     set time 0.0
-    while {$time <= 26e-9} {
+    while {$time <= 26.2e-9} {
         set supply [push_supply $time $step]
         puts $channel [format "%.10e %.10e %.10e" $time [expr {0.9 * sin($phase)}] $supply]
         set frequency [expr {$f0 + $drift * $time + $pushing * ($supply - 1.2)}]
