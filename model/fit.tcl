@@ -480,14 +480,15 @@ proc fit::window {records} {
 
 # Phase offsets (rad) from the held zero at which a sample held at one phase reads each of the held
 # voltages on either side of zero, from the amplitude and the held voltage read at the zero itself.
-# Negative side first, outward from the zero, then the positive side outward.
+# Negative side first, outward from the zero, then the positive side outward. A small voltage on the
+# side of that reading lies on the other side of the zero in phase (at fast, +0.04 V at -1.4 degrees).
 proc fit::window_offsets {amplitude offset targets} {
     set offsets {}
     foreach side {-1 1} {
         set side_offsets {}
         foreach target $targets {
             set ratio [expr {($target - $side * $offset) / $amplitude}]
-            if {$ratio <= 0 || $ratio >= 1} {
+            if {abs($ratio) >= 1} {
                 fail WINDOW "a held voltage of [format %.2f [expr {$side * $target}]] V lies beyond the held sine\
                     (A [format %.3f $amplitude] V, [format %+.3f $offset] V at the zero)"
             }

@@ -263,6 +263,12 @@ test window_offsets-known {phases where a sample at one phase holds 0.1 and 0.2 
     lmap offset $offsets {format %.3f [expr {0.4 * sin($offset) + 0.04}]}
 } -result {-0.200 -0.100 0.100 0.200}
 
+test window_offsets-across-zero {a held voltage below the zero's own reading lies at a negative phase, in order} -body {
+    set offsets [fit::window_offsets 0.5 0.052 {0.04 0.11}]
+    list [lmap offset $offsets {format %.3f [expr {0.5 * sin($offset) + 0.052}]}] [expr {[lindex $offsets 2] < 0}] \
+        [expr {[lsort -real $offsets] eq $offsets}]
+} -result {{-0.110 -0.040 0.040 0.110} 1 1}
+
 test window_offsets-beyond {a held voltage beyond the sine fails} -body {
     error_code {fit::window_offsets 0.2 0.04 {0.1 0.18}}
 } -result {FIT WINDOW}
