@@ -27,6 +27,8 @@ that finds where the held sample crosses zero, rather than from the settling run
 | 2 | 3 ps from the held zero of the transistor detector, read by the fit's walk on the isolation buffer's output; the receiver's coupling capacitor started at its settled voltage (`loop-receiver-drift.md`) | fast locked by its rule (moved 3.37 ps of 3, share 1.12); tt share 0.115 and slow -0.26; 32 cycles in each, no pump pulse and no window drop at every corner (`signoff sim signoff/azorel.toml loop --corner C` on 2026-12-20, before this note was committed) |
 | 3 | as 2, with the control voltage set for the probe's settled frequency rather than its mean: the tank's start kicks vctrl by a few millivolts, which relax through R into C1 with R(C2 + wire), 8 to 12 ns, and from the probe's mean frequency and its change between the window's halves an exponential of that time constant gives the frequency after the window (6.3995 GHz at tt against a mean of 6.3999, and 6.39956 GHz in a 60 ns probe run to check it); the placement allowed for the oscillator running 0.9 to 1.5 ps ahead until the loop closed | worse: moved 1.81 ps away at tt (share -0.60) and 3.41 ps away at slow (-1.14); fast locked (moved 2.22 ps, share 0.74); 32 cycles in each, no pump pulse and no window drop. Ten-cycle runs on 2026-12-21 from a copy of the loop bench, with the fit, probes and settling run replayed from the recorded runs of attempt 2 and the ten cycles simulated |
 
+| 4 | the pair (below): two runs 3 ps either side of the held zero from the same probe, judged on half their difference and half their sum; the loop closes at the third reference edge | tt: correction 3.01 ps to 0.51 ps (0.83 of the offset), 32 cycles in each and no pump pulse, but a common drift of 5.97 ps and win_out out of window for the first two to four edges, so not locked (loop bench at tt on 2026-12-21, the bench of commit 436caa7 with the whole deck at 10 ps) |
+
 In attempt 2 the phase first moves away from the held zero for three to five cycles (by 1.0 ps at tt and 1.2 ps at
 slow) and then turns toward it. The probes' frequency still falls by 0.27 to 0.30 MHz from the first half of
 their window to the second at every corner, which alone walks the phase by about 0.2 ps a reference cycle, so
@@ -38,3 +40,31 @@ made the phase run away further and later at tt and slow. So the frequency that 
 not the one the loop runs at once it closes. The step that closes the loop (ss_en with the g_m stage's first
 pulses) is the next suspect. After three recorded attempts `lock_cycles` stays in `signoff/pending` with the
 best figures, those of attempt 2.
+
+## The pair
+
+A single run cannot tell the loop's correction from the drift that every run shares after the start, so
+the ten cycles are now two runs from the same probe, placed 3 ps either side of the held zero. The loop's
+correction is half their phase difference and must shrink by at least a third of the offset; half their
+sum, from its value at the first edge, is the common drift and must stay under the offset
+(`crossings::pair`).
+
+At tt the pair shows a clear correction: half the difference falls 3.01, 2.97, 2.78, 2.49, 2.17, 1.84,
+1.52, 1.23, 0.96, 0.72 and 0.51 ps over the ten cycles. Both runs move the same way by 5.97 ps, though,
+and settle near 74.5 ps after the pad's edge where they were placed about 68.6 ps. Two things of the start
+give that drift.
+
+- The sampler path's start. The held sample at the first closed edge reads -0.186 V and -0.289 V, both
+  on the same side, where a 3 ps offset either side of zero would give opposite signs. It loses about a
+  third of its error a cycle, as the fit's detector runs see after their tank starts, and it pumps
+  charge the same way in both runs: vctrl steps up 3.6 and 4.1 mV at the first pulse. The window
+  comparator stays out of window until that error has decayed (to the third and fifth edge).
+- The receiver's start. With the coupling capacitor started at the first probe's mean voltage, the second
+  probe's falling clk_s comes 294.2, 290.2, 287.3 and 285.4 ps after the first four pad edges. The loop
+  holds the sampling edge, so the pad's phase follows the last of that settling, about 4 ps after the
+  third edge.
+
+The row `lock_cycles` stays in `signoff/pending`. The pair's own verdict is the right one, so the next
+attempt is at the start: a receiver state that matches the reference's phase at time zero, and a sampler
+path that runs before the g_m stage's output is enabled (the pulser's ss_en enables both today, which is
+a cell change).

@@ -1,0 +1,58 @@
+# Loop: the bench takes more processor time than its budget
+
+The loop bench runs the fit, the open-loop probes, the ten-cycle pair and the settling run at every corner,
+and at tt the whole transistor deck as well. The budget is the whole deck alone at tt and at most 25
+processor minutes for the rest, and at most 35 minutes a corner at slow and fast. The bench now reads the
+processor time of every ngspice run it starts from `/usr/bin/time`, and that of the fit's and the model's
+runs from its own reaped children, and prints `cpu_minutes` (every run) and, at tt, `whole_cpu_minutes`.
+
+## Processes at once
+
+Every run waits for a free slot, with the fit counted as its two parallel runs.
+
+| Corner | Slots | What runs together |
+|---|---|---|
+| tt | 4 | the fit (2), the detector walk and the probes; then the whole deck, the pair and the settling run, the pair's second run waiting for the fit to end |
+| slow, fast | 3 | the fit (2) alone; then the probes; then the pair (2) with the settling probe and the settling run |
+
+## What was changed
+
+- The whole deck starts as soon as the probes and the detector walk are done, and runs 45 cycles from a
+  25 ps step instead of 68. A 10 ps step over 40 cycles kept the lock rule but not the model's row
+  (`loop-model-settling.md`).
+- The settling run's length comes from the model's own phase-step response at the corner: the first length
+  whose last 20 cycles spread under 1 ps, and 5 cycles more, at most 70. At tt that gave 51 cycles, and the
+  run's last 20 spread 0.47 ps.
+- Every run closes the loop at the third reference edge instead of the fifth, and the probes after the
+  first run 18 ns instead of 24 ns.
+- A deck whose start (top level, control voltage, settled tank common mode and receiver voltage) has
+  converged once takes no further operating-point trial.
+
+## Figures
+
+Loop bench at tt on 2026-12-21 (`signoff sim signoff/azorel.toml loop --corner tt`, schematic), the bench
+of commit 436caa7 except the whole deck, which was placed at 10 ps for 40 cycles. The load on the machine
+was 6 to 12 on 8 cores.
+
+| Part | Processor minutes |
+|---|---|
+| fit (`model/fit_run.tcl`) | 12.46 |
+| probes: first (60 ns) 7.46, second (18 ns) 2.36, detector walk 2.67 | 12.49 |
+| operating-point trials | 4.15 |
+| ten-cycle pair, two runs | 18.70 |
+| settling run, 51 cycles, and its probe | 28.51 |
+| model's phase-step runs | 1.43 |
+| whole deck, 40 cycles | 29.35 |
+| all (`cpu_minutes`) | 107.09 |
+
+The whole deck was launched 13.9 minutes into the bench and ended 44.0 minutes in, against the 35 aimed at.
+The first probe alone took 11 minutes of wall time under that load. The deck as the bench now
+writes it, 25 ps over 45 cycles from the same probe, was run on its own (`ngspice -b loop.sp` in the
+loop's run folder, the reference 15 ps later): it took 29.0 processor minutes, locked with the last 20
+cycles spread 1.25 ps, drew 21.49 mW, and the model differed from it by 10.7 % of its peak.
+
+The rest at tt is 78 processor minutes against 25, and the fit's share will fall to about 3 once it is cut.
+The settling run and the pair cost about 0.55 processor minutes a reference cycle on the schematic, so the
+two-run form alone (51 to 70 settling cycles, and two runs of ten cycles with their warm-up) needs 45 to
+55 minutes a corner. The budget cannot be reached by run lengths alone, so the next step is cheaper decks for the
+two-run form, which needs a review of what each run must keep.
