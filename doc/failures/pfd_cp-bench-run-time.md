@@ -24,11 +24,14 @@ The same bench under signoff read `cpu_s = 283.8` (4.7 minutes), with every row 
 
 | Attempt | Change | cpu_s at tt | Result |
 |---|---|---|---|
-| 1 | dead-zone and pump runs from 4 ns, fine zone runs at 20 ps steps | 283.8 s | all rows met; kept out, because it was not run at slow and fast |
+| 0 | as in CI, run on a copy with the planted vc_low fault (which changes only the window comparators) | 390.2 s | the fault caught by pfd_window_sense (2 cases) |
+| 1 | dead-zone and pump runs from 4 ns, fine zone runs at 20 ps steps | 283.8 s | all nine rows met at tt, the zones within 1.5 ps of attempt 0; kept out, because it was not run at slow and fast |
 | 2 | as 1, fine zone runs at 40 ps, pump runs at 100 ps and half a cycle shorter | 281.8 s | no saving, since the step control sets the steps at the pulse edges; D_acq moved from 73.0 to 80.8 ps and the pump spread from 8.9 to 14.1 %, so it was dropped |
 
-Both runs were `signoff sim signoff/azorel.toml pfd_cp --corner tt` on the working tree after commit
-da976a8. The bench is as it was, apart from `cpu_s`.
+Every run was `signoff sim signoff/azorel.toml pfd_cp --corner tt`, attempts 1 and 2 on the working tree
+after commit da976a8 and attempt 0 on commit 2cc3697's bench. The bench is as it was, apart from `cpu_s`.
+Attempt 1 saves 27 % and is the first thing to take up, once it has run at slow and fast; at 283.8 s it is
+still over 4 minutes at this load.
 
 The time lies in the edges, so the way left is fewer cycles. The coarse ramps cross the whole ±220 and
 ±600 ps although only the cycles next to each onset decide it. Two walks outward from zero, each stopped

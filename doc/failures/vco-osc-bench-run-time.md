@@ -12,7 +12,9 @@ the second half of each hold and a ±0.05 V slice of the ramp about 0.6 V.
 ## Fix
 
 The band runs now hold 5 ns low, ramp for 5 ns and hold 4 ns high (14 ns), and the mode and pushing run
-ends at 26 ns with 2 ns windows in place of 3 ns. That is 85 000 time points, 71 % of before. The deck now
+ends at 26.2 ns with 2 ns windows in place of 3 ns. That is about 85 000 time points, 71 % of before. The
+first cut of the mode run ended each window exactly at the next edge less its guard, and at slow the
+script failed on the pushing run, so the steps now come 0.1 to 0.2 ns later. The deck now
 copies its own processor ticks from /proc and the script fails without them.
 
 The holds are shorter than the band's settling, and they err one way. In a hand run at tt (bands 0, 7 and
@@ -23,8 +25,11 @@ a little worse than before, never better.
 
 | Corner | f_min | f_max | Overlap | Mode shift | cpu_s | Run |
 |---|---|---|---|---|---|---|
-| tt | 5.832 GHz | 6.938 GHz | 70.4 % | 0.017 MHz | 471 s | `signoff sim signoff/azorel.toml osc --corner tt`, working tree of commit 0bbbd56 |
+| tt | 5.832 GHz | 6.938 GHz | 70.4 % | 0.017 MHz | 471 s | `signoff sim signoff/azorel.toml osc --corner tt`, commit 0bbbd56 (mode steps 0.1 to 0.2 ns earlier) |
+| slow | 5.724 GHz | 6.902 GHz | 36.1 % | 0.033 MHz | 387 s | `signoff sim signoff/azorel.toml osc --corner slow`, commit 3615f66 |
+| fast | 5.916 GHz | 6.928 GHz | 110.1 % | 0.202 MHz | 431 s | `signoff sim signoff/azorel.toml osc --corner fast`, commit 3615f66 |
 
-The processor time was read with five to six other simulations on the 8 cores. On this machine the same
+At slow, the corner of the smallest overlap, it reads 36.1 % where the local CI run on commit be68332 read
+38.5 %. The processor time was read with five to six other simulations on the 8 cores. On this machine the same
 ngspice run takes 1.5 to 1.7 times the processor time when every core is busy as on an idle machine (the
 detector bench read 112 s idle and 189 s at a load of 10), so 471 s leaves little room under a full CI load.
