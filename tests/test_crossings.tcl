@@ -408,4 +408,46 @@ test pair-bad-offset {an offset that is no positive number fails} -body {
         [error_code {pair pair_converge_plus.txt pair_converge_minus.txt -offset_ps -3}]
 } -result {{CROSSINGS USAGE} {CROSSINGS USAGE}}
 
+# the loop report of make lock
+
+proc report {name args} {
+    set status 0
+    set script [file join $::here .. scripts lock_report.tcl]
+    if {[catch {exec [info nameofexecutable] $script [case $name] [file join $::here .. signoff azorel.limits.toml] {*}$args 2>@1} \
+            output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    return [list $status $output]
+}
+
+test report-locked {a locked loop exits 0 and names the rows it missed} -body {
+    lassign [report report_locked.txt] status output
+    list $status [regexp -line {^missed at tt: lock_cycles, model_agreement_settling$} $output] \
+        [regexp -line {^model_agreement +loop.model_error_pct +10.69 +<= 20 +met$} $output]
+} -result {0 1 1}
+
+test report-unlocked {an unlocked loop exits 1 and lists lock_typical among the missed rows} -body {
+    lassign [report report_unlocked.txt] status output
+    list $status [regexp -line {^missed at tt: lock_typical, lock_cycles, model_agreement_settling$} $output]
+} -result {1 1}
+
+test report-summary-line {signoff's summary line is read as well, the missed model row included} -body {
+    lassign [report report_summary.txt] status output
+    list $status [regexp -line {^missed at tt: lock_cycles, model_agreement, model_agreement_settling$} $output]
+} -result {0 1}
+
+test report-no-lock-figure {a run that printed no lock verdict fails, its rows missed} -body {
+    lassign [report header.txt] status output
+    list $status [regexp {printed no lock verdict} $output] [regexp -line {^lock_typical .* not printed .* missed$} $output]
+} -result {1 1 1}
+
+test report-slow {at slow the rows without the whole deck are judged, and a missed one fails} -body {
+    lassign [report report_locked.txt slow] status output
+    list $status [regexp {lock_typical} $output] [regexp -line {^missed at slow: lock_cycles, model_agreement_settling$} $output]
+} -result {1 0 1}
+
+test report-missing {a missing output file fails} -body {
+    lindex [report no_such_file.txt] 0
+} -result 2
+
 cleanupTests

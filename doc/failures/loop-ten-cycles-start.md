@@ -27,7 +27,7 @@ that finds where the held sample crosses zero, rather than from the settling run
 | 2 | 3 ps from the held zero of the transistor detector, read by the fit's walk on the isolation buffer's output; the receiver's coupling capacitor started at its settled voltage (`loop-receiver-drift.md`) | fast locked by its rule (moved 3.37 ps of 3, share 1.12); tt share 0.115 and slow -0.26; 32 cycles in each, no pump pulse and no window drop at every corner (`signoff sim signoff/azorel.toml loop --corner C` on 2026-12-20, before this note was committed) |
 | 3 | as 2, with the control voltage set for the probe's settled frequency rather than its mean: the tank's start kicks vctrl by a few millivolts, which relax through R into C1 with R(C2 + wire), 8 to 12 ns, and from the probe's mean frequency and its change between the window's halves an exponential of that time constant gives the frequency after the window (6.3995 GHz at tt against a mean of 6.3999, and 6.39956 GHz in a 60 ns probe run to check it); the placement allowed for the oscillator running 0.9 to 1.5 ps ahead until the loop closed | worse: moved 1.81 ps away at tt (share -0.60) and 3.41 ps away at slow (-1.14); fast locked (moved 2.22 ps, share 0.74); 32 cycles in each, no pump pulse and no window drop. Ten-cycle runs on 2026-12-21 from a copy of the loop bench, with the fit, probes and settling run replayed from the recorded runs of attempt 2 and the ten cycles simulated |
 
-| 4 | the pair (below): two runs 3 ps either side of the held zero from the same probe, judged on half their difference and half their sum; the loop closes at the third reference edge | tt: correction 3.01 ps to 0.51 ps (0.83 of the offset), 32 cycles in each and no pump pulse, but a common drift of 5.97 ps and win_out out of window for the first two to four edges, so not locked (loop bench at tt on 2026-12-21, the bench of commit 436caa7 with the whole deck at 10 ps) |
+| 4 | the pair (below): two runs 3 ps either side of the held zero from the same probe, judged on half their difference and half their sum; the loop closes at the third reference edge | tt: correction 3.01 ps to 0.51 ps (0.83 of the offset), 32 cycles in each and no pump pulse, but a common drift of 5.97 ps and win_out out of window for the first two to four edges, so not locked (loop bench at tt on 2026-12-21, the bench of commit 436caa7 with the whole deck at 10 ps); slow: correction 3.00 to 1.79 ps (0.40 of the offset, at trim code 4), drift 3.76 ps, win_out out of window at the start, so not locked (the bench of commit 49513b4 with the fit of commit b829609's parent) |
 
 In attempt 2 the phase first moves away from the held zero for three to five cycles (by 1.0 ps at tt and 1.2 ps at
 slow) and then turns toward it. The probes' frequency still falls by 0.27 to 0.30 MHz from the first half of
@@ -63,6 +63,10 @@ give that drift.
   probe's falling clk_s comes 294.2, 290.2, 287.3 and 285.4 ps after the first four pad edges. The loop
   holds the sampling edge, so the pad's phase follows the last of that settling, about 4 ps after the
   third edge.
+
+At slow, where the trim's code 4 leaves a weak loop, half the difference still falls from 3.00 to
+1.79 ps (0.40 of the offset), and the common drift is 3.76 ps, with held samples of -0.181 and -0.243 V
+at the first closed edge and win_out again out of window at the start.
 
 The row `lock_cycles` stays in `signoff/pending`. The pair's own verdict is the right one, so the next
 attempt is at the start: a receiver state that matches the reference's phase at time zero, and a sampler
