@@ -55,3 +55,11 @@ read's phase by its own held voltage over A. The trim reads lie within 0.017 V o
 A trim read that follows a window read also keeps some of that read's held voltage: at fast the trim read
 after a window read at +0.290 V held +0.028 V. So a trim code can be one code off, and the record
 (`detector_comparators.txt` in the run folder) gives the held voltage of every read.
+
+## Mismatch
+
+In mismatch sample 1 at tt (a hand run of the bench of commit f0f18b7 with the kit's mismatch libraries and
+seed 1, which reproduces signoff's sample 1 static error of 5.141 ps) trim_cmp reads low at every code up to
+31, so the post script fails with "no code at the held zero", and that sample gives no figure. The window
+thresholds in that sample are +0.238 and -0.126 V. This is the comparator offset of DR-27, which is worth more
+than the code range, not a fault of the bench.
