@@ -104,60 +104,68 @@ Odd columns hold the time. The sampling phase is the reference edge (rising thro
 
 ## Fitting at a corner
 
-`fit.tcl` (namespace `fit`) measures the transistor cells at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with short decks made for the fit, two at a time as separate ngspice processes, and `fit::characterise DIR` returns the fitted values in SI units. `fit::model_params` turns them into the `.param` file that the model decks include.
+`fit.tcl` (namespace `fit`) measures the transistor cells at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with short decks made for the fit, and `fit::characterise DIR` returns the fitted values in SI units. The decks run in four steps, each placed by the one before, as separate ngspice processes, at most `fit::jobs` (2) at a time; the model bench's own cases use the same limit. Each process runs under `/usr/bin/time`, and `cpu_s` is the sum of their user and system seconds. `fit::model_params` turns the values into the `.param` file that the model decks include.
 
-| Deck | Blocks | What is fitted |
-|---|---|---|
-| osc_0, osc_7, osc_15 | vco with coil, wire loads, isobuf into 220 fF, div2 into div16, outbuf | one frequency a cycle over a 5 ns ramp of vctrl from 0.35 to 0.85 V, fitted to the form above over all three bands; band 7 also gives the mode shift (half on and off at 0.85 V), the delay of div2, and the time from a tank crossing to div_out modulo a tank cycle (the divider's count decides which crossing an edge follows) |
-| detector walk | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz, as in the detector bench, five settling periods first | 8 periods with the sampling phase walking one cycle at code 12: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the held zero on the isolation buffer's output (where the loop bench places its runs) |
-| trim | the same, reference period exactly 5 ns with the sample at the held zero | codes 0, 4, …, 28, 31, then every code between the last low and first high of trim_cmp: the trim code and the pulse width against code |
-| window | the same, at code 12 | twelve sampling phases 9 degrees apart about the held zero: the window threshold |
-| acq, lock | pfd_cp with the filter held at 0.6 V | the divider's edge walked 10 ps (D_acq, upward) and 20 ps (D_lock, downward) a period: the zone where the charge first passes 2 fC, and the pump current from the slope beyond it |
-| filter | lpf | R, C1 and C2 from the admittance at 1 kHz and 100 MHz |
+| Step | Deck | Blocks | What is fitted |
+|---|---|---|---|
+| 1 | receiver | pulser on the detector runs' reference | the receiver's input 1 to 2 ns before the last of 12 edges, which the detector runs start from |
+| 1 | osc_0, osc_15 | vco with coil, wire loads, isobuf into 220 fF, div2 into div16, outbuf | the bank's end bands held at 0.35, 0.5, 0.7 and 0.85 V, 1.3 ns each; with the tuning form they give the band that holds 6.4 GHz |
+| 1 | acq, lock | pfd_cp with the filter held at 0.6 V | the divider's edge walked 15 ps a period over 14 periods (D_acq, upward) and 30 ps over 15 (D_lock, downward): the zone where the charge first passes 2 fC, and the pump current from the slope beyond it |
+| 1 | filter | lpf | R, C1 and C2 from the admittance at 1 kHz and 100 MHz |
+| 2 | osc at that band | as osc_0 | vctrl held at 0.25 V for 2.5 ns from the kick, then at 0.35 to 0.85 V in steps of 0.1 V, 1.5 ns each, measured over the last 0.9 ns; at 0.85 V half rate off, on and off again, 1.5 ns each: the mode shift, the delay of div2, and the time from a tank crossing to div_out modulo a tank cycle |
+| 2 | walk | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz, as in the detector bench | one settling period, then 8 with the sampling phase walking one cycle at code 12: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the held zero on the isolation buffer's output (where the loop bench places its runs) |
+| 3 | search | the same, reference period exactly 5 ns | four periods at the held zero for the replica's peak follower, then the controller's 5-step search of the code on trim_cmp: the trim code, and the held voltage of a sample that stays at that phase |
+| 4 | window | the same, at code 12 | one settling period, then eight phases placed where a sample at one phase holds ±0.04, ±0.11, ±0.18 and ±0.25 V, from A and the search's held voltage: the window threshold from what they hold |
 
-The detector's charge per radian at the lock point is g_m·A·τ, and the model's g_m is scaled so that the pulser model's own width law (0.25 ns + 1.25 ns·code/31) gives the same charge at the trim code. The trim code is where the search ends, the lowest code at which trim_cmp is high with the sample at the held zero, where the loop reads it; the crossing of the replica and reference charges is printed beside it and differs by the comparator's offset. A comparator that never changes state leaves its value out (`window_error`, `trim_error`), and the model bench then fails after printing the rest.
+The tuning fit takes the form above through every held point, with the held band's points weighted ten times, so the model follows the band in use closely (within 0.4 MHz at tt) and the end bands to 15 to 30 MHz. K_VCO at each edge of the window is the slope between the two outer held points of the band in use (0.35 and 0.45 V, 0.75 and 0.85 V), not the fit's slope at the end of its range, and K_VCO at lock is the fit's slope there. After each 0.1 V step the frequency goes on creeping by 10 to 20 % of the step for a few nanoseconds (the varactors' bias behind their coupling capacitors). Equal steps leave every point about the same lag, so the slopes between points hardly see it, and the mode shift is taken against the mean of the full-rate frequency before and after. At tt the 0.1 V slices read 214, 272, 284, 254 and 193 MHz/V from 0.35 to 0.85 V.
+
+The detector runs start the reference low with the receiver's input where the receiver run leaves it at the same time before an edge. With the reference held at its mean until its first edge, as before, the sampling edge drifted 14 ps over the first 14 periods behind the receiver's 15 ns coupling, so the trim comparator was read up to 0.05 V away from the held zero. Started this way the edge drifts 0.2 ps. The mean voltage across the coupling capacitor does not serve as the start: the input swings about 0.1 V over each period, and at tt the capacitor holds -0.30 V just before an edge against a mean of -0.20 V. The runs use a 6 ps step limit: against 3 ps, A, g_m, the held zero and the trim comparator's inputs moved by under 0.4 %, 0.02 ps and 0.01 mV, and the search found the same code.
+
+The detector's charge per radian at the lock point is g_m·A·τ, and the model's g_m is scaled so that the pulser model's own width law (0.25 ns + 1.25 ns·code/31) gives the same charge at the trim code. The trim code is the lowest code at which trim_cmp is high with the sample at the held zero, where the loop reads it, one above the code where the controller's search ends. The search's five records bracket it (codes 16, 8, 12, 10 and 11 at tt give 12), and the crossing of the replica and reference charges, from a line through the same records, is printed beside it and differs by the comparator's offset. At the walk's held zero the search's fixed phase reads a held voltage of about +0.035 V (tt, at 3 ps and at 6 ps alike), so the zero of a sample that stays at one phase, as in lock, lies about 2 ps before the zero of the walk, whose phase steps 45 degrees a period. The loop bench places its runs from the walk's zero. A comparator that never changes state leaves its value out (`window_error`, `trim_error`), and the model bench then fails after printing the rest.
 
 ## Model bench
 
 `azorel.tcl` is the command bench `model`. It fits the blocks, then works out the loop rows:
 
-- `bw_mhz` and `pm_deg` from the linear loop (`linear.tcl`) at the trim code, with K_VCO of the band that holds 6.4 GHz taken at vctrl 0.35 and 0.85 V. The open-loop gain is
+- `bw_mhz` and `pm_deg` from the linear loop (`linear.tcl`) at the trim code, with K_VCO of the band that holds 6.4 GHz at each edge of the window from its held points. The open-loop gain is
 
       L(s) = K_d · Z(s) · 2π·K_VCO / s · exp(-s·t_d),   K_d = g_m·A·τ / T_ref
 
   with Z(s) the filter (C2 plus 45 fF of wire) and t_d the pulse's lead plus half its width. The worst bandwidth is the one nearest a limit of 3 to 8 MHz, and the worst margin the smaller.
-- A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step.
-- `lock_us`: cold starts through the controller (d_cosim) with the reference at 195.3 and 204.7 MHz, from reset release to the lock flag, each stopped at lock or at 21 µs. Every start begins at the register default band 8. The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`); each stays under 3 CPU minutes.
+- A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step over 100 reference cycles.
+- `lock_us`: a cold start through the controller (d_cosim) from the worst first band at each end of the reference range, 195.3 and 204.7 MHz. The band search ends in a band whose frequency at vmid lies within a band step of the target, because a band farther off slips within the search's window, and FLL starts there with vctrl at vmid, where the clamp leaves it. Of those bands, `model::worst_first_band` takes the one whose lock voltage by the tuning fit needs the most band moves (a slip where the target lies beyond the pump's reach, vc_low or vc_high where it lies outside the window), and of equals the one farthest from the target at vmid. The case starts the controller in FLL in that band (preset state 3), runs to lock or CALFAIL, and adds the bias count and a search of all four steps at full length (520 cycles of clk100, read from the RTL's constants, 5.33 µs at 195.3 MHz) to the time from reset release. `lock_us` is the longer of the two. The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`).
 - `mode_code_changes` and `mode_lock_drops`: from a preset lock in the fitted band at its control voltage for 6.4 GHz, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied. The model sees the preset band and code from time zero (the wrapper's `PRESET_OUTPUTS`), while the controller takes its preset state about 30 ns after reset.
+- `cpu_s`: processor seconds (user and system) of every ngspice process of the bench, fit included.
+
+The sampler model opens 2.15 ns after clk_s rises (`t_open`) and needs the rest of the reference's low phase to settle on the sine, so every case deck and phase-step deck is checked before it runs (`model::check_reference`): a reference low for less than t_open plus 0.25 ns (50 time constants of its switch), 2.40 ns, stops the bench with a message naming the low phase. At 204.7 MHz and half duty the reference is low for 2.443 ns. A reference switched to a second source for a phase step is checked across the switch as well.
+
+The bench's ngspice processes run at nice 10. That costs no processor time and keeps the loop bench's whole transistor deck, the longest run of a CI run, on its core when more runs than cores are waiting.
 
 `model::phase_step_response DIR PARAMETERS START` gives the behavioural loop's phase at each reference edge for a start (vctrl, vfilter and phase_error, the sampling phase at the first edge), for the loop bench to compare with transistor runs.
 
 ## Results
 
-Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic, one run a corner on
-2026-12-21 (tt beside the logic bench, slow and fast side by side). Times are ngspice's analysis times, which
-this ngspice counts as the elapsed time of each run. Every corner prints its five figures from
-parameters fitted in the same run.
+Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic, one run a corner on 2026-12-21, one corner at a time beside the other benches of the machine (load average 5 to 9 on 8 cores): tt on commit bff9479, slow on b9657e2 and fast on 3cf2284. Between them the fit's least squares came to scale its regressors, the D_acq walk to take 14 periods in place of 12 (slow had failed the singular test with 12), and a window phase may lie across the zero (fast had failed with none inside on one side); tt was not run again. Every corner prints its figures from parameters fitted in the same run. Times are processor seconds (user and system) of the bench's ngspice processes, from `/usr/bin/time`.
 
 | Fitted at the corner | tt | slow | fast |
 |---|---|---|---|
-| band that holds 6.4 GHz, its vctrl | 6, 0.509 V | 5, 0.475 V | 7, 0.635 V |
-| K_VCO at 0.35 / lock / 0.85 V | 160 / 246 / 161 MHz/V | 192 / 229 / 117 MHz/V | 93 / 286 / 220 MHz/V |
-| mode shift (half rate minus full rate) | 0.38 MHz | 0.24 MHz | 0.70 MHz |
-| A, g_m | 0.439 V, 59.4 µS | 0.331 V, 53.3 µS | 0.499 V, 65.2 µS |
-| trim code (charges equal at), window threshold | 12 (22.9), 0.167 V | 4 (12.3), 0.170 V | 20 (31.9), 0.156 V |
-| D_acq, D_lock, pump | 72 ps, 321 ps, 0.66 mA | 101 ps, 421 ps, 0.77 mA | 59 ps, 241 ps, 0.67 mA |
+| band that holds 6.4 GHz, its vctrl | 6, 0.477 V | 5, 0.455 V | 7, 0.608 V |
+| held band, 0.35 to 0.85 V in 0.1 V steps | 6371.8, 6393.2, 6420.0, 6448.6, 6474.0, 6493.1 MHz | 6376.7, 6398.8, 6424.2, 6449.4, 6470.8, 6486.3 MHz | 6341.2, 6358.5, 6382.8, 6413.2, 6442.9, 6468.5 MHz |
+| K_VCO at the low edge / lock / high edge | 214 / 261 / 191 MHz/V | 220 / 244 / 155 MHz/V | 173 / 300 / 256 MHz/V |
+| mode shift (half rate minus full rate) | -0.09 MHz | 0.02 MHz | -0.06 MHz |
+| A, g_m | 0.437 V, 59.2 µS | 0.330 V, 53.8 µS | 0.498 V, 70.0 µS |
+| trim code (charges equal at), window threshold | 12 (20.6), 0.147 V | 9 (14.5), 0.184 V | 22 (28.8), 0.145 V |
+| D_acq, D_lock, pump | 76 ps, 312 ps, 0.65 mA | 106 ps, 421 ps, 0.76 mA | 61 ps, 241 ps, 0.66 mA |
 | R, C1, C2 | 3.29 kΩ, 60.1 pF, 3.00 pF | 3.69 kΩ, 66.2 pF, 3.30 pF | 2.94 kΩ, 54.1 pF, 2.70 pF |
-| `bw_mhz`, `pm_deg` (worst window edge) | 3.08 MHz, 61.6° (0.35 V) | 1.41 MHz, 51.4° (0.85 V) | 2.46 MHz, 54.2° (0.35 V) |
-| phase-step check against the linear loop | 3.5 % | 5.0 % | 3.5 % |
-| cold starts, 195.3 / 204.7 MHz (`lock_us` the longer) | 13.47 / 9.35 µs | 11.68 / 10.05 µs | 12.74 / 11.82 µs |
+| `bw_mhz`, `pm_deg` (worst window edge) | 3.62 MHz, 63.2° (0.85 V) | 2.45 MHz, 61.4° (0.85 V) | 6.88 MHz (0.85 V), 63.2° (0.35 V) |
+| phase-step check against the linear loop | 4.9 % | 7.2 % | 4.1 % |
+| cold start, 195.3 MHz: first band, moves, lock with bias and whole search | band 8, 0, 14.61 µs | band 8, 0, 13.30 µs | band 9, 0 (1 predicted), 13.30 µs |
+| cold start, 204.7 MHz: first band, moves, lock with bias and whole search | band 5, 1, 13.94 µs | band 4, 0, 13.94 µs | band 4, 0, 12.69 µs |
 | mode change: codes moved, lock drops | 0, 0 (band 6) | 0, 0 (band 5) | 0, 0 (band 7) |
-| analysis time of the cold starts, mode case, phase-step check | 146, 99, 26, 40 s | 139, 115, 27, 31 s | 150, 136, 25, 37 s |
-| fit, analysis time | 684 s | 609 s | 606 s |
-| bench (`cpu_s`) | 16.6 min | 15.4 min | 15.9 min |
+| processor time: fit | 343 s | 275 s | 330 s |
+| processor time: phase-step check, cold starts, mode case | 30, 147, 132, 44 s | 27, 134, 138, 35 s | 43, 124, 106, 42 s |
+| bench (`cpu_s`) | 697 s (11.6 min) | 609 s (10.2 min) | 645 s (10.8 min) |
 
-The trim codes move against A over the corners (`doc/failures/gm-trim-replica-offset.md`), and K_VCO at the ends
-of the window is well below the plan's 225 MHz/V, so the bandwidth misses 3 MHz at slow and fast. Each case
-stays under 3 minutes since the divider is read from the oscillator's phase and the sampler conducts only
-near its edge (`doc/failures/model-case-cost.md`); the fit's detector runs, in three steps after five settling
-periods each, take most of the rest.
+The bench is 0.2 to 1.6 minutes over its budget of 10, and the fit 1.6 to 2.7 minutes over its 3. The fit's share at tt: receiver 8 s, end bands 17 and 16 s, dead zones 19 and 25 s, held band 55 s, walk 83 s, code search 62 s, window 58 s. The fit took 275 to 366 s in the day's runs of these decks, since processor time per iteration moved by up to a factor of two with the machine's load (`doc/failures/model-fit-cost.md`). Before this fit, at commit 49aed4f, the fit took 643 processor seconds at tt and the bench 1051, with the band-8 cold starts at 190 and 122 s.
+
+`loop_bandwidth` now misses only at slow, at the top edge (2.45 MHz, K_VCO 155 MHz/V there and trim code 9). The cold start's worst first band comes from the tuning fit alone and predicted no band move at tt from either end. From band 5 at 204.7 MHz the controller still moved once: the FLL was still pumping at the end of its first count and the pump's step across R lifted vctrl above 0.85 V, so vc_high moved it to band 4. Ranking bands of equal moves by their distance from the target at vmid had picked band 5 there. At fast it predicted a move from band 9 at 195.3 MHz, and the FLL locked there without one. Every start locked within 14.7 µs with the bias and the whole search added.
