@@ -63,7 +63,12 @@ cvc_high vc_high 0 30f
 set num_threads=1
 save i(vhold) v(up_seen) v(dn_seen) v(slow_seen) v(fast_seen) v(vctrl) v(vc_low) v(vc_high)
 let tr = 5e-9
-let t0 = 10e-9
+
+* The dead-zone and pump runs start 4 ns in, with clr low 1 ns before the first edge as in the
+* other runs: the operating point is already the PFD's idle state, so a longer lead-in buys nothing.
+alterparam start = 4n
+alterparam clear_end = 3n
+let t0 = 4e-9
 set zero_charge = 0
 set inside_charge = 0
 set outside_charge = 1e3
@@ -137,7 +142,9 @@ foreach lock 0 1
     alterparam offset = $&first
     alterparam div_period = $&div_t
     reset
-    tran 10p $&stop
+    * 20 ps at most: the step control refines every pulse edge, and against 10 ps the zones moved
+    * by under 1.5 ps at tt
+    tran 20p $&stop
     let q = integ(i(vhold))
     let charge = vector(points + 1)
     let k = 1
@@ -167,7 +174,7 @@ foreach lock 0 1
     alterparam offset = $&first
     alterparam div_period = $&div_t
     reset
-    tran 10p $&stop
+    tran 20p $&stop
     let q = integ(i(vhold))
     let n_a = floor(mean(time lt t0 + 0.6 * tr) * length(time) + 0.5)
     let n_b = floor(mean(time lt t0 + 1.5 * tr) * length(time) + 0.5)
@@ -270,6 +277,9 @@ end
 * with the pump off and div held low. Each rising edge of ref is one decision; vctrl is read at the
 * edge and the outputs 2 ns later. A change of an output between two decisions places its threshold
 * halfway between the two vctrl readings, and its sense must match the comparator's.
+alterparam start = 10n
+alterparam clear_end = 9n
+let t0 = 10e-9
 alterparam lock = 0
 alterparam enable = 0
 alterparam clamp_on = 0

@@ -25,13 +25,16 @@ The same bench under signoff read `cpu_s = 283.8` (4.7 minutes), with every row 
 | Attempt | Change | cpu_s at tt | Result |
 |---|---|---|---|
 | 0 | as in CI, run on a copy with the planted vc_low fault (which changes only the window comparators) | 390.2 s | the fault caught by pfd_window_sense (2 cases) |
-| 1 | dead-zone and pump runs from 4 ns, fine zone runs at 20 ps steps | 283.8 s | all nine rows met at tt, the zones within 1.5 ps of attempt 0; kept out, because it was not run at slow and fast |
+| 1 | dead-zone and pump runs from 4 ns, fine zone runs at 20 ps steps | 283.8 s | all nine rows met at tt, the zones within 1.5 ps of attempt 0; then run at every corner and kept (below) |
 | 2 | as 1, fine zone runs at 40 ps, pump runs at 100 ps and half a cycle shorter | 281.8 s | no saving, since the step control sets the steps at the pulse edges; D_acq moved from 73.0 to 80.8 ps and the pump spread from 8.9 to 14.1 %, so it was dropped |
 
 Every run was `signoff sim signoff/azorel.toml pfd_cp --corner tt`, attempts 1 and 2 on the working tree
 after commit da976a8 and attempt 0 on commit 2cc3697's bench. The bench is as it was, apart from `cpu_s`.
-Attempt 1 saves 27 % and is the first thing to take up, once it has run at slow and fast; at 283.8 s it is
-still over 4 minutes at this load.
+Attempt 1 was then run at every corner (`signoff sim signoff/azorel.toml pfd_cp --corner tt,slow,fast`,
+three at once at a machine load of about 6) and is in the bench: every row met at every corner, with
+`cpu_s` 274.0 at tt, 275.6 at slow and 283.3 at fast, D_acq/D_lock 73.0/327.8, 101.1/430.0 and
+57.4/250.4 ps, and the zone gap 189.7 ps at fast. At 4.6 to 4.7 minutes it is still over the 4-minute
+budget at this load.
 
 The time lies in the edges, so the way left is fewer cycles. The coarse ramps cross the whole ±220 and
 ±600 ps although only the cycles next to each onset decide it. Two walks outward from zero, each stopped
