@@ -342,7 +342,18 @@ proc static_error::main {arguments} {
     }
     set result [measure $record]
     set comparators [read_comparators $comparator_path]
-    lassign [trim_flip [dict get $comparators trim]] trim_code trim_sense
+    # A sample whose comparator offset is larger than the code range has no flip. The static error is
+    # measured without trim, so the sample keeps its figures and says that its trim found no code.
+    set trim_flips 1
+    if {[catch {trim_flip [dict get $comparators trim]} flip options]} {
+        if {[dict get $options -errorcode] ne {STATIC_ERROR NO_FLIP}} {
+            return -options $options $flip
+        }
+        set trim_flips 0
+        set no_flip $flip
+    } else {
+        lassign $flip trim_code trim_sense
+    }
     lassign [window_thresholds [after_inside [dict get $comparators window]]] window_high window_low
     if {[catch {exec getconf CLK_TCK} ticks_per_second] || ![string is integer -strict $ticks_per_second]} {
         fail MISSING "getconf CLK_TCK gives no clock tick rate: $ticks_per_second"
@@ -355,8 +366,13 @@ proc static_error::main {arguments} {
     puts [format "charge_peak_fc = %.2f" [dict get $result charge_peak_fc]]
     puts [format "tau_ns = %.4f" [dict get $result tau_ns]]
     puts [format "a_tau_vns = %.4f" [dict get $result a_tau_vns]]
-    puts [format "trim_code = %d" $trim_code]
-    puts [format "trim_sense = %d" $trim_sense]
+    puts [format "trim_flips = %d" $trim_flips]
+    if {$trim_flips} {
+        puts [format "trim_code = %d" $trim_code]
+        puts [format "trim_sense = %d" $trim_sense]
+    } else {
+        puts "trim: $no_flip"
+    }
     puts [format "window_v = %.4f" [expr {0.5 * ($window_high - $window_low)}]]
     puts [format "window_high_v = %.4f" $window_high]
     puts [format "window_low_v = %.4f" $window_low]

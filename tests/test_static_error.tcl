@@ -267,7 +267,7 @@ test command-output {the command prints the figures as name = number and exits 0
         }
     }
     list $status $figures
-} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_code 11 trim_sense 1 window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
+} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_flips trim_code 11 trim_sense 1 window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
 
 test command-failure {a garbled record exits 1 and names the line} -body {
     lassign [run_case garbled.txt] status output
@@ -283,10 +283,17 @@ test command-missing {a missing record exits 1} -body {
     lindex [run_case no_such_file.txt] 0
 } -result 1
 
-test command-no-flip {a trim search with no flip exits 1 and prints no figure} -body {
+test command-no-flip {a trim search with no flip keeps the static error, prints trim_flips = 0 and no code} -body {
     lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 24 0 0.001 0 1}} [window_rows]]] status output
-    list $status [regexp {static_error_ps|trim_code} $output] [string match "*no code at the held zero*" $output]
-} -result {1 0 1}
+    list $status [regexp -line {^static_error_ps = } $output] [regexp -line {^trim_flips = 0$} $output] \
+        [regexp {trim_code} $output] [string match "*no code at the held zero*" $output]
+} -result {0 1 1 0 1}
+
+test command-two-flips {a trim that changes state twice still fails the run} -body {
+    lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 20 0 0.001 1 1} {trim 24 0 0.001 0 1}} \
+        [window_rows]]] status output
+    list $status [regexp {static_error_ps} $output]
+} -result {1 0}
 
 test command-no-ticks {a missing tick file exits 1, never cpu_s = 0} -body {
     lassign [run_case lag_3ps.txt {} no_such_ticks.txt] status output
