@@ -51,6 +51,10 @@ writes it, 25 ps over 45 cycles from the same probe, was run on its own (`ngspic
 loop's run folder, the reference 15 ps later): it took 29.0 processor minutes, locked with the last 20
 cycles spread 1.25 ps, drew 21.49 mW, and the model differed from it by 10.7 % of its peak.
 
+At slow (the bench of commit 49513b4 with the fit of commit b829609's parent, run from an export of the
+tree) the bench took 76.9 processor minutes against 35: fit 14.2, probes 11.8 (three probes), trials 0.4,
+pair 16.3, settling run of 70 cycles 33.1, model 1.1. Fast was not run.
+
 The rest at tt is 78 processor minutes against 25, and the fit's share will fall to about 3 once it is cut.
 The settling run and the pair cost about 0.55 processor minutes a reference cycle on the schematic, so the
 two-run form alone (51 to 70 settling cycles, and two runs of ten cycles with their warm-up) needs 45 to

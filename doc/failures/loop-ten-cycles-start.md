@@ -66,7 +66,11 @@ give that drift.
 
 At slow, where the trim's code 4 leaves a weak loop, half the difference still falls from 3.00 to
 1.79 ps (0.40 of the offset), and the common drift is 3.76 ps, with held samples of -0.181 and -0.243 V
-at the first closed edge and win_out again out of window at the start.
+at the first closed edge and win_out again out of window at the start. There the sampling edge came
+374.6 ps after the pad's edge at the first closed edge and 383.9 ps at the last, where the second probe,
+with its reference 1.67 ns earlier, read 396.4 to 389.7 ps over its first four edges. So the receiver's
+start depends on how long the reference stays low before its first edge, which the placement changes,
+and a single coupling voltage cannot start it settled.
 
 The row `lock_cycles` stays in `signoff/pending`. The pair's own verdict is the right one, so the next
 attempt is at the start: a receiver state that matches the reference's phase at time zero, and a sampler
