@@ -86,13 +86,15 @@ test: setup
 	@cat signoff/pending
 
 # The main job: the whole transistor loop at typical with the two-run form beside it, every verdict and
-# a plot of the lock transient. signoff sim exits non-zero on any missed row, so its output is kept and
-# read back: the plot is always drawn, and the exit status follows the whole loop's lock.
+# a plot of the lock transient. signoff sim exits non-zero on any missed row, so the plot is drawn and
+# every figure the bench printed is reported whatever it says, and the exit status follows the whole
+# loop's lock.
+LOCK_RUN := $(BUILD)/signoff/azorel.sim.loop
 lock: setup cells model
-	@mkdir -p $(BUILD)/lock
-	@signoff sim signoff/azorel.toml loop --corner tt 2>&1 | tee $(BUILD)/lock/sim.out; \
-	tclsh scripts/plot_lock.tcl $(BUILD)/signoff/azorel.sim.loop doc/plots/lock.png; plot=$$?; \
-	tclsh scripts/lock_report.tcl $(BUILD)/lock/sim.out signoff/azorel.limits.toml tt || exit 1; exit $$plot
+	@signoff sim signoff/azorel.toml loop --corner tt; \
+	tclsh scripts/plot_lock.tcl $(LOCK_RUN) doc/plots/lock.png; plot=$$?; \
+	tclsh scripts/lock_report.tcl $(LOCK_RUN)/spec/loop/tt/command.log signoff/azorel.limits.toml tt || exit 1; \
+	exit $$plot
 
 # The controller through the kit's OpenROAD flow, then OpenSTA at slow and fast (flow/README.md)
 .PHONY: flow flow-plots

@@ -153,10 +153,11 @@ set probe_delay 1e-9
 set probe_tolerance 0.3e6
 set warm_stop 60e-9
 set warm_window 10e-9
-# The loop closes at the third reference edge: every run starts from the settled tank common mode and
-# the receiver's settled coupling voltage, so nothing is left to settle over longer warm-ups.
-set enable_edge 2
-set probe_stop 18e-9
+# The loop closes at the fifth reference edge. The receiver's coupling still moves the sampling edge by
+# about 4 ps after the third edge and 2.7 ps after the fifth, and closing at the third doubled the
+# model's difference from the settling run (doc/failures/loop-model-settling.md, attempt 2).
+set enable_edge 4
+set probe_stop 24e-9
 set probe_from 6e-9
 
 proc level {bit} {

@@ -4,7 +4,10 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reading and arithmetic with no simulation.
 Eleven faults came back (DR-01 to DR-11) and the architecture carries every fix. A second reading of the
 architecture against the specification gave four more cases (C-1 to C-4). A review of the changed
-architecture added DR-19, DR-22 and DR-23, which bear on the controller and are listed here too. The table keeps, for each, the
+architecture added DR-19, DR-22 and DR-23, which bear on the controller and are listed here too. A review of
+the logic, the model and the corners added DR-25 to DR-32 and DR-38 to DR-40, and a review of their fixes
+DR-33 to DR-37; rows whose fix belongs to the loop's gain over the corners name the test planned for them.
+The table keeps, for each, the
 failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet,
 the last column names the key under which it waits in ``signoff/pending``.
 
@@ -221,3 +224,102 @@ the last column names the key under which it waits in ``signoff/pending``.
        its settled voltage, and every run is placed from the transistor detector's held zero.
      - ``loop`` bench figures ``initial_frequency_error_mhz`` and ``vctrl_final``; row ``lock_typical``;
        ``doc/failures/loop-start-frequency.md``, ``doc/failures/loop-receiver-drift.md``
+   * - DR-25
+     - The gain trim moves the pulse width against A (codes 4, 12 and 20 at slow, tt and fast for A of 0.33,
+       0.44 and 0.50 V), so A·τ spreads from 0.14 to 0.53 V·ns and the bandwidth falls to 1.41 MHz at slow.
+     - blocker
+     - Find where the fit's replica and reference charges part from the followers' own reading, mend it, then
+       set vref_trim for the A·τ target (planned with the loop's gain over the corners).
+     - Planned: the detector bench's ``trim_code`` (printed now in every sample) and ``a_tau_vns`` with a
+       project row at every corner and in the ten samples; row ``loop_bandwidth``
+   * - DR-26
+     - K_VCO of the band in use sags at the window's edges (194 to 288 MHz/V at tt, 153 to 312 at slow and
+       fast, 93 from a cubic's end slope at fast's bottom edge).
+     - blocker
+     - Spread the three varactor units' transitions across the window; measure K_VCO from held control points.
+     - The fit's K_VCO from held control points across the window (``model/fit.tcl``); planned: osc bench
+       rows on ``kvco_min_mhz_v`` and ``kvco_max_mhz_v`` at every corner
+   * - DR-27
+     - The trim comparator's offset is worth 8 to 26 codes.
+     - major
+     - Raise the replica's charge difference a code until the offset, mismatch included, is worth at most one
+       code (DR-34).
+     - Planned: the A·τ row in the ten mismatch samples at tt
+   * - DR-28
+     - The ten-cycle verdict cannot tell the loop's correction from the drift that the start's leftover
+       frequency error gives.
+     - major
+     - Two runs from the same probe state, 3 ps either side of the settled phase: half their difference is the
+       correction, half their sum the common drift.
+     - ``crossings::pair`` and its tests ``pair-*`` in ``tests/test_crossings.tcl``; row ``lock_cycles`` at
+       every corner, pending while the pair's common drift exceeds the offset
+   * - DR-29
+     - The model differs from the settling run by 27.3 % at slow and 24.6 % at tt, against 12.3 % from the whole
+       deck at tt.
+     - major
+     - Compare the held swing, charge per radian and divider edge of the settling run, the whole deck and the
+       model before changing either.
+     - Row ``model_agreement_settling`` at every corner; ``doc/failures/loop-model-settling.md``
+   * - DR-30
+     - CI took 100 to 110 of its 120 minutes before any block is drawn.
+     - blocker
+     - The loop's rows first in the locked file; the fit, the settling and ten-cycle runs and the logic bench
+       cut to their budgets; every bench prints processor time; each command bench counts its own processes.
+     - The README's run-time table from a clean-clone CI run, in processor minutes
+   * - DR-31
+     - The model's sampler opens at a fixed 2.15 ns, which assumes a reference low phase of at least 2.45 ns.
+     - minor
+     - The model fails with a clear message when a case's reference breaks that.
+     - ``model::check_reference`` on every case and phase-step deck; tests ``reference_low_phase-*`` and
+       ``check_reference-*`` in ``tests/test_model.tcl``, among them a 2.3 ns low phase that must fail
+   * - DR-32
+     - The varactor gates' 1.4 kΩ of rppd costs the tank about a quarter of its Q.
+     - major
+     - At least 20 kΩ of rhigh per gate, the taps' time constant checked against the start-up (planned).
+     - Planned: the osc bench's tank amplitude and current at every corner; the oscillator's noise sources in
+       the noise budget
+   * - DR-33
+     - A K_VCO ratio does not bound the loop gain, and the A·τ target was off-centre.
+     - blocker
+     - K_VCO bounded absolutely (210 to 330 MHz/V at K_SS = 4.0 µA/rad) at every corner, and the target centred
+       on the K_VCO measured over the corners (planned).
+     - Planned: rows on ``kvco_min_mhz_v`` and ``kvco_max_mhz_v``; ``loop_bandwidth`` at both window edges
+   * - DR-34
+     - Two codes of comparator offset break the ±10 % A·τ bound.
+     - major
+     - Offset worth at most one code at the shortest τ, the reference half a code low (planned).
+     - Planned: the A·τ row in the ten mismatch samples at tt and at every corner
+   * - DR-35
+     - Equal follower densities make the replica read low by 88 to 130 mV.
+     - major
+     - Keep the baseline follower near 20 times the peak follower's density, set by simulation at the three
+       corners so that the replica reads A/2 within ±3 % (planned).
+     - Planned: the A·τ row at slow and fast
+   * - DR-36
+     - The top varactor unit's tap would sit above the supply.
+     - major
+     - The highest transition near 0.65 to 0.7 V at slow, the top unit sized to hold K_VCO at 0.85 V (planned).
+     - Planned: ``kvco_min_mhz_v`` at slow's top edge
+   * - DR-37
+     - The extracted whole deck may not fit CI.
+     - major
+     - If the whole deck keeps CI over 60 minutes, or its extracted form passes 45 processor minutes, it moves
+       to ``make lock`` and the two-run form serves at tt.
+     - The loop bench's ``whole_cpu_minutes``; the README's run-time table
+   * - DR-38
+     - Supply pushing is about K_VCO itself (-224 to -347 MHz/V), because the varactor taps follow vdd.
+     - major
+     - Taps from a reference that does not follow vdd wherever the headroom allows (planned).
+     - The osc bench's ``pushing_mhz_per_v`` (printed now); planned: a project row at most 100 MHz/V
+   * - DR-39
+     - The g_m stage leaves a reference-rate ripple on vctrl at lock, which the spur plan did not count.
+     - major
+     - The loop bench prints the ripple, and the spur row sums it with the kickback (planned).
+     - Planned: the loop bench's ``ripple_uv`` at every corner; the spur row's inputs
+   * - DR-40
+     - ``make lock`` stopped with make's error before its plot when a two-run row missed, and a new machine
+       had no gnuplot.
+     - major
+     - ``make setup`` installs and checks what the commands need before the long runs; ``make lock`` always
+       draws its plot and prints every verdict, its exit status following the whole loop's lock.
+     - ``make lock`` on a fresh clone; ``scripts/lock_report.tcl``
