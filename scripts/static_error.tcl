@@ -296,7 +296,7 @@ proc static_error::window_thresholds {reads} {
         }
         if {$inside_max eq "" || $outside_min eq ""} {
             set seen [expr {$inside_max eq "" ? "outside" : "inside"}]
-            fail WINDOW "win_out reads only $seen on the $name side of the held zero"
+            fail WINDOW_RANGE "win_out reads only $seen on the $name side of the held zero"
         }
         if {$inside_max > $outside_min} {
             fail WINDOW [format "win_out reads inside at %.4f V beyond an outside read at %.4f V on the %s side" \
@@ -354,7 +354,17 @@ proc static_error::main {arguments} {
     } else {
         lassign $flip trim_code trim_sense
     }
-    lassign [window_thresholds [after_inside [dict get $comparators window]]] window_high window_low
+    # Likewise a window comparator that reads only one way on a side, its threshold beyond the reads
+    set window_found 1
+    if {[catch {window_thresholds [after_inside [dict get $comparators window]]} thresholds options]} {
+        if {[dict get $options -errorcode] ne {STATIC_ERROR WINDOW_RANGE}} {
+            return -options $options $thresholds
+        }
+        set window_found 0
+        set no_window $thresholds
+    } else {
+        lassign $thresholds window_high window_low
+    }
     if {[catch {exec getconf CLK_TCK} ticks_per_second] || ![string is integer -strict $ticks_per_second]} {
         fail MISSING "getconf CLK_TCK gives no clock tick rate: $ticks_per_second"
     }
@@ -373,9 +383,14 @@ proc static_error::main {arguments} {
     } else {
         puts "trim: $no_flip"
     }
-    puts [format "window_v = %.4f" [expr {0.5 * ($window_high - $window_low)}]]
-    puts [format "window_high_v = %.4f" $window_high]
-    puts [format "window_low_v = %.4f" $window_low]
+    puts [format "window_found = %d" $window_found]
+    if {$window_found} {
+        puts [format "window_v = %.4f" [expr {0.5 * ($window_high - $window_low)}]]
+        puts [format "window_high_v = %.4f" $window_high]
+        puts [format "window_low_v = %.4f" $window_low]
+    } else {
+        puts "window: $no_window"
+    }
     puts [format "cpu_s = %.1f" $cpu]
 }
 

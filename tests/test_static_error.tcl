@@ -190,7 +190,12 @@ test trim-contradiction {one code read both high and low fails} -body {
 test window-one-side {win_out never outside on the negative side fails} -body {
     set reads {{0.22 0} {0.11 1} {-0.11 1} {-0.22 1}}
     error_code {static_error::window_thresholds $reads}
-} -result {STATIC_ERROR WINDOW}
+} -result {STATIC_ERROR WINDOW_RANGE}
+
+test window-one-side-inside {win_out never inside on the positive side fails} -body {
+    set reads {{0.22 0} {0.11 0} {-0.11 1} {-0.22 0}}
+    list [error_code {static_error::window_thresholds $reads}] [catch {static_error::window_thresholds $reads} message] $message
+} -result {{STATIC_ERROR WINDOW_RANGE} 1 {win_out reads only outside on the positive side of the held zero}}
 
 test window-not-monotonic {win_out inside beyond an outside read fails} -body {
     set reads {{0.10 0} {0.15 1} {0.22 0} {-0.1 1} {-0.2 0}}
@@ -267,7 +272,7 @@ test command-output {the command prints the figures as name = number and exits 0
         }
     }
     list $status $figures
-} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_flips trim_code 11 trim_sense 1 window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
+} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_flips trim_code 11 trim_sense 1 window_found window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
 
 test command-failure {a garbled record exits 1 and names the line} -body {
     lassign [run_case garbled.txt] status output
@@ -288,6 +293,22 @@ test command-no-flip {a trim search with no flip keeps the static error, prints 
     list $status [regexp -line {^static_error_ps = } $output] [regexp -line {^trim_flips = 0$} $output] \
         [regexp {trim_code} $output] [string match "*no code at the held zero*" $output]
 } -result {0 1 1 0 1}
+
+test command-no-window {a window comparator outside on a whole side keeps the static error and prints window_found = 0} -body {
+    set rows [concat [trim_rows 11] {
+        {walk 6 0.0 0.0010 0 1}
+        {window 11 0.5236 0.2200 0 0}
+        {window 11 0.2618 0.1139 0 1}
+        {walk 6 0.0 0.0010 0 1}
+        {window 11 -0.5236 -0.2200 0 0}
+        {walk 6 0.0 0.0010 0 1}
+        {window 11 -0.1309 -0.0576 0 0}
+    }]
+    lassign [run_case lag_3ps.txt $rows] status output
+    list $status [regexp -line {^static_error_ps = } $output] [regexp -line {^trim_code = 11$} $output] \
+        [regexp -line {^window_found = 0$} $output] [regexp {window_v} $output] \
+        [string match "*only outside on the negative side*" $output]
+} -result {0 1 1 1 0 1}
 
 test command-two-flips {a trim that changes state twice still fails the run} -body {
     lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 20 0 0.001 1 1} {trim 24 0 0.001 0 1}} \
