@@ -20,11 +20,13 @@ differential clock, or 3.2 GHz from the divide-by-2 in half-rate mode.
 ```
 
 Every analog block is a first-cut transistor cell, and the whole loop on transistors reaches and holds lock at
-the typical corner. This release adds the controller RTL with its self-checking bench around the behavioural
-model, the model fitted from short block runs at every corner, and the specification's two-run form at every
-corner: a settling run on the model's oscillator and dividers with every other block as transistors, and ten
-reference cycles on transistors alone. The model's loop rows, the ten-cycle runs, the model's agreement, the
-logic's flow and the layout are not met or not built yet, and every such row is listed in `signoff/pending`.
+the typical corner. The controller RTL has a self-checking bench around the behavioural model and goes through
+the kit's stock OpenROAD flow with no violation and positive slack at slow and fast. The model is fitted from
+short block runs at every corner, and the specification's two-run form runs at every corner: a settling run on
+the model's oscillator and dividers with every other block as transistors, and a pair of ten-cycle runs on
+transistors alone placed either side of lock. Every bench prints its processor time. The loop's bandwidth over
+the corners, the ten-cycle pair at tt and slow, the model's agreement with the settling run, the spur, the
+jitter estimate and the layout are not met or not built yet, and every such row is listed in `signoff/pending`.
 
 ## Results
 
@@ -32,8 +34,9 @@ Every figure is the worst over tt, slow (ss, 1.14 V, 125 °C, passives wcs) and 
 passives bcs), except where the row names one corner, and comes from the schematic (xschem netlists of the leaf
 cells with the kit's junction areas and the estimated wire loads) unless it says model. No block is drawn yet,
 so nothing comes from an extracted layout. The static error is the worst of ten fixed-seed mismatch samples at
-tt. Every figure comes from a local run of `.ci/run` on commit be68332 (a clean clone, empty HOME, on
-2026-12-21), whose circuits, benches and model are this commit's.
+tt. Every figure comes from a local run of `.ci/run` on commit 1677425 (a clean clone, empty HOME, on
+2026-12-21). The commits after it change the detector bench's post script only in how a sample without a
+trim flip or a window threshold is printed, and the documents.
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -41,57 +44,69 @@ tt. Every figure comes from a local run of `.ci/run` on commit be68332 (a clean 
 |---|---|---|---|---|
 | Lowest frequency | 5.92 GHz (fast) | at most 6.25 GHz | osc | met |
 | Highest frequency | 6.90 GHz (slow) | at least 6.55 GHz | osc | met |
-| Band overlap | 38.5 % of a step (slow) | at least 30 % | osc | met |
-| Mode shift | 0.086 MHz (slow) | at most 1 MHz | osc | met |
-| Static phase error, mismatch included | 5.14 ps (tt, sample 1; 0.75 ps without mismatch) | at most 5 ps | detector | not met |
+| Band overlap | 36.1 % of a step (slow) | at least 30 % | osc | met |
+| Mode shift | 0.202 MHz (fast) | at most 1 MHz | osc | met |
+| Static phase error, mismatch included | 5.14 ps (tt, sample 1; 0.75 ps without mismatch); sample 10 printed no figure in the CI run, because its window comparator read outside on a whole side, and reads 2.71 ps from that run's files with the post script as it is now | at most 5 ps | detector | not met |
 | Held swing A at the sampler (project row) | 0.334 V (slow; 0.439 V at tt, 0.501 V at fast) | at least 0.5 V | detector | not met |
 | Pump charge at zero phase error (project row) | 0.0055 fC (slow) | at most 1 fC | pfd_cp | met |
 | Pump charge 20 ps inside the zone (project row) | 0.031 fC (slow) | at most 1 fC | pfd_cp | met |
 | Wrong or missing charge 20 ps outside the zone (project row) | 0 cases | 0 | pfd_cp | met |
-| D_lock - D_acq (project row) | 187 ps (fast; 251 ps at tt) | at least 160 ps | pfd_cp | met |
+| D_lock - D_acq (project row) | 189.7 ps (fast; 251.8 ps at tt) | at least 160 ps | pfd_cp | met |
 | Missed slip flags, one and two bands both ways (project row) | 0 cases | 0 | pfd_cp | met |
 | vc_low threshold (project row) | 0.333 V (slow) to 0.369 V (fast) | 0.30 to 0.40 V | pfd_cp | met |
 | vc_high threshold (project row) | 0.807 V (slow) to 0.894 V (fast) | 0.80 to 0.90 V | pfd_cp | met |
 | Window comparators' hysteresis (project row) | 3.5 mV (fast) | at most 10 mV | pfd_cp | met |
 | Window comparators of the wrong sense (project row) | 0 cases | 0 | pfd_cp | met |
-| Lock of the whole transistor loop | locked: 32 cycles in each of the last 20 of 68, spread 1.39 ps, win_out in window, no pump pulse; started 24.1 ps and -0.14 MHz off | locked | loop, tt | met |
+| Lock of the whole transistor loop | locked: 32 cycles in each of the last 20 of 45, spread 1.35 ps, win_out in window, no pump pulse; started 25.7 ps and -0.14 MHz off | locked | loop, tt | met |
 | Supply power, locked loop | 21.5 mW (tt) | at most 36 mW | loop, tt | met |
-| Model against the whole transistor loop, phase step | 12.3 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
-| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner in 70 cycles: spread 0.71 ps (tt), 1.09 ps (slow, trim code 4) and 0.52 ps (fast) | locked | loop | met |
+| Model against the whole transistor loop, phase step | 8.3 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
+| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner: spread 0.40 ps in 49 cycles (tt), 0.87 ps in 56 (slow, trim code 4) and 0.87 ps in 40 (fast) | locked | loop | met |
 | Pump pulses while the settling run is locked | 0 at every corner | 0 | loop | met |
-| Ten transistor cycles from 3 ps beside the settled phase | fast locked by its rule (moved 3.37 ps of 3); tt moved 0.35 ps (share 0.115) and slow 0.79 ps away (share -0.26); 32 cycles in each, no pump pulse and no window drop at every corner; the best of three recorded attempts | locked by its own rule | loop | not met |
-| Model against the settling run, phase step | 27.3 % (slow; 24.6 % at tt, 19.0 % at fast) | at most 20 % | loop, model and schematic | not met |
-| Loop bandwidth after trim | 1.41 MHz (slow, vctrl 0.85 V; 3.08 MHz at tt, 2.46 MHz at fast) | 3 to 8 MHz | model | not met |
-| Phase margin after trim | 51.4° (slow, vctrl 0.85 V; 61.6° at tt, 54.2° at fast) | at least 50° | model | met |
-| Cold start | 13.47 µs (tt, 195.3 MHz) | at most 20 µs | model with the logic | met |
+| Ten-cycle pair, 3 ps either side of the held zero | fast locked (correction 3.01 to -0.13 ps, drift 1.02 ps); tt corrects 2.99 to 0.47 ps with a drift of 2.36 ps but win_out leaves the window once; slow corrects 3.00 to 1.18 ps, drift 3.58 ps and one window drop; 32 cycles in each and no pump pulse everywhere | locked by the pair's rule | loop | not met |
+| Model against the settling run, phase step | 35.5 % (slow; 26.3 % at tt, 23.3 % at fast) | at most 20 % | loop, model and schematic | not met |
+| Loop bandwidth after trim | 2.45 MHz (slow; 3.62 MHz at tt, 6.88 MHz at fast) | 3 to 8 MHz | model | not met |
+| Phase margin after trim | 61.4° (slow; 63.2° at tt and fast) | at least 50° | model | met |
+| Cold start | 14.61 µs (tt, 195.3 MHz from band 8) | at most 20 µs | model with the logic | met |
 | Codes moved by mode changes | 0 at every corner | 0 | model with the logic | met |
 | Lock drops on mode changes | 0 at every corner | 0 | model with the logic | met |
 | Failed checks of the logic bench | 0 of 20 | 0 | logic, model at tt | met |
 | Calibration that can't succeed raises cal_fail | raised | raised | logic, model at tt | met |
 | Outputs unknown after reset | 0 | 0 | reset, Icarus | met |
+| Setup slack of the routed logic, slow and fast with a 5 % derate | 4.21 ns | at least 0 | flow | met |
+| Hold slack, the same | 0.133 ns | at least 0 | flow | met |
+| Derate | 5 % | at least 5 % | flow | met |
+| Detailed-routing violations | 0 | 0 | flow | met |
 
-The reference spur, the jitter estimate and the logic's flow rows are not built yet. `signoff/pending` lists every
-row above that is not met, with its reason, and every part not built.
+The logic's flow gives 13,902 µm² of cells (901 cells, 116 flip-flops) and 1.57 mW at typical with OpenSTA's
+default switching activity, about 1.3 mA against the 1.0 mA in the power budget (`flow/README.md`). The
+reference spur and the jitter estimate are not built yet. `signoff/pending` lists every row above that is not
+met, with its reason, and every part not built. `doc/plots/lock.png` (the whole loop's phase and vctrl) and
+`doc/plots/tuning.png` (the bands' tuning) were drawn by `scripts/plot_lock.tcl` and `scripts/plot_tuning.tcl`
+from the same CI run's loop and osc folders at tt, and `doc/plots/flow_layout.png` by `scripts/plot_flow.py`
+from the flow bench's routed block.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the loop bench at typical (whole transistor loop, settling run and ten cycles), its verdicts, and `doc/plots/lock.png` |
-| `make rtl-check` | Synthesises the controller with Yosys (`read_slang`) and fails on an error |
+| `make lock` | The main job: the loop bench at typical (whole transistor loop, settling run and ten-cycle pair), every verdict, and `doc/plots/lock.png`; it fails only when the whole loop does not lock |
 | `make test` | Builds from source, runs the project's tests and the behavioural loop, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make flow` | The controller through the kit's stock OpenROAD flow, then OpenSTA at the kit's slow and fast corners (`flow/README.md`) |
+| `make rtl-check` | Synthesises the controller with Yosys (`read_slang`) and fails on an error |
+| `make setup` | Installs the Debian packages the commands need when they are missing and checks the machine's tools; `make lock` and `make test` run it first |
 
-`make test` fails when signoff says SIGNOFF FAIL. Only SIGNOFF PASS is signed off; while rows stand in
-`signoff/pending` the verdict is SIGNOFF OPEN.
+`make test` fails when signoff says SIGNOFF FAIL. signoff's last line is its verdict, and only SIGNOFF PASS is
+signed off; while rows stand in `signoff/pending` the verdict is SIGNOFF OPEN.
 
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off: it runs the benches at the corners,
 judges every row and holds the locked limits. Besides it: ngspice 45 with OSDI and its Icarus library for
 d_cosim (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, xschem, OpenVAF, Tcl 8.6 with tcltest, GNU make,
-the IHP SG13G2 kit under `$PDK_ROOT`, Magic and KLayout for the drawn blocks (`make layout`), and gnuplot for
-the plots. `.ci/run` installs the
-Debian packages and checks that the others are on the machine.
+the IHP SG13G2 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and OpenSTA,
+Magic and KLayout for the drawn blocks (`make layout`), gnuplot for the plots and GNU time for the benches'
+processor time. `make setup` (`scripts/setup.tcl`) installs gnuplot-nox, gawk and time from Debian when they
+are missing, and checks that the others are on the machine.
 
 ## How the loop bench runs
 
@@ -115,60 +130,75 @@ Every run is placed from the transistor detector's held zero: the phase, after t
 crossing, at which the held sample crosses zero rising, from the fit's detector walk at the corner (at tt the
 walk runs beside the probes).
 
-At typical the whole transistor deck is then launched as its own ngspice process, with the reference placed so
-that the sampler sees the held zero 25 ps early at the first edge after the loop closes, and the divider's edge
-nearest the PFD's reference edge. The sampler path and the pump come on together between two reference edges,
-as at handover, and the run goes on for 68 reference cycles. Lock is judged on the last 20: exactly 32
-oscillator cycles in each, a sampling-phase spread under 2 ps from interpolated crossings, win_out in window
-and no pump pulse beyond D_lock (the sticky up and down flags stay low). The bench prints the initial phase
-error folded into one oscillator period, the open-loop frequency error at the preset and the final control
-voltage.
+At typical the whole transistor deck is then launched as its own ngspice process, as soon as the probes and
+the detector walk are done, with the reference placed so that the sampler sees the held zero 25 ps early at
+the first edge after the loop closes, and the divider's edge nearest the PFD's reference edge. The sampler path
+and the pump come on together at the fifth reference edge, as at handover, and the run goes on for 45
+reference cycles. Lock is judged on the last 20: exactly 32 oscillator cycles in each, a sampling-phase spread
+under 2 ps from interpolated crossings, win_out in window and no pump pulse beyond D_lock (the sticky up and
+down flags stay low). The 25 ps step's undershoot has a flat bottom over cycles 25 to 45, so 45 cycles keep the
+rule, and a smaller step settles sooner but leaves the model's comparison dominated by the start
+(`doc/failures/loop-run-time.md`). The bench prints the initial phase error folded into one oscillator period,
+the open-loop frequency error at the preset, the final control voltage and, from the seventh cycle on, the
+held swing, the charge per radian and the divider's edge.
 
 At typical the fit (`model/fit_run.tcl`) starts as its own process beside the probes, since the whole deck
-starts before anything is fitted; at slow and fast it runs first and gives the presets.
+starts before anything is fitted; at slow and fast it runs first and gives the presets. The bench keeps at
+most four ngspice processes at once at typical and three at slow and fast, the fit counted as its two.
 
 Beside the whole deck, and at slow and fast on their own, run the two runs of the specification's two-run form.
 The settling run keeps every block as transistors except the oscillator and the dividers, which are the model's
 fitted at the corner (`netlist/azorel.spice` with those four instances swapped by the bench). It starts from the
-model's control voltage for 6.4 GHz, 15 ps from the held zero, and runs 70 reference cycles, judged as the whole
-deck is; its pump pulses over the judged cycles are `fll_pulses`. The ten reference cycles on transistors
-alone start 3 ps from the transistor detector's settled phase, where its held sample crosses zero as the fit's
-walk at the corner reads it on the isolation buffer's output (the settling run's phase does not carry over from
-the model's oscillator, `doc/failures/loop-ten-cycles-start.md`): each of the ten must hold exactly 32 oscillator
-cycles, the phase must move toward the settled phase by at least a third of the offset, win_out must stay in
-window and the pump must not fire (`crossings::correction`). The model's phase-step response from the same
-error is held against the settling run and, at typical, against the whole deck; the largest difference as a
-share of the transistor response's peak is `settle_model_error_pct` and `model_error_pct`.
+model's control voltage for 6.4 GHz, 15 ps from the held zero, and is judged as the whole deck is; its pump
+pulses over the judged cycles are `fll_pulses`. Its length comes from the model's own phase-step response at
+the corner: the first length whose last 20 cycles spread under 1 ps, and 5 cycles more, at most 70.
+
+The ten reference cycles on transistors alone are a pair of runs from the same probe state, placed 3 ps either
+side of the transistor detector's held zero (the settling run's phase does not carry over from the model's
+oscillator, `doc/failures/loop-ten-cycles-start.md`). Half their difference is the loop's correction, which must
+shrink by at least a third of the offset over the ten cycles, and half their sum is the drift that the start's
+leftover frequency error and offset charge give both runs, which must stay under the 3 ps offset. Each run must
+hold exactly 32 oscillator cycles in each of its ten reference cycles, with win_out in window and no pump pulse
+(`crossings::pair`). The bench prints `cycles_correction_start_ps`, `cycles_correction_end_ps`,
+`cycles_correction_share` and `cycles_drift_ps`, and `cycles_locked` is 1 only when all of it holds. The
+model's phase-step response from the same error is held against the settling run and, at typical, against the
+whole deck; the largest difference as a share of the transistor response's peak is `settle_model_error_pct`
+and `model_error_pct`.
+
+`make lock` runs this bench at typical, draws `doc/plots/lock.png` whatever the verdicts, prints every row
+the bench feeds with its figure and limit (`scripts/lock_report.tcl`), names the missed ones, and exits
+non-zero only when the whole loop did not lock.
 
 ## Run time
 
-The benches print ngspice's analysis time (`cpu_s`, or `cpu_minutes` for the loop bench). This ngspice counts
-it as the elapsed time of each run, not its processor time, so runs that share cores, or run at a lower
-priority, read long. The figures below add up those elapsed times, from the local CI run on commit be68332;
-the budgets are the architecture's.
+Every bench prints processor time, user and system, read from `/usr/bin/time` around each ngspice run or
+from ngspice's own clock ticks in `/proc` (the deck benches), never from ngspice's "analysis time", which is
+elapsed time here. The figures below come from the local CI run on commit 1677425, which took 69 minutes: 3
+for the build, the tests and the behavioural loop, 54 for signoff's spec group and 14 for its four faults.
+The load stood at 10 to 18 on 8 cores for most of the spec group, because the loop and model benches run
+their own ngspice processes beside signoff's eight. The budgets are the architecture's.
 
-| Bench | Runs in `make test` | Minutes a run | Minutes in all | Budget |
+| Bench | Runs in `make test` | Processor minutes a run | In all | Budget |
 |---|---|---|---|---|
-| loop | every corner: fit, probes, ten cycles beside the settling run (70 cycles); at tt also the whole deck (68 cycles), launched first, and the detector walk beside the probes | 72 (slow) to 154 (tt) | 301 | 75 a corner |
-| model | 3 corners: block fits (the detector in three steps), linear loop, phase-step check, two cold starts and the mode case, at nice 10 | 66 to 67 (fit 48 to 50); 15.4 to 16.6 (fit 10 to 11.4) in runs with two benches on the machine | 199 | 20 a corner |
-| logic | once, 18 cases on the model with the controller, 4 at once, at nice 10 | 68; 21 beside one model bench | 68 | 15 |
-| detector | 3 corners and 10 mismatch samples at tt, 16 phase steps after 5 settling cycles | 2.3 to 3.2 | 35 | 3 a run |
-| osc | 3 corners, 16 band ramps, the mode step and the supply step | 9.2 to 10.8 | 29 | 5 in all |
-| pfd_cp | 3 corners | 5.5 to 6.3 | 18 | 3.5 in all |
+| loop at tt | fit (6.3), probes and detector walk (13.8), operating-point trials (4.3), ten-cycle pair (19.7), settling run of 49 cycles (25.8), model (1.3), whole deck of 45 cycles (28.3); four processes at once | 99.5 | 99.5 | whole deck 42, the rest 25 |
+| loop at slow and fast | fit (5.5, 5.8), probes (11.3, 12.0), pair (19.4, 20.0), settling run of 56 and 40 cycles (27.5, 22.5); three at once | 65.0 (slow), 61.5 (fast) | 126.5 | 35 each |
+| model | 3 corners: fit (6.1 to 6.4), linear loop at both window edges, phase-step check, two cold starts and the mode case; two at once, at nice 10 | 12.3 to 13.0 | 37.7 | 10 each, the fit 3 |
+| detector | 3 corners and 10 mismatch samples at tt, 16 phase points after the walk's settling, then the trim and window reads | 3.2 to 4.6 | 47.3 | 3 a run |
+| osc | 3 corners, 16 band ramps, the mode step and the supply step | 7.8 to 8.3 | 24.1 | 8 each |
+| pfd_cp | 3 corners | 4.4 to 4.7 | 13.6 | 4 each |
+| logic | once, 18 cases on the model with the controller, two at once, at nice 10 | 9.2 | 9.2 | 15 |
+| flow | once, the stock OpenROAD flow on two threads and OpenSTA at slow and fast | 9.6 | 9.6 | |
 | reset | once, Icarus | below 0.1 | below 0.1 | |
-| behavioural loop (`make model-lock`) | tt, 1.5 µs | 1.5 | 1.5 | |
+| faults | lpf C2 and g_m degeneration rerun the model bench at three corners each, the vc_low swap pfd_cp at three, the band search the logic bench | | about 100 | 60 |
+| total | | | about 470 | 330 |
 
-Every model case runs at a 50 ps step limit, with the divider read from the oscillator's phase and a sampler that
-conducts only near its edge (`model/README.md`), and stays under 3 minutes (139 to 150 s for a cold start beside
-another bench). The model and logic benches, and the fit that the loop bench runs beside its probes at tt, start
-their ngspice runs at nice 10, so that the loop bench's own runs, above all the whole transistor deck, keep their
-cores. In the local CI run on commit be68332 the spec checks ended 74 minutes after the run started (71 minutes
-of signoff's spec group, against 87 in the run on commit f491a93), and its three faults were caught in the 27
-minutes after them (the vc_low latch's inputs swapped, the band search on the pump flags, and the g_m stage's
-degeneration resistor at twice its length, which drops the model's phase margin to 43.5° at slow and 48.0° at
-fast): 100.5 minutes in all, inside CI's 120 but over the 90 that the architecture allows. The g_m fault reruns
-the model bench at three corners, two at a time, so the fit's length sets that stage. The fit, and the loop,
-logic, osc and pfd_cp benches are over their budgets.
+The whole deck was launched 17.4 minutes into the loop bench, behind the first probe (60 ns of the whole
+transistor deck at a load of 13), and ended 52.9 minutes in. It is the critical path of the spec group. The
+loop, model, detector and pfd_cp benches are over their budgets. The two-run form alone costs about 0.5
+processor minutes a reference cycle on the schematic, so the pair and the settling run need 40 to 50 minutes a
+corner whatever their lengths (`doc/failures/loop-run-time.md`), and the fit still takes twice its 3 minutes
+(`doc/failures/model-fit-cost.md`). `make lock` runs the loop bench at tt alone, about 100 processor minutes
+as in the CI run.
 
 ## Repository
 
@@ -177,10 +207,11 @@ logic, osc and pfd_cp benches are over their budgets.
 | `cells/` | xschem leaf cells, one block each, with the reason for each size beside the device |
 | `netlist/` | `azorel.spice`, the hand-written top level with the estimated wire loads, and `coil.spice`, the tank coil's pi model |
 | `rtl/` | the controller, `azorel_ctrl.sv` (see `doc/logic.md`) |
+| `flow/` | the controller's OpenROAD flow settings, constraints and the script that runs it and OpenSTA (`flow/README.md`) |
 | `benches/` | ngspice benches `osc`, `detector` and `pfd_cp`, the loop bench, and the controller's logic and reset benches |
 | `model/` | the behavioural loop (Verilog-A oscillator, XSPICE dividers, behavioural blocks in the cells' port order), the block fits at a corner (`fit.tcl`), the linear loop (`linear.tcl`), the model bench (`azorel.tcl`), parameters at typical and the controller's d_cosim harness; `model/README.md` gives the equations |
-| `scripts/` | measurements (crossings, lock and ten-cycle verdicts, band overlap and pushing, static error) and plot generators |
-| `tests/` | tcltest tests of the measurements, the fits and the logic checks, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `scripts/` | measurements (crossings, lock and ten-cycle pair verdicts, band overlap and pushing, static error and the comparators' thresholds), the loop report for `make lock`, the set-up check and plot generators |
+| `tests/` | tcltest tests of the measurements, the fits, the logic checks and the flow's readers, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the controller, the design review table, design failure notes and plots |
 

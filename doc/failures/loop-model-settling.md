@@ -64,3 +64,8 @@ before this change, leaves about 2.7 ps of the receiver's movement instead of 4 
 |---|---|---|
 | 1 | settling run of 70 cycles from 15 ps, closing at the fifth edge | 24.6 % at tt, 27.3 % at slow, 19.0 % at fast (local CI run on commit be68332) |
 | 2 | 51 cycles at tt and 70 at slow from the model's length rule, closing at the third edge | 49.2 % at tt (run above), 45.7 % at slow (loop bench at slow, the bench of commit 49513b4 with the fit of commit b829609's parent); fast not run |
+
+The comparison was taken further, read at the sampling edge rather than the pad's, in
+`model-settling-agreement.md`: the gain agrees within 6 %, the receiver's start is the cause, and a
+reference train that runs from before time zero gave 10.15 % at tt. That change is not in the bench yet,
+because it has run at tt only.
