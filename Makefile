@@ -101,10 +101,13 @@ lock: setup cells model
 flow:
 	tclsh flow/run.tcl
 
-# `make flow-plots` renews doc/plots/flow_layout.png from the last flow run
+# `make flow-plots` renews doc/plots/flow_layout.png from the last flow run. It shows the routing and
+# the power grid only (the GDS layers of Metal1 to Metal5, TopMetal1 and TopMetal2), since the cells' own layers
+# would cover the wires.
+FLOW_PLOT_LAYERS := 8,10,30,50,67,126,134
 flow-plots:
-	klayout -zz -r scripts/plot_flow.py -rd gds=$(BUILD)/flow/results/ihp-sg13g2/azorel_ctrl/base/6_final.gds \
-	  -rd png=doc/plots/flow_layout.png
+	klayout -zz -r scripts/plot_layout.py -rd gds=$(BUILD)/flow/results/ihp-sg13g2/azorel_ctrl/base/6_final.gds \
+	  -rd layers=$(FLOW_PLOT_LAYERS) -rd size=700x700 -rd png=doc/plots/flow_layout.png
 
 clean:
 	rm -rf $(BUILD)

@@ -82,7 +82,7 @@ default switching activity, about 1.3 mA against the 1.0 mA in the power budget 
 reference spur and the jitter estimate are not built yet. `signoff/pending` lists every row above that is not
 met, with its reason, and every part not built. `doc/plots/lock.png` (the whole loop's phase and vctrl) and
 `doc/plots/tuning.png` (the bands' tuning) were drawn by `scripts/plot_lock.tcl` and `scripts/plot_tuning.tcl`
-from the same CI run's loop and osc folders at tt, and `doc/plots/flow_layout.png` by `scripts/plot_flow.py`
+from the same CI run's loop and osc folders at tt, and `doc/plots/flow_layout.png` by `scripts/plot_layout.py`
 from the flow bench's routed block.
 
 ## Commands
