@@ -773,17 +773,13 @@ proc detector_figures {label file enable phases final held_column} {
         * ([dict get $parameters width0_s] + [dict get $parameters trim_code] * [dict get $parameters width_step_s])}]
     puts [format "%s: held swing %.3f V (fit %.3f V), charge %.1f fC/rad (fit %.1f fC/rad), divider %.1f ps after the\
 tank's crossing (fit %.1f ps), %.1f ps from ref_cmos" $label [expr {abs($swing)}] [dict get $parameters a_v] \
-        [expr {abs($per_radian) * 1e15}] [expr {$charge_model * 1e15}] [expr {[mean $after_tank] * 1e12}] \
-        [expr {$divider_model * 1e12}] [expr {[mean $after_ref] * 1e12}]]
-}
-
-proc mean {values} {
-    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+        [expr {abs($per_radian) * 1e15}] [expr {$charge_model * 1e15}] [expr {[fit::mean $after_tank] * 1e12}] \
+        [expr {$divider_model * 1e12}] [expr {[fit::mean $after_ref] * 1e12}]]
 }
 
 proc slope {xs ys} {
-    set mean_x [mean $xs]
-    set mean_y [mean $ys]
+    set mean_x [fit::mean $xs]
+    set mean_y [fit::mean $ys]
     set covariance 0.0
     set variance 0.0
     foreach x $xs y $ys {
