@@ -76,7 +76,7 @@ PLOTS ?= $(BUILD)/plots
 RUN := $(BUILD)/signoff/azorel/spec
 plots:
 	@mkdir -p $(PLOTS)
-	tclsh scripts/plot_lock.tcl $(RUN)/loop/tt $(PLOTS)/lock.png
+	tclsh scripts/plot_lock.tcl $(RUN)/loop/tt $(PLOTS)/settling.png settling
 	tclsh scripts/plot_tuning.tcl $(RUN)/osc/tt $(PLOTS)/tuning.png
 
 test: setup
@@ -85,14 +85,14 @@ test: setup
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The main job: the whole transistor loop at typical with the two-run form beside it, every verdict and
-# a plot of the lock transient. signoff sim exits non-zero on any missed row, so the plot is drawn and
-# every figure the bench printed is reported whatever it says, and the exit status follows the whole
-# loop's lock.
+# The main job: the whole transistor loop at typical (LOOP_WHOLE_DECK=1; CI takes the two-run form at
+# typical instead) with the two-run form beside it, every verdict and a plot of the lock transient.
+# signoff sim exits non-zero on any missed row, so the plot is drawn and every figure the bench printed
+# is reported whatever it says, and the exit status follows the whole loop's lock.
 LOCK_RUN := $(BUILD)/signoff/azorel.sim.loop
 lock: setup cells model
-	@signoff sim signoff/azorel.toml loop --corner tt; \
-	tclsh scripts/plot_lock.tcl $(LOCK_RUN) doc/plots/lock.png; plot=$$?; \
+	@LOOP_WHOLE_DECK=1 signoff sim signoff/azorel.toml loop --corner tt; \
+	tclsh scripts/plot_lock.tcl $(LOCK_RUN) doc/plots/lock.png loop; plot=$$?; \
 	tclsh scripts/lock_report.tcl $(LOCK_RUN)/spec/loop/tt/command.log signoff/azorel.limits.toml tt || exit 1; \
 	exit $$plot
 

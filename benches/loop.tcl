@@ -32,7 +32,13 @@ foreach file [list $header $netlist] {
     }
 }
 
-# Presets standing in for the sequencer. At typical they are fixed, because the whole deck starts before
+# The whole transistor deck at typical is `make lock`'s run (LOOP_WHOLE_DECK=1). In CI the two-run form
+# serves at typical as at slow and fast (architecture, Run time): locked needs the settling run and the
+# ten-cycle pair both to hold, power_mw is the supply power of the pair's transistor runs, and
+# model_error_pct holds the model against the pair's correction.
+set whole_run [expr {$corner eq "tt" && [info exists ::env(LOOP_WHOLE_DECK)] && $::env(LOOP_WHOLE_DECK) eq "1"}]
+
+# Presets standing in for the sequencer. At typical they are fixed, because the probes start before
 # anything is fitted; elsewhere the band, trim code and control voltage come from the corner's fit.
 set ref_period 5e-9
 set target 6.4e9
@@ -76,8 +82,8 @@ proc minutes_since_start {} {
     expr {([clock milliseconds] - $::bench_start) / 60000.0}
 }
 
-# ngspice processes of this bench at once, the fit's two included: four at typical, where the whole deck
-# holds one for most of the bench, and three elsewhere. Every run waits for a free one.
+# ngspice processes of this bench at once, the fit's two included: four at typical, where the fit and
+# the detector walk run beside the first probe, and three elsewhere. Every run waits for a free one.
 set slots [expr {$corner eq "tt" ? 4 : 3}]
 set running [dict create]
 proc alive {pid} {
@@ -139,7 +145,7 @@ set settle_margin 5
 set settle_spread 1e-12
 set held_delay 1.5e-9
 set flags {up_seen dn_seen slow_seen fast_seen vc_low vc_high win_out trim_cmp}
-# The whole deck is the critical path, so it runs 45 cycles. Its 25 ps step over 68 cycles (CI run on
+# The whole deck (make lock) runs 45 cycles. Its 25 ps step over 68 cycles (CI run on
 # commit 6eedcac) undershot to -3.3 ps by cycle 35 and crept back 0.08 ps a cycle, a 1.4 ps spread over
 # cycles 48 to 68; cycles 25 to 45 hold the undershoot's flat bottom. A smaller step does not serve the
 # model's row: placed at 10 ps (loop bench at tt, 2026-12-21) the run started 6.0 ps off, moved
@@ -218,6 +224,9 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     foreach file $includes {
         lappend lines ".include \"$file\""
     }
+    # The reference is low until its first edge, and once the first probe has given the receiver's
+    # settled cycle, the receiver's input starts where that edge finds it settled (receiver_start)
+    set rx_start [receiver_start $ref_delay]
     lappend lines "" \
         "vsup vdd 0 {vdd}" \
         "vref ref_source 0 pulse(0 1.6 $ref_delay 100p 100p [expr {$ref_period / 2 - 100e-12}] $ref_period)" \
@@ -258,11 +267,8 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     # the bank, varactor and buffer bias nodes through their coupling capacitors, and their slow
     # recovery moves the frequency by 2 to 4 MHz over the next 60 ns. The first run takes 0.6 V and
     # gives the settled common mode to the later ones. The model's oscillator starts 0.6 of a cycle into its sine, and its dividers start at zero.
-    # The receiver's coupling capacitor starts with the mean voltage it settles to in the first run, so
-    # the sampling edge does not drift behind its 15 ns time constant (doc/failures/loop-receiver-drift.md).
-    # The reference is low until its first edge, so the receiver's input starts that voltage below 0 V.
-    if {[dict exists $warm rx_cap]} {
-        lappend lines [format ".ic v(xtop.xpulser.rx_in)=%.4f" [expr {-[dict get $warm rx_cap]}]]
+    if {$rx_start ne ""} {
+        lappend lines [format ".ic v(xtop.xpulser.rx_in)=%.4f" $rx_start]
     }
     if {$top eq "azorel"} {
         set cm [expr {[dict exists $warm tank_cm] ? [dict get $warm tank_cm] : 0.6}]
@@ -281,14 +287,55 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     if {$top ne "azorel"} {
         lappend lines "pre_osdi [file join $root build model vco.osdi]"
     }
+    # The transistor tank needs a 3 ps step limit. The settling run's oscillator is the model's, whose
+    # phase the step does not warp: at 6 ps the slow corner's settling run of 57 cycles followed the 3 ps
+    # run within 0.09 ps at every edge (spread 0.44 against 0.45 ps) on two thirds of the processor time.
+    set limit [expr {$top eq "azorel" ? "3p" : "6p"}]
     lappend lines "set num_threads=1" "save [join $saves]" \
-        "tran 1p $stop 0 3p" "wrdata [file join $dir $name.data] [join $columns]" "rusage all" ".endc" ".end"
+        "tran 1p $stop 0 $limit" "wrdata [file join $dir $name.data] [join $columns]" "rusage all" ".endc" ".end"
 
     set path [file join $dir $name.sp]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
     return $path
+}
+
+# The receiver's input at time zero, with the reference low until its first edge at ref_delay. A start
+# at the first probe's mean coupling voltage leaves the receiver a state that depends on the delay, and
+# the sampling edge then drifts by up to 20 ps over the first closed cycles behind the 15 ns coupling
+# (doc/failures/model-settling-agreement.md). So the input starts where the settled cycle has it
+# ref_delay before a rising edge: on the cycle itself for up to 2.3 ns of its 2.4 ns low phase, and
+# beyond that on the low phase's mean slope back from there. rx_offset moves it where the operating
+# point needs it (converges). A reference train from before time zero gives the same start, but with the
+# reference high at time zero the operating point of the whole deck at tt found no solution in 20
+# trials.
+set rx_offset 0
+set rx_reach 2.3e-9
+proc receiver_start {ref_delay} {
+    global warm ref_period rx_offset rx_reach
+    if {![dict exists $warm rx_cycle]} {
+        return ""
+    }
+    set cycle [dict get $warm rx_cycle]
+    set reach [expr {min($ref_delay, $rx_reach)}]
+    set rx [cycle_value $cycle [expr {1.0 - $reach / $ref_period}]]
+    if {$ref_delay > $rx_reach} {
+        set low_start [expr {1.0 - $rx_reach / $ref_period}]
+        set slope [expr {([cycle_value $cycle 0.998] - [cycle_value $cycle $low_start]) / ((0.998 - $low_start) * $ref_period)}]
+        set rx [expr {$rx - $slope * ($ref_delay - $rx_reach)}]
+    }
+    return [format %.4f [expr {$rx + $rx_offset}]]
+}
+
+# A cycle's value at a fraction of the reference period from the start of its rising edge
+proc cycle_value {cycle fraction} {
+    set count [llength $cycle]
+    set position [expr {$fraction * $count}]
+    set index [expr {int(floor($position))}]
+    set part [expr {$position - $index}]
+    return [expr {(1 - $part) * [lindex $cycle [expr {$index % $count}]]
+        + $part * [lindex $cycle [expr {($index + 1) % $count}]]}]
 }
 
 # Hints for the operating point. The trim comparator's latch is active while the reference is low, so
@@ -305,38 +352,55 @@ set op_hints {
 }
 set op_hint 0
 
-# A deck's operating point depends on its top level, control voltage and settled start alone (the
-# reference and the enables are low at time zero), so a start that has converged once needs no trial.
+# The receiver's start moves the operating point too: at tt a probe's converged with the receiver's
+# input at 0.22, 0.24 and 0.30 V and failed at 0.18 V and from 0.256 to 0.28 V with the same hint. Where
+# no hint converges, the start moves by 10 and then 20 mV either way; 20 mV moves the sampling edge by
+# about 7 ps at time zero, and the receiver's 15 ns coupling takes that down by e every three periods.
+set rx_offsets {0 -0.01 0.01 -0.02 0.02}
+
+# A deck's operating point depends on its top level, control voltage, settled start and the reference's
+# level and receiver at time zero (the enables are low then), so a start that has converged once needs
+# no trial.
 set converged [dict create]
 proc converges {name args} {
-    global dir op_hints op_hint converged
-    set key [list $::top [lindex $args 0] $::warm]
+    global dir op_hints op_hint converged rx_offsets rx_offset warm ref_period
+    set ref_delay [lindex $args 1]
+    set key [list $::top [lindex $args 0] $warm $ref_delay]
     if {[dict exists $converged $key]} {
-        set op_hint [dict get $converged $key]
+        lassign [dict get $converged $key] op_hint rx_offset
         return
     }
     set trial ${name}_op
     set first $op_hint
-    for {set k 0} {$k < [llength $op_hints]} {incr k} {
-        set op_hint [expr {($first + $k) % [llength $op_hints]}]
-        set arguments [lreplace $args 3 3 10e-12]
-        set deck [write_deck $trial {*}$arguments]
-        catch {exec /usr/bin/time -f "%U %S" -o [file join $dir $trial.time] ngspice -b $deck \
-            > [file join $dir $trial.log] 2>@1}
-        add_cpu trials [time_file_cpu [file join $dir $trial.time]]
-        set handle [open [file join $dir $trial.log]]
-        set log [read $handle]
-        close $handle
-        if {[regexp {Total analysis time} $log] && ![regexp {op failed|Timestep too small|simulation\(s\) aborted} $log]} {
-            dict set converged $key $op_hint
-            return
+    foreach rx_offset $rx_offsets {
+        for {set k 0} {$k < [llength $op_hints]} {incr k} {
+            set op_hint [expr {($first + $k) % [llength $op_hints]}]
+            set arguments [lreplace $args 3 3 10e-12]
+            set deck [write_deck $trial {*}$arguments]
+            catch {exec /usr/bin/time -f "%U %S" -o [file join $dir $trial.time] ngspice -b $deck \
+                > [file join $dir $trial.log] 2>@1}
+            add_cpu trials [time_file_cpu [file join $dir $trial.time]]
+            set handle [open [file join $dir $trial.log]]
+            set log [read $handle]
+            close $handle
+            if {[regexp {Total analysis time} $log] && ![regexp {op failed|Timestep too small|simulation\(s\) aborted} $log]} {
+                if {$rx_offset != 0} {
+                    puts [format "%s: the receiver's input starts %+.0f mV from its settled cycle" $name \
+                        [expr {$rx_offset * 1e3}]]
+                }
+                dict set converged $key [list $op_hint $rx_offset]
+                return
+            }
+        }
+        if {![dict exists $warm rx_cycle]} {
+            break
         }
     }
     fail "$name: no operating point with any of the [llength $op_hints] hints (see $dir/$trial.log)"
 }
 
-# A run goes on as its own ngspice process, once a slot is free, so the whole deck can start first and
-# the rest run beside it. part names the run's share of the processor time.
+# A run goes on as its own ngspice process, once a slot is free, so the runs go on side by side. part
+# names the run's share of the processor time.
 proc launch {part name args} {
     global dir
     wait_slot
@@ -425,32 +489,30 @@ set probe_columns {
     div v(xtop.div_out)
 }
 
-# Settled values that later runs start from: the tank's common mode and the voltage across the reference
-# receiver's coupling capacitor
+# Settled values that later runs start from: the tank's common mode, and the reference receiver's input
+# over one reference period (from the voltage across its coupling capacitor)
 set warm_nodes [dict create tank_cm {(v(xtop.tankp)+v(xtop.tankn))/2} rx_cap {v(ref_in)-v(xtop.xpulser.rx_in)}]
 set warm [dict create]
 
-# Mean of a column over the last part of a run
-proc tail_mean {times values from} {
-    set sum 0.0
-    set span 0.0
-    set last_time {}
-    foreach time $times value $values {
-        if {$time > $from && $last_time ne ""} {
-            set sum [expr {$sum + 0.5 * ($value + $last_value) * ($time - $last_time)}]
-            set span [expr {$span + $time - $last_time}]
-        }
-        set last_time $time
-        set last_value $value
+# The receiver's coupling capacitor: what its mean over a reference period has still to move at the end
+# of a run
+proc receiver_settling {times values stop} {
+    global probe_delay ref_period
+    set means {}
+    for {set k 0} {$probe_delay + ($k + 1) * $ref_period <= $stop + 1e-15} {incr k} {
+        set from [expr {$probe_delay + $k * $ref_period}]
+        lappend means [crossings::mean_between $times $values $from [expr {$from + $ref_period}]]
     }
-    if {$span <= 0} {
-        fail "no samples after [format %.3g $from] s"
+    if {[catch {crossings::series_rest $means} remaining]} {
+        fail "the receiver's coupling capacitor over the first probe: $remaining"
     }
-    return [expr {$sum / $span}]
+    puts [format "the receiver's coupling capacitor moves %.2f mV a period at the first probe's end, %.1f mV still to go" \
+        [expr {([lindex $means end] - [lindex $means end-1]) * 1e3}] [expr {$remaining * 1e3}]]
+    return $remaining
 }
 
 proc probe {name vctrl stop from {part probes}} {
-    global probe_saves probe_columns edge_level probe_delay enable_edge warm_nodes warm_window top
+    global probe_saves probe_columns edge_level probe_delay enable_edge warm_nodes warm_window top ref_period
     set vdd $::env(SIGNOFF_VDD)
     set saves $probe_saves
     set columns [dict values $probe_columns]
@@ -511,8 +573,29 @@ proc probe {name vctrl stop from {part probes}} {
     set settled [dict create]
     set column 14
     foreach node [dict keys $nodes] {
-        dict set settled $node [tail_mean $times [dict get $data $column] [expr {$stop - $warm_window}]]
+        dict set settled $node [crossings::mean_between $times [dict get $data $column] [expr {$stop - $warm_window}]]
+        if {$node eq "rx_cap"} {
+            set capacitor [dict get $data $column]
+        }
         incr column 2
+    }
+
+    # The receiver's input (ref_in less the coupling capacitor's voltage) at 500 points of the reference
+    # period from the start of its rising edge, each at its last time in the run. The capacitor's mean
+    # over a period still moves by 0.7 to 0.75 of its last step each period at the run's end (8 mV at tt
+    # and 17 mV at slow from where it settles, 3 to 6 ps of the sampling edge), so the cycle is moved to
+    # the mean that the last three periods extrapolate to.
+    if {[info exists capacitor] && ![dict exists $::warm rx_cycle]} {
+        set count 500
+        set shift [receiver_settling $times $capacitor $stop]
+        set cycle {}
+        for {set k 0} {$k < $count} {incr k} {
+            set phase [expr {$k * $ref_period / $count}]
+            set time [expr {$probe_delay + $phase + floor(($stop - $probe_delay - $phase) / $ref_period) * $ref_period}]
+            lappend cycle [format %.5f [expr {[crossings::value_at $times [dict get $data 6] $time]
+                - [crossings::value_at $times $capacitor $time] - $shift}]]
+        }
+        dict set settled rx_cycle $cycle
     }
     dict set result settled $settled
     return $result
@@ -530,7 +613,7 @@ if {$corner eq "tt"} {
 
 # The loop settles where the transistor detector's held sample crosses zero; the fit's detector walk
 # reads that phase on the isolation buffer's output (fit::detector, held_zero_s), and every run is placed
-# from it. At typical the walk runs now, beside the probes, because the whole deck starts before the fit.
+# from it. At typical the walk runs now, beside the probes, because the fit ends after them.
 if {$corner eq "tt"} {
     set zero_dir [file join $dir zero]
     file mkdir $zero_dir
@@ -641,14 +724,14 @@ if {$corner eq "tt"} {
 puts [format "held zero: %.2f ps after the isolation buffer's crossing (detector walk at %s)" \
     [expr {$held_zero * 1e12}] $corner]
 
-# At typical the whole deck starts first, and the fit, the settling run and the ten cycles run beside it.
+# At typical in make lock the whole deck starts first, and the settling run and the pair run beside it.
 # The held sample, the filter's inner node, the divider and ref_cmos are kept for the comparison with
 # the model.
 set main_saves {v(xtop.tankp) v(xtop.tankn) v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) vsup#branch}
 set main_columns {{v(xtop.tankp)-v(xtop.tankn)} v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) i(vsup)}
 set extra_saves {v(xtop.vsp) v(xtop.vsn) v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
 set extra_columns {{v(xtop.vsp)-v(xtop.vsn)} v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
-if {$corner eq "tt"} {
+if {$whole_run} {
     lassign [place $result [expr {$held_zero + $phase_error}]] ref_delay enable
     set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
     set whole_deck [launch whole loop $vctrl $ref_delay $enable $stop [concat $main_columns $extra_columns] \
@@ -800,7 +883,7 @@ proc report_cpu {} {
         lappend parts [format "%s %.2f" $part [expr {$seconds / 60}]]
     }
     puts "processor minutes by part: [join $parts {, }]"
-    if {$corner eq "tt"} {
+    if {[dict exists $cpu_parts whole]} {
         puts [format "whole_cpu_minutes = %.2f" [expr {[dict get $cpu_parts whole] / 60}]]
     }
     puts [format "cpu_minutes = %.2f" [expr {[children_cpu] / 60}]]
@@ -827,6 +910,44 @@ proc pair_starts {pair_files pair pair_enables} {
     }
 }
 
+# Mean supply power of a run between two times, from its supply current's column
+proc supply_power {file column from to} {
+    set data [crossings::read_wrdata $file [list $column]]
+    return [crossings::supply_power [dict get $data time] [dict get $data $column] $from $to $::env(SIGNOFF_VDD)]
+}
+
+# The model against the ten-cycle pair: the model's phase-step responses from the pair's first
+# correction either side of its settled phase, and the largest difference between half their difference
+# and the pair's correction at each edge, as a share of the pair's largest correction
+proc compare_pair {pair} {
+    global dir parameters
+    set corrections {}
+    foreach value [dict get $pair corrections_ps] {
+        lappend corrections [expr {$value * 1e-12}]
+    }
+    set offset [lindex $corrections 0]
+    set responses {}
+    foreach sign {1 -1} side {plus minus} {
+        set start [dict create vctrl [dict get $parameters vctrl_lock_v] vfilter [dict get $parameters vctrl_lock_v] \
+            phase_error [expr {$model::settled_phase + $sign * $offset}]]
+        lappend responses [dict get [model_step [file join $dir model_pair_$side] $parameters $start \
+            [llength $corrections]] phases]
+    }
+    set model {}
+    foreach plus [lindex $responses 0] minus [lindex $responses 1] {
+        if {$plus eq "" || $minus eq ""} {
+            break
+        }
+        lappend model [expr {($plus - $minus) / 2}]
+    }
+    set values {}
+    foreach value $model {
+        lappend values [format %.2f [expr {$value * 1e12}]]
+    }
+    puts "the model's correction by reference edge (ps): $values"
+    return [model::difference_pct $model $corrections 0.0 0.0]
+}
+
 # Phases at the reference edges after enable, each folded into one oscillator period about final
 proc edge_phases {file enable final} {
     global target
@@ -847,7 +968,7 @@ proc edge_phases {file enable final} {
 }
 
 # At typical the fit has run beside the probes; elsewhere it gave the presets. The ten transistor cycles
-# and the settling run both start from it, and a failure leaves the whole deck to be judged, the bench
+# and the settling run both start from it, and a failure leaves the rest to be judged, the bench
 # failing at its end.
 # The ten-cycle pair: two runs on transistors alone from the probe's start, 3 ps either side of the held
 # sample's zero on transistors (doc/failures/loop-ten-cycles-start.md), judged on half their difference
@@ -859,8 +980,8 @@ if {[catch {
         lassign [place $result [expr {$held_zero + $sign * $cycles_error}]] delay enable
         set pair_stop [expr {$enable + ($cycles_run + 0.5) * $ref_period + $held_delay + 0.1e-9}]
         lappend pair_runs [launch pair cycles_$side $vctrl $delay $enable $pair_stop \
-            [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}} v(xtop.vctrl) v(xtop.clk_s)] \
-            [concat [lrange $main_saves 0 6] v(xtop.vsp) v(xtop.vsn) v(xtop.clk_s)]]
+            [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}} v(xtop.vctrl) v(xtop.clk_s) i(vsup)] \
+            [concat [lrange $main_saves 0 6] v(xtop.vsp) v(xtop.vsn) v(xtop.clk_s) vsup#branch]]
         lappend pair_enables $enable
     }
 } message]} {
@@ -887,7 +1008,7 @@ if {$corner eq "tt"} {
 }
 
 # Model and settling run: the model's oscillator and dividers, every other block as transistors, from
-# the model's control voltage for 6.4 GHz and a phase error. A failure here leaves the whole deck to be
+# the model's control voltage for 6.4 GHz and a phase error. A failure here leaves the rest to be
 # judged, and the bench still fails at its end.
 if {[llength $parameters] && [catch {
     if {[dict exists $parameters trim_error]} {
@@ -955,6 +1076,9 @@ if {[llength $parameters] && [catch {
     set settled_error [expr {$held_zero + $settle_error + $final - [lindex [edge_phases $settle_file $settle_enable $final] 0]}]
     puts [format "settled phase: %.2f ps after the crossing in the placement's terms" [expr {$settled_error * 1e12}]]
     set settle_phases [edge_phases $settle_file $settle_enable $final]
+    set handle [open [file join $dir settling.start] w]
+    puts $handle [format "%.4f %.3f" [expr {$settle_enable * 1e9}] [expr {([lindex $settle_phases 0] - $final) * 1e12}]]
+    close $handle
     puts [format "settle_model_error_pct = %.2f" [compare settling $settle_file $settle_enable $settle_verdict]]
     if {[catch {detector_figures settling $settle_file $settle_enable $settle_phases $final 14} message]} {
         puts stderr "loop: settling run's detector figures: $message"
@@ -997,13 +1121,35 @@ if {[llength $pair_runs] == 2 && [catch {
     if {[catch {pair_starts $pair_files $pair $pair_enables} message]} {
         puts stderr "loop: the pair's start figures: $message"
     }
+
+    # Supply power of the pair's runs over their ten closed cycles, the mean of the two
+    set pair_power 0.0
+    foreach run $pair_files enable $pair_enables {
+        set pair_power [expr {$pair_power + [supply_power $run 18 [expr {$enable + $ref_period / 2}] \
+            [expr {$enable + ($cycles_run + 0.5) * $ref_period}]] / 2}]
+    }
+    puts [format "cycles_power_mw = %.3f" [expr {$pair_power * 1e3}]]
 } message]} {
     broken "ten cycles" $message
 } elseif {[llength $pair_runs] != 2} {
     broken "ten cycles" "the pair did not start"
 }
 
-if {$corner ne "tt"} {
+# At typical in CI the two-run form gives the rows of the whole loop
+if {$corner eq "tt" && !$whole_run} {
+    if {[info exists settle_verdict] && [info exists pair]} {
+        puts "locked = [expr {[dict get $settle_verdict locked] == 1 && [dict get $pair locked] == 1}]"
+        puts [format "power_mw = %.3f" [expr {$pair_power * 1e3}]]
+    }
+    if {[info exists pair] && [llength $parameters]} {
+        if {[catch {compare_pair $pair} error]} {
+            broken "model agreement" $error
+        } else {
+            puts [format "model_error_pct = %.2f" $error]
+        }
+    }
+}
+if {!$whole_run} {
     report_cpu
     exit [expr {[llength $broken] > 0}]
 }
@@ -1018,19 +1164,8 @@ if {[catch {crossings::verdict $file -cycles $judged_cycles -expect 32 -spread_p
 }
 
 # Supply power over the judged cycles
-set data [crossings::read_wrdata $file {14}]
-set times [dict get $data time]
 set start [expr {$stop - $judged_cycles * $ref_period}]
-set charge 0.0
-set last_time {}
-foreach time $times current [dict get $data 14] {
-    if {$time >= $start && $last_time ne ""} {
-        set charge [expr {$charge - 0.5 * ($current + $last_current) * ($time - $last_time)}]
-    }
-    set last_time $time
-    set last_current $current
-}
-set power [expr {$::env(SIGNOFF_VDD) * $charge / ($stop - $start)}]
+set power [supply_power $file 14 $start $stop]
 
 foreach name {locked cycles_min cycles_max pump_pulses window_drops} {
     puts "$name = [dict get $verdict $name]"

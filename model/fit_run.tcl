@@ -1,6 +1,6 @@
 # The fit at a corner as its own process: tclsh model/fit_run.tcl DIR RESULT
 # writes fit::characterise's dict to RESULT, or "error" and the message; exits 1 on an error.
-# The loop bench runs it beside its probes at typical, where the whole deck starts before any fit.
+# The loop bench runs it beside its probes at typical, before the settling run that needs it.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh model/fit_run.tcl DIR RESULT"
@@ -8,8 +8,6 @@ if {[llength $argv] != 2} {
 }
 lassign $argv dir result
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
-# beside the whole deck, whose core it must not take
-set fit::niceness 10
 set status [catch {fit::characterise $dir} value]
 set handle [open $result w]
 if {$status} {

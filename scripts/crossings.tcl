@@ -158,6 +158,63 @@ proc crossings::value_at {times values start} {
     return [lindex $values $index]
 }
 
+# A finite number (Tcl also reads NaN and Inf as doubles)
+proc crossings::number {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+}
+
+# Mean of a sampled signal between two times (trapezoids)
+proc crossings::mean_between {times values from {to Inf}} {
+    set sum 0.0
+    set span 0.0
+    set last_time {}
+    foreach time $times value $values {
+        if {![number $time] || ![number $value]} {
+            fail GARBLED "not a number: $time $value"
+        }
+        if {$time > $from && $time <= $to && $last_time ne ""} {
+            set sum [expr {$sum + 0.5 * ($value + $last_value) * ($time - $last_time)}]
+            set span [expr {$span + $time - $last_time}]
+        }
+        set last_time $time
+        set last_value $value
+    }
+    if {$span <= 0} {
+        fail EMPTY "no samples between $from and $to s"
+    }
+    return [expr {$sum / $span}]
+}
+
+# Mean power drawn from a supply between two times, from its source's current (ngspice's sign: negative
+# while the source delivers)
+proc crossings::supply_power {times currents from to vdd} {
+    return [expr {-$vdd * [mean_between $times $currents $from $to]}]
+}
+
+# What a settling quantity still has to move after the last of its means over equal periods, from the
+# last three as a geometric series (Aitken's extrapolation). A series that does not shrink steadily fails.
+proc crossings::series_rest {means} {
+    if {[llength $means] < 3} {
+        fail SHORT "a series needs three means, not [llength $means]"
+    }
+    foreach mean $means {
+        if {![number $mean]} {
+            fail GARBLED "not a number: $mean"
+        }
+    }
+    lassign [lrange $means end-2 end] first second third
+    set previous [expr {$second - $first}]
+    set step [expr {$third - $second}]
+    if {$previous == 0} {
+        fail SERIES "the series does not move"
+    }
+    set ratio [expr {$step / $previous}]
+    if {$ratio <= 0 || $ratio >= 0.95} {
+        fail SERIES [format "steps %.4g and %.4g do not shrink as a series" $previous $step]
+    }
+    return [expr {$step * $ratio / (1 - $ratio)}]
+}
+
 # Events from start on: rises of a flag, plus one if it is already high at start.
 # With direction fall it counts the drops of a signal that must stay high.
 proc crossings::events {times values threshold start {direction rise}} {

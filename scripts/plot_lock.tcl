@@ -1,19 +1,31 @@
-# Lock transient plot (doc/plots/lock.png) from the loop bench's closed-loop run
-#   tclsh scripts/plot_lock.tcl RUN_FOLDER OUTPUT.png
+# Lock transient plot from the loop bench at tt: the whole transistor deck (loop.data, `make lock`, which
+# draws doc/plots/lock.png) or the settling run (settling.data, CI)
+#   tclsh scripts/plot_lock.tcl RUN_FOLDER OUTPUT.png ?loop|settling?
 
 source [file join [file dirname [file normalize [info script]]] crossings.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: plot_lock.tcl RUN_FOLDER OUTPUT.png"
+if {[llength $argv] < 2 || [llength $argv] > 3} {
+    puts stderr "usage: plot_lock.tcl RUN_FOLDER OUTPUT.png ?loop|settling?"
     exit 2
 }
-lassign $argv folder output
+lassign $argv folder output name
+if {$name eq ""} {
+    set name loop
+}
+set titles {
+    loop "Whole transistor loop at tt, schematic"
+    settling "Settling run at tt: model oscillator and dividers, the other blocks as transistors (schematic)"
+}
+if {![dict exists $titles $name]} {
+    puts stderr "plot_lock: unknown run $name (loop or settling)"
+    exit 2
+}
 set found {}
 if {[file isdirectory $folder]} {
-    set found [split [string trim [exec find $folder -name loop.data]] \n]
+    set found [split [string trim [exec find $folder -name $name.data]] \n]
 }
 if {[llength $found] != 1} {
-    puts stderr "plot_lock: expected one loop.data under $folder, found [llength $found]"
+    puts stderr "plot_lock: expected one $name.data under $folder, found [llength $found]"
     exit 1
 }
 set file [lindex $found 0]
@@ -54,7 +66,7 @@ foreach row $rows {
 close $handle
 
 # closing time and initial error, written by the loop bench beside its data
-set start_file [file join [file dirname $file] loop.start]
+set start_file [file join [file dirname $file] $name.start]
 if {[catch {open $start_file} handle]} {
     puts stderr "plot_lock: cannot read $start_file"
     exit 1
@@ -68,11 +80,11 @@ if {[llength $start_line] != 2 || ![string is double -strict [lindex $start_line
 }
 lassign $start_line closed_ns initial_ps
 
-set script [string map [list @TABLE@ $table @OUTPUT@ $output @RUN@ $run @CLOSED@ $closed_ns \
+set script [string map [list @TABLE@ $table @OUTPUT@ $output @TITLE@ [dict get $titles $name] @RUN@ $run @CLOSED@ $closed_ns \
     @INITIAL@ [format %.1f $initial_ps]] {
 set terminal pngcairo size 720,480 font ",10"
 set output "@OUTPUT@"
-set multiplot layout 2,1 title "Whole transistor loop at tt, schematic (loop bench run @RUN@)"
+set multiplot layout 2,1 title "@TITLE@ (loop bench run @RUN@)"
 set grid
 set ylabel "phase from final (ps)"
 unset xlabel

@@ -450,4 +450,60 @@ test report-missing {a missing output file fails} -body {
     lindex [report no_such_file.txt] 0
 } -result 2
 
+# means, supply power and the receiver's settling series
+
+test mean-between {the trapezoids' mean over a window, and over the rest of the run} -body {
+    set times {0 1 2 3}
+    set values {1 1 3 3}
+    list [crossings::mean_between $times $values 0 3] [crossings::mean_between $times $values 0 1] \
+        [crossings::mean_between $times $values 2] [crossings::mean_between $times $values 1 2]
+} -result {2.0 1.0 3.0 2.0}
+
+test mean-between-empty {a window with no samples fails} -body {
+    error_code {crossings::mean_between {0 1 2} {1 1 1} 5 6}
+} -result {CROSSINGS EMPTY}
+
+test mean-between-garbled {a value that is not a number fails} -body {
+    error_code {crossings::mean_between {0 1 2} {1 x 1} 0 2}
+} -result {CROSSINGS GARBLED}
+
+test supply-power {a source delivering 10 mA then 30 mA at 1.2 V gives 24 mW over both, 12 over the first} -body {
+    set times {0 1e-9 1.000001e-9 2e-9}
+    set currents {-0.01 -0.01 -0.03 -0.03}
+    list [format %.2f [expr {[crossings::supply_power $times $currents 0 2e-9 1.2] * 1e3}]] \
+        [format %.2f [expr {[crossings::supply_power $times $currents 0 1e-9 1.2] * 1e3}]]
+} -result {24.00 12.00}
+
+test supply-power-sign {a source that sinks current draws negative power} -body {
+    format %.1f [expr {[crossings::supply_power {0 1} {0.005 0.005} 0 1 1.2] * 1e3}]
+} -result -6.0
+
+test series-rest-falling {means halving their step each period still have the last step to go} -body {
+    format %.4f [crossings::series_rest {1.0 0.5 0.25}]
+} -result -0.2500
+
+test series-rest-rising {a rising series at a ratio of 0.3 keeps 0.3/0.7 of its last step} -body {
+    format %.5f [crossings::series_rest {0.0 0.3 0.39}]
+} -result 0.03857
+
+test series-rest-last-three {only the last three means count} -body {
+    format %.5f [crossings::series_rest {5.0 -2.0 0.0 0.3 0.39}]
+} -result 0.03857
+
+test series-rest-growing {a series whose steps grow fails} -body {
+    error_code {crossings::series_rest {0 1 3}}
+} -result {CROSSINGS SERIES}
+
+test series-rest-alternating {a series whose steps change sign fails} -body {
+    error_code {crossings::series_rest {0 1 0.5}}
+} -result {CROSSINGS SERIES}
+
+test series-rest-short {two means are not a series} -body {
+    error_code {crossings::series_rest {0 1}}
+} -result {CROSSINGS SHORT}
+
+test series-rest-garbled {a mean that is not a number fails} -body {
+    list [error_code {crossings::series_rest {0 1 nan}}] [error_code {crossings::series_rest {0 1 0,5}}]
+} -result {{CROSSINGS GARBLED} {CROSSINGS GARBLED}}
+
 cleanupTests
