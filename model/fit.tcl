@@ -38,8 +38,9 @@ namespace eval fit {
     # model follows the measured band where the loop runs.
     variable held_weight 10.0
 
-    # Detector runs on a tank driven at 6.4 GHz, at a 6 ps step limit: against 3 ps, A, g_m, the held
-    # zero and the trim comparator's inputs move by under 0.4 %, 0.02 ps and 0.01 mV. The reference
+    # Detector runs on a tank driven at 6.4 GHz, with the figures of a 6 ps step limit (below): against
+    # 3 ps, A, g_m, the held zero and the trim comparator's inputs move by under 0.4 %, 0.02 ps and
+    # 0.01 mV. The reference
     # receiver starts in the state it settles to (from a run of the pulser alone), so the sampling edge
     # does not drift and one settling period serves the walk. The walk steps the sampling phase through
     # one cycle in 8 periods at code 12 (A, g_m, the held sine's rising zero). The trim comparator is
@@ -54,7 +55,16 @@ namespace eval fit {
     # they hold. At tt the comparator flips near -0.11 and +0.18 V. The walk's own window readings are no
     # use for it: after each 45 degree step the comparator read outside at 0.14 V (tt).
     variable detector_fosc 6.4e9
-    variable detector_step 6e-12
+    # At a 9 ps step limit the trapezoidal rule warps the tank's answer to the 6.4 GHz drive (it answers
+    # as the circuit would at tan(pi f h) / (pi h)), which cut A by 0.8 % against 6 ps (tt). The tank's L
+    # and C are scaled so that it answers as at the 6 ps step the figures were set at: against 6 ps, A,
+    # g_m and the held zero move by 0.1 %, 0.1 % and 0.11 ps (tt), and the runs take a third fewer steps.
+    # At 12 ps the held zero moved by 0.23 ps.
+    variable detector_step 9e-12
+    variable detector_warp 6e-12
+    # A run ends this long after its last reference edge: its last record reads the trim and window
+    # comparators 4.5 ns after that period's pulse starts, about 4.95 ns after the edge.
+    variable detector_tail 5.3e-9
     # settling periods of a walk whose receiver starts unsettled, as the loop bench's own
     variable detector_settle 5
     variable walk_settle 1
@@ -73,6 +83,9 @@ namespace eval fit {
     # Against a 20 ps step limit, 50 ps moves D_acq by 0.4 ps, D_lock by 8 ps and the pump current by 3 %
     # at tt, and takes 40 % fewer iterations.
     variable zone_step 50e-12
+    # First reference edge of a dead-zone walk; at 4 ns in place of 10 ns the zones and the pump current
+    # are the same to 1e-9 (tt).
+    variable zone_start 4e-9
 
     variable reference_period 5e-9
 }
@@ -1016,6 +1029,8 @@ proc fit::search_lines {decisions} {
 proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
     variable detector_fosc
     variable detector_step
+    variable detector_tail
+    variable detector_warp
     if {[llength $search]} {
         set codes [lrepeat [llength $edges] 16]
     }
@@ -1023,7 +1038,15 @@ proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
         fail SHORT "a detector run needs a code for each of its reference edges"
     }
     set vdd $::env(SIGNOFF_VDD)
-    set stop [expr {[lindex $edges end] + 7.5e-9}]
+    set stop [expr {[lindex $edges end] + $detector_tail}]
+    # The tank's L and C scaled so that at detector_step it answers the drive as at detector_warp
+    # (0: as the circuit itself, {}: not scaled)
+    set warp 1.0
+    if {$detector_warp ne ""} {
+        set x [expr {acos(-1) * $detector_fosc * $detector_step}]
+        set x_ref [expr {acos(-1) * $detector_fosc * $detector_warp}]
+        set warp [expr {$x / tan($x) * ($x_ref > 0 ? tan($x_ref) / $x_ref : 1.0)}]
+    }
     set lines [list "vsup vdd 0 {vdd}" "ven en 0 {vdd}" \
         "xbias en ib_vco ib_iso ib_gm ib_div2 ib_pfd ib_out vmid vb_var vref_win vref_trim vref_lo vref_hi vdd 0 bias" \
         "rib_vco ib_vco 0 12k" "rib_div2 ib_div2 0 12k" "rib_pfd ib_pfd 0 12k" "rib_out ib_out 0 12k" \
@@ -1032,8 +1055,9 @@ proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
         "itankp tankcm tankp sin(0 2.43m $detector_fosc 0 0 0)" \
         "itankn tankcm tankn sin(0 -2.43m $detector_fosc 0 0 0)" \
         "rtankp tankp tankcm 220" "rtankn tankn tankcm 220" \
-        "ltankp tankp tankcm 0.5n" "ltankn tankn tankcm 0.5n" \
-        "ctankp tankp 0 1.19p" "ctankn tankn 0 1.19p" "cw_tankp tankp 0 9f" "cw_tankn tankn 0 9f"]
+        "ltankp tankp tankcm [expr {0.5e-9 * $warp}]" "ltankn tankn tankcm [expr {0.5e-9 * $warp}]" \
+        "ctankp tankp 0 [expr {1.19e-12 * $warp}]" "ctankn tankn 0 [expr {1.19e-12 * $warp}]" \
+        "cw_tankp tankp 0 [expr {9e-15 * $warp}]" "cw_tankn tankn 0 [expr {9e-15 * $warp}]"]
     set lines [concat $lines [reference_lines $edges [expr {$receiver eq ""}]]]
     set initial {}
     if {$receiver ne ""} {
@@ -1190,7 +1214,8 @@ proc fit::detector_measure {dir name edges codes {settle {}}} {
 proc fit::zone_deck {dir name lock first step cycles sign} {
     variable reference_period
     variable zone_step
-    set start 10e-9
+    variable zone_start
+    set start $zone_start
     set div_period [expr {$reference_period + $sign * $step}]
     set div_start [expr {$start + $sign * ($first - $step)}]
     set stop [expr {$start + ($cycles + 0.5) * $reference_period}]
