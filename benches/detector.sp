@@ -20,6 +20,15 @@ Azorel detector: pulser, sampler, isolation buffer and g_m stage over one walk o
 .param twalk={tdelay + (nsettle + ncycles)*tref}
 .param tstop={twalk + (ntrim + 1 + 2*nwindow)*5n + 200p}
 .param itank=2.43m ctank=1.19p
+* Step limit of the run (hstep), and the step the figures were set at (hset). The trapezoidal rule
+* answers a sine at f as the circuit would at tan(pi f h)/(pi h), so at a step of h the driven tank
+* would sit off its tuning; its L and C (and its wire capacitors) are scaled by (x/tan x)(tan x0/x0),
+* x = pi fosc hstep and x0 = pi fosc hset, so that it answers the 6.4 GHz drive as at hset
+* (as model/fit.tcl's detector runs do).
+.param hstep=9p hset=5p
+.param xstep={3.141592653589793*fosc*hstep} xset={3.141592653589793*fosc*hset}
+.param warp={xstep/tan(xstep)*tan(xset)/xset}
+.csparam hstep={hstep}
 .csparam tstop={tstop} fosc={fosc} tref={tref} tdelay={tdelay} nsettle={nsettle} ncycles={ncycles}
 .csparam twalk={twalk} ntrim={ntrim} nwindow={nwindow}
 
@@ -41,12 +50,12 @@ Itankp tankcm tankp sin(0 {itank} {fosc} 0 0 0)
 Itankn tankcm tankn sin(0 {-itank} {fosc} 0 0 0)
 Rtankp tankp tankcm 220
 Rtankn tankn tankcm 220
-Ltankp tankp tankcm 0.5n
-Ltankn tankn tankcm 0.5n
-Ctankp tankp 0 {ctank}
-Ctankn tankn 0 {ctank}
-Cwire_tankp tankp 0 9f
-Cwire_tankn tankn 0 9f
+Ltankp tankp tankcm {0.5n*warp}
+Ltankn tankn tankcm {0.5n*warp}
+Ctankp tankp 0 {ctank*warp}
+Ctankn tankn 0 {ctank*warp}
+Cwire_tankp tankp 0 {9f*warp}
+Cwire_tankn tankn 0 {9f*warp}
 
 * Reference pad from 50 ohm, 1.6 V open circuit, 100 ps edges. The source sits at its mean
 * until just before the first edge, so the pulser's AC-coupled receiver starts near its settled
@@ -98,11 +107,16 @@ Cwire_trim_cmp trim_cmp 0 30f
 .control
 set num_threads=1
 
-* Stop 4 ns into the walk's last cycle, when its sample is held and both comparators have decided
+* Stop 4 ns into the walk's last cycle, when its sample is held and both comparators have decided.
+* The stops are "time ge t" (">" would redirect the command's output): "time = t" holds only at a
+* time point within 3 ulp of t, and at an 8 ps step the first comparator read's stop was missed, so
+* the run went on to tstop. A "ge" stop holds at every later point as well, so each is deleted
+* (delete all: the deck has no other stops, saves or traces) before the next is set.
 let walk_stop = twalk - tref + 4n
-stop when time = $&walk_stop
-* 31 steps an oscillator cycle: against 3 ps the static error moved 0.01 ps and A 0.2 %
-tran 5p $&tstop 0 5p
+stop when time ge $&walk_stop
+* 17 steps an oscillator cycle, the tank scaled for it (above). At 5 ps against 3 ps the static error
+* moved 0.01 ps and A 0.2 %; for 9 ps against 5 ps see doc/failures/detector-run-time.md.
+tran $&hstep $&tstop 0 $&hstep
 
 * held sample and window comparator of each walk cycle, and the phase where the held sine
 * crosses zero rising
@@ -244,7 +258,8 @@ while trim_done = 0 | window_reads < 2*nwindow
   let edge = first_edge + cycle*5n + offset/(2*pi*fosc)
   alter @vref[pulse] = [ 0 1.6 $&edge 100p 100p 2.4n 5n ]
   let read_time = edge + 3.5n
-  stop when time = $&read_time
+  delete all
+  stop when time ge $&read_time
   resume
 
   let vheld = v(vsp) - v(vsn)

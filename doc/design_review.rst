@@ -252,19 +252,23 @@ the last column names the key under which it waits in ``signoff/pending``.
      - Two runs from the same probe state, 3 ps either side of the settled phase: half their difference is the
        correction, half their sum the common drift.
      - ``crossings::pair`` and its tests ``pair-*`` in ``tests/test_crossings.tcl``; row ``lock_cycles`` at
-       every corner, pending while the pair's common drift exceeds the offset
+       every corner (``doc/failures/loop-ten-cycles-start.md``)
    * - DR-29
      - The model differs from the settling run by 27.3 % at slow and 24.6 % at tt, against 12.3 % from the whole
        deck at tt.
      - major
      - Compare the held swing, charge per radian and divider edge of the settling run, the whole deck and the
-       model before changing either.
-     - Row ``model_agreement_settling`` at every corner; ``doc/failures/loop-model-settling.md``
+       model before changing either. The gain agreed; the reference receiver's start moved the sampling edge,
+       so every run now starts the receiver on its settled cycle.
+     - Row ``model_agreement_settling`` at every corner; the comparison in
+       ``doc/failures/model-settling-agreement.md``; tests ``series-rest-*`` of the receiver's extrapolation in
+       ``tests/test_crossings.tcl``
    * - DR-30
      - CI took 100 to 110 of its 120 minutes before any block is drawn.
      - blocker
      - The loop's rows first in the locked file; the fit, the settling and ten-cycle runs and the logic bench
        cut to their budgets; every bench prints processor time; each command bench counts its own processes.
+       The whole deck moved to ``make lock`` (DR-37), the settling run to a 6 ps step limit.
      - The README's run-time table from a clean-clone CI run, in processor minutes
    * - DR-31
      - The model's sampler opens at a fixed 2.15 ns, which assumes a reference low phase of at least 2.45 ns.
@@ -305,7 +309,9 @@ the last column names the key under which it waits in ``signoff/pending``.
      - major
      - If the whole deck keeps CI over 60 minutes, or its extracted form passes 45 processor minutes, it moves
        to ``make lock`` and the two-run form serves at tt.
-     - The loop bench's ``whole_cpu_minutes``; the README's run-time table
+     - Done before the layout: the whole deck runs in ``make lock`` (``LOOP_WHOLE_DECK=1``), whose run the README
+       records with ``whole_cpu_minutes``; in CI ``locked``, ``power_mw`` and ``model_error_pct`` at tt come
+       from the two-run form; the README's run-time table
    * - DR-38
      - Supply pushing is about K_VCO itself (-224 to -347 MHz/V), because the varactor taps follow vdd.
      - major

@@ -112,7 +112,7 @@ are missing, and checks that the others are on the machine.
 
 The loop bench (`benches/loop.tcl`) stands in for the sequencer with preset codes, dz_lock high, and the
 sampler path and the pump off until the loop closes. At typical the presets are fixed (band 6, pulse-width code
-12, about 0.77 ns), because the whole deck starts before anything is fitted. At slow and fast the band, the code
+12, about 0.77 ns), because the probes start before anything is fitted. At slow and fast the band, the code
 and a first control voltage come from the corner's fit (`model/fit.tcl`).
 
 The open-loop probes come first. The tank gets a 100 mV kick and the dividers a given state, so a probe
@@ -120,54 +120,56 @@ predicts the oscillator and divider phases of every later run from the same star
 and measures its frequency from 40 ns on, because the bank, varactor and buffer bias nodes take about 60 ns to
 settle after a kick about the wrong common mode. It gives the tank's settled common mode, and every later run
 kicks the tank about that (`doc/failures/loop-start-frequency.md`). Further probes of 24 ns move vctrl until the
-oscillator is within 0.3 MHz of 6.4 GHz. The first probe also gives the settled voltage across the reference
-receiver's coupling capacitor, which every later run starts with, so that the sampling edge does not drift
-behind the receiver's 15 ns coupling (`doc/failures/loop-receiver-drift.md`). Each run's operating point comes
-from the first of four hints (a side for the trim comparator's latch, or a shunt on every node) with which a
-10 ps trial of the same deck converges.
+oscillator is within 0.3 MHz of 6.4 GHz. The first probe also records the reference receiver's input over its
+last reference period. The receiver's 150 fF coupling is still settling at 60 ns, so that cycle is moved to the
+mean that the last three periods extrapolate to. Every later run holds its reference low until its first edge
+and starts the receiver's input where the settled cycle has it that long before a rising edge, so the
+sampling edge stays put once the loop closes (`doc/failures/model-settling-agreement.md`). Each run's
+operating point comes from the first of four hints (a side for the trim comparator's latch, or a shunt on every
+node) with which a 10 ps trial of the same deck converges, the receiver's start moved by 10 or 20 mV where none
+does.
 
 Every run is placed from the transistor detector's held zero: the phase, after the isolation buffer's rising
 crossing, at which the held sample crosses zero rising, from the fit's detector walk at the corner (at tt the
-walk runs beside the probes).
+walk runs beside the probes). The sampler path and the pump come on together at the fifth reference edge, as
+at handover.
 
-At typical the whole transistor deck is then launched as its own ngspice process, as soon as the probes and
-the detector walk are done, with the reference placed so that the sampler sees the held zero 25 ps early at
-the first edge after the loop closes, and the divider's edge nearest the PFD's reference edge. The sampler path
-and the pump come on together at the fifth reference edge, as at handover, and the run goes on for 45
-reference cycles. Lock is judged on the last 20: exactly 32 oscillator cycles in each, a sampling-phase spread
-under 2 ps from interpolated crossings, win_out in window and no pump pulse beyond D_lock (the sticky up and
-down flags stay low). The 25 ps step's undershoot has a flat bottom over cycles 25 to 45, so 45 cycles keep the
-rule, and a smaller step settles sooner but leaves the model's comparison dominated by the start
-(`doc/failures/loop-run-time.md`). The bench prints the initial phase error folded into one oscillator period,
-the open-loop frequency error at the preset, the final control voltage and, from the seventh cycle on, the
-held swing, the charge per radian and the divider's edge.
-
-At typical the fit (`model/fit_run.tcl`) starts as its own process beside the probes, since the whole deck
-starts before anything is fitted; at slow and fast it runs first and gives the presets. The bench keeps at
-most four ngspice processes at once at typical and three at slow and fast, the fit counted as its two.
-
-Beside the whole deck, and at slow and fast on their own, run the two runs of the specification's two-run form.
-The settling run keeps every block as transistors except the oscillator and the dividers, which are the model's
-fitted at the corner (`netlist/azorel.spice` with those four instances swapped by the bench). It starts from the
-model's control voltage for 6.4 GHz, 15 ps from the held zero, and is judged as the whole deck is; its pump
-pulses over the judged cycles are `fll_pulses`. Its length comes from the model's own phase-step response at
-the corner: the first length whose last 20 cycles spread under 1 ps, and 5 cycles more, at most 70.
+The specification's two-run form runs at every corner. The settling run keeps every block as transistors
+except the oscillator and the dividers, which are the model's fitted at the corner (`netlist/azorel.spice` with
+those four instances swapped by the bench), at a 6 ps step limit where the transistor tank needs 3 ps. It
+starts from the model's control voltage for 6.4 GHz, 15 ps from the held zero. Lock is judged on its last 20
+reference cycles: exactly 32 oscillator cycles in each, a sampling-phase spread under 2 ps from interpolated
+crossings, win_out in window and no pump pulse beyond D_lock (the sticky up and down flags stay low); its pump
+pulses over those cycles are `fll_pulses`. Its length comes from the model's own phase-step response at the
+corner: the first length whose last 20 cycles spread under 1 ps, and 5 cycles more, at most 70.
 
 The ten reference cycles on transistors alone are a pair of runs from the same probe state, placed 3 ps either
-side of the transistor detector's held zero (the settling run's phase does not carry over from the model's
-oscillator, `doc/failures/loop-ten-cycles-start.md`). Half their difference is the loop's correction, which must
-shrink by at least a third of the offset over the ten cycles, and half their sum is the drift that the start's
-leftover frequency error and offset charge give both runs, which must stay under the 3 ps offset. Each run must
-hold exactly 32 oscillator cycles in each of its ten reference cycles, with win_out in window and no pump pulse
-(`crossings::pair`). The bench prints `cycles_correction_start_ps`, `cycles_correction_end_ps`,
-`cycles_correction_share` and `cycles_drift_ps`, and `cycles_locked` is 1 only when all of it holds. The
-model's phase-step response from the same error is held against the settling run and, at typical, against the
-whole deck; the largest difference as a share of the transistor response's peak is `settle_model_error_pct`
-and `model_error_pct`.
+side of the held zero. Half their difference is the loop's correction, which must shrink by at least a third of
+the offset over the ten cycles, and half their sum is the drift that the start's leftover frequency error and
+offset charge give both runs, which must stay under the 3 ps offset. Each run must hold exactly 32 oscillator
+cycles in each of its ten reference cycles, with win_out in window and no pump pulse (`crossings::pair`). The
+bench prints `cycles_correction_start_ps`, `cycles_correction_end_ps`, `cycles_correction_share` and
+`cycles_drift_ps`, and `cycles_locked` is 1 only when all of it holds. The model's phase-step response from the
+settling run's first error is held against it, and the largest difference as a share of the run's peak is
+`settle_model_error_pct`.
 
-`make lock` runs this bench at typical, draws `doc/plots/lock.png` whatever the verdicts, prints every row
-the bench feeds with its figure and limit (`scripts/lock_report.tcl`), names the missed ones, and exits
-non-zero only when the whole loop did not lock.
+At typical in CI the two-run form also gives the rows of the whole loop, as the architecture's Run time
+allows: `locked` is 1 when the settling run and the pair both hold, `power_mw` is the mean supply power of the
+pair's two runs over their ten closed cycles, and `model_error_pct` holds the model against the pair's
+correction (the model's responses from the pair's first correction either side of its settled phase, half
+their difference against the pair's at each edge, as a share of the pair's largest). The bench keeps at most
+four ngspice processes at once at typical, where the fit (`model/fit_run.tcl`) and the detector walk run
+beside the first probe, and three at slow and fast, the fit counted as its two.
+
+`make lock` runs this bench at typical with the whole transistor deck as well (`LOOP_WHOLE_DECK=1`). The
+deck is launched as soon as the probes and the detector walk are done, with the reference placed so that the
+sampler sees the held zero 25 ps early at the first closed edge and the divider's edge nearest the PFD's
+reference edge, and runs 45 reference cycles, judged as the settling run is. There `locked`, `power_mw` and
+`model_error_pct` come from the whole deck, and the bench also prints the initial phase error, the open-loop
+frequency error at the preset, the final control voltage and, from the seventh cycle on, the held swing, the
+charge per radian and the divider's edge. `make lock` draws `doc/plots/lock.png` whatever the verdicts, prints
+every row the bench feeds with its figure and limit (`scripts/lock_report.tcl`), names the missed ones, and
+exits non-zero only when the whole loop did not lock.
 
 ## Run time
 

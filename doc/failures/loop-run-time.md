@@ -12,7 +12,7 @@ Every run waits for a free slot, with the fit counted as its two parallel runs.
 
 | Corner | Slots | What runs together |
 |---|---|---|
-| tt | 4 | the fit (2), the detector walk and the probes; then the whole deck, the pair and the settling run, the pair's second run waiting for the fit to end |
+| tt | 4 | the fit (2), the detector walk and the probes; then the pair (2) and the settling probe and run (in `make lock` the whole deck first, the pair's second run waiting for the fit to end) |
 | slow, fast | 3 | the fit (2) alone; then the probes; then the pair (2) with the settling probe and the settling run |
 
 ## What was changed
@@ -60,3 +60,25 @@ The settling run and the pair cost about 0.55 processor minutes a reference cycl
 two-run form alone (51 to 70 settling cycles, and two runs of ten cycles with their warm-up) needs 45 to
 55 minutes a corner. The budget cannot be reached by run lengths alone, so the next step is cheaper decks for the
 two-run form, which needs a review of what each run must keep.
+
+## The two-run form at typical
+
+The local CI run on commit 1677425 took 69 minutes, 54 of them for the spec group, and the whole deck was
+its critical path: launched 17.4 minutes into the loop bench behind the first probe, it ended 52.9 minutes
+in, for 28.3 processor minutes at a load of 10 to 18. Once the receiver started settled, the ten-cycle pair
+locked at tt (`loop-ten-cycles-start.md`, attempt 6), so the whole deck moved to `make lock`
+(`LOOP_WHOLE_DECK=1`), and in CI the two-run form serves at typical as at slow and fast, as the
+architecture's Run time allows: `locked` is 1 when the settling run and the pair both hold, `power_mw` is
+the mean supply power of the pair's two runs over their ten closed cycles, and `model_error_pct` holds the
+model against the pair's correction (the model's responses from the pair's first correction either side of
+its settled phase, half their difference against the pair's at each edge, as a share of the pair's
+largest).
+
+Two more cuts came with it:
+
+- The settling run, whose oscillator is the model's, runs at a 6 ps step limit instead of 3 ps. At slow its
+  57 cycles followed the 3 ps run within 0.09 ps at every edge (spread 0.44 against 0.45 ps, the same
+  control voltage to 0.01 mV) on 21.3 processor minutes against 31.5 (235 000 iterations against 341 000),
+  from the same deck run both ways on 2026-12-21.
+- The fit at tt runs at normal priority, since no whole deck runs beside it in CI and the settling run
+  waits for it.

@@ -26,8 +26,9 @@ that finds where the held sample crosses zero, rather than from the settling run
 | 1 | 3 ps from the settling run's settled phase, carried over in the placement's terms | share -1.34 (tt), -2.85 (slow), -0.42 (fast); win_out left the window at the start (commit 7114cf1) |
 | 2 | 3 ps from the held zero of the transistor detector, read by the fit's walk on the isolation buffer's output; the receiver's coupling capacitor started at its settled voltage (`loop-receiver-drift.md`) | fast locked by its rule (moved 3.37 ps of 3, share 1.12); tt share 0.115 and slow -0.26; 32 cycles in each, no pump pulse and no window drop at every corner (`signoff sim signoff/azorel.toml loop --corner C` on 2026-12-20, before this note was committed) |
 | 3 | as 2, with the control voltage set for the probe's settled frequency rather than its mean: the tank's start kicks vctrl by a few millivolts, which relax through R into C1 with R(C2 + wire), 8 to 12 ns, and from the probe's mean frequency and its change between the window's halves an exponential of that time constant gives the frequency after the window (6.3995 GHz at tt against a mean of 6.3999, and 6.39956 GHz in a 60 ns probe run to check it); the placement allowed for the oscillator running 0.9 to 1.5 ps ahead until the loop closed | worse: moved 1.81 ps away at tt (share -0.60) and 3.41 ps away at slow (-1.14); fast locked (moved 2.22 ps, share 0.74); 32 cycles in each, no pump pulse and no window drop. Ten-cycle runs on 2026-12-21 from a copy of the loop bench, with the fit, probes and settling run replayed from the recorded runs of attempt 2 and the ten cycles simulated |
-
 | 4 | the pair (below): two runs 3 ps either side of the held zero from the same probe, judged on half their difference and half their sum; the loop closes at the third reference edge | tt: correction 3.01 ps to 0.51 ps (0.83 of the offset), 32 cycles in each and no pump pulse, but a common drift of 5.97 ps and win_out out of window for the first two to four edges, so not locked (loop bench at tt on 2026-12-21, the bench of commit 436caa7 with the whole deck at 10 ps); slow: correction 3.00 to 1.79 ps (0.40 of the offset, at trim code 4), drift 3.76 ps, win_out out of window at the start, so not locked (the bench of commit 49513b4 with the fit of commit b829609's parent) |
+| 5 | as 4, closing at the fifth edge, the reference a train from before time zero and the receiver's input on the first probe's last period | slow locked by the pair's rule: correction 3.00 to 1.20 ps (0.60 of the offset, trim code 9), drift 0.91 ps, held samples +0.041 and -0.039 V at the first closed edge, 32 cycles in each, no pump pulse and no window drop. At fast the train put time zero in the reference's high phase, and the pair ran 40 ps off its placement with two pump pulses (the runs' operating points with the reference high needed other hints). `signoff sim signoff/azorel.toml loop --corner C` on 2026-12-21 |
+| 6 | as 5, the reference low until its first edge and the receiver's input on the settled cycle that long before a rising edge, the cycle extrapolated to its settled mean | tt locked by the pair's rule: correction 2.98 to 0.58 ps (0.80 of the offset), drift 1.58 ps, held samples +0.073 and -0.037 V at the first closed edge, 32 cycles in each, no pump pulse and no window drop (loop bench at tt on 2026-12-21). Slow locked: correction 3.01 to 1.19 ps (0.61), drift 0.63 ps, held samples +0.041 and -0.038 V. Fast corrected 3.03 to 0.00 ps (1.01) with 32 cycles in each, no pump pulse and no window drop, but both runs drifted together by 3.61 ps, over the 3 ps offset, so not locked. The same day's runs at slow and fast |
 
 In attempt 2 the phase first moves away from the held zero for three to five cycles (by 1.0 ps at tt and 1.2 ps at
 slow) and then turns toward it. The probes' frequency still falls by 0.27 to 0.30 MHz from the first half of
@@ -72,7 +73,22 @@ with its reference 1.67 ns earlier, read 396.4 to 389.7 ps over its first four e
 start depends on how long the reference stays low before its first edge, which the placement changes,
 and a single coupling voltage cannot start it settled.
 
-The row `lock_cycles` stays in `signoff/pending`. The pair's own verdict is the right one, so the next
-attempt is at the start: a receiver state that matches the reference's phase at time zero, and a sampler
-path that runs before the g_m stage's output is enabled (the pulser's ss_en enables both today, which is
-a cell change).
+The pair's own verdict is the right one, so the next attempt was at the start.
+
+## The receiver started settled
+
+The first probe now records the receiver's input over its last reference period, moved to where the
+coupling capacitor's mean settles (the last three periods' means extrapolated as a geometric series: 8.5 mV
+still to go at tt, 16.8 mV at slow, which a later probe at slow confirmed to 0.1 mV). Every later run holds
+its reference low until its first edge and starts the receiver's input where that settled cycle has it
+that long before a rising edge (`doc/failures/model-settling-agreement.md`). The second probe's falling clk_s
+then came 280.6, 280.8, 280.8, 280.7 and 280.7 ps after its first five edges at tt, against 294.2 to 284.0 ps
+before, and the held samples at the first closed edge read on opposite sides, +0.073 and -0.037 V at tt.
+Their common offset fell from about -0.24 V to +0.02 V, so most of what looked like the sampler path's start came from the receiver as well.
+
+The pair now locks at tt and slow. At fast the correction is the strongest of the three corners, and the
+common drift grows from the third edge on by about 0.5 ps a cycle and then slows, the shape of the loop's
+answer to a step of charge or frequency. The first g_m pulse after ss_en carries 9 to 13 fC more than its
+held sample asks for (`model-settling-agreement.md`), about 1.5 mV on vctrl, which at fast's K_VCO of
+300 MHz/V is 0.45 MHz; and the open-loop frequency still falls by about 0.3 MHz between the halves of the
+probe's window. `lock_cycles` stays in `signoff/pending` at fast with these figures.

@@ -83,27 +83,29 @@ sets how large they are, which is why slow, tt and fast read differently.
 
 ## Mend
 
-In `benches/loop.tcl` the first probe records the receiver's input over its last reference period. Every
-later run's reference is then a pulse train that has run since before time zero (a negative delay), and its
-receiver's input starts where that settled cycle has it at the same point of the period. With the change,
-the second probe's falling clk_s came 281.1, 281.1, 281.0, 280.9 and 280.8 ps after its edges, against
-294.2, 290.2, 287.3, 285.4 and 284.0 ps before.
+In `benches/loop.tcl` the first probe records the receiver's input over its last reference period. Its
+coupling capacitor's mean over a period still moves by about 0.7 of its last step each period at the end of
+the 60 ns probe, so the cycle is moved to the mean that the last three periods extrapolate to as a geometric
+series (8.5 mV still to go at tt, 16.8 mV at slow and 3.4 mV at fast; at slow a later probe started from the
+first's last period settled to the extrapolated mean within 0.1 mV). Every later run holds its reference low
+until its first edge and starts the receiver's input where the settled cycle has it that long before a rising
+edge, on the low phase's mean slope where the delay is longer than the low phase. The second probe's falling
+clk_s then came 280.6, 280.8, 280.8, 280.7 and 280.7 ps after its first five edges at tt, against 294.2, 290.2,
+287.3, 285.4 and 284.0 ps before.
 
-Two things came with it. The operating point depends on the receiver's start: at tt the second probe's
-converged with the receiver's input at 0.22, 0.24 and 0.30 V and failed at 0.18 V and from 0.256 to 0.28 V,
-with the same hint, so where no hint converges the start moves by 10 and then 20 mV (the second probe took
--10 mV). And a start on one of the reference's edges leaves the receiver near its switching point, where the
-settling run's operating point had not converged after 6 processor minutes, so the placement passes over a
-shift that puts time zero within 100 ps of a ramp.
+We first started the reference as a train from before time zero (attempts 1 to 4). That gives the same
+receiver state, but where the placement put time zero in the reference's high phase the operating point
+needed other hints: the whole deck at tt found none in 20 trials, and at fast the pair converged into a
+state that ran 40 ps off its placement. With the reference low at time zero every run converged with the
+bench's hints. The operating point still depends on the receiver's start (at tt a probe converged with the
+receiver's input at 0.22, 0.24 and 0.30 V and failed at 0.18 V and from 0.256 to 0.28 V with the same hint),
+so where no hint converges the start moves by 10 and then 20 mV.
 
-At tt the mended settling run's sampling edge moved 0.3 ps after the loop closed, against 11.4 ps, and
-the model's difference fell from 24.59 % to 10.15 % of the peak. The run locked (32 cycles in each of the
-last 20, spread 0.85 ps, no pump pulse, win_out in window), with the divider's edge 176 ps from ref_cmos,
-inside D_lock. What remains is mostly the first pulse's extra charge: started from the run's own control
-and filter voltages after that pulse, the model differs from the mended run by 4.74 % and from the
-unmended one by 13.30 %. That charge comes from the g_m stage's first pulse after ss_en and is not
-explained yet. The mend was tested at tt only, on the bench of commit b829609; slow and fast, the whole
-deck and the ten cycles have not been run with it.
+In the hand-placed run at tt (attempt 3) the settling run's sampling edge moved 0.3 ps after the loop closed,
+against 11.4 ps, and the model's difference fell from 24.59 % to 10.15 % of the peak. What remained was
+mostly the first pulse's extra charge: started from the run's own control and filter voltages after that
+pulse, the model differed from the mended run by 4.74 % and from the unmended one by 13.30 %. That charge
+comes from the g_m stage's first pulse after ss_en and is not explained yet.
 
 ## Attempts
 
@@ -113,3 +115,5 @@ deck and the ten cycles have not been run with it.
 | 1 | the reference train and receiver start above | no operating point for the second probe with any hint or the bench's three kicks of the tank (receiver's input at 0.2579 V) |
 | 2 | as 1, with the receiver's start moved 10 or 20 mV where no hint converges | the settling run's operating point, 53 ps into a rising edge, had not converged after 6 processor minutes; stopped |
 | 3 | as 2, with the settling run's reference one oscillator period later, so that time zero lies 103 ps before a rising edge (the deck written by hand from attempt 2's probes) | settling run locked, sampling edge moved 0.3 ps, model 10.15 % of the peak at tt (the deck run with `ngspice -b` in our run folder, 34.7 processor minutes) |
+| 4 | the train and the settled cycle of attempt 1 in the loop bench, closing at the fifth edge | 14.09 % at slow, the settling run locked (spread 0.45 ps), held swing 0.303 V against the fit's 0.330 V (`signoff sim signoff/azorel.toml loop --corner slow` on 2026-12-21); fast's pair ran off its placement with the reference high at time zero, so the train was dropped |
+| 5 | the reference low until its first edge, the receiver on the extrapolated settled cycle that long before an edge | 12.17 % at tt, the settling run locked (spread 0.61 ps), held swing 0.430 V against 0.437 V and charge 20.4 fC/rad against 19.9 (loop bench at tt on 2026-12-21). 13.90 % at slow (spread 0.37 ps, the settling run at a 6 ps step limit) and 15.79 % at fast (spread 1.09 ps), both locked, the same day's runs at slow and fast. The row is met at every corner |
