@@ -358,6 +358,11 @@ set op_hint 0
 # about 7 ps at time zero, and the receiver's 15 ns coupling takes that down by e every three periods.
 set rx_offsets {0 -0.01 0.01 -0.02 0.02}
 
+# An operating point that ngspice reaches only by its transient fallback leaves the .ic values unset: the
+# whole deck at tt started with vctrl at 0.199 V against its 0.477 V and lost lock. Such a trial counts as
+# failed, as does one that fails outright.
+set op_failures {op failed|Timestep too small|simulation\(s\) aborted|Transient op started}
+
 # A deck's operating point depends on its top level, control voltage, settled start and the reference's
 # level and receiver at time zero (the enables are low then), so a start that has converged once needs
 # no trial.
@@ -383,7 +388,7 @@ proc converges {name args} {
             set handle [open [file join $dir $trial.log]]
             set log [read $handle]
             close $handle
-            if {[regexp {Total analysis time} $log] && ![regexp {op failed|Timestep too small|simulation\(s\) aborted} $log]} {
+            if {[regexp {Total analysis time} $log] && ![regexp $::op_failures $log]} {
                 if {$rx_offset != 0} {
                     puts [format "%s: the receiver's input starts %+.0f mV from its settled cycle" $name \
                         [expr {$rx_offset * 1e3}]]
@@ -423,7 +428,7 @@ proc finish {run} {
     set handle [open [file join $dir $name.log]]
     set log [read $handle]
     close $handle
-    if {[regexp -line {^(Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted} $log problem]} {
+    if {[regexp -line {^(Error|ERROR|Fatal).*$|Timestep too small.*$|simulation\(s\) aborted|Transient op started} $log problem]} {
         fail "$name: ngspice: $problem (see $dir/$name.log)"
     }
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $log]} {

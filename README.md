@@ -20,12 +20,12 @@ differential clock, or 3.2 GHz from the divide-by-2 in half-rate mode.
 ```
 
 Every analog block is a first-cut transistor cell, and the whole loop on transistors reaches and holds lock at
-the typical corner. The controller RTL has a self-checking bench around the behavioural model and goes through
-the kit's stock OpenROAD flow with no violation and positive slack at slow and fast. The model is fitted from
-short block runs at every corner, and the specification's two-run form runs at every corner: a settling run on
-the model's oscillator and dividers with every other block as transistors, and a pair of ten-cycle runs on
-transistors alone placed either side of lock. Every bench prints its processor time. The loop's bandwidth over
-the corners, the ten-cycle pair at tt and slow, the model's agreement with the settling run, the spur, the
+the typical corner (`make lock`). The controller RTL has a self-checking bench around the behavioural model and
+goes through the kit's stock OpenROAD flow with no violation and positive slack at slow and fast. The model is
+fitted from short block runs at every corner, and the specification's two-run form runs at every corner in CI:
+a settling run on the model's oscillator and dividers with every other block as transistors, and a pair of
+ten-cycle runs on transistors alone placed either side of lock. Every bench prints its processor time. The
+loop's bandwidth over the corners, the ten-cycle pair at fast, the static error and held swing, the spur, the
 jitter estimate and the layout are not met or not built yet, and every such row is listed in `signoff/pending`.
 
 ## Results

@@ -12,3 +12,13 @@ The loop bench now gives `.nodeset` hints for the bias cell's two core gates (0.
 of a converged run). Source stepping then completes. A start from all nodes at zero with a supply ramp (`uic`)
 also ran, but the oscillator and the TSPC divider sat at their symmetric points for over 25 ns, so we kept the
 operating point.
+
+## The transient fallback leaves the start unset
+
+In a `make lock` run at tt on 2026-12-21 (the bench of commit 889785c) the whole deck's operating point
+came only from ngspice's transient fallback, after gmin and source stepping had failed with the hint that
+its 10 ps trial had taken. The fallback ignored the deck's `.ic` values: vctrl and the filter's inner node
+started at 0.199 V against 0.477 V, the pump fired as the loop closed, vctrl ran to 0.97 V and the loop
+never locked (held swing 0.09 V, 32 to 33 cycles, four window drops). No other run of that day's benches
+needed the fallback. A trial or a run whose log shows the fallback now counts as failed, so the next hint or
+receiver start is tried.
