@@ -141,3 +141,10 @@ A 7 ps step (tank scaled, ngspice runs on signoff's decks for tt and samples 3 a
 same read moved, +4.7 mV), static error 0.743 ps, A 0.4386 V, trim 12; sample 3 window 0.2596 V (-0.1 mV),
 static error 1.843 ps, 174 s; at sample 4 its operating point failed (gmin and source stepping, "timestep
 too small"), where 5 ps and 9 ps converge. It would not bring the samples under 3 minutes at these loads.
+
+In the local CI run on commit 889785c the bench's 13 runs took 2.5 to 3.2 processor minutes each, 37.4 in
+all, at a load of 10 to 15. The operating points of mismatch samples 4 and 5 came from ngspice's transient
+fallback there, so signoff notes that a node may float; at 7 ps sample 4's operating point failed outright.
+Their static errors agree with the 5 ps runs within 0.01 ps, but the node is not found yet
+(`signoff/pending`, `detector_operating_point`).
+

@@ -82,3 +82,13 @@ Two more cuts came with it:
   from the same deck run both ways on 2026-12-21.
 - The fit at tt runs at normal priority, since no whole deck runs beside it in CI and the settling run
   waits for it.
+
+In the local CI run on commit 889785c the spec group took 44.5 minutes and CI 61: the loop bench took 63.0
+processor minutes at tt, 58.2 at slow and 56.0 at fast, against 99.5, 65.0 and 61.5 on commit 1677425, and
+the whole deck's 28 minutes left CI. The benches at slow and tt ended last, 43.6 and 44.2 minutes in. At
+slow the chain is the fit (4.5), two probes (10.8), the model's length, the settling probe and the settling
+run of 56 cycles (21.6), one after the other, at a load of 10 to 15 on 8 cores. The settling chain needs
+only the fit and the receiver's cycle from the first probe, so the next cuts are to start it beside the
+second probe, to give the pair's runs (which end long before it) a lower priority than the chain, and a
+shorter settling probe, since the model's oscillator has no bias nodes to settle.
+
