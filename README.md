@@ -81,10 +81,15 @@ needed the fallback, so its figures stand.
 The logic's flow gives 13,902 µm² of cells (901 cells, 116 flip-flops) and 1.57 mW at typical with OpenSTA's
 default switching activity, about 1.3 mA against the 1.0 mA in the power budget (`flow/README.md`). The
 reference spur and the jitter estimate are not built yet. `signoff/pending` lists every row above that is not
-met, with its reason, and every part not built. `doc/plots/lock.png` (the whole loop's phase and vctrl) and
-`doc/plots/tuning.png` (the bands' tuning) were drawn by `scripts/plot_lock.tcl` and `scripts/plot_tuning.tcl`
-from the same CI run's loop and osc folders at tt, and `doc/plots/flow_layout.png` by `scripts/plot_layout.py`
-from the flow bench's routed block.
+met, with its reason, and every part not built.
+
+The whole transistor loop at tt comes from `make lock` on commit 3c1956e (a copy of the tree on 2026-12-21,
+schematic). It locked: 32 oscillator cycles in each of the last 20 of 45 reference cycles, a sampling-phase
+spread of 1.44 ps, win_out in window and no pump pulse, started 29.4 ps and -0.14 MHz off. It drew 21.5 mW,
+the model's phase step differed from it by 8.0 % of its peak, and every other loop row was met at tt in the same
+run. `doc/plots/lock.png` (the whole loop's phase and vctrl) was drawn by `scripts/plot_lock.tcl` in that run,
+`doc/plots/tuning.png` (the bands' tuning) by `scripts/plot_tuning.tcl` from the CI run's osc folder at tt, and
+`doc/plots/flow_layout.png` by `scripts/plot_layout.py` from the flow bench's routed block.
 
 ## Commands
 
@@ -197,7 +202,7 @@ the architecture's.
 | total | | | about 384 | 330 |
 
 The whole transistor deck runs in `make lock`, not in CI (architecture, Run time): in the `make lock` run
-recorded here it took WHOLE_CPU processor minutes. In CI the loop benches at slow and tt were the spec group's
+recorded here it took 28.2 processor minutes, launched 12.9 and ended 41.1 minutes into the bench, whose runs took 85.6 in all. In CI the loop benches at slow and tt were the spec group's
 critical path: the slow corner's settling run started 19 minutes into its bench, behind the fit, two probes and
 the settling probe, and ended 43.6 minutes in, and the bench at tt ended at 44.2. The loop, model, pfd_cp and fault benches are over their budgets, and CI is a minute
 over its 60 (`doc/failures/loop-run-time.md`).

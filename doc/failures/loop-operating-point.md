@@ -21,4 +21,5 @@ its 10 ps trial had taken. The fallback ignored the deck's `.ic` values: vctrl a
 started at 0.199 V against 0.477 V, the pump fired as the loop closed, vctrl ran to 0.97 V and the loop
 never locked (held swing 0.09 V, 32 to 33 cycles, four window drops). No other run of that day's benches
 needed the fallback. A trial or a run whose log shows the fallback now counts as failed, so the next hint or
-receiver start is tried.
+receiver start is tried. With that change the next `make lock` run at tt (commit 3c1956e) took the shunt hint, whose operating point
+converged by gmin stepping, and the whole deck locked from 29.4 ps (spread 1.44 ps, model 8.0 % of the peak).
