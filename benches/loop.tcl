@@ -405,14 +405,16 @@ proc converges {name args} {
 }
 
 # A run goes on as its own ngspice process, once a slot is free, so the runs go on side by side. part
-# names the run's share of the processor time.
+# names the run's share of the processor time. The pair's runs end long before the settling run, which
+# ends the bench at every corner in CI, so they yield their cores to it.
 proc launch {part name args} {
     global dir
     wait_slot
     converges $name {*}$args
     set deck [write_deck $name {*}$args]
-    set channel [open |[list /usr/bin/time -f "%U %S" -o [file join $dir $name.time] ngspice -b $deck \
-        >& [file join $dir $name.log]] w]
+    set niceness [expr {$part eq "pair" ? 5 : 0}]
+    set channel [open |[list /usr/bin/time -f "%U %S" -o [file join $dir $name.time] nice -n $niceness \
+        ngspice -b $deck >& [file join $dir $name.log]] w]
     dict set ::running $name [list [lindex [pid $channel] 0] 1]
     return [list $name $channel $part]
 }
