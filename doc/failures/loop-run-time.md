@@ -92,3 +92,7 @@ only the fit and the receiver's cycle from the first probe, so the next cuts are
 second probe, to give the pair's runs (which end long before it) a lower priority than the chain, and a
 shorter settling probe, since the model's oscillator has no bias nodes to settle.
 
+With the pair's runs at nice 5 (commit 85e21e3) the local CI run took 58 minutes, the spec group 40.3: the
+slow corner's settling run ended 39.1 minutes into its bench against 43.6, and the tt bench at 40.3 against
+44.2, with the same figures.
+
