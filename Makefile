@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells model layout layout-plots rtl-check tests model-lock signoff test lock plots clean
+.PHONY: all setup cells model layout layout-plots rtl-check tests model-lock signoff test lock cold-starts plots clean
 
 all: cells model
 
@@ -95,6 +95,15 @@ lock: setup cells model
 	tclsh scripts/plot_lock.tcl $(LOCK_RUN) doc/plots/lock.png loop; plot=$$?; \
 	tclsh scripts/lock_report.tcl $(LOCK_RUN)/spec/loop/tt/command.log signoff/azorel.limits.toml tt || exit 1; \
 	exit $$plot
+
+# The cold-start sweep: the model bench at the three corners with the reference at nine points over its
+# range, the FLL started in every band the search can leave (MODEL_COLD_SWEEP=1). As with lock, the
+# table is drawn whatever signoff sim says of the other rows, and the status follows the cold starts.
+COLD_RUN := $(BUILD)/cold-starts
+cold-starts: setup cells model
+	@MODEL_COLD_SWEEP=1 signoff sim signoff/azorel.toml model --corner tt,slow,fast --out $(COLD_RUN); \
+	tclsh scripts/cold_report.tcl signoff/azorel.limits.toml $(COLD_RUN)/table.md \
+	  $(foreach corner,tt slow fast,$(corner)=$(COLD_RUN)/spec/model/$(corner)/command.log)
 
 # The controller through the kit's OpenROAD flow, then OpenSTA at slow and fast (flow/README.md)
 .PHONY: flow flow-plots

@@ -117,8 +117,8 @@ the last column names the key under which it waits in ``signoff/pending``.
      - major
      - Comparators on vctrl at the window edges; before HANDOVER, a vctrl outside moves the band one step that
        way and FLL runs again. The cold-start case sweeps the reference frequency.
-     - Logic bench case ``window_band`` (row ``logic_bench``); the reference sweep in cold start waits under
-       ``case_control_window``
+     - Logic bench case ``window_band`` (row ``logic_bench``); the cold-start sweep over the reference range
+       from both bands the search can leave, ``make cold-starts`` (results in ``model/README.md``)
    * - C-4
      - A reference phase jump in LOCKED fires the pump; ss_en and D_lock stay, and the pump and the sampler
        balance 17 ps off the crossing with the pump firing every cycle.

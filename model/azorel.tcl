@@ -32,6 +32,11 @@ namespace eval model {
     variable case_step 50p
     variable cold_references {195.3e6 204.7e6}
     variable cold_limit 21e-6
+
+    # The cold-start sweep (MODEL_COLD_SWEEP=1) takes nine references, 1.175 MHz or about a quarter of a
+    # band step apart at the oscillator, so that some targets lie near a window edge of their band
+    variable sweep [expr {[info exists ::env(MODEL_COLD_SWEEP)] && $::env(MODEL_COLD_SWEEP) eq "1"}]
+    variable sweep_points 9
     variable mode_writes {{100 3} {300 1}}
     variable mode_from 0.45e-6
     variable settled_phase 7e-12
@@ -268,7 +273,7 @@ proc model::controller_constants {{path {}}} {
             [fit::read_file $path]] {
         dict set constants $name $value
     }
-    foreach name {BIAS_CYCLES SETTLE_CYCLES SLIP_CYCLES SEARCH_STEPS MOVES_MAX} {
+    foreach name {BIAS_CYCLES SETTLE_CYCLES SLIP_CYCLES SEARCH_STEPS MOVES_MAX COUNT_CYCLES} {
         if {![dict exists $constants $name]} {
             fail "$path has no localparam int $name"
         }
@@ -307,27 +312,48 @@ proc model::fll_moves {tuning band target window reach moves_max} {
     return {}
 }
 
-# The worst first band of FLL for a reference: of the bands whose frequency at vmid lies within
-# margin band steps of the target, the one that needs the most moves, and of equals the one farthest
-# from the target at vmid. Returns {band moves}, moves {} where the FLL cannot reach lock.
-proc model::worst_first_band {tuning f_ref vmid window reach moves_max margin} {
+# The first bands of FLL for a reference: every band whose frequency at vmid lies within margin band
+# steps of the target, as {band moves distance}, moves {} where the FLL cannot reach lock
+proc model::first_bands {tuning f_ref vmid window reach moves_max margin} {
     set target [expr {32.0 * $f_ref}]
-    set worst {}
+    set bands {}
     for {set band 0} {$band < 16} {incr band} {
         set frequency [fit::band_frequency $tuning $band $vmid]
         set neighbour [fit::band_frequency $tuning [expr {$band < 15 ? $band + 1 : $band - 1}] $vmid]
         set distance [expr {abs($frequency - $target)}]
         if {$distance > $margin * abs($frequency - $neighbour)} continue
-        set moves [fll_moves $tuning $band $target $window $reach $moves_max]
+        lappend bands [list $band [fll_moves $tuning $band $target $window $reach $moves_max] $distance]
+    }
+    if {![llength $bands]} {
+        fail [format "no band lies within a band step of %.4f GHz at vmid" [expr {$target / 1e9}]]
+    }
+    return $bands
+}
+
+# The worst of those: the one that needs the most moves, and of equals the one farthest from the
+# target at vmid. Returns {band moves}.
+proc model::worst_first_band {tuning f_ref vmid window reach moves_max margin} {
+    set worst {}
+    foreach start [first_bands $tuning $f_ref $vmid $window $reach $moves_max $margin] {
+        lassign $start band moves distance
         set rank [expr {$moves eq "" ? $moves_max + 1 : $moves}]
         if {![llength $worst] || $rank > [lindex $worst 2] || $rank == [lindex $worst 2] && $distance > [lindex $worst 3]} {
             set worst [list $band $moves $rank $distance]
         }
     }
-    if {![llength $worst]} {
-        fail [format "no band lies within a band step of %.4f GHz at vmid" [expr {$target / 1e9}]]
-    }
     return [lrange $worst 0 1]
+}
+
+# References of the cold-start sweep: count points evenly over the range, both ends included
+proc model::sweep_references {low high count} {
+    if {$count < 2 || $high <= $low} {
+        fail "a sweep needs two points or more over a rising range"
+    }
+    set references {}
+    for {set point 0} {$point < $count} {incr point} {
+        lappend references [expr {$low + ($high - $low) * $point / ($count - 1)}]
+    }
+    return $references
 }
 
 # A SPICE number with its scale suffix (100p, 2.5n, 4meg), or {} where it is none
@@ -423,22 +449,41 @@ proc model::lock_time {events} {
 }
 
 # Band moves of a case started in FLL from the band first: band changes after the controller first reads
-# FLL, less the preset's own change to first, which the controller's output takes a cycle later
-proc model::band_moves {events first} {
+# FLL, less the preset's own change to first, which the controller's output takes a cycle later. Each
+# move is a slip where a slow or fast slip was flagged within the count (count_time) that ends at it,
+# and a window move otherwise.
+proc model::move_kinds {events first count_time} {
     set start {}
-    set moves {}
+    set slips {}
+    set kinds {}
+    set preset 1
     foreach event $events {
         lassign $event time name value
+        if {$name in {slow_seen fast_seen} && $value eq "1"} {
+            lappend slips $time
+        }
         if {$start eq "" && $name eq "state" && $value eq "3"} {
             set start $time
         } elseif {$start ne "" && $name eq "band" && $time >= $start} {
-            lappend moves $value
+            if {$preset && $value eq $first} {
+                set preset 0
+                continue
+            }
+            set preset 0
+            set kind window
+            foreach slip $slips {
+                if {$slip > $time - $count_time && $slip <= $time} {
+                    set kind slip
+                }
+            }
+            lappend kinds $kind
         }
     }
-    if {[lindex $moves 0] eq $first} {
-        set moves [lrange $moves 1 end]
-    }
-    return [llength $moves]
+    return $kinds
+}
+
+proc model::band_moves {events first} {
+    return [llength [move_kinds $events $first 0]]
 }
 
 # Mode change: band and trim code moves, lock drops and register writes after from, and the lock flag
@@ -561,21 +606,38 @@ proc model::main {} {
 
     # Logic cases: a cold start at each end of the reference range and the mode change, side by side.
     # Each cold start begins in FLL in its worst first band, with vctrl at vmid as the clamp leaves it,
-    # and the bias and a band search of every step at full length are added to its lock time.
+    # and the bias and a band search of every step at full length are added to its lock time. The
+    # sweep (make cold-starts) starts in every band the search can leave, over the whole range.
     set constants [controller_constants]
     set vdd $::env(SIGNOFF_VDD)
     set tuning [tuning $parameters]
+    set window [list $fit::window_low $fit::window_high]
+    set reach [list $model::pump_headroom [expr {$vdd - $model::pump_headroom}]]
+    set references $model::cold_references
+    if {$model::sweep} {
+        set references [sweep_references {*}$model::cold_references $model::sweep_points]
+    }
     set decks {}
     set starts {}
-    foreach reference $model::cold_references {
-        lassign [worst_first_band $tuning $reference [expr {$vdd / 2}] [list $fit::window_low $fit::window_high] \
-            [list $model::pump_headroom [expr {$vdd - $model::pump_headroom}]] [dict get $constants MOVES_MAX] \
-            $model::search_margin] first moves
-        set folder [file join $dir cold_[expr {round($reference / 1e5)}]]
-        dict set starts $reference [list $folder $first $moves]
-        lappend decks [case_deck $folder $parameters [dict create title "cold start at $reference Hz from band $first" \
-            f_ref $reference vctrl [expr {$vdd / 2}] preset [dict create PRESET_STATE 3 PRESET_BAND $first] \
-            stop [expr {$model::cold_limit - [search_time $constants $reference]}]] 1]
+    foreach reference $references {
+        if {$model::sweep} {
+            set firsts [lmap start [first_bands $tuning $reference [expr {$vdd / 2}] $window $reach \
+                [dict get $constants MOVES_MAX] $model::search_margin] {lrange $start 0 1}]
+        } else {
+            set firsts [list [worst_first_band $tuning $reference [expr {$vdd / 2}] $window $reach \
+                [dict get $constants MOVES_MAX] $model::search_margin]]
+        }
+        foreach start $firsts {
+            lassign $start first moves
+            set folder [file join $dir cold_[expr {round($reference / 1e5)}]]
+            if {$model::sweep} {
+                append folder _$first
+            }
+            lappend starts [list $reference $folder $first $moves]
+            lappend decks [case_deck $folder $parameters [dict create title "cold start at $reference Hz from band $first" \
+                f_ref $reference vctrl [expr {$vdd / 2}] preset [dict create PRESET_STATE 3 PRESET_BAND $first] \
+                stop [expr {$model::cold_limit - [search_time $constants $reference]}]] 1]
+        }
     }
     # The mode case starts in lock in the fitted band, at its control voltage for 6.4 GHz. The model sees
     # the preset band and code from time zero (PRESET_OUTPUTS); the controller itself takes them about
@@ -602,27 +664,40 @@ proc model::main {} {
 
     # A start that ends without lock (CALFAIL stops the run, as lock does) leaves lock_us unprinted
     set worst_lock 0.0
-    foreach reference $model::cold_references {
-        lassign [dict get $starts $reference] folder first moves
+    set worst_start {}
+    set kinds_made {}
+    foreach start $starts {
+        lassign $start reference folder first moves
         set events [case_events $folder]
         lassign [lock_time $events] time state
         set search [search_time $constants $reference]
         set predicted [expr {$moves eq "" ? "no lock" : "$moves band moves"}]
+        set count_time [expr {[dict get $constants COUNT_CYCLES] * 2.0 / $reference}]
+        set kinds [move_kinds $events $first $count_time]
+        lappend kinds_made {*}$kinds
+        set made [expr {[llength $kinds] ? "[llength $kinds] made ([join $kinds {, }])" : "0 made"}]
         if {$time eq ""} {
             set end [lindex $events end 0]
-            puts [format "cold start at %.1f MHz from band %d (%s predicted): no lock, state %s (7 is CALFAIL) at %.2f us" \
-                [expr {$reference / 1e6}] $first $predicted $state [expr {$end * 1e6}]]
-            lappend missing [format "a lock time at %.1f MHz" [expr {$reference / 1e6}]]
+            puts [format "cold start at %.2f MHz from band %d (%s predicted, %s): no lock, state %s (7 is CALFAIL) at %.2f us" \
+                [expr {$reference / 1e6}] $first $predicted $made $state [expr {$end * 1e6}]]
+            lappend missing [format "a lock time at %.2f MHz from band %d" [expr {$reference / 1e6}] $first]
             set worst_lock {}
         } else {
             set total [expr {$time + $search}]
-            puts [format "cold start at %.1f MHz from band %d (%s predicted, %s made): lock %.3f us after FLL began,\
+            puts [format "cold start at %.2f MHz from band %d (%s predicted, %s): lock %.3f us after FLL began,\
                 %.3f us with the bias and the whole band search" [expr {$reference / 1e6}] $first $predicted \
-                [band_moves $events $first] [expr {$time * 1e6}] [expr {$total * 1e6}]]
-            if {$worst_lock ne ""} {
-                set worst_lock [expr {max($worst_lock, $total)}]
+                $made [expr {$time * 1e6}] [expr {$total * 1e6}]]
+            if {$worst_lock ne "" && $total > $worst_lock} {
+                set worst_lock $total
+                set worst_start [format "%.2f MHz from band %d" [expr {$reference / 1e6}] $first]
             }
         }
+    }
+    if {$model::sweep} {
+        puts [format "sweep: %d starts at %d references, %d slip and %d window moves made, longest lock %s" \
+            [llength $starts] [llength $references] [llength [lsearch -all $kinds_made slip]] \
+            [llength [lsearch -all $kinds_made window]] [expr {$worst_lock eq "" ? "none (a start did not lock)" : \
+            [format "%.3f us at %s" [expr {$worst_lock * 1e6}] $worst_start]}]]
     }
     if {$mode_case} {
         lassign [mode_counts [case_events [file join $dir mode]] $model::mode_from] moves drops writes locked
@@ -660,6 +735,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     # The whole transistor deck of the loop bench is the longest run of a CI run. At nice 10 our runs
     # give it its core whenever more runs than cores are waiting, and take the same processor time.
     set fit::niceness 10
+    if {$model::sweep} {
+        # make cold-starts runs the three corners side by side and nothing else
+        set fit::niceness 0
+        set fit::jobs 3
+    }
     if {[catch {model::main} message]} {
         puts stderr $message
         exit 1

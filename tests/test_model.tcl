@@ -182,6 +182,34 @@ test worst_first_band-none {a target no band comes near at vmid fails} -body {
     error_message {model::worst_first_band $tuning 150e6 0.6 $window $reach 2 1.0}
 } -result {model: no band lies within a band step of 4.8000 GHz at vmid}
 
+test first_bands-both {at 200 MHz bands 7 and 8 lie within a band step at vmid, 7 above the target with a move} -body {
+    lmap start [model::first_bands $tuning 200e6 0.6 $window $reach 2 1.0] {lrange $start 0 1}
+} -result {{7 1} {8 0}}
+
+test sweep_references-known {nine points over 195.3 to 204.7 MHz are 1.175 MHz apart, both ends included} -body {
+    set references [model::sweep_references 195.3e6 204.7e6 9]
+    list [llength $references] [near [lindex $references 0] 195.3e6 1] [near [lindex $references 1] 196.475e6 1] \
+        [near [lindex $references end] 204.7e6 1]
+} -result {9 1 1 1}
+
+test sweep_references-falling {a range given high to low fails} -body {
+    error_message {model::sweep_references 204.7e6 195.3e6 9}
+} -result {model: a sweep needs two points or more over a rising range}
+
+test move_kinds-slip-then-window {a slip flagged in the count before the first move, none before the second} -body {
+    model::move_kinds {{0 band 8} {30e-9 state 3} {35e-9 band 6} {1.0e-6 slow_seen 1} {1.3e-6 band 5}
+        {2.6e-6 band 4} {3e-6 state 4}} 6 1.28e-6
+} -result {slip window}
+
+test move_kinds-window-then-slip {the same moves with the flags the other way round} -body {
+    model::move_kinds {{0 band 8} {30e-9 state 3} {35e-9 band 6} {1.3e-6 band 5} {2.0e-6 fast_seen 1}
+        {2.6e-6 band 6} {3e-6 state 4}} 6 1.28e-6
+} -result {window slip}
+
+test move_kinds-old-slip {a slip flagged more than a count before a move does not make it a slip move} -body {
+    model::move_kinds {{0 band 8} {30e-9 state 3} {35e-9 band 6} {0.5e-6 slow_seen 1} {2.6e-6 band 5}} 6 1.28e-6
+} -result {window}
+
 test band_moves-known {band changes after FLL begins, the preset's own change a cycle later excluded} -body {
     model::band_moves {{0 band 8} {0 state 0} {30e-9 state 3} {35e-9 band 6} {1.3e-6 band 7} {2.6e-6 band 6} {3e-6 state 4}} 6
 } -result 2

@@ -97,6 +97,7 @@ run. `doc/plots/lock.png` (the whole loop's phase and vctrl) was drawn by `scrip
 | `make lock` | The main job: the loop bench at typical (whole transistor loop, settling run and ten-cycle pair), every verdict, and `doc/plots/lock.png`; it fails only when the whole loop does not lock |
 | `make test` | Builds from source, runs the project's tests and the behavioural loop, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make flow` | The controller through the kit's stock OpenROAD flow, then OpenSTA at the kit's slow and fast corners (`flow/README.md`) |
+| `make cold-starts` | The model's cold start at the three corners with the reference at nine points over its range, from both bands the band search can leave; the table goes to `build/cold-starts/table.md` and the results to `model/README.md` (about 120 processor minutes) |
 | `make rtl-check` | Synthesises the controller with Yosys (`read_slang`) and fails on an error |
 | `make setup` | Installs the Debian packages the commands need when they are missing and checks the machine's tools; `make lock` and `make test` run it first |
 

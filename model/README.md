@@ -133,7 +133,7 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
 
   with Z(s) the filter (C2 plus 45 fF of wire) and t_d the pulse's lead plus half its width. The worst bandwidth is the one nearest a limit of 3 to 8 MHz, and the worst margin the smaller.
 - A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step over 100 reference cycles.
-- `lock_us`: a cold start through the controller (d_cosim) from the worst first band at each end of the reference range, 195.3 and 204.7 MHz. The band search ends in a band whose frequency at vmid lies within a band step of the target, because a band farther off slips within the search's window, and FLL starts there with vctrl at vmid, where the clamp leaves it. Of those bands, `model::worst_first_band` takes the one whose lock voltage by the tuning fit needs the most band moves (a slip where the target lies beyond the pump's reach, vc_low or vc_high where it lies outside the window), and of equals the one farthest from the target at vmid. The case starts the controller in FLL in that band (preset state 3), runs to lock or CALFAIL, and adds the bias count and a search of all four steps at full length (520 cycles of clk100, read from the RTL's constants, 5.33 µs at 195.3 MHz) to the time from reset release. `lock_us` is the longer of the two. The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`).
+- `lock_us`: a cold start through the controller (d_cosim) from the worst first band at each end of the reference range, 195.3 and 204.7 MHz. The band search ends in a band whose frequency at vmid lies within a band step of the target, because a band farther off slips within the search's window, and FLL starts there with vctrl at vmid, where the clamp leaves it. Of those bands, `model::worst_first_band` takes the one whose lock voltage by the tuning fit needs the most band moves (a slip where the target lies beyond the pump's reach, vc_low or vc_high where it lies outside the window), and of equals the one farthest from the target at vmid. The case starts the controller in FLL in that band (preset state 3), runs to lock or CALFAIL, and adds the bias count and a search of all four steps at full length (520 cycles of clk100, read from the RTL's constants, 5.33 µs at 195.3 MHz) to the time from reset release. `lock_us` is the longer of the two. `make cold-starts` runs the same case over the whole range (below). The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`).
 - `mode_code_changes` and `mode_lock_drops`: from a preset lock in the fitted band at its control voltage for 6.4 GHz, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied. The model sees the preset band and code from time zero (the wrapper's `PRESET_OUTPUTS`), while the controller takes its preset state about 30 ns after reset.
 - `cpu_s`: processor seconds (user and system) of every ngspice process of the bench, fit included.
 
@@ -169,3 +169,25 @@ Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic
 The bench is 0.2 to 1.6 minutes over its budget of 10, and the fit 1.6 to 2.7 minutes over its 3. The fit's share at tt: receiver 8 s, end bands 17 and 16 s, dead zones 19 and 25 s, held band 55 s, walk 83 s, code search 62 s, window 58 s. The fit took 275 to 366 s in the day's runs of these decks, since processor time per iteration moved by up to a factor of two with the machine's load (`doc/failures/model-fit-cost.md`). Before this fit, at commit 49aed4f, the fit took 643 processor seconds at tt and the bench 1051, with the band-8 cold starts at 190 and 122 s.
 
 `loop_bandwidth` now misses only at slow, at the top edge (2.45 MHz, K_VCO 155 MHz/V there and trim code 9). The cold start's worst first band comes from the tuning fit alone and predicted no band move at tt from either end. From band 5 at 204.7 MHz the controller still moved once: the FLL was still pumping at the end of its first count and the pump's step across R lifted vctrl above 0.85 V, so vc_high moved it to band 4. Ranking bands of equal moves by their distance from the target at vmid had picked band 5 there. At fast it predicted a move from band 9 at 195.3 MHz, and the FLL locked there without one. Every start locked within 14.7 µs with the bias and the whole search added.
+
+## Cold-start sweep
+
+The two cold starts of CI take one first band at each end of the reference range. `make cold-starts` runs the model bench at the three corners with `MODEL_COLD_SWEEP=1`: the reference at nine points from 195.3 to 204.7 MHz, 1.175 MHz apart (37.6 MHz at the oscillator, about half a band step), and FLL started in every band the search can leave at each of them (`model::first_bands`, the two bands within a band step of the target at vmid). Each band move is read from the controller's events as a slip move where a slow or fast slip was flagged within the count that ends at it, and as a window move otherwise (`model::move_kinds`). `scripts/cold_report.tcl` writes the table below to `build/cold-starts/table.md` and fails when a start does not lock or locks later than the `cold_start` row allows.
+
+Lock time in µs from reset release (bias and a whole band search added), from `make cold-starts` on the tree of commit a4fcb9a with this sweep added (2026-12-21, schematic blocks fitted at each corner). "Window move" marks a start whose FLL moved the band once on vc_low or vc_high; a bracket gives the tuning fit's prediction where the run differed from it.
+
+| Reference (MHz) | tt | slow | fast |
+|---|---|---|---|
+| 195.30 | band 8: 14.61; band 9: 11.99 | band 7: 13.30; band 8: 13.30 | band 9: 13.30 [1 predicted]; band 10: 11.99 |
+| 196.47 | band 8: 13.22; band 9: 13.22 [1 predicted] | band 6: 14.52 (window move); band 7: 13.22 | band 9: 13.22; band 10: 13.22 |
+| 197.65 | band 7: 13.14; band 8: 11.85 | band 6: 13.14; band 7: 13.14 | band 8: 11.85; band 9: 11.85 |
+| 198.82 | band 7: 13.06; band 8: 15.64 (window move) | band 5: 14.35 (window move); band 6: 13.06 | band 7: 13.06 [1 predicted]; band 8: 11.78 |
+| 200.00 | band 6: 12.99; band 7: 11.71 | band 5: 12.99; band 6: 12.99 | band 7: 11.71; band 8: 12.99 |
+| 201.18 | band 5: 14.19 (window move); band 6: 12.91 | band 4: 14.19 (window move); band 5: 12.91 | band 6: 11.64; band 7: 12.91 |
+| 202.35 | band 5: 11.57; band 6: 12.84 | band 4: 12.84; band 5: 14.10 | band 5: 12.84 [1 predicted]; band 6: 11.57 |
+| 203.53 | band 4: 12.76; band 5: 12.76 | band 3: 14.02 (window move); band 4: 12.76 | band 5: 11.51; band 6: 11.51 |
+| 204.70 | band 4: 12.69; band 5: 13.94 (window move) [0 predicted] | band 3: 12.69; band 4: 12.69 | band 4: 12.69; band 5: 11.44 |
+
+All 54 starts locked. The longest took 15.64 µs, at tt from band 8 at 198.82 MHz, against 20 µs and 14.61 µs for the worst of the two CI starts at tt. A window move costs 1.2 to 2.6 µs against the other band at the same reference. The sweep made seven window moves (three at tt, four at slow, none at fast) and no slip move. A slip move cannot follow the search here: by the tuning fit, every band within one step of the target at vmid reaches it inside the pump's range of 0.1 to 1.1 V at each corner, and the prediction listed no slip for any of the 54 starts. At tt a band step is about 79 MHz (the fitted step of 0.0248 in (f_top/f)² is 1.24 % in frequency), while the held band 6 spans 121 MHz over the window's 0.5 V alone. The cold-start budget's 3 µs slip correction is therefore margin, and the logic bench's cases force both kinds of move. The tuning fit's prediction differed from the run in five of the 54 starts, four of them a predicted move that the FLL did not need.
+
+The sweep took 122 processor minutes (`/usr/bin/time` of make: 121.7 user, 9.5 system, 23.4 minutes on 8 cores, three ngspice runs a corner at once): 35 to 39 minutes of cold starts a corner, and the fit and the other cases as in CI.
