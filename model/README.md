@@ -174,7 +174,7 @@ The bench is 0.2 to 1.6 minutes over its budget of 10, and the fit 1.6 to 2.7 mi
 
 The two cold starts of CI take one first band at each end of the reference range. `make cold-starts` runs the model bench at the three corners with `MODEL_COLD_SWEEP=1`: the reference at nine points from 195.3 to 204.7 MHz, 1.175 MHz apart (37.6 MHz at the oscillator, about half a band step), and FLL started in every band the search can leave at each of them (`model::first_bands`, the two bands within a band step of the target at vmid). Each band move is read from the controller's events as a slip move where a slow or fast slip was flagged within the count that ends at it, and as a window move otherwise (`model::move_kinds`). `scripts/cold_report.tcl` writes the table below to `build/cold-starts/table.md` and fails when a start does not lock or locks later than the `cold_start` row allows.
 
-Lock time in µs from reset release (bias and a whole band search added), from `make cold-starts` on the tree of commit a4fcb9a with this sweep added (2026-12-21, schematic blocks fitted at each corner). "Window move" marks a start whose FLL moved the band once on vc_low or vc_high; a bracket gives the tuning fit's prediction where the run differed from it.
+Lock time in µs from reset release (bias and a whole band search added), from `make cold-starts` on commit aebaaec (2026-12-21, schematic blocks fitted at each corner). "Window move" marks a start whose FLL moved the band once on vc_low or vc_high; a bracket gives the tuning fit's prediction where the run differed from it.
 
 | Reference (MHz) | tt | slow | fast |
 |---|---|---|---|
