@@ -917,6 +917,16 @@ proc pair_starts {pair_files pair pair_enables} {
     }
 }
 
+# The reference-rate component of vctrl, averaged over each oscillator period, over whole reference
+# periods from start, as {real imaginary} (V)
+proc vctrl_ripple {file tank vctrl start cycles} {
+    global ref_period
+    set data [crossings::read_wrdata $file [list $tank $vctrl]]
+    set times [dict get $data time]
+    return [crossings::ripple $times [dict get $data $vctrl] [crossings::edges $times [dict get $data $tank] 0.0] \
+        $start $ref_period $cycles]
+}
+
 # Mean supply power of a run between two times, from its supply current's column
 proc supply_power {file column from to} {
     set data [crossings::read_wrdata $file [list $column]]
@@ -1142,6 +1152,22 @@ if {[llength $pair_runs] == 2 && [catch {
     broken "ten cycles" "the pair did not start"
 }
 
+# Ripple on vctrl at the reference rate over the same cycles. In the mean of the two runs' components the
+# corrections, of opposite sign, cancel, and what stays is the ripple at lock.
+if {[info exists pair_power] && [catch {
+    set ripple {0.0 0.0}
+    set amplitudes {}
+    foreach run $pair_files enable $pair_enables {
+        set component [vctrl_ripple $run 2 14 [expr {$enable + $ref_period / 2}] $cycles_run]
+        lappend amplitudes [format %.1f [expr {hypot([lindex $component 0], [lindex $component 1]) * 1e6}]]
+        set ripple [lmap total $ripple part $component {expr {$total + $part / 2}}]
+    }
+    puts "ten-cycle pair, vctrl ripple at the reference rate in each run (uV): $amplitudes"
+    puts [format "ripple_uv = %.1f" [expr {hypot([lindex $ripple 0], [lindex $ripple 1]) * 1e6}]]
+} message]} {
+    broken "ripple" $message
+}
+
 # At typical in CI the two-run form gives the rows of the whole loop
 if {$corner eq "tt" && !$whole_run} {
     if {[info exists settle_verdict] && [info exists pair]} {
@@ -1208,6 +1234,11 @@ puts [format "initial_frequency_error_mhz = %.3f" [expr {($frequency - $target) 
 puts [format "vctrl_preset = %.4f" $vctrl]
 puts [format "vctrl_final = %.4f" $vctrl_final]
 puts [format "power_mw = %.3f" [expr {$power * 1e3}]]
+if {[catch {vctrl_ripple $file 2 12 $start $judged_cycles} component]} {
+    broken "ripple" $component
+} else {
+    puts [format "whole_ripple_uv = %.1f" [expr {hypot([lindex $component 0], [lindex $component 1]) * 1e6}]]
+}
 if {![llength $parameters]} {
     broken "model agreement" "no fit to run the model from"
 } elseif {[catch {compare whole $file $enable $verdict} error]} {

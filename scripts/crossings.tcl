@@ -215,6 +215,109 @@ proc crossings::series_rest {means} {
     return [expr {$step * $ratio / (1 - $ratio)}]
 }
 
+# Integrals of a sampled signal from its first sample to each of the rising times at (trapezoids,
+# linear between samples)
+proc crossings::integrals {times values at} {
+    set result {}
+    set sum 0.0
+    set index 0
+    set count [llength $times]
+    set last_time {}
+    foreach time $at {
+        if {![number $time] || $time < [lindex $times 0] || $time > [lindex $times end]} {
+            fail EMPTY "no samples around $time s"
+        }
+        if {$last_time ne "" && $time < $last_time} {
+            fail USAGE "the times of the integrals must rise"
+        }
+        set last_time $time
+        while {$index + 1 < $count && [lindex $times $index+1] <= $time} {
+            set t0 [lindex $times $index]
+            set t1 [lindex $times $index+1]
+            set v0 [lindex $values $index]
+            set v1 [lindex $values $index+1]
+            if {![number $t1] || ![number $v0] || ![number $v1]} {
+                fail GARBLED "not a number: $t1 $v1"
+            }
+            set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set v0 [lindex $values $index]
+        if {$time > $t0} {
+            set t1 [lindex $times $index+1]
+            set v1 [lindex $values $index+1]
+            set value [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+            lappend result [expr {$sum + 0.5 * ($v0 + $value) * ($time - $t0)}]
+        } else {
+            lappend result $sum
+        }
+    }
+    return $result
+}
+
+# Component at 1/period of a signal averaged over each oscillator period (between successive crossings),
+# over the whole periods from start on, as {real imaginary} (V, peak) with the phase taken from start.
+# A straight line through the means of those periods is taken off first: a drift is a line there, and a
+# component at 1/period has the same mean in every one of them.
+proc crossings::ripple {times values crossings start period {count {}}} {
+    set span [expr {[lindex $times end] - $start}]
+    if {$count eq ""} {
+        set count [expr {int(floor($span / $period + 1e-9))}]
+    }
+    if {$count < 2 || $count * $period > $span * (1 + 1e-9)} {
+        fail SHORT [format "%s whole periods of %.4g s from %.4g s, with samples to %.4g s" $count $period \
+            $start [lindex $times end]]
+    }
+    set stop [expr {$start + $count * $period}]
+
+    # means of the whole periods and the line through them
+    set bounds {}
+    for {set cycle 0} {$cycle <= $count} {incr cycle} {
+        lappend bounds [expr {$start + $cycle * $period}]
+    }
+    set sums [integrals $times $values $bounds]
+    set xs {}
+    set ys {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        lappend xs [expr {($cycle + 0.5) * $period}]
+        lappend ys [expr {([lindex $sums $cycle+1] - [lindex $sums $cycle]) / $period}]
+    }
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set covariance 0.0
+    set variance 0.0
+    foreach x $xs y $ys {
+        set covariance [expr {$covariance + ($x - $x_mean) * ($y - $y_mean)}]
+        set variance [expr {$variance + ($x - $x_mean) ** 2}]
+    }
+    set slope [expr {$covariance / $variance}]
+
+    # oscillator periods inside the whole periods
+    set inside [lmap crossing $crossings {
+        if {$crossing < $start || $crossing > $stop} continue
+        set crossing
+    }]
+    if {[llength $inside] < 8 * $count} {
+        fail SHORT "[llength $inside] oscillator crossings in $count periods, too few to average over"
+    }
+    set sums [integrals $times $values $inside]
+    set omega [expr {2 * acos(-1) / $period}]
+    set real 0.0
+    set imaginary 0.0
+    set weight 0.0
+    for {set index 1} {$index < [llength $inside]} {incr index} {
+        set width [expr {[lindex $inside $index] - [lindex $inside $index-1]}]
+        set middle [expr {0.5 * ([lindex $inside $index] + [lindex $inside $index-1]) - $start}]
+        set mean [expr {([lindex $sums $index] - [lindex $sums $index-1]) / $width}]
+        set residual [expr {$mean - $y_mean - $slope * ($middle - $x_mean)}]
+        set real [expr {$real + $width * $residual * cos($omega * $middle)}]
+        set imaginary [expr {$imaginary - $width * $residual * sin($omega * $middle)}]
+        set weight [expr {$weight + $width}]
+    }
+    return [list [expr {2 * $real / $weight}] [expr {2 * $imaginary / $weight}]]
+}
+
 # Events from start on: rises of a flag, plus one if it is already high at start.
 # With direction fall it counts the drops of a signal that must stay high.
 proc crossings::events {times values threshold start {direction rise}} {

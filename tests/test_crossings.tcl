@@ -506,4 +506,73 @@ test series-rest-garbled {a mean that is not a number fails} -body {
     list [error_code {crossings::series_rest {0 1 nan}}] [error_code {crossings::series_rest {0 1 0,5}}]
 } -result {{CROSSINGS GARBLED} {CROSSINGS GARBLED}}
 
+# A control voltage at 3 ps steps over 60 ns: 0.5 V, a drift of 2 mV/ns, 100 uV at 200 MHz with a
+# phase of 0.7 rad (sine) and the tank's own 5 mV at 6.4 GHz; and the tank whose crossings set the periods
+proc control {{ripple 100e-6} {drift 2e6} {phase 0.7}} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    set tank {}
+    for {set index 0} {$index <= 20000} {incr index} {
+        set time [expr {$index * 3e-12}]
+        lappend times $time
+        lappend values [expr {0.5 + $drift * $time + $ripple * sin(2 * $pi * 200e6 * $time + $phase) \
+            + 5e-3 * sin(2 * $pi * 6.4e9 * $time)}]
+        lappend tank [expr {sin(2 * $pi * 6.4e9 * $time + 0.3)}]
+    }
+    return [list $times $values [crossings::edges $times $tank 0.0]]
+}
+
+proc ripple_of {signal args} {
+    lassign $signal times values crossings
+    lassign [crossings::ripple $times $values $crossings {*}$args] real imaginary
+    return [list [format %.1f [expr {hypot($real, $imaginary) * 1e6}]] [format %.2f [expr {atan2($imaginary, $real)}]]]
+}
+
+set control [control]
+
+test integrals-ramp {the integral of 2t from 0 to 1 and 3 is 1 and 9, between samples as well} -body {
+    lmap value [crossings::integrals {0 2 4} {0 4 8} {1 3}] {format %.6f $value}
+} -result {1.000000 9.000000}
+
+test ripple-known {100 uV at 200 MHz under a drift of 2 mV/ns reads 100 uV (the period means lose 0.2 %)} -body {
+    lindex [ripple_of $control 1e-9 5e-9 10] 0
+} -result 99.6
+
+test ripple-phase {its phase from 1 ns is 0.7 + 0.4 turn - pi/2 rad, and from a quarter period later a quarter turn more} -body {
+    list [lindex [ripple_of $control 1e-9 5e-9 10] 1] [lindex [ripple_of $control 2.25e-9 5e-9 10] 1]
+} -result {0.39 1.95}
+
+test ripple-drift-only {a drift alone has no ripple} -body {
+    lindex [ripple_of [control 0.0] 1e-9 5e-9 10] 0
+} -result 0.0
+
+test ripple-double {twice the ripple reads twice} -body {
+    lindex [ripple_of [control 200e-6] 1e-9 5e-9 10] 0
+} -result 199.2
+
+test ripple-whole-periods {without a count it takes every whole period to the end, eleven here} -body {
+    lindex [ripple_of $control 1e-9 5e-9] 0
+} -result 99.6
+
+test ripple-short {one period is too short to take a drift off} -body {
+    lassign $control times values crossings
+    error_code {crossings::ripple $times $values $crossings 55e-9 5e-9}
+} -result {CROSSINGS SHORT}
+
+test ripple-past-end {periods past the last sample fail} -body {
+    lassign $control times values crossings
+    error_code {crossings::ripple $times $values $crossings 1e-9 5e-9 12}
+} -result {CROSSINGS SHORT}
+
+test ripple-no-tank {without the tank's crossings there is nothing to average over} -body {
+    lassign $control times values
+    error_code {crossings::ripple $times $values {} 1e-9 5e-9 10}
+} -result {CROSSINGS SHORT}
+
+test ripple-garbled {a value that is not a number fails} -body {
+    lassign $control times values crossings
+    error_code {crossings::ripple $times [lreplace $values 5000 5000 nan] $crossings 1e-9 5e-9 10}
+} -result {CROSSINGS GARBLED}
+
 cleanupTests
