@@ -155,7 +155,11 @@ the offset over the ten cycles, and half their sum is the drift that the start's
 offset charge give both runs, which must stay under the 3 ps offset. Each run must hold exactly 32 oscillator
 cycles in each of its ten reference cycles, with win_out in window and no pump pulse (`crossings::pair`). The
 bench prints `cycles_correction_start_ps`, `cycles_correction_end_ps`, `cycles_correction_share` and
-`cycles_drift_ps`, and `cycles_locked` is 1 only when all of it holds. The model's phase-step response from the
+`cycles_drift_ps`, and `cycles_locked` is 1 only when all of it holds. `ripple_uv` is the reference-rate
+component of vctrl over the same ten cycles, averaged over each oscillator period and with a straight line
+through the reference periods' means taken off, from the mean of the two runs' components, in which their
+corrections of opposite sign cancel (`crossings::ripple`); the whole deck prints its own over its judged
+cycles (`whole_ripple_uv`). The model's phase-step response from the
 settling run's first error is held against it, and the largest difference as a share of the run's peak is
 `settle_model_error_pct`.
 
