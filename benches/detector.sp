@@ -104,6 +104,13 @@ Cwire_trim_cmp trim_cmp 0 30f
 .ic v(xgm.above)=0 v(xgm.notabove)={vdd} v(xgm.below)=0 v(xgm.notbelow)={vdd}
 .ic v(xgm.repbig)=0 v(xgm.repsmall)={vdd} v(trim_cmp)=0 v(xgm.trimb)={vdd}
 
+* With the reference at its mean the pulser's receiver sits at its own threshold, so mismatch sets
+* clk_s at the operating point. Where it comes out low (samples 4 and 5 at tt) the sampler holds,
+* vsp and vsn are held only by the hold capacitors, and gmin and source stepping fail. They start
+* at the isolation buffer's output bias at tt. Where the sampler tracks, the switches pull them
+* back to the buffer once the start is released at time 0.
+.ic v(vsp)=0.97 v(vsn)=0.97
+
 .control
 set num_threads=1
 

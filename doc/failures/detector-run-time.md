@@ -145,6 +145,61 @@ too small"), where 5 ps and 9 ps converge. It would not bring the samples under 
 In the local CI run on commit 889785c the bench's 13 runs took 2.5 to 3.2 processor minutes each, 37.4 in
 all, at a load of 10 to 15. The operating points of mismatch samples 4 and 5 came from ngspice's transient
 fallback there, so signoff notes that a node may float; at 7 ps sample 4's operating point failed outright.
-Their static errors agree with the 5 ps runs within 0.01 ps, but the node is not found yet
-(`signoff/pending`, `detector_operating_point`).
+Their static errors agree with the 5 ps runs within 0.01 ps. The floating nodes are the sampler's hold
+nodes (below).
 
+## Operating point of mismatch samples 4 and 5
+
+At the operating point the reference sits at its mean, so the pulser's AC-coupled receiver settles at
+the threshold of its self-biased first inverter, and the mismatch between that threshold and the next
+inverter's decides where the second inverter's output (rx_b) sits. In eight of the ten samples at tt
+rx_b is at 0.34 to 0.55 V, clk_s is high and the sampler tracks the isolation buffer. In samples 4 and 5
+rx_b is at 0.62 and 0.66 V, clk_s is low and the sampler holds, so vsp and vsn are held only by the hold
+capacitors and the leakage of the off switches. Gmin and source stepping failed there, and the transient
+fallback left vsp at 1.14 and 1.09 V, with the buffer's outputs at 1.01 and 0.95 V. The fallback also
+dropped the `.ic` lines, so in those two samples the g_m stage's latches started on the other side
+(above, below and trim_cmp high).
+
+We found the nodes with ngspice-45 on signoff's deck for sample 4, cut to the transient's operating
+point and with the fallback turned off (`optran 1 1 1 0 1n 0`). In its dump of the last node voltages
+only vsp and vsn were still moving, together with the g_m stage's nodes that they drive (src1, src2,
+wsrc1, wsrc2, vpk, vbl). A `.nodeset` on vsp and vsn, on the receiver's inverter chain or on the
+switched-off pulse-width bank nodes left sample 4 failing. An `.ic` on vsp and vsn alone let dynamic
+gmin stepping converge in samples 4 and 5.
+
+The bench now starts vsp and vsn at 0.97 V, the buffer's output bias at tt without mismatch (0.972 V),
+which is where the sampler would hold them after tracking. In the other samples the sampler tracks at
+the operating point, so the `.ic` pulls the buffer's outputs by up to 36 mV until time 0, and the
+switches then take vsp and vsn back to the buffer, 26 ns before the first recorded cycle.
+
+Runs: detector bench at tt with 10 samples on the tree of 2026-12-21, schematic, before (`-j 1`, load 5
+to 11 on the 8 cores) and after this change (`-j 2`, load 3 to 5). Each cell is before / after. `none`
+means that the trim found no code, or in sample 10 that the window found no threshold on the negative
+side.
+
+| run | operating point | static_error_ps | a_v | held_offset_mv | trim_code | window_v | cpu_s |
+|---|---|---|---|---|---|---|---|
+| tt | gmin / gmin | 0.735 / 0.735 | 0.4386 / 0.4386 | -4.05 / -4.05 | 12 / 12 | 0.2200 / 0.2200 | 169.3 / 166.7 |
+| tt sample 1 | gmin / gmin | 5.134 / 5.134 | 0.4293 / 0.4293 | -2.52 / -2.52 | none / none | 0.1828 / 0.1828 | 193.5 / 160.6 |
+| tt sample 2 | gmin / gmin | 3.318 / 3.318 | 0.4516 / 0.4516 | -5.13 / -5.13 | none / none | 0.1560 / 0.1560 | 220.6 / 173.0 |
+| tt sample 3 | gmin / gmin | 1.833 / 1.833 | 0.4024 / 0.4024 | -7.53 / -7.53 | none / none | 0.2681 / 0.2681 | 181.5 / 133.2 |
+| tt sample 4 | transient / gmin | 4.745 / 4.744 | 0.4057 / 0.4057 | -2.40 / -2.40 | none / none | 0.2302 / 0.2302 | 211.6 / 133.1 |
+| tt sample 5 | transient / gmin | 0.883 / 0.883 | 0.4541 / 0.4541 | 0.48 / 0.48 | none / none | 0.1766 / 0.1766 | 200.4 / 158.3 |
+| tt sample 6 | gmin / gmin | 3.316 / 3.316 | 0.4559 / 0.4559 | -3.63 / -3.63 | 11 / 11 | 0.2473 / 0.2473 | 174.7 / 155.8 |
+| tt sample 7 | gmin / gmin | 0.312 / 0.312 | 0.4521 / 0.4521 | -10.41 / -10.42 | none / none | 0.2013 / 0.2013 | 138.3 / 168.7 |
+| tt sample 8 | gmin / gmin | 3.367 / 3.367 | 0.4547 / 0.4547 | -6.68 / -6.68 | none / none | 0.2643 / 0.2643 | 148.0 / 153.2 |
+| tt sample 9 | gmin / gmin | 1.084 / 1.084 | 0.4443 / 0.4443 | -5.25 / -5.25 | none / none | 0.2407 / 0.2407 | 162.4 / 169.9 |
+| tt sample 10 | gmin / gmin | 2.690 / 2.690 | 0.4284 / 0.4284 | 1.02 / 1.03 | none / none | none / none | 147.0 / 176.9 |
+
+In the samples that converged before, every figure the bench prints is the same to the last digit, apart
+from the held offset of samples 7 and 10 (0.01 mV). In samples 4 and 5 no figure moved by more than one
+unit of its last printed digit (static error 0.001 ps). The 11 runs took 1947 processor seconds before
+and 1749 s after, which is within the spread that the load gives. The operating point alone, with two 9
+ps steps, took 1 to 3 processor seconds with and without the fallback (samples 1, 4 and 5).
+
+We did not run signoff at slow and fast. ngspice runs of the whole bench on decks written by hand from
+signoff's tt deck for those corners (no mismatch) converge by dynamic gmin stepping with the `.ic`,
+where the buffer's outputs sit at 0.874 V (slow) and 1.07 V (fast). At slow every figure equals the slow
+row at 9 ps in the first figures table of this page. At fast, against the same hand deck without the
+`.ic`, the static error moved from 0.925 to 0.927 ps, A from 0.5008 to 0.5009 V and the held offset from
+1.03 to 1.05 mV, and the trim code and window stayed the same.
