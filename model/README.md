@@ -143,6 +143,20 @@ The bench's ngspice processes run at nice 10. That costs no processor time and k
 
 `model::phase_step_response DIR PARAMETERS START` gives the behavioural loop's phase at each reference edge for a start (vctrl, vfilter and phase_error, the sampling phase at the first edge), for the loop bench to compare with transistor runs.
 
+## The loop worked by hand at typical
+
+The linear loop can be checked with a pocket calculator from the fitted figures. These come from the model bench at tt in the local CI run on commit 85e21e3 (schematic blocks): g_m = 59.2 µS, A = 0.437 V, code 12 with τ = 0.292 ns + 12 · 39.8 ps = 0.769 ns, so K_SS = g_m·A·τ/T_ref = 3.98 µA/rad. The filter has R = 3.29 kΩ, C1 = 60.1 pF and C2 = 3.00 pF plus 45 fF of wire. Take the top window edge, where K_VCO is 191 MHz/V.
+
+Above the filter's zero (1/(2π·R·C1) = 0.80 MHz) the open loop is close to K_SS·R·K_VCO·2π/s, so the crossover is near
+
+    ω_c = K_SS · R · 2π · K_VCO = 3.98 µA/rad · 3.29 kΩ · 1.20e9 rad/s/V = 15.7e6 rad/s,  f_c = 2.50 MHz
+
+The margin is the zero's lead less the ripple pole's lag and the pulse's delay t_d = lead + τ/2 = 0.49 ns:
+
+    PM = atan(ω_c·R·C1) - atan(ω_c·R·C1·C2/(C1+C2)) - ω_c·t_d = 72.0° - 8.5° - 0.4° = 63.1°
+
+The model bench reads 63.2° there. Its closed-loop -3 dB point, 3.62 MHz, is 1.45 times the crossover, as expected for a loop with this much margin. At the bottom edge (214 MHz/V) the same steps give f_c = 2.81 MHz and 64.0°, against the bench's 4.02 MHz bandwidth and 63.8°.
+
 ## Results
 
 Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic, one run a corner on 2026-12-21, one corner at a time beside the other benches of the machine (load average 5 to 9 on 8 cores): tt on commit bff9479, slow on b9657e2 and fast on 3cf2284. Between them the fit's least squares came to scale its regressors, the D_acq walk to take 14 periods in place of 12 (slow had failed the singular test with 12), and a window phase may lie across the zero (fast had failed with none inside on one side); tt was not run again. Every corner prints its figures from parameters fitted in the same run. Times are processor seconds (user and system) of the bench's ngspice processes, from `/usr/bin/time`.
