@@ -19,39 +19,39 @@ proc report {args} {
 }
 
 test within-limit {two corners whose starts all lock within 20 us pass, each start in the table} -body {
-    lassign [report tt=within.log slow=within.log] status output
+    lassign [report tt=within.txt slow=within.txt] status output
     list $status [regexp -all -line {^\| (?:tt|slow) \| } $output] \
         [regexp -line {^\| tt \| 198.82 \| 8 \| 1 band moves \| 1 made \(window\) \| 15.64 \|$} $output]
 } -result {0 4 1}
 
 test late-start {a start 0.38 us over the limit fails and is named} -body {
-    lassign [report tt=within.log fast=late.log] status output
+    lassign [report tt=within.txt fast=late.txt] status output
     list $status [regexp -line {^  fast 204.70 MHz band 5: lock at 20.381 us$} $output] \
         [regexp -line {^  tt } $output]
 } -result {1 1 0}
 
 test late-start-first {the same corners the other way round give the same verdict} -body {
-    lassign [report fast=late.log tt=within.log] status output
+    lassign [report fast=late.txt tt=within.txt] status output
     list $status [regexp -line {^  fast 204.70 MHz band 5: lock at 20.381 us$} $output]
 } -result {1 1}
 
 test no-lock {a start that ends in CALFAIL fails the report} -body {
-    lassign [report slow=calfail.log] status output
+    lassign [report slow=calfail.txt] status output
     list $status [regexp -line {^  slow 195.30 MHz band 10: no lock, state 7} $output]
 } -result {1 1}
 
 test unfinished {a corner whose bench stopped before its sweep line fails} -body {
-    lassign [report tt=unfinished.log] status output
+    lassign [report tt=unfinished.txt] status output
     list $status [regexp -line {^  tt: the sweep did not finish \(model: the controller wrote no event log} $output]
 } -result {1 1}
 
 test garbled {an unreadable cold-start line stops the report} -body {
-    lassign [report tt=garbled.log] status output
+    lassign [report tt=garbled.txt] status output
     list $status [regexp {unreadable line} $output]
 } -result {2 1}
 
 test missing-log {a missing log stops the report} -body {
-    lassign [report tt=absent.log] status output
+    lassign [report tt=absent.txt] status output
     list $status [regexp {cannot read} $output]
 } -result {2 1}
 
