@@ -34,9 +34,9 @@ Every figure is the worst over tt, slow (ss, 1.14 V, 125 °C, passives wcs) and 
 passives bcs), except where the row names one corner, and comes from the schematic (xschem netlists of the leaf
 cells with the kit's junction areas and the estimated wire loads) unless it says model. No block is drawn yet,
 so nothing comes from an extracted layout. The static error is the worst of ten fixed-seed mismatch samples at
-tt. Every figure comes from a local run of `.ci/run` on commit 85e21e3 (a clean clone, empty HOME, on
-2026-12-21), whose figures are the same as those of the run on commit 889785c before it, except the whole
-transistor deck's, which comes from `make lock` (below).
+tt. Every figure comes from a local run of `.ci/run` on commit 2a651a5 (a clean clone, empty HOME, on
+2026-12-22), whose figures are the same as those of the runs on commits 889785c and 85e21e3 before it, except
+the whole transistor deck's, which comes from `make lock` (below).
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -66,7 +66,7 @@ transistor deck's, which comes from `make lock` (below).
 | Model against the settling run, phase step | 15.7 % (fast; 12.1 % at tt, 13.9 % at slow) | at most 20 % | loop, model and schematic | met |
 | Loop bandwidth after trim | 2.45 MHz (slow; 3.62 MHz at tt, 6.87 MHz at fast) | 3 to 8 MHz | model | not met |
 | Phase margin after trim | 61.4° (slow; 63.2° at tt and fast) | at least 50° | model | met |
-| Cold start | 14.61 µs (tt, 195.3 MHz from band 8) | at most 20 µs | model with the logic | met |
+| Cold start | 14.61 µs (tt, 195.3 MHz from band 8; 15.64 µs at 198.82 MHz in the sweep of `make cold-starts`) | at most 20 µs | model with the logic | met |
 | Codes moved by mode changes | 0 at every corner | 0 | model with the logic | met |
 | Lock drops on mode changes | 0 at every corner | 0 | model with the logic | met |
 | Failed checks of the logic bench | 0 of 20 | 0 | logic, model at tt | met |
@@ -76,6 +76,11 @@ transistor deck's, which comes from `make lock` (below).
 | Hold slack, the same | 0.133 ns | at least 0 | flow | met |
 | Derate | 5 % | at least 5 % | flow | met |
 | Detailed-routing violations | 0 | 0 | flow | met |
+
+The reference-rate ripple on vctrl at lock, from the ten-cycle pair (`ripple_uv`), is 1.17 mV at tt, 1.47 mV
+at slow and 1.30 mV at fast in the same run. No row judges it yet; the reference spur's row will sum it with the
+sampler's kickback. The cold-start sweep over the reference range (`make cold-starts`, results in
+`model/README.md`) locked all 54 of its starts within 15.64 µs.
 
 The logic's flow gives 13,902 µm² of cells (901 cells, 116 flip-flops) and 1.57 mW at typical with OpenSTA's
 default switching activity, about 1.3 mA against the 1.0 mA in the power budget (`flow/README.md`). The
@@ -190,6 +195,13 @@ HOME), which took 58 minutes: 2 for the build, the tests and the behavioural loo
 group and 15.6 for its four faults. The load stood at 9 to 14 on 8 cores for most of the spec group. The loop
 benches run at normal priority, their ten-cycle pairs at nice 5, and the model and logic benches at nice 10,
 so the loop's settling runs keep their cores. The budgets are the architecture's.
+
+Two later runs on commit 2a651a5, with the same decks, took longer. One shared the machine with two other
+simulations for its first 45 minutes and took 67 minutes (spec group 47.1, faults 17.1). The other had the
+machine alone: its spec group took 43.4 minutes, and its faults were still running 61 minutes into the run.
+Its processor minutes were loop 67.7 (tt), 62.3 (slow) and 58.9 (fast), model 10.4 to 10.8 a corner, detector
+35.2 in all and osc 22.7. The spec group's critical path is still the loop bench at slow, whose fit, probes and
+settling run follow each other, so CI is not reliably inside its 60 minutes yet (`doc/failures/loop-run-time.md`).
 
 | Bench | Runs in `make test` | Processor minutes a run | In all | Budget |
 |---|---|---|---|---|
