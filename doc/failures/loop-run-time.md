@@ -104,6 +104,7 @@ with the same decks. The first shared the machine with two other simulations and
 47.1, faults 17.1). The second had the machine alone: spec group 43.4 minutes, and the faults still running at
 61 minutes. The loop bench at slow started its settling run 22.5 minutes into the run, behind its fit (about 4
 minutes), the first probe (8.3 minutes of wall time) and the second probe, so the spec group ends with it. The
-next cut is at slow and fast, where the fit runs before the probes: the probes need only the fit's band and
-control voltage, which the oscillator's held band gives before the detector's runs, so the probes can start
-beside the rest of the fit as they do at tt.
+next cut is at slow and fast, where the fit runs before the probes. The probes run with the sampler path and
+the pump off, so they may need only the fit's band and control voltage, which the oscillator's held band gives
+before the detector's runs, and then they could start beside the rest of the fit as they do at tt. This is
+not checked yet.
