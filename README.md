@@ -198,7 +198,7 @@ so the loop's settling runs keep their cores. The budgets are the architecture's
 
 Two later runs on commit 2a651a5, with the same decks, took longer. One shared the machine with two other
 simulations for its first 45 minutes and took 67 minutes (spec group 47.1, faults 17.1). The other had the
-machine alone: its spec group took 43.4 minutes, and its faults were still running 61 minutes into the run.
+machine alone and took 65 minutes (spec group 43.4, faults 19.0), green with SIGNOFF OPEN.
 Its processor minutes were loop 67.7 (tt), 62.3 (slow) and 58.9 (fast), model 10.4 to 10.8 a corner, detector
 35.2 in all and osc 22.7. The spec group's critical path is still the loop bench at slow, whose fit, probes and
 settling run follow each other, so CI is not reliably inside its 60 minutes yet (`doc/failures/loop-run-time.md`).

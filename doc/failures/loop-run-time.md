@@ -101,8 +101,7 @@ slow corner's settling run ended 39.1 minutes into its bench against 43.6, and t
 
 Two local CI runs on commit 2a651a5 (clean clone, empty HOME, 2026-12-22) took longer than the run on 85e21e3,
 with the same decks. The first shared the machine with two other simulations and took 67 minutes (spec group
-47.1, faults 17.1). The second had the machine alone: spec group 43.4 minutes, and the faults still running at
-61 minutes. The loop bench at slow started its settling run 22.5 minutes into the run, behind its fit (about 4
+47.1, faults 17.1). The second had the machine alone and took 65 minutes: spec group 43.4, faults 19.0. The loop bench at slow started its settling run 22.5 minutes into the run, behind its fit (about 4
 minutes), the first probe (8.3 minutes of wall time) and the second probe, so the spec group ends with it. The
 next cut is at slow and fast, where the fit runs before the probes. The probes run with the sampler path and
 the pump off, so they may need only the fit's band and control voltage, which the oscillator's held band gives
