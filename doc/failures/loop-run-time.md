@@ -96,13 +96,13 @@ With the pair's runs at nice 5 (commit 85e21e3) the local CI run took 58 minutes
 slow corner's settling run ended 39.1 minutes into its bench against 43.6, and the tt bench at 40.3 against
 44.2, with the same figures.
 
-
 ## Runs on commit 2a651a5
 
 Two local CI runs on commit 2a651a5 (clean clone, empty HOME, 2026-12-22) took longer than the run on 85e21e3,
 with the same decks. The first shared the machine with two other simulations and took 67 minutes (spec group
-47.1, faults 17.1). The second had the machine alone and took 65 minutes: spec group 43.4, faults 19.0. The loop bench at slow started its settling run 22.5 minutes into the run, behind its fit (about 4
-minutes), the first probe (8.3 minutes of wall time) and the second probe, so the spec group ends with it. The
+47.1, faults 17.1). The second had the machine alone and took 65 minutes: spec group 43.4, faults 19.0. The
+loop bench at slow started its settling run 22.5 minutes into the run, behind its fit (about 4 minutes), the
+first probe (8.3 minutes of wall time) and the second probe, so the spec group ends with it. The
 next cut is at slow and fast, where the fit runs before the probes. The probes run with the sampler path and
 the pump off, so they may need only the fit's band and control voltage, which the oscillator's held band gives
 before the detector's runs, and then they could start beside the rest of the fit as they do at tt. This is
