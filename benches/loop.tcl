@@ -38,8 +38,7 @@ foreach file [list $header $netlist] {
 # model_error_pct holds the model against the pair's correction.
 set whole_run [expr {$corner eq "tt" && [info exists ::env(LOOP_WHOLE_DECK)] && $::env(LOOP_WHOLE_DECK) eq "1"}]
 
-# Presets standing in for the sequencer. At typical they are fixed, because the probes start before
-# anything is fitted; elsewhere the band, trim code and control voltage come from the corner's fit.
+# Presets standing in for the sequencer
 set ref_period 5e-9
 set target 6.4e9
 set bench_start [clock milliseconds]
@@ -110,27 +109,11 @@ proc wait_slot {{needed 1}} {
     }
 }
 
+# At typical the presets are fixed, because the probes start before anything is fitted; elsewhere the
+# fit gives the band, control voltage and gain for the probes as soon as it has them, and the trim code
+# for the pair and the settling run once it ends.
 if {$corner eq "tt"} {
     set preset [dict create band 6 wcode 12 vctrl 0.47 kvco 280e6]
-} else {
-    set before [children_cpu]
-    if {[catch {fit::characterise [file join $dir fit]} parameters]} {
-        fail "characterisation: $parameters"
-    }
-    add_cpu fit [expr {[children_cpu] - $before}]
-    if {[dict exists $parameters trim_error]} {
-        puts "the fit found no trim code ([dict get $parameters trim_error]); code $fit::detector_code stands in"
-        dict set parameters trim_code $fit::detector_code
-    }
-    foreach name {band trim_code vctrl_lock_v kvco_lock_hz_per_v} {
-        if {![dict exists $parameters $name]} {
-            fail "the fit at $corner gives no $name"
-        }
-    }
-    set preset [dict create band [dict get $parameters band] wcode [dict get $parameters trim_code] \
-        vctrl [dict get $parameters vctrl_lock_v] kvco [dict get $parameters kvco_lock_hz_per_v]]
-    puts [format "fit at %s: band %d, trim code %d, %.4f V for 6.4 GHz, K_VCO %.0f MHz/V" $corner \
-        [dict get $preset band] [dict get $preset wcode] [dict get $preset vctrl] [expr {[dict get $preset kvco] / 1e6}]]
 }
 set cycles_run 10
 set top azorel
@@ -518,16 +501,34 @@ proc receiver_settling {times values stop} {
     return $remaining
 }
 
-proc probe {name vctrl stop from {part probes}} {
-    global probe_saves probe_columns edge_level probe_delay enable_edge warm_nodes warm_window top ref_period
-    set vdd $::env(SIGNOFF_VDD)
+# A probe is started, and read once it has run, so that it can run beside other runs. A start that fails
+# (no operating point) is kept as that error, for its end to raise.
+proc probe_start {name vctrl stop from {part probes}} {
+    global probe_saves probe_columns probe_delay warm_nodes top
     set saves $probe_saves
     set columns [dict values $probe_columns]
     set nodes [expr {$top eq "azorel" ? $warm_nodes : {}}]
     dict for {node expression} $nodes {
         lappend columns $expression
     }
-    set file [simulate $part $name $vctrl $probe_delay "" $stop $columns $saves]
+    if {[catch {launch $part $name $vctrl $probe_delay "" $stop $columns $saves} run]} {
+        return [list error $run]
+    }
+    return [list run $run $name $nodes $columns $stop $from]
+}
+
+proc probe {args} {
+    return [probe_end [probe_start {*}$args]]
+}
+
+proc probe_end {started} {
+    global edge_level probe_delay enable_edge warm_window ref_period
+    if {[lindex $started 0] eq "error"} {
+        return -code error [lindex $started 1]
+    }
+    lassign $started - run name nodes columns stop from
+    set vdd $::env(SIGNOFF_VDD)
+    set file [finish $run]
     set numbers {}
     for {set column 2} {$column <= 2 * [llength $columns]} {incr column 2} {
         lappend numbers $column
@@ -608,83 +609,6 @@ proc probe {name vctrl stop from {part probes}} {
     return $result
 }
 
-# At typical the fit starts now as its own process (model/fit_run.tcl), beside the probes and the whole
-# deck, and the ten cycles and the settling run wait for it
-if {$corner eq "tt"} {
-    set fit_result [file join $dir fit.result]
-    file delete -force $fit_result
-    set fit_run [open |[list /usr/bin/time -f "%U %S" -o [file join $dir fit.time] \
-        tclsh [file join $root model fit_run.tcl] [file join $dir fit] $fit_result >& [file join $dir fit.log]] w]
-    dict set running fit [list [lindex [pid $fit_run] 0] $fit::jobs]
-}
-
-# The loop settles where the transistor detector's held sample crosses zero; the fit's detector walk
-# reads that phase on the isolation buffer's output (fit::detector, held_zero_s), and every run is placed
-# from it. At typical the walk runs now, beside the probes, because the fit ends after them.
-if {$corner eq "tt"} {
-    set zero_dir [file join $dir zero]
-    file mkdir $zero_dir
-    set zero_edges [fit::walk_edges]
-    set zero_codes [lrepeat [llength $zero_edges] [dict get $preset wcode]]
-    set zero_deck [fit::detector_deck $zero_dir walk $zero_edges $zero_codes]
-    fit::write_spiceinit $zero_dir
-    set zero_run [open |[list sh -c {cd "$1" && exec /usr/bin/time -f "%U %S" -o "$4" ngspice -b "$2" > "$3" 2>&1} \
-        sh $zero_dir $zero_deck [file join $zero_dir walk.log] [file join $zero_dir walk.time]] r]
-    dict set running walk [list [lindex [pid $zero_run] 0] 1]
-}
-
-# Control voltage for the target frequency. The first run is long enough for the bias nodes to settle
-# and gives the tank's common mode; every later run starts its kick there, so its frequency is the
-# settled one.
-set vctrl [dict get $preset vctrl]
-set gain [dict get $preset kvco]
-set previous {}
-for {set attempt 1} {1} {incr attempt} {
-    if {$attempt == 1} {
-        set result [probe probe$attempt $vctrl $warm_stop [expr {$warm_stop - 2 * $warm_window}]]
-        set warm [dict get $result settled]
-    } else {
-        # An operating point that fails to converge with the kick about the settled common mode is tried
-        # again 10 mV higher, twice at most; every later run then takes the common mode that converged.
-        for {set nudge 0} {1} {incr nudge} {
-            if {![catch {probe probe$attempt $vctrl $probe_stop $probe_from} result]} {
-                break
-            }
-            if {$nudge == 2 || ![string match "*operating point*" $result] && ![string match "*op failed*" $result]} {
-                fail $result
-            }
-            puts "probe $attempt: $result; the kick moves 10 mV up"
-            dict set warm tank_cm [expr {[dict get $warm tank_cm] + 0.01}]
-        }
-    }
-    set frequency [dict get $result frequency]
-    puts [format "probe %d: vctrl %.4f V gives %.4f GHz, %+.2f MHz from the first half of its window to the second" \
-        $attempt $vctrl [expr {$frequency / 1e9}] [expr {[dict get $result drift] / 1e6}]]
-    puts "probe $attempt: falling clk_s after each reference edge (ps): [dict get $result sample_delays]"
-    if {$attempt > 1 && abs($frequency - $target) < $probe_tolerance} {
-        break
-    }
-    if {$attempt == 5} {
-        fail [format "no control voltage near %.4f V gives %.3f GHz in band %d (last %.4f GHz)" \
-            $vctrl [expr {$target / 1e9}] [dict get $preset band] [expr {$frequency / 1e9}]]
-    }
-    if {[llength $previous] && abs($vctrl - [lindex $previous 0]) > 1e-3} {
-        set gain [expr {($frequency - [lindex $previous 1]) / ($vctrl - [lindex $previous 0])}]
-        if {$gain <= 0} {
-            fail "the oscillator's frequency does not rise with vctrl ([format %.3g $gain] Hz/V)"
-        }
-    }
-    set previous [list $vctrl $frequency]
-    set vctrl [expr {$vctrl + ($target - $frequency) / $gain}]
-    if {$vctrl < 0.35 || $vctrl > 0.85} {
-        fail [format "band %d needs vctrl %.3f V for %.3f GHz, outside 0.35 to 0.85 V" [dict get $preset band] \
-            $vctrl [expr {$target / 1e9}]]
-    }
-}
-
-# Reference moved by shift so that its enabling edge samples phase_error after the crossing seen by the
-# sampler; of the 32 such shifts in a reference period, the one that puts the divider's edge nearest the
-# PFD's reference edge. The oscillator runs free of the reference until then, so its phase stays put.
 proc place {result phase_error} {
     global ref_period probe_delay
     lassign [fit_period [dict get $result iso]] iso_start period
@@ -718,35 +642,6 @@ proc place {result phase_error} {
         [expr {$ref_delay * 1e9}] [expr {$enable * 1e9}] [expr {$phase_error * 1e12}] [expr {$misalignment * 1e12}]]
     return [list $ref_delay $enable]
 }
-
-if {$corner eq "tt"} {
-    catch {close $zero_run}
-    dict unset running walk
-    fit::check_log [file join $zero_dir walk.log]
-    add_cpu probes [time_file_cpu [file join $zero_dir walk.time]]
-    set held_zero [dict get [fit::detector [fit::detector_measure $zero_dir walk $zero_edges $zero_codes]] held_zero_s]
-} else {
-    set held_zero [dict get $parameters held_zero_s]
-}
-puts [format "held zero: %.2f ps after the isolation buffer's crossing (detector walk at %s)" \
-    [expr {$held_zero * 1e12}] $corner]
-
-# At typical in make lock the whole deck starts first, and the settling run and the pair run beside it.
-# The held sample, the filter's inner node, the divider and ref_cmos are kept for the comparison with
-# the model.
-set main_saves {v(xtop.tankp) v(xtop.tankn) v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) vsup#branch}
-set main_columns {{v(xtop.tankp)-v(xtop.tankn)} v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) i(vsup)}
-set extra_saves {v(xtop.vsp) v(xtop.vsn) v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
-set extra_columns {{v(xtop.vsp)-v(xtop.vsn)} v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
-if {$whole_run} {
-    lassign [place $result [expr {$held_zero + $phase_error}]] ref_delay enable
-    set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
-    set whole_deck [launch whole loop $vctrl $ref_delay $enable $stop [concat $main_columns $extra_columns] \
-        [concat $main_saves $extra_saves]]
-    puts [format "whole deck launched %.1f minutes into the bench" [minutes_since_start]]
-}
-
-set amplitude [dict get $result amplitude]
 
 # The model's phase-step response, one ngspice process in model/fit.tcl, in a slot of the bench's
 proc model_step {folder parameters start cycles} {
@@ -984,49 +879,166 @@ proc edge_phases {file enable final} {
     return $phases
 }
 
-# At typical the fit has run beside the probes; elsewhere it gave the presets. The ten transistor cycles
-# and the settling run both start from it, and a failure leaves the rest to be judged, the bench
-# failing at its end.
-# The ten-cycle pair: two runs on transistors alone from the probe's start, 3 ps either side of the held
-# sample's zero on transistors (doc/failures/loop-ten-cycles-start.md), judged on half their difference
-# and half their sum. They run beside the settling run.
-set pair_runs {}
-set pair_enables {}
-if {[catch {
-    foreach {side sign} {plus 1 minus -1} {
-        lassign [place $result [expr {$held_zero + $sign * $cycles_error}]] delay enable
-        set pair_stop [expr {$enable + ($cycles_run + 0.5) * $ref_period + $held_delay + 0.1e-9}]
-        lappend pair_runs [launch pair cycles_$side $vctrl $delay $enable $pair_stop \
-            [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}} v(xtop.vctrl) v(xtop.clk_s) i(vsup)] \
-            [concat [lrange $main_saves 0 6] v(xtop.vsp) v(xtop.vsn) v(xtop.clk_s) vsup#branch]]
-        lappend pair_enables $enable
+# The fit runs as its own process (model/fit_run.tcl) at every corner, beside the first probe. At
+# typical the probes start from the fixed presets, and the detector walk that places every run runs
+# beside them too. Elsewhere the fit first gives the band, its control voltage for 6.4 GHz and its gain,
+# the probes start from them, and the trim code and the held zero come when the fit ends. The first
+# probe runs at the fit's own walk code until then. The code sets the pulser's width and so the sampling
+# edge, but the first probe gives only the settled start, the frequency and the amplitude; the sampling
+# delay that places every run comes from a later probe, which runs at the fit's code.
+set fit_result [file join $dir fit.result]
+set fit_progress [file join $dir fit.progress]
+file delete -force $fit_result $fit_progress
+set fit_command [list tclsh [file join $root model fit_run.tcl] [file join $dir fit] $fit_result]
+if {$corner ne "tt"} {
+    lappend fit_command $fit_progress
+}
+set fit_run [open |[list /usr/bin/time -f "%U %S" -o [file join $dir fit.time] {*}$fit_command \
+    >& [file join $dir fit.log]] w]
+dict set running fit [list [lindex [pid $fit_run] 0] $fit::jobs]
+
+# "ok" and a dict, or "error" and a message, from a file that fit_run.tcl writes whole
+proc fit_answer {path} {
+    set handle [open $path]
+    set answer [read $handle]
+    close $handle
+    lassign [lindex [split [string trim $answer] \n] 0] status value
+    if {$status ne "ok"} {
+        error "characterisation: $value (see [file join $::dir fit.log])"
     }
-} message]} {
-    broken "ten cycles" $message
+    return $value
+}
+
+# The fit's end: its dict, or an error with its message
+proc fit_end {} {
+    global fit_run fit_result dir
+    catch {close $fit_run}
+    dict unset ::running fit
+    add_cpu fit [time_file_cpu [file join $dir fit.time]]
+    if {![file exists $fit_result]} {
+        error "characterisation: the fit wrote no result (see [file join $dir fit.log])"
+    }
+    return [fit_answer $fit_result]
 }
 
 if {$corner eq "tt"} {
-    catch {close $fit_run}
-    dict unset running fit
-    add_cpu fit [time_file_cpu [file join $dir fit.time]]
-    if {[catch {
-        set handle [open $fit_result]
-        set answer [read $handle]
-        close $handle
-        lassign [lindex [split [string trim $answer] \n] 0] status value
-        if {$status ne "ok"} {
-            error "characterisation: $value (see [file join $dir fit.log])"
+    set zero_dir [file join $dir zero]
+    file mkdir $zero_dir
+    set zero_edges [fit::walk_edges]
+    set zero_codes [lrepeat [llength $zero_edges] [dict get $preset wcode]]
+    set zero_deck [fit::detector_deck $zero_dir walk $zero_edges $zero_codes]
+    fit::write_spiceinit $zero_dir
+    set zero_run [open |[list sh -c {cd "$1" && exec /usr/bin/time -f "%U %S" -o "$4" ngspice -b "$2" > "$3" 2>&1} \
+        sh $zero_dir $zero_deck [file join $zero_dir walk.log] [file join $zero_dir walk.time]] r]
+    dict set running walk [list [lindex [pid $zero_run] 0] 1]
+} else {
+    while {![file exists $fit_progress]} {
+        if {![alive [lindex [dict get $running fit] 0]]} {
+            if {[catch {fit_end} message]} {
+                fail $message
+            }
+            fail "characterisation: the fit ended without giving its band first (see [file join $dir fit.log])"
         }
-        set parameters $value
-    } message]} {
-        broken "characterisation" $message
-        set parameters {}
+        after 2000
+    }
+    if {[catch {fit_answer $fit_progress} partial]} {
+        fail $partial
+    }
+    foreach name {band vctrl_lock_v kvco_lock_hz_per_v} {
+        if {![dict exists $partial $name]} {
+            fail "the fit at $corner gives no $name"
+        }
+    }
+    set preset [dict create band [dict get $partial band] wcode $fit::detector_code \
+        vctrl [dict get $partial vctrl_lock_v] kvco [dict get $partial kvco_lock_hz_per_v]]
+    puts [format "fit at %s, %.1f minutes into the bench: band %d, %.4f V for 6.4 GHz, K_VCO %.0f MHz/V" $corner \
+        [minutes_since_start] [dict get $preset band] [dict get $preset vctrl] [expr {[dict get $preset kvco] / 1e6}]]
+}
+
+# Control voltage for the target frequency. The first run is long enough for the bias nodes to settle
+# and gives the tank's common mode; every later run starts its kick there, so its frequency is the
+# settled one.
+set vctrl [dict get $preset vctrl]
+set gain [dict get $preset kvco]
+set previous {}
+proc probe_report {attempt result} {
+    global vctrl
+    puts [format "probe %d: vctrl %.4f V gives %.4f GHz, %+.2f MHz from the first half of its window to the second" \
+        $attempt $vctrl [expr {[dict get $result frequency] / 1e9}] [expr {[dict get $result drift] / 1e6}]]
+    puts "probe $attempt: falling clk_s after each reference edge (ps): [dict get $result sample_delays]"
+}
+# The next control voltage from a probe's frequency, with the gain of the last two probes once they
+# differ
+proc probe_next {result} {
+    global vctrl previous gain target preset
+    set frequency [dict get $result frequency]
+    if {[llength $previous] && abs($vctrl - [lindex $previous 0]) > 1e-3} {
+        set gain [expr {($frequency - [lindex $previous 1]) / ($vctrl - [lindex $previous 0])}]
+        if {$gain <= 0} {
+            fail "the oscillator's frequency does not rise with vctrl ([format %.3g $gain] Hz/V)"
+        }
+    }
+    set previous [list $vctrl $frequency]
+    set vctrl [expr {$vctrl + ($target - $frequency) / $gain}]
+    if {$vctrl < 0.35 || $vctrl > 0.85} {
+        fail [format "band %d needs vctrl %.3f V for %.3f GHz, outside 0.35 to 0.85 V" [dict get $preset band] \
+            $vctrl [expr {$target / 1e9}]]
     }
 }
+set result [probe probe1 $vctrl $warm_stop [expr {$warm_stop - 2 * $warm_window}]]
+set warm [dict get $result settled]
+probe_report 1 $result
+probe_next $result
+
+# The fit's end. At typical a fit that fails leaves the probes and the pair to be judged at the preset
+# code; elsewhere the pair needs its trim code, so the bench ends.
+if {$corner eq "tt"} {
+    if {[catch {fit_end} parameters]} {
+        broken "characterisation" $parameters
+        set parameters {}
+    }
+    catch {close $zero_run}
+    dict unset running walk
+    fit::check_log [file join $zero_dir walk.log]
+    add_cpu probes [time_file_cpu [file join $zero_dir walk.time]]
+    set held_zero [dict get [fit::detector [fit::detector_measure $zero_dir walk $zero_edges $zero_codes]] held_zero_s]
+} else {
+    if {[catch {fit_end} parameters]} {
+        fail $parameters
+    }
+    if {[dict exists $parameters trim_error]} {
+        puts "the fit found no trim code ([dict get $parameters trim_error]); code $fit::detector_code stands in"
+        dict set parameters trim_code $fit::detector_code
+    }
+    if {[dict get $parameters band] != [dict get $preset band]} {
+        fail "the fit's band changed from [dict get $preset band] to [dict get $parameters band] after it gave it"
+    }
+    dict set preset wcode [dict get $parameters trim_code]
+    puts [format "fit at %s: band %d, trim code %d, %.4f V for 6.4 GHz, K_VCO %.0f MHz/V" $corner \
+        [dict get $preset band] [dict get $preset wcode] [dict get $parameters vctrl_lock_v] \
+        [expr {[dict get $parameters kvco_lock_hz_per_v] / 1e6}]]
+    set held_zero [dict get $parameters held_zero_s]
+}
+puts [format "held zero: %.2f ps after the isolation buffer's crossing (detector walk at %s)" \
+    [expr {$held_zero * 1e12}] $corner]
+
+# The second probe starts now, and the settling run's chain (its length from the model, its probe and
+# the run itself) goes on beside it, since it needs only the fit and the first probe's settled receiver
+# and amplitude: the probes' amplitudes differ by well under 1 % (0.8510 and 0.8515 V at slow).
+set pending [probe_start probe2 $vctrl $probe_stop $probe_from]
+set amplitude [dict get $result amplitude]
+
+# The held sample, the filter's inner node, the divider and ref_cmos are kept for the comparison with
+# the model.
+set main_saves {v(xtop.tankp) v(xtop.tankn) v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) vsup#branch}
+set main_columns {{v(xtop.tankp)-v(xtop.tankn)} v(ref_in) v(up_seen) v(dn_seen) v(win_out) v(xtop.vctrl) i(vsup)}
+set extra_saves {v(xtop.vsp) v(xtop.vsn) v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
+set extra_columns {{v(xtop.vsp)-v(xtop.vsn)} v(xtop.xlpf.vzero) v(xtop.div_out) v(xtop.ref_cmos)}
 
 # Model and settling run: the model's oscillator and dividers, every other block as transistors, from
 # the model's control voltage for 6.4 GHz and a phase error. A failure here leaves the rest to be
 # judged, and the bench still fails at its end.
+set settle_launched 0
 if {[llength $parameters] && [catch {
     if {[dict exists $parameters trim_error]} {
         puts "the fit found no trim code ([dict get $parameters trim_error]); the model runs at code $fit::detector_code"
@@ -1075,10 +1087,80 @@ if {[llength $parameters] && [catch {
     }
     lassign [place $settle_probe [expr {$held_zero + $settle_error}]] settle_delay settle_enable
     set settle_stop [expr {$settle_enable + ($settle_run + 0.5) * $ref_period}]
-    set settle_file [finish [launch settling settling $settle_vctrl $settle_delay $settle_enable $settle_stop \
-        [concat [lrange $main_columns 0 5] $extra_columns] [concat [lrange $main_saves 0 6] $extra_saves]]]
+    set settle_launch [launch settling settling $settle_vctrl $settle_delay $settle_enable $settle_stop \
+        [concat [lrange $main_columns 0 5] $extra_columns] [concat [lrange $main_saves 0 6] $extra_saves]]
+    set settle_launched 1
     set top azorel
+    puts [format "settling run launched %.1f minutes into the bench" [minutes_since_start]]
+} message]} {
+    set top azorel
+    broken "settling run" $message
+}
+if {![llength $parameters]} {
+    broken "settling run" "not run, because the characterisation failed"
+}
 
+# The probes go on from the second until one is within the tolerance. An operating point that fails to
+# converge with the kick about the settled common mode is tried again 10 mV higher, twice at most; every
+# later run then takes the common mode that converged.
+for {set attempt 2} {1} {incr attempt} {
+    for {set nudge 0} {1} {incr nudge} {
+        if {$attempt == 2 && $nudge == 0} {
+            set status [catch {probe_end $pending} result]
+        } else {
+            set status [catch {probe probe$attempt $vctrl $probe_stop $probe_from} result]
+        }
+        if {!$status} {
+            break
+        }
+        if {$nudge == 2 || ![string match "*operating point*" $result] && ![string match "*op failed*" $result]} {
+            fail $result
+        }
+        puts "probe $attempt: $result; the kick moves 10 mV up"
+        dict set warm tank_cm [expr {[dict get $warm tank_cm] + 0.01}]
+    }
+    set frequency [dict get $result frequency]
+    probe_report $attempt $result
+    if {abs($frequency - $target) < $probe_tolerance} {
+        break
+    }
+    if {$attempt == 5} {
+        fail [format "no control voltage near %.4f V gives %.3f GHz in band %d (last %.4f GHz)" \
+            $vctrl [expr {$target / 1e9}] [dict get $preset band] [expr {$frequency / 1e9}]]
+    }
+    probe_next $result
+}
+
+# At typical in make lock the whole deck starts now, and the pair runs beside it and the settling run.
+if {$whole_run} {
+    lassign [place $result [expr {$held_zero + $phase_error}]] ref_delay enable
+    set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
+    set whole_deck [launch whole loop $vctrl $ref_delay $enable $stop [concat $main_columns $extra_columns] \
+        [concat $main_saves $extra_saves]]
+    puts [format "whole deck launched %.1f minutes into the bench" [minutes_since_start]]
+}
+
+# The ten-cycle pair: two runs on transistors alone from the probe's start, 3 ps either side of the held
+# sample's zero on transistors (doc/failures/loop-ten-cycles-start.md), judged on half their difference
+# and half their sum. They run beside the settling run.
+set pair_runs {}
+set pair_enables {}
+if {[catch {
+    foreach {side sign} {plus 1 minus -1} {
+        lassign [place $result [expr {$held_zero + $sign * $cycles_error}]] delay enable
+        set pair_stop [expr {$enable + ($cycles_run + 0.5) * $ref_period + $held_delay + 0.1e-9}]
+        lappend pair_runs [launch pair cycles_$side $vctrl $delay $enable $pair_stop \
+            [concat [lrange $main_columns 0 4] {{v(xtop.vsp)-v(xtop.vsn)}} v(xtop.vctrl) v(xtop.clk_s) i(vsup)] \
+            [concat [lrange $main_saves 0 6] v(xtop.vsp) v(xtop.vsn) v(xtop.clk_s) vsup#branch]]
+        lappend pair_enables $enable
+    }
+} message]} {
+    broken "ten cycles" $message
+}
+
+# The settling run's verdict, its model agreement and its detector figures
+if {$settle_launched && [catch {
+    set settle_file [finish $settle_launch]
     set settle_verdict [crossings::verdict $settle_file -cycles $judged_cycles -expect 32 -spread_ps 2.0 -osc 2 -ref 4 \
         -ref_threshold $edge_level -flags {6 8} -window {10} -flag_threshold [expr {$::env(SIGNOFF_VDD) / 2}]]
     puts "settle_locked = [dict get $settle_verdict locked]"
@@ -1101,11 +1183,7 @@ if {[llength $parameters] && [catch {
         puts stderr "loop: settling run's detector figures: $message"
     }
 } message]} {
-    set top azorel
     broken "settling run" $message
-}
-if {![llength $parameters]} {
-    broken "settling run" "not run, because the characterisation failed"
 }
 
 # The pair's verdict. At slow the trim's code 4 leaves a weak loop, which may not make the correction.

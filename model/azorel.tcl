@@ -175,6 +175,14 @@ proc model::phase_step_response {dir parameters start {cycles {}}} {
     if {$cycles eq ""} {
         set cycles $step_cycles
     }
+    lassign [phase_step_start $dir $parameters $start $cycles] deck name
+    set before $fit::cpu_seconds
+    fit::run_decks [list $deck]
+    return [dict merge [phase_step_read $dir $name $cycles] [dict create cpu_s [expr {$fit::cpu_seconds - $before}]]]
+}
+
+# The phase-step deck, written to run with others: its path and its name
+proc model::phase_step_start {dir parameters start cycles} {
     foreach name {vctrl vfilter phase_error} {
         if {![dict exists $start $name] || ![string is double -strict [dict get $start $name]]} {
             fail "the start has no number for $name"
@@ -183,9 +191,11 @@ proc model::phase_step_response {dir parameters start {cycles {}}} {
     file mkdir $dir
     write_params $dir $parameters
     set name step[incr ::model::runs]
-    set deck [phase_step_deck $dir $name $parameters $start $cycles]
-    set before $fit::cpu_seconds
-    fit::run_decks [list $deck]
+    return [list [phase_step_deck $dir $name $parameters $start $cycles] $name]
+}
+
+# The reference edges of a phase-step run that has ended, their phases and the pump's pulses
+proc model::phase_step_read {dir name cycles} {
     set data [crossings::read_wrdata [file join $dir $name.data] {2 3 4 5}]
     set times [dict get $data time]
     set oscillator [crossings::edges $times [dict get $data 2] 0.0]
@@ -201,8 +211,7 @@ proc model::phase_step_response {dir parameters start {cycles {}}} {
     foreach column {4 5} {
         incr pulses [crossings::events $times [dict get $data $column] [expr {$::env(SIGNOFF_VDD) / 2}] 0.0]
     }
-    return [dict create times $edges phases $phases pump_pulses $pulses \
-        cpu_s [expr {$fit::cpu_seconds - $before}]]
+    return [dict create times $edges phases $phases pump_pulses $pulses]
 }
 
 # One case of the behavioural loop with the controller, written by cosim::deck and completed here:
@@ -585,24 +594,12 @@ proc model::main {} {
             $end [expr {[lindex $pair 0] / 1e6}] [lindex $pair 1]]
     }
 
-    # phase-step check of the behavioural loop against the linear loop at its operating point
+    # phase-step check of the behavioural loop against the linear loop at its operating point, run
+    # beside the logic cases below
+    set step_dir [file join $dir model]
     set vctrl [dict get $parameters vctrl_lock_v]
-    set response [phase_step_response [file join $dir model] $parameters \
-        [dict create vctrl $vctrl vfilter $vctrl phase_error $check_error] $model::check_cycles]
-    set phases [dict get $response phases]
-    set final [lindex $phases end]
-    set loop [loop $parameters [dict get $parameters kvco_lock_hz_per_v]]
-    set expected [linear::step_response $loop $reference_period [expr {[lindex $phases 0] - $final}] [llength $phases]]
-    set difference [difference_pct $phases $expected $final 0.0]
-    puts [format "phase step: %.2f ps at the first edge, final %.2f ps, %d pump pulses, %.1f %% from the linear loop" \
-        [expr {[lindex $phases 0] * 1e12}] [expr {$final * 1e12}] [dict get $response pump_pulses] $difference]
-    if {$difference > $check_limit_pct} {
-        fail [format "the behavioural loop's phase step is %.1f %% from the linear loop (at most %d %%)" \
-            $difference $check_limit_pct]
-    }
-    if {[dict get $response pump_pulses]} {
-        fail "the pump fired during the phase step"
-    }
+    lassign [phase_step_start $step_dir $parameters [dict create vctrl $vctrl vfilter $vctrl phase_error $check_error] \
+        $model::check_cycles] step_deck step_name
 
     # Logic cases: a cold start at each end of the reference range and the mode change, side by side.
     # Each cold start begins in FLL in its worst first band, with vctrl at vmid as the clamp leaves it,
@@ -660,7 +657,23 @@ proc model::main {} {
     if {$mode_case} {
         lappend decks [case_deck [file join $dir mode] $parameters $options]
     }
-    fit::run_decks $decks
+    fit::run_decks [linsert $decks 0 $step_deck]
+
+    set response [phase_step_read $step_dir $step_name $model::check_cycles]
+    set phases [dict get $response phases]
+    set final [lindex $phases end]
+    set loop [loop $parameters [dict get $parameters kvco_lock_hz_per_v]]
+    set expected [linear::step_response $loop $reference_period [expr {[lindex $phases 0] - $final}] [llength $phases]]
+    set difference [difference_pct $phases $expected $final 0.0]
+    puts [format "phase step: %.2f ps at the first edge, final %.2f ps, %d pump pulses, %.1f %% from the linear loop" \
+        [expr {[lindex $phases 0] * 1e12}] [expr {$final * 1e12}] [dict get $response pump_pulses] $difference]
+    if {$difference > $check_limit_pct} {
+        fail [format "the behavioural loop's phase step is %.1f %% from the linear loop (at most %d %%)" \
+            $difference $check_limit_pct]
+    }
+    if {[dict get $response pump_pulses]} {
+        fail "the pump fired during the phase step"
+    }
 
     # A start that ends without lock (CALFAIL stops the run, as lock does) leaves lock_us unprinted
     set worst_lock 0.0

@@ -1316,7 +1316,7 @@ proc fit::filter_measure {dir} {
 #   d_acq_s d_lock_s i_cp_a  dead zones and pump current
 #   r_ohm c1_f c2_f          loop filter
 #   cpu_s                    processor seconds of the fit's ngspice processes
-proc fit::characterise {dir} {
+proc fit::characterise {dir {progress {}}} {
     variable bands
     variable band_levels
     variable held_levels
@@ -1385,31 +1385,6 @@ proc fit::characterise {dir} {
     }
     dict set held points $inside
 
-    # code search at that zero
-    set search_edges [phase_edges $zero $delay [lrepeat $trim_steps 0.0] $trim_settle]
-    set decisions [lrange $search_edges $trim_settle end]
-    run_decks [list [detector_deck $dir search $search_edges {} [receiver_measure $dir [lindex $search_edges 0]] \
-        $decisions]]
-    set trim_records [detector_measure $dir search $search_edges {} $trim_settle]
-
-    # the window comparator about the zero that a sample at one phase holds
-    set offset [mean [lmap record $trim_records {dict get $record held}]]
-    dict set detector search_held_v $offset
-    set window_records {}
-    set window_error {}
-    if {[catch {window_offsets [dict get $detector a_v] $offset $window_held} offsets options]} {
-        if {[lindex [dict get $options -errorcode] 1] ne "WINDOW"} {
-            return -options $options $offsets
-        }
-        set window_error $offsets
-    } else {
-        set window_edges [phase_edges $zero $delay $offsets 1]
-        set window_codes [lrepeat [llength $window_edges] $detector_code]
-        run_decks [list [detector_deck $dir window $window_edges $window_codes \
-            [receiver_measure $dir [lindex $window_edges 0]]]]
-        set window_records [detector_measure $dir window $window_edges $window_codes 1]
-    }
-
     # tuning over the bank, weighted to the held band
     set result [dict create]
     dict set points $held_band [dict get $held points]
@@ -1438,6 +1413,37 @@ proc fit::characterise {dir} {
     dict set result kvco_low_hz_per_v $low
     dict set result kvco_high_hz_per_v $high
     dict set result kvco_lock_hz_per_v [band_gain $tuning $band $vctrl]
+
+    # The band, its control voltage and gain are known now; a caller that starts its own runs from them
+    # (the loop bench at slow and fast) gets them before the code search and the window.
+    if {$progress ne ""} {
+        {*}$progress [dict filter $result key band vctrl_lock_v kvco_lock_hz_per_v]
+    }
+
+    # code search at that zero
+    set search_edges [phase_edges $zero $delay [lrepeat $trim_steps 0.0] $trim_settle]
+    set decisions [lrange $search_edges $trim_settle end]
+    run_decks [list [detector_deck $dir search $search_edges {} [receiver_measure $dir [lindex $search_edges 0]] \
+        $decisions]]
+    set trim_records [detector_measure $dir search $search_edges {} $trim_settle]
+
+    # the window comparator about the zero that a sample at one phase holds
+    set offset [mean [lmap record $trim_records {dict get $record held}]]
+    dict set detector search_held_v $offset
+    set window_records {}
+    set window_error {}
+    if {[catch {window_offsets [dict get $detector a_v] $offset $window_held} offsets options]} {
+        if {[lindex [dict get $options -errorcode] 1] ne "WINDOW"} {
+            return -options $options $offsets
+        }
+        set window_error $offsets
+    } else {
+        set window_edges [phase_edges $zero $delay $offsets 1]
+        set window_codes [lrepeat [llength $window_edges] $detector_code]
+        run_decks [list [detector_deck $dir window $window_edges $window_codes \
+            [receiver_measure $dir [lindex $window_edges 0]]]]
+        set window_records [detector_measure $dir window $window_edges $window_codes 1]
+    }
 
     dict for {name value} $detector {
         dict set result $name $value
