@@ -267,9 +267,12 @@ the last column names the key under which it waits in ``signoff/pending``.
      - CI took 100 to 110 of its 120 minutes before any block is drawn.
      - blocker
      - The loop's rows first in the locked file; the fit, the settling and ten-cycle runs and the logic bench
-       cut to their budgets; every bench prints processor time; each command bench counts its own processes.
-       The whole deck moved to ``make lock`` (DR-37), the settling run to a 6 ps step limit.
-     - The README's run-time table from a clean-clone CI run, in processor minutes
+       cut towards their budgets (the fit, the loop, model and fault benches are still over theirs); every
+       bench prints processor time; each command bench counts its own processes. The whole deck moved to
+       ``make lock`` (DR-37), the settling run to a 6 ps step limit. The fit runs beside the first probe at
+       every corner, and the settling run's chain beside the second.
+     - The README's run-time table from the clean-clone CI run on commit 42e18ed, in processor minutes (49
+       minutes in all, the spec group 35.7)
    * - DR-31
      - The model's sampler opens at a fixed 2.15 ns, which assumes a reference low phase of at least 2.45 ns.
      - minor

@@ -34,9 +34,9 @@ Every figure is the worst over tt, slow (ss, 1.14 V, 125 °C, passives wcs) and 
 passives bcs), except where the row names one corner, and comes from the schematic (xschem netlists of the leaf
 cells with the kit's junction areas and the estimated wire loads) unless it says model. No block is drawn yet,
 so nothing comes from an extracted layout. The static error is the worst of ten fixed-seed mismatch samples at
-tt. Every figure comes from a local run of `.ci/run` on commit 2a651a5 (a clean clone, empty HOME, on
-2026-12-22), whose figures are the same as those of the runs on commits 889785c and 85e21e3 before it, except
-the whole transistor deck's, which comes from `make lock` (below).
+tt. Every figure comes from a local run of `.ci/run` on commit 42e18ed (a clean clone, empty HOME, on
+2026-12-22), whose figures are the same as those of the runs on commits 889785c, 85e21e3 and 2a651a5 before it,
+except the whole transistor deck's, which comes from `make lock` (below).
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -190,39 +190,39 @@ exits non-zero only when the whole loop did not lock.
 
 Every bench prints processor time, user and system, read from `/usr/bin/time` around each ngspice run or
 from ngspice's own clock ticks in `/proc` (the deck benches), never from ngspice's "analysis time", which is
-elapsed time here. The figures below come from the local CI run on commit 85e21e3 (a clean clone, empty
-HOME), which took 58 minutes: 2 for the build, the tests and the behavioural loop, 40.3 for signoff's spec
-group and 15.6 for its four faults. The load stood at 9 to 14 on 8 cores for most of the spec group. The loop
-benches run at normal priority, their ten-cycle pairs at nice 5, and the model and logic benches at nice 10,
-so the loop's settling runs keep their cores. The budgets are the architecture's.
+elapsed time here. The figures below come from the local CI run on commit 42e18ed (a clean clone, empty
+HOME, the machine otherwise idle, 2026-12-22), which took 49 minutes: about 1.5 for the build, the tests and
+the behavioural loop, 35.7 for signoff's spec group and 11.9 for its four faults. The load stood at 11 to 17
+on 8 cores for most of the spec group. The loop benches run at normal priority, their ten-cycle pairs at nice
+5, and the model and logic benches at nice 10, so the loop's settling runs keep their cores. The budgets are
+the architecture's.
 
-Two later runs on commit 2a651a5, with the same decks, took longer. One shared the machine with two other
-simulations for its first 45 minutes and took 67 minutes (spec group 47.1, faults 17.1). The other had the
-machine alone and took 65 minutes (spec group 43.4, faults 19.0), green with SIGNOFF OPEN.
-Its processor minutes were loop 67.7 (tt), 62.3 (slow) and 58.9 (fast), model 10.4 to 10.8 a corner, detector
-35.2 in all and osc 22.7. The spec group's critical path is still the loop bench at slow, whose fit, probes and
-settling run follow each other, so CI is not reliably inside its 60 minutes yet (`doc/failures/loop-run-time.md`).
+At every corner the fit runs beside the first probe, and at slow and fast it gives the band and its control
+voltage before its code search, so the probes no longer wait for it; the settling run's chain runs beside the
+second probe (`doc/failures/loop-run-time.md`). The settling runs started 12.0 to 12.8 minutes into the loop
+benches, against 18 to 22.5 before, and ended 28.8 to 31.5 minutes in. The pairs, which yield their cores to
+the settling runs, ended the three loop benches 35.5 to 35.7 minutes in, and the spec group with them. The runs on
+commit 85e21e3 (58 minutes) and 2a651a5 (65 minutes, spec group 43.4) had the same decks in the older order.
 
 | Bench | Runs in `make test` | Processor minutes a run | In all | Budget |
 |---|---|---|---|---|
-| loop at tt | fit (4.2), probes and detector walk (12.7), operating-point trials (3.4), ten-cycle pair (18.9), settling run of 49 cycles (20.5), model (1.3); four processes at once | 61.0 | 61.0 | 25 without the whole deck |
-| loop at slow and fast | fit (4.3, 4.4), probes (10.4, 10.9), pair (18.3, 19.7), settling run of 56 and 40 cycles (21.1, 16.5); three at once | 56.2 (slow), 53.3 (fast) | 109.5 | 35 each |
-| model | 3 corners: fit (4.4 to 4.6), linear loop at both window edges, phase-step check, two cold starts and the mode case; two at once, at nice 10 | 9.2 to 9.7 | 28.0 | 10 each, the fit 3 |
-| detector | 3 corners and 10 mismatch samples at tt | 2.3 to 3.7 | 38.7 | 3 a run |
-| osc | 3 corners, 16 band ramps, the mode step and the supply step | 7.0 to 9.1 | 24.0 | 8 each |
-| pfd_cp | 3 corners | 4.7 to 5.5 | 15.2 | 4 each |
+| loop at tt | fit (4.5), probes and detector walk (12.9), operating-point trials (3.0), ten-cycle pair (17.9), settling run of 49 cycles (19.0), model (1.0); four processes at once | 58.3 | 58.3 | 25 without the whole deck |
+| loop at slow and fast | fit (4.5, 4.3), probes (10.3, 11.2), trials (3.6, 1.3), pair (17.4, 18.1), settling run of 56 and 40 cycles (19.6, 16.4), model (0.9, 0.9); three at once | 56.4 (slow), 52.2 (fast) | 108.6 | 35 each |
+| model | 3 corners: fit (4.3 to 4.4), linear loop at both window edges, and the phase-step check, two cold starts and the mode case side by side; two at once, at nice 10 | 10.1 to 10.7 | 31.1 | 10 each, the fit 3 |
+| detector | 3 corners and 10 mismatch samples at tt | 1.9 to 2.8 | 29.3 | 3 a run |
+| osc | 3 corners, 16 band ramps, the mode step and the supply step | 6.5 to 7.5 | 21.3 | 8 each |
+| pfd_cp | 3 corners | 4.0 to 4.1 | 12.1 | 4 each |
 | logic | once, 18 cases on the model with the controller, two at once, at nice 10 | 9.0 | 9.0 | 15 |
 | flow | once, the stock OpenROAD flow on two threads and OpenSTA at slow and fast | 8.5 | 8.5 | |
 | reset | once, Icarus | below 0.1 | below 0.1 | |
-| faults | lpf C2 (30.4) and g_m degeneration (30.5) rerun the model bench at three corners, the vc_low swap pfd_cp at three (16.1), the band search the logic bench (8.8) | | 85.8 | 60 |
-| total | | | about 380 | 330 |
+| faults | lpf C2 (25.3) and g_m degeneration (25.9) rerun the model bench at three corners, the vc_low swap pfd_cp at three (12.8), the band search the logic bench (7.5) | | 71.5 | 60 |
+| total | | | about 350 | 330 |
 
 The whole transistor deck runs in `make lock`, not in CI (architecture, Run time): in the `make lock` run
-recorded here it took 28.2 processor minutes, launched 12.9 and ended 41.1 minutes into the bench, whose runs
-took 85.6 in all. In CI the loop benches at slow and tt were the spec group's critical path: the slow corner's
-settling run started 18 minutes into its bench, behind the fit, two probes and the settling probe, and ended
-39.1 minutes in, and the bench at tt ended at 40.3. The loop, pfd_cp and fault benches, the fit and three of
-the detector's samples are over their budgets (`doc/failures/loop-run-time.md`).
+recorded here, on a commit before 42e18ed, it took 28.2 processor minutes, launched 12.9 and ended 41.1 minutes
+into the bench, whose runs took 85.6 in all. `make lock` has not been run since the reordering, which still
+launches the whole deck when the probes are done. The loop, model and fault benches, the fit and the pfd_cp
+bench at slow and tt (4.08 and 4.04 minutes) are over their budgets (`doc/failures/loop-run-time.md`).
 
 ## Repository
 

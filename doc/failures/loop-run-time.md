@@ -12,8 +12,8 @@ Every run waits for a free slot, with the fit counted as its two parallel runs.
 
 | Corner | Slots | What runs together |
 |---|---|---|
-| tt | 4 | the fit (2), the detector walk and the probes; then the pair (2) and the settling probe and run (in `make lock` the whole deck first, the pair's second run waiting for the fit to end) |
-| slow, fast | 3 | the fit (2) alone; then the probes; then the pair (2) with the settling probe and the settling run |
+| tt | 4 | the fit (2), the detector walk and the first probe; then the second probe beside the model's length run and the settling probe; then the settling run and the pair (2) (in `make lock` the whole deck as well) |
+| slow, fast | 3 | the fit (2) alone until it gives the band; then the rest of the fit beside the first probe; then the second probe beside the model's length run and the settling probe; then the settling run and the pair (2) |
 
 ## What was changed
 
@@ -107,3 +107,38 @@ next cut is at slow and fast, where the fit runs before the probes. The probes r
 the pump off, so they may need only the fit's band and control voltage, which the oscillator's held band gives
 before the detector's runs, and then they could start beside the rest of the fit as they do at tt. This is
 not checked yet.
+
+## The fit and the settling chain beside the probes (commit 42e18ed)
+
+Two cuts to the chain that ends the spec group:
+
+- At slow and fast the fit now runs as its own process, as at tt (`model/fit_run.tcl`), and writes the band,
+  its control voltage for 6.4 GHz and its gain to `fit.progress` as soon as it has them, after the held band's
+  run and before the code search and the window runs. The first probe starts from them, at the fit's walk
+  code. The trim code sets the pulser's width and so the sampling edge, so no run is placed from the first
+  probe: the second probe and every later run wait for the fit's end and take its code.
+- The settling run needs only the fit, the held zero and the first probe's settled receiver and amplitude,
+  so its chain (the model's length run, the settling probe and the settling run's launch) goes on beside the
+  second probe, and the pair follows the second probe. The first and second probes' amplitudes differed by
+  0.06 % at slow (0.8510 and 0.8515 V).
+
+The three loop benches run side by side by hand on that commit (`signoff sim signoff/azorel.toml loop
+--corner C` in three copies of the tree, a model bench at tt beside them for 12 minutes, load 7 to 10) launched
+their settling runs 12.7, 12.9 and 13.5 minutes into the benches at tt, slow and fast, against 18 to 22.5 before,
+and ended 31.3, 32.1 and 29.0 minutes in. Processor minutes were 61.1, 60.2 and 55.8. The figures that the README cites
+from the CI run on commit 2a651a5 came out the same: ripple 1168.4, 1465.5 and 1297.9 µV, the model against
+the settling run 12.15, 13.90 and 15.74 %, power 21.491 mW at tt, and the pair's drift 1.654, 0.630 and
+3.608 ps, so `lock_cycles` still misses at fast.
+
+The model bench runs its phase-step check beside the cold starts and the mode case instead of before them, which
+takes about a minute of one process off its chain.
+
+The local CI run on that commit (clean clone, empty HOME, the machine otherwise idle, 2026-12-22) was green
+with SIGNOFF OPEN and the same figures, and took 49 minutes: spec group 35.7 (2144 s), faults 11.9 (715 s).
+The settling runs started 12.0 (slow), 12.5 (tt) and 12.8 (fast) minutes into the loop benches and ended
+31.5, 30.8 and 28.8 minutes in. The pairs, at nice 5, had 5 of their 9 processor minutes a run when the first
+settling run ended, and ended the three benches 35.5 to 35.7 minutes in, so they are now the loop bench's
+last part. The loop benches took 58.3, 56.4 and 52.2 processor minutes, and the four faults 71.5 against
+85.8 on commit 85e21e3. Their decks are the same, so the drop in processor time is the machine's (the cause was
+not examined); their wall time fell from 15.6 to 19.0 minutes to 11.9, with the model bench's phase-step check
+now beside its logic cases.
