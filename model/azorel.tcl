@@ -76,16 +76,39 @@ proc model::loop {parameters kvco} {
         delay [expr {[dict get $parameters lead_s] + $width / 2}] f_osc $model::target]
 }
 
-# Bandwidth and margin at both ends of the control window, and the worst of them
+# Bandwidth and margin in every 0.1 V slice of the band in use and at the lock point. Returns the
+# records {name kvco bandwidth margin} and linear::worst's answer on them.
 proc model::loop_rows {parameters} {
     variable bandwidth_limits
-    set pairs {}
-    foreach name {kvco_low_hz_per_v kvco_high_hz_per_v} {
-        set loop [loop $parameters [dict get $parameters $name]]
-        lassign [linear::margin $loop] crossover margin
-        lappend pairs [list [linear::bandwidth $loop] $margin]
+    foreach name {kvco_slices vctrl_lock_v kvco_lock_hz_per_v} {
+        if {![dict exists $parameters $name]} {
+            fail "the fit gives no $name"
+        }
     }
-    return [list $pairs [linear::worst $pairs {*}$bandwidth_limits]]
+    if {![llength [dict get $parameters kvco_slices]]} {
+        fail "the fit gives no K_VCO slice"
+    }
+    set points {}
+    foreach slice [dict get $parameters kvco_slices] {
+        if {[llength $slice] != 3 || ![string is double -strict [lindex $slice 0]] \
+                || ![string is double -strict [lindex $slice 1]]} {
+            fail "unreadable K_VCO slice: $slice"
+        }
+        lassign $slice from to kvco
+        lappend points [list [format "%.2f-%.2f V" $from $to] $kvco]
+    }
+    lappend points [list [format "lock %.3f V" [dict get $parameters vctrl_lock_v]] \
+        [dict get $parameters kvco_lock_hz_per_v]]
+
+    set records {}
+    foreach point $points {
+        lassign $point name kvco
+        set loop [loop $parameters $kvco]
+        lassign [linear::margin $loop] crossover margin
+        lappend records [list $name $kvco [linear::bandwidth $loop] $margin]
+    }
+    set judged [lmap record $records {lreplace $record 1 1}]
+    return [list $records {*}[linear::worst $judged {*}$bandwidth_limits]]
 }
 
 proc model::tuning {parameters} {
@@ -539,6 +562,7 @@ proc model::difference_pct {first second first_final second_final} {
 
 proc model::main {} {
     variable reference_period
+    variable bandwidth_limits
     variable check_error
     variable check_limit_pct
     foreach name {SIGNOFF_CORNER SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
@@ -555,8 +579,8 @@ proc model::main {} {
     # characterisation
     set parameters [fit::characterise [file join $dir fit]]
     set fit_cpu [dict get $parameters cpu_s]
-    foreach name {f_top_hz step c1 d1 c2 d2 c3 d3 tuning_rms_hz tuning_worst_hz band vctrl_lock_v kvco_low_hz_per_v
-            kvco_high_hz_per_v kvco_lock_hz_per_v mode_shift_hz div2_delay_s divider_phase_s a_v gm_s
+    foreach name {f_top_hz step c1 d1 c2 d2 c3 d3 tuning_rms_hz tuning_worst_hz band vctrl_lock_v
+            kvco_lock_hz_per_v mode_shift_hz div2_delay_s divider_phase_s a_v gm_s
             width0_s width_step_s lead_s charge_per_rad held_zero_s search_held_v receiver_v d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
         puts [format "fit %s: %.6g" $name [dict get $parameters $name]]
     }
@@ -587,12 +611,21 @@ proc model::main {} {
         puts [format "fit window_v: %.4g" [dict get $parameters window_v]]
     }
 
-    # bandwidth and margin after trim
-    lassign [loop_rows $parameters] pairs worst
-    foreach pair $pairs end {0.35 0.85} {
-        puts [format "loop at code %d and %.2f V: bandwidth %.3f MHz, margin %.1f deg" [dict get $parameters trim_code] \
-            $end [expr {[lindex $pair 0] / 1e6}] [lindex $pair 1]]
+    # bandwidth and margin after trim, every slice and the lock point
+    lassign [loop_rows $parameters] records worst_bandwidth worst_margin ratio
+    puts [format "loop at code %d: %-14s %12s %15s %11s" [dict get $parameters trim_code] slice "K_VCO MHz/V" \
+        "bandwidth MHz" "margin deg"]
+    foreach record $records {
+        lassign $record name kvco bandwidth margin
+        puts [format "loop at code %d: %-14s %12.1f %15.3f %11.1f" [dict get $parameters trim_code] $name \
+            [expr {$kvco / 1e6}] [expr {$bandwidth / 1e6}] $margin]
     }
+    lassign $bandwidth_limits low high
+    puts [format "loop worst bandwidth: %s, %.3f MHz (ratio %.3f to the nearer limit, %.0f MHz)" \
+        [lindex $worst_bandwidth 0] [expr {[lindex $worst_bandwidth 1] / 1e6}] $ratio \
+        [expr {([lindex $worst_bandwidth 1] < sqrt($low * $high) ? $low : $high) / 1e6}]]
+    puts [format "loop worst margin: %s, %.1f deg" [lindex $worst_margin 0] [lindex $worst_margin 2]]
+    set worst [list [lindex $worst_bandwidth 1] [lindex $worst_margin 2]]
 
     # phase-step check of the behavioural loop against the linear loop at its operating point, run
     # beside the logic cases below

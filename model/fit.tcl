@@ -26,6 +26,10 @@ namespace eval fit {
     variable window_high 0.85
     variable osc_first 2.5e-9
     variable osc_first_from 1.6e-9
+    # The held band's first level is long, and measured over its second half: its varactor gates are
+    # biased through about 27 kohm behind 0.1 to 0.3 pF of coupling and recover from the start-up kick
+    # with a time constant near 10 ns, so the steps start from a settled bias.
+    variable held_first 30e-9
     variable level_time 1.3e-9
     variable held_time 1.5e-9
     variable level_settle 0.3e-9
@@ -256,32 +260,31 @@ proc fit::tuning {points {weights {}}} {
     return $tuning
 }
 
-# Gain at the edges of the window from held points {vctrl frequency} of one band: the slope between the
-# two lowest control voltages and between the two highest. Returns {low high} in Hz/V.
-proc fit::edge_gains {points} {
-    set points [lsort -real -index 0 $points]
-    set distinct {}
+# Gain in every slice between neighbouring held points {vctrl frequency} of one band, from the lowest
+# control voltage up. Returns a list of {from to gain} in V, V and Hz/V.
+proc fit::slice_gains {points} {
     foreach point $points {
-        lassign $point vctrl frequency
-        foreach name {vctrl frequency} {
-            if {![string is double -strict [set $name]]} {
-                fail GARBLED "bad held point \"$point\""
-            }
+        if {[llength $point] != 2 || ![string is double -strict [lindex $point 0]] \
+                || ![string is double -strict [lindex $point 1]]} {
+            fail GARBLED "bad held point \"$point\""
         }
-        if {[llength $distinct] && abs($vctrl - [lindex $distinct end 0]) < 1e-6} {
-            fail GARBLED "two held points at [format %.3f $vctrl] V"
+    }
+    set points [lsort -real -index 0 $points]
+    foreach point [lrange $points 1 end] previous [lrange $points 0 end-1] {
+        if {abs([lindex $point 0] - [lindex $previous 0]) < 1e-6} {
+            fail GARBLED "two held points at [format %.3f [lindex $point 0]] V"
         }
-        lappend distinct $point
     }
-    if {[llength $distinct] < 3} {
-        fail SHORT "[llength $distinct] held points, too few for the gain at both edges"
+    if {[llength $points] < 3} {
+        fail SHORT "[llength $points] held points, too few for the gain in more than one slice"
     }
-    set gains {}
-    foreach pair [list [lrange $distinct 0 1] [lrange $distinct end-1 end]] {
-        lassign $pair first second
-        lappend gains [expr {([lindex $second 1] - [lindex $first 1]) / ([lindex $second 0] - [lindex $first 0])}]
+    set slices {}
+    foreach second [lrange $points 1 end] first [lrange $points 0 end-1] {
+        lassign $first low low_frequency
+        lassign $second high high_frequency
+        lappend slices [list $low $high [expr {($high_frequency - $low_frequency) / ($high - $low)}]]
     }
-    return $gains
+    return $slices
 }
 
 # Control voltage inside the window at which a band gives the target, or {} where it cannot
@@ -809,16 +812,22 @@ proc fit::level {bit} {
 }
 
 # Held levels of an oscillator run, each {name vctrl from to}: the control voltage, and the span over
-# which its frequency is measured, settle after the level starts. The first level holds from the kick;
+# which its frequency is measured, settle after the level starts. The first level holds from the kick,
+# for osc_first or, where first is given, for that long and measured over its second half;
 # with mode, the last level's voltage holds on with the output buffer's half input low (level before),
 # high (half) and low again (after), each as long. The last entry is {end stop}.
-proc fit::osc_schedule {levels time settle mode} {
+proc fit::osc_schedule {levels time settle mode {first {}}} {
     variable osc_first
     variable osc_first_from
     variable mode_time
     variable mode_settle
-    set schedule [list [list 0 [lindex $levels 0] $osc_first_from $osc_first]]
-    set start $osc_first
+    if {$first eq ""} {
+        set schedule [list [list 0 [lindex $levels 0] $osc_first_from $osc_first]]
+        set start $osc_first
+    } else {
+        set schedule [list [list 0 [lindex $levels 0] [expr {$first / 2}] $first]]
+        set start $first
+    }
     set index 0
     foreach vctrl [lrange $levels 1 end] {
         set end [expr {$start + $time}]
@@ -1299,8 +1308,8 @@ proc fit::filter_measure {dir} {
 #   tuning_rms_hz tuning_worst_hz      its error over the held points
 #   band, vctrl_lock_v       band that holds 6.4 GHz nearest the middle of the window, and its voltage
 #   held_band held_points    the band held across the window, and its points {vctrl frequency} there
-#   kvco_low_hz_per_v kvco_high_hz_per_v   its gain between the two lowest and the two highest held
-#                            points (the window's outer 0.1 V)
+#   kvco_slices              its gain between each pair of neighbouring held points, {from to gain}
+#                            with the voltages in V and the gain in Hz/V (fit::slice_gains)
 #   kvco_lock_hz_per_v       the tuning fit's gain at the lock voltage
 #   mode_shift_hz            frequency in half-rate mode minus full rate
 #   div2_delay_s divider_phase_s   tank crossing to the half-rate clock, and to div_out modulo a tank cycle
@@ -1323,6 +1332,7 @@ proc fit::characterise {dir {progress {}}} {
     variable level_time
     variable held_time
     variable held_settle
+    variable held_first
     variable level_settle
     variable end_step
     variable osc_step
@@ -1365,7 +1375,7 @@ proc fit::characterise {dir {progress {}}} {
     # the walk, and the band that holds 6.4 GHz across the window with its mode step and dividers
     set walk_edges [walk_edges $walk_settle]
     set walk_codes [lrepeat [llength $walk_edges] $detector_code]
-    set held_schedule [osc_schedule $held_levels $held_time $held_settle 1]
+    set held_schedule [osc_schedule $held_levels $held_time $held_settle 1 $held_first]
     if {$held_band in $bands} {
         fail RANGE "band $held_band holds 6.4 GHz, one of the bank's end bands"
     }
@@ -1409,9 +1419,7 @@ proc fit::characterise {dir {progress {}}} {
     dict set result vctrl_lock_v $vctrl
     dict set result held_band $held_band
     dict set result held_points [dict get $held points]
-    lassign [edge_gains [dict get $held points]] low high
-    dict set result kvco_low_hz_per_v $low
-    dict set result kvco_high_hz_per_v $high
+    dict set result kvco_slices [slice_gains [dict get $held points]]
     dict set result kvco_lock_hz_per_v [band_gain $tuning $band $vctrl]
 
     # The band, its control voltage and gain are known now; a caller that starts its own runs from them

@@ -120,26 +120,35 @@ proc linear::closed_loop {loop omega} {
     magnitude [div $gain [add {1.0 0.0} $gain]]
 }
 
-# The worst of several {bandwidth margin} pairs against the specification's window: the bandwidth
-# nearest to or furthest outside either limit, and the smallest margin
-proc linear::worst {pairs low high} {
-    if {![llength $pairs]} {
+# The worst of several {name bandwidth margin} records against the bandwidth limits low to high, and
+# the smallest margin. A bandwidth is judged by its ratio to the nearer limit (bandwidth / low or
+# high / bandwidth, below 1 outside), because it moves in proportion to the loop gain: 7.4 MHz (1.08)
+# is nearer the 8 MHz limit than 3.5 MHz (1.17) is to 3 MHz. Returns {bandwidth_record margin_record
+# ratio}, the first record of equals.
+proc linear::worst {records low high} {
+    if {![llength $records]} {
         fail SHORT "no operating point to judge"
     }
     set worst_bandwidth {}
     set worst_margin {}
-    foreach pair $pairs {
-        lassign $pair bandwidth margin
-        set slack [expr {min($bandwidth - $low, $high - $bandwidth)}]
-        if {$worst_bandwidth eq "" || $slack < $worst_slack} {
-            set worst_bandwidth $bandwidth
-            set worst_slack $slack
+    foreach record $records {
+        if {[llength $record] != 3} {
+            fail GARBLED "a record is not {name bandwidth margin}: $record"
         }
-        if {$worst_margin eq "" || $margin < $worst_margin} {
-            set worst_margin $margin
+        lassign $record name bandwidth margin
+        if {![string is double -strict $bandwidth] || ![string is double -strict $margin] || $bandwidth <= 0} {
+            fail GARBLED "$name has no bandwidth and margin to judge: $record"
+        }
+        set ratio [expr {min($bandwidth / $low, $high / $bandwidth)}]
+        if {$worst_bandwidth eq "" || $ratio < $worst_ratio} {
+            set worst_bandwidth $record
+            set worst_ratio $ratio
+        }
+        if {$worst_margin eq "" || $margin < [lindex $worst_margin 2]} {
+            set worst_margin $record
         }
     }
-    return [list $worst_bandwidth $worst_margin]
+    return [list $worst_bandwidth $worst_margin $worst_ratio]
 }
 
 # Sampled phase-step response of the linear loop. The detector delivers kd * error * period as a

@@ -44,7 +44,7 @@ test least_squares-singular {points that fix only one coefficient fail} -body {
 
 # Held levels on the fit's own schedule: 6.3 GHz + 200 MHz/V, 1 MHz up in half rate, div2 40 ps and
 # div_out 100 ps after a tank crossing
-set held_schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1]
+set held_schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1 $fit::held_first]
 
 test osc_measure-held {each level's frequency, the mode step and the dividers' delays} -body {
     set env(SIGNOFF_VDD) 1.2
@@ -78,19 +78,37 @@ test osc_schedule-levels {levels follow one another, each measured after its set
         [near [lindex $schedule end 1] [expr {$fit::osc_first + 2e-9}] 1e-15]
 } -result {4 1 0.6 1 1}
 
-test edge_gains-known {200 and 100 MHz/V between the outer pairs of held points, in any order} -body {
-    set points {{0.85 6.45e9} {0.35 6.35e9} {0.6 6.42e9} {0.45 6.37e9} {0.75 6.44e9}}
-    lassign [fit::edge_gains $points] low high
-    list [near $low 200e6 1] [near $high 100e6 1]
-} -result {1 1}
+test osc_schedule-held-first {the held band's first level lasts 30 ns, is measured over 15 to 30 ns, and the steps follow} -body {
+    lassign [lindex $held_schedule 0] name vctrl from to
+    lassign [lindex $held_schedule 1] - - next_from next_to
+    list $name $vctrl [near $from 15e-9 1e-15] [near $to 30e-9 1e-15] \
+        [near $next_from [expr {30e-9 + $fit::held_settle}] 1e-15] [near $next_to [expr {30e-9 + $fit::held_time}] 1e-15]
+} -result {0 0.25 1 1 1 1}
 
-test edge_gains-short {two points cannot give both edges} -body {
-    error_code {fit::edge_gains {{0.35 6.35e9} {0.85 6.45e9}}}
+test slice_gains-known {200, 500 and 100 MHz/V between neighbouring held points, in any order} -body {
+    set points {{0.85 6.45e9} {0.35 6.35e9} {0.55 6.42e9} {0.45 6.37e9}}
+    lmap slice [fit::slice_gains $points] {
+        lassign $slice from to gain
+        list $from $to [expr {round($gain / 1e6)}]
+    }
+} -result {{0.35 0.45 200} {0.45 0.55 500} {0.55 0.85 100}}
+
+test slice_gains-falling {a falling slice keeps its sign} -body {
+    expr {round([lindex [fit::slice_gains {{0.35 6.35e9} {0.45 6.34e9} {0.55 6.36e9}}] 0 2] / 1e6)}
+} -result -100
+
+test slice_gains-short {two points give one slice only, which is too few} -body {
+    error_code {fit::slice_gains {{0.35 6.35e9} {0.85 6.45e9}}}
 } -result {FIT SHORT}
 
-test edge_gains-repeated {two points at one voltage fail} -body {
-    error_code {fit::edge_gains {{0.35 6.35e9} {0.35 6.36e9} {0.85 6.45e9}}}
+test slice_gains-repeated {two points at one voltage fail} -body {
+    error_code {fit::slice_gains {{0.35 6.35e9} {0.35 6.36e9} {0.85 6.45e9}}}
 } -result {FIT GARBLED}
+
+test slice_gains-garbled {a point that is not two numbers fails} -body {
+    list [error_code {fit::slice_gains {{0.35 6.35e9} {0.45 abc} {0.85 6.45e9}}}] \
+        [error_code {fit::slice_gains {{0.35 6.35e9} {0.45} {0.85 6.45e9}}}]
+} -result {{FIT GARBLED} {FIT GARBLED}}
 
 test mean_frequency-held {mean frequency of the first measured level is 6.23 GHz} -body {
     set data [crossings::read_wrdata [file join $cases osc_3.data] {2 3}]
@@ -448,10 +466,32 @@ test linear-negative-gain {a negative detector gain fails} -body {
     error_code {linear::margin [dict replace $plan kd -4.32e-6]}
 } -result {LINEAR PARAMETER}
 
-test linear-worst-order {the worst bandwidth and margin whichever order the points come in} -body {
-    list [linear::worst {{4.0e6 60} {7.5e6 52}} 3e6 8e6] [linear::worst {{7.5e6 52} {4.0e6 60}} 3e6 8e6] \
-        [linear::worst {{3.2e6 55} {5e6 50}} 3e6 8e6] [linear::worst {{5e6 50} {3.2e6 55}} 3e6 8e6]
-} -result {{7.5e6 52} {7.5e6 52} {3.2e6 50} {3.2e6 50}}
+test linear-worst-order {the worst bandwidth and margin whichever order the records come in} -body {
+    set first {{a 4.0e6 60} {b 7.5e6 52}}
+    set second {{c 3.2e6 55} {d 5e6 50}}
+    lmap records [list $first [lreverse $first] $second [lreverse $second]] {
+        lmap record [lrange [linear::worst $records 3e6 8e6] 0 1] {lindex $record 0}
+    }
+} -result {{b b} {b b} {c d} {c d}}
+
+test linear-worst-ratio {7.4 MHz is nearer 8 MHz than 3.5 MHz is to 3 MHz, as a ratio} -body {
+    lassign [linear::worst {{low 3.5e6 60} {high 7.4e6 60}} 3e6 8e6] bandwidth margin ratio
+    list [lindex $bandwidth 0] [near $ratio [expr {8 / 7.4}] 1e-9]
+} -result {high 1}
+
+test linear-worst-outside {of two offenders the one further out by ratio is worst, on either side and in either order} -body {
+    set low_worse {{low 2.7e6 60} {high 8.3e6 60}}
+    set high_worse {{low 2.9e6 60} {high 8.6e6 60}}
+    lmap records [list $low_worse [lreverse $low_worse] $high_worse [lreverse $high_worse]] {
+        lassign [linear::worst $records 3e6 8e6] bandwidth margin ratio
+        list [lindex $bandwidth 0] [expr {$ratio < 1}]
+    }
+} -result {{low 1} {low 1} {high 1} {high 1}}
+
+test linear-worst-garbled {a record without a number, a short record and no record at all fail} -body {
+    list [error_code {linear::worst {{a 4e6 60} {b abc 50}} 3e6 8e6}] [error_code {linear::worst {{a 4e6}} 3e6 8e6}] \
+        [error_code {linear::worst {} 3e6 8e6}]
+} -result {{LINEAR GARBLED} {LINEAR GARBLED} {LINEAR SHORT}}
 
 test linear-step-response {a 10 ps step crosses zero near edge 18, undershoots by 17 % and settles} -body {
     set response [linear::step_response $plan 5e-9 10e-12 200]

@@ -66,25 +66,87 @@ test difference_pct-flat {a reference response without a step fails} -body {
     error_message {model::difference_pct {1e-12 1e-12} {0.0 0.0} 0.0 0.0}
 } -result {model: the reference response has no step}
 
-# Fitted values of the plan's loop: 72 uS, A = 0.6 V, code 6 gives 0.5 ns
+# Fitted values of the plan's loop: 72 uS, A = 0.6 V, code 6 gives 0.5 ns, 225 MHz/V everywhere
 set parameters [dict create trim_code 6 width0_s 0.26e-9 width_step_s 40e-12 gm_s 72e-6 a_v 0.6 \
-    r_ohm 3.3e3 c1_f 60e-12 c2_f 3e-12 lead_s 100e-12 kvco_low_hz_per_v 225e6 kvco_high_hz_per_v 225e6]
+    r_ohm 3.3e3 c1_f 60e-12 c2_f 3e-12 lead_s 100e-12 vctrl_lock_v 0.6 kvco_lock_hz_per_v 225e6 \
+    kvco_slices {{0.35 0.45 225e6} {0.45 0.55 225e6} {0.55 0.65 225e6} {0.65 0.75 225e6} {0.75 0.85 225e6}}]
 
 test loop-gain {the detector gain is g_m A tau / T_ref, 4.32 uA/rad} -body {
     near [dict get [model::loop $parameters 225e6] kd] 4.32e-6 1e-9
 } -result 1
 
-test loop_rows-plan {the plan's loop: 4.5 MHz and 64 degrees} -body {
-    lassign [model::loop_rows $parameters] pairs worst
-    lassign $worst bandwidth margin
-    list [near $bandwidth 4.5e6 0.1e6] [near $margin 64.2 0.5]
+test loop_rows-plan {the plan's loop: 4.5 MHz and 64 degrees in every slice and at lock} -body {
+    lassign [model::loop_rows $parameters] records bandwidth margin
+    list [llength $records] [lindex $records end 0] [near [lindex $bandwidth 1] 4.5e6 0.1e6] [near [lindex $margin 2] 64.2 0.5]
+} -result {6 {lock 0.600 V} 1 1}
+
+# The same detector with almost no C2 and no delay is the textbook type-2 loop: with K = K_d 2 pi K_VCO,
+# w_n^2 = K / C1 and zeta = R sqrt(K C1) / 2, the -3 dB bandwidth is
+# w_n sqrt(1 + 2 zeta^2 + sqrt((1 + 2 zeta^2)^2 + 1)) and the margin atan(w_c R C1). The pulse's own
+# 0.25 ns delay keeps the model's loop within 2 % and 1 degree of these.
+set textbook [dict replace $parameters c2_f 1e-15 lead_s 0.0]
+
+proc textbook {kvco} {
+    set pi [expr {acos(-1)}]
+    set gain [expr {4.32e-6 * 2 * $pi * $kvco}]
+    set natural [expr {sqrt($gain / 60e-12)}]
+    set zeta [expr {3.3e3 / 2 * sqrt($gain * 60e-12)}]
+    set a [expr {1 + 2 * $zeta * $zeta}]
+    return [expr {$natural * sqrt($a + sqrt($a * $a + 1)) / (2 * $pi)}]
+}
+
+# Held points {vctrl frequency} 0.1 V apart from 0.35 V, rising by the given gains (Hz/V) in turn
+proc held_points {gains} {
+    set points {{0.35 6.35e9}}
+    foreach gain $gains {
+        lassign [lindex $points end] vctrl frequency
+        lappend points [list [expr {$vctrl + 0.1}] [expr {$frequency + 0.1 * $gain}]]
+    }
+    return $points
+}
+
+proc slice_rows {gains {lock_v 0.6} {lock_gain 400e6}} {
+    set parameters [dict replace $::textbook kvco_slices [fit::slice_gains [held_points $gains]] \
+        vctrl_lock_v $lock_v kvco_lock_hz_per_v $lock_gain]
+    return [model::loop_rows $parameters]
+}
+
+test textbook-known {the model's loop follows the textbook loop at 150 and 520 MHz/V} -body {
+    set results {}
+    foreach kvco {150e6 520e6} {
+        set loop [model::loop $textbook $kvco]
+        lappend results [near [expr {[linear::bandwidth $loop] / [textbook $kvco]}] 1.0 0.02]
+    }
+    set results
 } -result {1 1}
 
-test loop_rows-worst-end {the low K_VCO end sets the bandwidth whichever end it is} -body {
-    set low [lindex [model::loop_rows [dict replace $parameters kvco_low_hz_per_v 120e6]] 1 0]
-    set high [lindex [model::loop_rows [dict replace $parameters kvco_high_hz_per_v 120e6]] 1 0]
-    list [expr {$low < 3e6}] [near $low $high 1]
-} -result {1 1}
+test loop_rows-steep-middle {the steepest slice, mid-window, is worst for bandwidth at 8.4 MHz, the flattest for margin} -body {
+    lassign [slice_rows {300e6 420e6 520e6 450e6 330e6}] records bandwidth margin ratio
+    list [llength $records] [lindex $bandwidth 0] [near [expr {[lindex $bandwidth 1] / [textbook 520e6]}] 1.0 0.03] \
+        [expr {$ratio < 1}] [lindex $margin 0] [near [lindex $margin 2] 79.5 1.5]
+} -result {6 {0.55-0.65 V} 1 1 {0.35-0.45 V} 1}
+
+test loop_rows-lock {a lock point steeper than every slice is worst, and its gain is the one judged} -body {
+    lassign [slice_rows {300e6 420e6 520e6 450e6 330e6} 0.612 600e6] records bandwidth
+    list [lindex $bandwidth 0] [near [lindex $records end 1] 600e6 1] [near [expr {[lindex $bandwidth 1] / [textbook 600e6]}] 1.0 0.03]
+} -result {{lock 0.612 V} 1 1}
+
+test loop_rows-low-edge {the flattest slice at either edge is worst for bandwidth at 2.1 MHz, and for margin} -body {
+    set results {}
+    foreach gains [list {100e6 180e6 220e6 210e6 190e6} [lreverse {100e6 180e6 220e6 210e6 190e6}]] {
+        lassign [slice_rows $gains 0.6 220e6] records bandwidth margin
+        lappend results [lindex $bandwidth 0] [near [expr {[lindex $bandwidth 1] / [textbook 100e6]}] 1.0 0.03] \
+            [lindex $margin 0]
+    }
+    set results
+} -result {{0.35-0.45 V} 1 {0.35-0.45 V} {0.75-0.85 V} 1 {0.75-0.85 V}}
+
+test loop_rows-missing {a fit without slices, or with a garbled one, fails} -body {
+    list [error_message {model::loop_rows [dict remove $parameters kvco_slices]}] \
+        [error_message {model::loop_rows [dict replace $parameters kvco_slices {}]}] \
+        [error_message {model::loop_rows [dict replace $parameters kvco_slices {{0.35 0.45 abc}}]}] \
+        [error_message {model::loop_rows [dict replace $parameters kvco_slices {{0.35 225e6}}]}]
+} -result {{model: the fit gives no kvco_slices} {model: the fit gives no K_VCO slice} {linear: the loop has no number for kvco} {model: unreadable K_VCO slice: 0.35 225e6}}
 
 # Reference pulses as cosim::deck writes them: 100 ps ramps, high for half a period less a ramp
 proc reference {f_ref {low_cut 0.0}} {

@@ -43,7 +43,7 @@ write_file unfinished_run.txt "Circuit: * fit\n Reference value :  3.02556e-08\n
 # tank crossing and div_out rises 100 ps after every 32nd and falls 16 later. 4 ps rows.
 # Columns: time, wave, vctrl, div2 (differential), div_out, half.
 source [file join $folder .. .. .. model fit.tcl]
-set schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1]
+set schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1 $fit::held_first]
 set segments {}
 set start 0.0
 foreach entry [lrange $schedule 0 end-1] {

@@ -112,12 +112,14 @@ Odd columns hold the time. The sampling phase is the reference edge (rising thro
 | 1 | osc_0, osc_15 | vco with coil, wire loads, isobuf into 220 fF, div2 into div16, outbuf | the bank's end bands held at 0.35, 0.5, 0.7 and 0.85 V, 1.3 ns each; with the tuning form they give the band that holds 6.4 GHz |
 | 1 | acq, lock | pfd_cp with the filter held at 0.6 V | the divider's edge walked 15 ps a period over 14 periods (D_acq, upward) and 30 ps over 15 (D_lock, downward): the zone where the charge first passes 2 fC, and the pump current from the slope beyond it |
 | 1 | filter | lpf | R, C1 and C2 from the admittance at 1 kHz and 100 MHz |
-| 2 | osc at that band | as osc_0 | vctrl held at 0.25 V for 2.5 ns from the kick, then at 0.35 to 0.85 V in steps of 0.1 V, 1.5 ns each, measured over the last 0.9 ns; at 0.85 V half rate off, on and off again, 1.5 ns each: the mode shift, the delay of div2, and the time from a tank crossing to div_out modulo a tank cycle |
+| 2 | osc at that band | as osc_0 | vctrl held at 0.25 V for 30 ns from the kick, measured over its second half, then at 0.35 to 0.85 V in steps of 0.1 V, 1.5 ns each, measured over the last 0.9 ns; at 0.85 V half rate off, on and off again, 1.5 ns each: the mode shift, the delay of div2, and the time from a tank crossing to div_out modulo a tank cycle |
 | 2 | walk | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz, as in the detector bench | one settling period, then 8 with the sampling phase walking one cycle at code 12: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the held zero on the isolation buffer's output (where the loop bench places its runs) |
 | 3 | search | the same, reference period exactly 5 ns | four periods at the held zero for the replica's peak follower, then the controller's 5-step search of the code on trim_cmp: the trim code, and the held voltage of a sample that stays at that phase |
 | 4 | window | the same, at code 12 | one settling period, then eight phases placed where a sample at one phase holds ±0.04, ±0.11, ±0.18 and ±0.25 V, from A and the search's held voltage: the window threshold from what they hold |
 
-The tuning fit takes the form above through every held point, with the held band's points weighted ten times, so the model follows the band in use closely (within 0.4 MHz at tt) and the end bands to 15 to 30 MHz. K_VCO at each edge of the window is the slope between the two outer held points of the band in use (0.35 and 0.45 V, 0.75 and 0.85 V), not the fit's slope at the end of its range, and K_VCO at lock is the fit's slope there. After each 0.1 V step the frequency goes on creeping by 10 to 20 % of the step for a few nanoseconds (the varactors' bias behind their coupling capacitors). Equal steps leave every point about the same lag, so the slopes between points hardly see it, and the mode shift is taken against the mean of the full-rate frequency before and after. At tt the 0.1 V slices read 214, 272, 284, 254 and 193 MHz/V from 0.35 to 0.85 V.
+The tuning fit takes the form above through every held point, with the held band's points weighted ten times, so the model follows the band in use closely (within 0.4 MHz at tt) and the end bands to 15 to 30 MHz. K_VCO in each 0.1 V slice of the window (0.35 to 0.45 V and so on up to 0.85 V) is the slope between the two held points of the band in use that bound it, not the fit's slope, and K_VCO at lock is the fit's slope at the lock voltage, which is also the gain the behavioural loop runs with there. After each 0.1 V step the frequency goes on creeping by 10 to 20 % of the step for a few nanoseconds (the varactors' bias behind their coupling capacitors). Equal steps leave every point about the same lag, so the slopes between points hardly see it, and the mode shift is taken against the mean of the full-rate frequency before and after. At tt the 0.1 V slices read 214, 272, 284, 254 and 193 MHz/V from 0.35 to 0.85 V.
+
+The held band's first level is 30 ns long and its frequency is read over the second half. The varactor gates are biased through about 27 kΩ behind 0.1 to 0.3 pF of coupling, so they recover from the start-up kick with a time constant near 10 ns, and the steps must start from a settled bias. The 0.25 V point lies outside the window and serves neither the tuning fit nor the slices.
 
 The detector runs start the reference low with the receiver's input where the receiver run leaves it at the same time before an edge. With the reference held at its mean until its first edge, as before, the sampling edge drifted 14 ps over the first 14 periods behind the receiver's 15 ns coupling, so the trim comparator was read up to 0.05 V away from the held zero. Started this way the edge drifts 0.2 ps. The mean voltage across the coupling capacitor does not serve as the start: the input swings about 0.1 V over each period, and at tt the capacitor holds -0.30 V just before an edge against a mean of -0.20 V. The runs use a 6 ps step limit: against 3 ps, A, g_m, the held zero and the trim comparator's inputs moved by under 0.4 %, 0.02 ps and 0.01 mV, and the search found the same code.
 
@@ -127,11 +129,11 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
 
 `azorel.tcl` is the command bench `model`. It fits the blocks, then works out the loop rows:
 
-- `bw_mhz` and `pm_deg` from the linear loop (`linear.tcl`) at the trim code, with K_VCO of the band that holds 6.4 GHz at each edge of the window from its held points. The open-loop gain is
+- `bw_mhz` and `pm_deg` from the linear loop (`linear.tcl`) at the trim code, run with K_VCO of the band that holds 6.4 GHz in each of its five 0.1 V slices and at the lock point. The open-loop gain is
 
       L(s) = K_d · Z(s) · 2π·K_VCO / s · exp(-s·t_d),   K_d = g_m·A·τ / T_ref
 
-  with Z(s) the filter (C2 plus 45 fF of wire) and t_d the pulse's lead plus half its width. The worst bandwidth is the one nearest a limit of 3 to 8 MHz, and the worst margin the smaller.
+  with Z(s) the filter (C2 plus 45 fF of wire) and t_d the pulse's lead plus half its width. The steepest part of the tuning curve can lie inside the window rather than at an edge (at fast, on commit 3cf2284, band 7's slices read 173, 243, 304, 297 and 256 MHz/V), so every slice is judged. A bandwidth is judged by its ratio to the nearer limit of 3 to 8 MHz, the smaller of bw/3 MHz and 8 MHz/bw, because the bandwidth moves in proportion to the loop gain. So 7.4 MHz (1.08) counts as worse than 3.5 MHz (1.17), and a ratio below 1 lies outside the limits. `bw_mhz` is the bandwidth with the smallest ratio and `pm_deg` the smallest margin. The bench prints a line for each slice and the lock point (K_VCO, bandwidth and margin) and names the ones that gave the two figures.
 - A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step over 100 reference cycles.
 - `lock_us`: a cold start through the controller (d_cosim) from the worst first band at each end of the reference range, 195.3 and 204.7 MHz. The band search ends in a band whose frequency at vmid lies within a band step of the target, because a band farther off slips within the search's window, and FLL starts there with vctrl at vmid, where the clamp leaves it. Of those bands, `model::worst_first_band` takes the one whose lock voltage by the tuning fit needs the most band moves (a slip where the target lies beyond the pump's reach, vc_low or vc_high where it lies outside the window), and of equals the one farthest from the target at vmid. The case starts the controller in FLL in that band (preset state 3), runs to lock or CALFAIL, and adds the bias count and a search of all four steps at full length (520 cycles of clk100, read from the RTL's constants, 5.33 µs at 195.3 MHz) to the time from reset release. `lock_us` is the longer of the two. `make cold-starts` runs the same case over the whole range (below). The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`).
 - `mode_code_changes` and `mode_lock_drops`: from a preset lock in the fitted band at its control voltage for 6.4 GHz, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied. The model sees the preset band and code from time zero (the wrapper's `PRESET_OUTPUTS`), while the controller takes its preset state about 30 ns after reset.
