@@ -117,9 +117,9 @@ Odd columns hold the time. The sampling phase is the reference edge (rising thro
 | 3 | search | the same, reference period exactly 5 ns | four periods at the held zero for the replica's peak follower, then the controller's 5-step search of the code on trim_cmp: the trim code, and the held voltage of a sample that stays at that phase |
 | 4 | window | the same, at code 12 | one settling period, then eight phases placed where a sample at one phase holds ±0.04, ±0.11, ±0.18 and ±0.25 V, from A and the search's held voltage: the window threshold from what they hold |
 
-The tuning fit takes the form above through every held point, with the held band's points weighted ten times, so the model follows the band in use closely (within 0.4 MHz at tt) and the end bands to 15 to 30 MHz. K_VCO in each 0.1 V slice of the window (0.35 to 0.45 V and so on up to 0.85 V) is the slope between the two held points of the band in use that bound it, not the fit's slope, and K_VCO at lock is the fit's slope at the lock voltage, which is also the gain the behavioural loop runs with there. After each 0.1 V step the frequency goes on creeping by 10 to 20 % of the step for a few nanoseconds (the varactors' bias behind their coupling capacitors). Equal steps leave every point about the same lag, so the slopes between points hardly see it, and the mode shift is taken against the mean of the full-rate frequency before and after. At tt the 0.1 V slices read 214, 272, 284, 254 and 193 MHz/V from 0.35 to 0.85 V.
+The tuning fit takes the form above through every held point, with the held band's points weighted ten times, so the model follows the band in use closely (within 0.4 MHz at tt) and the end bands to 15 to 30 MHz. K_VCO in each 0.1 V slice of the window (0.35 to 0.45 V and so on up to 0.85 V) is the slope between the two held points of the band in use that bound it, not the fit's slope, and K_VCO at lock is the fit's slope at the lock voltage, which is also the gain the behavioural loop runs with there. After each 0.1 V step the frequency goes on creeping by 10 to 20 % of the step for a few nanoseconds (the varactors' bias behind their coupling capacitors). Equal steps leave every point about the same lag, so the slopes between points hardly see it, and the mode shift is taken against the mean of the full-rate frequency before and after.
 
-The held band's first level is 30 ns long and its frequency is read over the second half. The varactor gates are biased through about 27 kΩ behind 0.1 to 0.3 pF of coupling, so they recover from the start-up kick with a time constant near 10 ns, and the steps must start from a settled bias. The 0.25 V point lies outside the window and serves neither the tuning fit nor the slices.
+The held band's first level is 30 ns long and its frequency is read over the second half. The varactor gates are biased through about 27 kΩ behind 0.1 to 0.3 pF of coupling, so they recover from the start-up kick with a time constant near 10 ns, and the steps must start from a settled bias. The 0.25 V point lies outside the window and serves neither the tuning fit nor the slices. In the model bench at tt on commit facee0c (schematic cells) the slices read 205, 271, 292, 260 and 199 MHz/V from 0.35 to 0.85 V. The same held deck with the former 2.5 ns first level, run beside it on the same cells, read 214, 269, 286, 254 and 191 MHz/V. The decks differ only in that level's length, so the present cells, too, were still settling after 2.5 ns. The long level costs processor time: that held deck took 46 s against 18 s.
 
 The detector runs start the reference low with the receiver's input where the receiver run leaves it at the same time before an edge. With the reference held at its mean until its first edge, as before, the sampling edge drifted 14 ps over the first 14 periods behind the receiver's 15 ns coupling, so the trim comparator was read up to 0.05 V away from the held zero. Started this way the edge drifts 0.2 ps. The mean voltage across the coupling capacitor does not serve as the start: the input swings about 0.1 V over each period, and at tt the capacitor holds -0.30 V just before an edge against a mean of -0.20 V. The runs use a 6 ps step limit: against 3 ps, A, g_m, the held zero and the trim comparator's inputs moved by under 0.4 %, 0.02 ps and 0.01 mV, and the search found the same code.
 
