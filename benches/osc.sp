@@ -1,4 +1,4 @@
-osc: oscillator band sweep and output buffer mode shift
+osc: oscillator band sweep, held control points, output buffer mode shift and supply pushing
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,24 +15,37 @@ osc: oscillator band sweep and output buffer mode shift
 * the 5 ns after the ramp, so shorter holds read a band's ends inward: the overlap and the range
 * read smaller, never larger.
 .param tlow=5n tramp=10n tstop=14n
-* outbuf's half input is high from tup to tdown, which lie past the end of a sweep run
-.param tup=100n tdown=110n
+
+* held runs: vctrl climbs from vlow in five steps of vstep, the first level tfirst long and every
+* later one tlevel. The varactor gates recover from start-up and from each step, and the script
+* reads each level's second half only, so tlevel must be retuned whenever their bias network changes.
+.param tfirst=30n tlevel=12n tedge=100p vstep=0
+.csparam theld={tfirst + 5*tlevel}
+
+* outbuf's half input is high from tup to tdown, which lie past the end of every sweep and held run
+.param tup=10u tdown=10.01u
 * the supply rises by dvsup from tsup_up to tsup_down, likewise past the end of the other runs;
 * the band bits and en stay at the nominal level, so pushing leaves out the band switches' gate drive
-.param tsup_up=200n tsup_down=210n dvsup=60m
+.param tsup_up=20u tsup_down=20.01u dvsup=60m
 .param tclk=5n
 
 vsup vdd 0 pwl(0 {vdd} {tsup_up} {vdd} {tsup_up + 100p} {vdd + dvsup} {tsup_down} {vdd + dvsup} {tsup_down + 100p} {vdd})
 ven en 0 {vdd}
 
-* oscillator and coil
-xvco tankp tankn ct vctrl band3 band2 band1 band0 ib_vco vb_var en vdd 0 vco
+* oscillator and coil; the oscillator has its own supply branch for its current
+vvco vdd vdd_vco 0
+xvco tankp tankn ct vctrl band3 band2 band1 band0 ib_vco vb_var en vdd_vco 0 vco
 xcoil tankp tankn ct 0 coil
 vb3 band3 0 {b3}
 vb2 band2 0 {b2}
 vb1 band1 0 {b1}
 vb0 band0 0 {b0}
-vctl vctrl 0 pwl(0 {vlow} {tlow} {vlow} {tramp} {vhigh} {tstop} {vhigh})
+vctl vctrl stair pwl(0 {vlow} {tlow} {vlow} {tramp} {vhigh} {tstop} {vhigh})
+vstair stair 0 pwl(0 0 {tfirst} 0 {tfirst + tedge} {vstep}
++ {tfirst + tlevel} {vstep} {tfirst + tlevel + tedge} {2*vstep}
++ {tfirst + 2*tlevel} {2*vstep} {tfirst + 2*tlevel + tedge} {3*vstep}
++ {tfirst + 3*tlevel} {3*vstep} {tfirst + 3*tlevel + tedge} {4*vstep}
++ {tfirst + 4*tlevel} {4*vstep} {tfirst + 4*tlevel + tedge} {5*vstep})
 cw_vctrl vctrl 0 45f
 
 * tank wire to each reader
@@ -103,6 +116,24 @@ foreach band 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   wrdata band_{$band}.dat vd vc
   destroy all
 end
+
+* held staircases from 0.35 to 0.85 V on the bands that hold 6.4 GHz at one corner or another
+* (6 at tt, 5 at slow and 7 at fast from the ramps). The ticks before and after go to the script.
+echo `cut -d" " -f14-15 /proc/$$/stat` > held_cpu_start.txt
+alterparam vhigh = 0.35
+alterparam vstep = 0.1
+foreach band 05 06 07
+  alterparam code = $band
+  reset
+  tran 3p $&theld
+  let vd = v(tankp)-v(tankn)
+  let vc = v(vctrl)
+  let ivco = i(vvco)
+  wrdata held_{$band}.dat vd vc ivco
+  destroy all
+end
+alterparam vstep = 0
+echo `cut -d" " -f14-15 /proc/$$/stat` > held_cpu_stop.txt
 
 * mode shift at the band that holds 6.4 GHz mid-window, then pushing by a supply step up and back,
 * each window 2 ns long and the first 10 ns after start-up

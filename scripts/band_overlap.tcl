@@ -13,6 +13,14 @@ namespace eval band_overlap {
     variable mode_settle 1e-9
     # settling after each supply step of the pushing run
     variable push_settle 1.5e-9
+    # held runs: the deck's candidate bands, the control window and the frequency sought
+    variable held_bands {5 6 7}
+    variable window {0.35 0.85}
+    variable target 6.4e9
+    # a held level is a run of at least this many samples within hold_tolerance of each other
+    variable level_samples 50
+    # held levels must lie this close to even steps across the window
+    variable level_spacing 1e-3
 }
 
 proc band_overlap::fail {message} {
@@ -345,6 +353,266 @@ proc band_overlap::swing {path} {
     return [tcl::mathfunc::max {*}[lrange $held [expr {[llength $held] / 2}] end]]
 }
 
+# Held levels of a stepped vctrl: {first last value} sample indices of every run of at
+# least level_samples samples within hold_tolerance of the run's first sample
+proc band_overlap::plateaus {values} {
+    variable hold_tolerance
+    variable level_samples
+    set result {}
+    set first 0
+    set count [llength $values]
+    for {set i 1} {$i <= $count} {incr i} {
+        if {$i == $count || abs([lindex $values $i] - [lindex $values $first]) > $hold_tolerance} {
+            if {$i - $first >= $level_samples} {
+                lappend result [list $first [expr {$i - 1}] [lindex $values $first]]
+            }
+            set first $i
+        }
+    }
+    return $result
+}
+
+# The levels must climb in even steps from one edge of the window to the other
+proc band_overlap::check_staircase {path levels} {
+    variable window
+    variable level_spacing
+    lassign $window low high
+    set values [lmap level $levels {lindex $level 2}]
+    if {[llength $values] < 3} {
+        fail "$path: [llength $values] held levels of vctrl, at least 3 needed"
+    }
+    if {abs([lindex $values 0] - $low) > $level_spacing || abs([lindex $values end] - $high) > $level_spacing} {
+        fail [format "%s: held levels run from %.4f to %.4f V, not from %.2f to %.2f V" $path \
+                  [lindex $values 0] [lindex $values end] $low $high]
+    }
+    set step [expr {($high - $low) / ([llength $values] - 1)}]
+    set index 0
+    foreach value $values {
+        if {abs($value - ($low + $index * $step)) > $level_spacing} {
+            fail "$path: held levels [join [lmap value $values {format %.4f $value}] {, }] V are not evenly spaced"
+        }
+        incr index
+    }
+}
+
+proc band_overlap::crossings_between {crossings start stop} {
+    set inside {}
+    foreach crossing $crossings {
+        if {$crossing >= $start && $crossing <= $stop} {
+            lappend inside $crossing
+        }
+    }
+    return $inside
+}
+
+# Mean frequency from the rising crossings between start and stop
+proc band_overlap::crossing_frequency {path crossings start stop} {
+    set inside [crossings_between $crossings $start $stop]
+    if {[llength $inside] < 6} {
+        fail "$path: fewer than five periods between [expr {$start * 1e9}] and [expr {$stop * 1e9}] ns"
+    }
+    return [expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}]
+}
+
+# Mean of the positive peak of every full period
+proc band_overlap::peak_mean {path values} {
+    set peaks {}
+    set peak {}
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        if {$previous < 0 && $value >= 0} {
+            if {$peak ne {}} {
+                lappend peaks $peak
+            }
+            set peak $value
+        } elseif {$peak ne {} && $value > $peak} {
+            set peak $value
+        }
+        set previous $value
+    }
+    if {[llength $peaks] < 5} {
+        fail "$path: fewer than five full periods for the amplitude"
+    }
+    return [mean $peaks]
+}
+
+# Time-weighted mean by the trapezoidal rule
+proc band_overlap::time_mean {times values} {
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        set area [expr {$area + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ([lindex $times end] - [lindex $times 0])}]
+}
+
+# One dict a held level: vctrl, the frequency over the level's second half, the creep
+# (the last quarter's frequency less the third's), and the tank's peak and the
+# oscillator's supply current over the same half
+proc band_overlap::held_points {path} {
+    set columns [read_columns $path {time vd vc ivco}]
+    set times [dict get $columns time]
+    set vds [dict get $columns vd]
+    set currents [dict get $columns ivco]
+    set levels [plateaus [dict get $columns vc]]
+    check_staircase $path $levels
+    set crossings [rising_crossings $times $vds]
+
+    set points {}
+    foreach level $levels {
+        lassign $level first last vctrl
+        set start [lindex $times $first]
+        set stop [lindex $times $last]
+        set middle [expr {0.5 * ($start + $stop)}]
+        set quarter [expr {0.5 * ($middle + $stop)}]
+        set frequency [crossing_frequency $path $crossings $middle $stop]
+        set early [crossing_frequency $path $crossings $middle $quarter]
+        set late [crossing_frequency $path $crossings $quarter $stop]
+        set half_first $first
+        while {[lindex $times $half_first] < $middle} {
+            incr half_first
+        }
+
+        # the current is averaged over whole periods, so its ripple drops out
+        set inside [crossings_between $crossings $middle $stop]
+        set period_first $half_first
+        while {$period_first < $last && [lindex $times $period_first] < [lindex $inside 0]} {
+            incr period_first
+        }
+        set period_last $last
+        while {$period_last > $period_first && [lindex $times $period_last] > [lindex $inside end]} {
+            incr period_last -1
+        }
+
+        lappend points [dict create vctrl $vctrl frequency $frequency \
+            creep [expr {$late - $early}] \
+            amplitude [peak_mean $path [lrange $vds $half_first $last]] \
+            current [time_mean [lrange $times $period_first $period_last] [lrange $currents $period_first $period_last]]]
+    }
+    return $points
+}
+
+# Slope between each pair of adjacent held points: {vctrl_low vctrl_high slope}
+proc band_overlap::slopes {points} {
+    set result {}
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        set v0 [dict get $low vctrl]
+        set v1 [dict get $high vctrl]
+        lappend result [list $v0 $v1 [expr {([dict get $high frequency] - [dict get $low frequency]) / ($v1 - $v0)}]]
+    }
+    return $result
+}
+
+# vctrl at which a band's held points pass the target, nearest the window's middle,
+# or {} where they never do
+proc band_overlap::target_vctrl {points} {
+    variable window
+    variable target
+    set middle [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]
+    set best {}
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        set f0 [dict get $low frequency]
+        set f1 [dict get $high frequency]
+        if {($f0 - $target) * ($f1 - $target) > 0 || $f0 == $f1} {
+            continue
+        }
+        set v0 [dict get $low vctrl]
+        set vctrl [expr {$v0 + ($target - $f0) * ([dict get $high vctrl] - $v0) / ($f1 - $f0)}]
+        if {$best eq {} || abs($vctrl - $middle) < abs($best - $middle)} {
+            set best $vctrl
+        }
+    }
+    return $best
+}
+
+# The band that holds the target nearest the window's middle, from a dict of each
+# band's held points; returns {band vctrl}
+proc band_overlap::choose_band {held} {
+    variable window
+    variable target
+    set middle [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]
+    set chosen {}
+    dict for {band points} $held {
+        set vctrl [target_vctrl $points]
+        if {$vctrl ne {} && ($chosen eq {} || abs($vctrl - $middle) < abs([lindex $chosen 1] - $middle))} {
+            set chosen [list $band $vctrl]
+        }
+    }
+    if {$chosen eq {}} {
+        fail [format "no held band (%s) reaches %.3f GHz in the window" [join [dict keys $held] {, }] [expr {$target * 1e-9}]]
+    }
+    return $chosen
+}
+
+# The held point nearest the target frequency
+proc band_overlap::nearest_point {points} {
+    variable target
+    set best {}
+    foreach point $points {
+        if {$best eq {} || abs([dict get $point frequency] - $target) < abs([dict get $best frequency] - $target)} {
+            set best $point
+        }
+    }
+    return $best
+}
+
+# Held figures of the band in use as a dict: every band's points, the band chosen and its
+# vctrl at the target, its slices, the creep, and amplitude and current near the target
+proc band_overlap::held_figures {folder} {
+    variable held_bands
+    set held [dict create]
+    foreach band $held_bands {
+        dict set held $band [held_points [file join $folder [format held_%02d.dat $band]]]
+    }
+
+    lassign [choose_band $held] band vctrl
+    set points [dict get $held $band]
+    set slices [slopes $points]
+    set values [lmap slice $slices {lindex $slice 2}]
+    set creeps [lmap point $points {expr {abs([dict get $point creep])}}]
+    set point [nearest_point $points]
+    if {[dict get $point current] <= 0} {
+        fail [format "band %d at %.2f V: the oscillator's supply current reads %.3g A" $band [dict get $point vctrl] \
+                  [dict get $point current]]
+    }
+    return [dict create held $held band $band vctrl $vctrl slices $slices \
+                kvco_min [tcl::mathfunc::min {*}$values] kvco_max [tcl::mathfunc::max {*}$values] \
+                creep [tcl::mathfunc::max {*}$creeps] point $point]
+}
+
+proc band_overlap::held_report {folder} {
+    variable held_bands
+    variable target
+    set figures [held_figures $folder]
+    set held [dict get $figures held]
+    set band [dict get $figures band]
+
+    puts [format "%4s %s" held [join [lmap point [dict get $held [lindex $held_bands 0]] {
+        format "%9.2f V" [dict get $point vctrl]}] {}]]
+    dict for {code points} $held {
+        puts [format "%4d %s" $code [join [lmap point $points {
+            format "%7.4f GHz" [expr {[dict get $point frequency] * 1e-9}]}] {}]]
+    }
+    puts [format "%.3f GHz held by band %d at %.3f V" [expr {$target * 1e-9}] $band [dict get $figures vctrl]]
+    puts [format "%8s %10s %10s %10s %10s" vctrl_v f_ghz creep_mhz peak_v i_ma]
+    foreach point [dict get $held $band] {
+        puts [format "%8.3f %10.4f %10.3f %10.3f %10.3f" [dict get $point vctrl] [expr {[dict get $point frequency] * 1e-9}] \
+                  [expr {[dict get $point creep] * 1e-6}] [dict get $point amplitude] [expr {[dict get $point current] * 1e3}]]
+    }
+
+    puts "band $band K_VCO by slice: [join [lmap slice [dict get $figures slices] {
+        lassign $slice v0 v1 slope
+        format {%.2f-%.2f V %.1f MHz/V} $v0 $v1 [expr {$slope * 1e-6}]}] {, }]"
+    puts [format "kvco_min_mhz_v = %.1f" [expr {[dict get $figures kvco_min] * 1e-6}]]
+    puts [format "kvco_max_mhz_v = %.1f" [expr {[dict get $figures kvco_max] * 1e-6}]]
+    puts [format "held_creep_mhz = %.3f" [expr {[dict get $figures creep] * 1e-6}]]
+
+    set point [dict get $figures point]
+    puts [format "tank amplitude and current at band %d, %.2f V" $band [dict get $point vctrl]]
+    puts [format "tank_amplitude_v = %.3f" [dict get $point amplitude]]
+    puts [format "vco_current_ma = %.3f" [expr {[dict get $point current] * 1e3}]]
+}
+
 # Processor seconds of the ngspice run, from the user and system ticks that the deck copied
 # from its own /proc entry
 proc band_overlap::cpu_seconds {path ticks_per_second} {
@@ -391,9 +659,14 @@ proc band_overlap::report {folder} {
     puts [format "mode_shift_mhz = %.4f" [expr {[mode_shift [file join $folder mode.dat]] * 1e-6}]]
     puts [format "pushing_mhz_per_v = %.2f" [expr {[pushing [file join $folder push.dat]] * 1e-6}]]
 
+    held_report $folder
+
     if {[catch {exec getconf CLK_TCK} ticks_per_second]} {
         fail "getconf CLK_TCK failed: $ticks_per_second"
     }
+    set held_start [cpu_seconds [file join $folder held_cpu_start.txt] $ticks_per_second]
+    set held_stop [cpu_seconds [file join $folder held_cpu_stop.txt] $ticks_per_second]
+    puts [format "held_cpu_s = %.1f" [expr {$held_stop - $held_start}]]
     puts [format "cpu_s = %.1f" [cpu_seconds [file join $folder osc_cpu.txt] $ticks_per_second]]
 }
 
