@@ -17,7 +17,7 @@ C {ipin.sym} -400 -230 0 0 {name=p10 lab=vb_var}
 C {ipin.sym} -400 -200 0 0 {name=p11 lab=en}
 C {iopin.sym} -400 -170 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -400 -140 0 0 {name=p13 lab=vss}
-T {vb_var is not used: the varactor taps come from the ladder below, which must be stiffer than the bias cell's ladder} -380 -240 0 0 0.2 0.2 {}
+T {vb_var is not used: the varactor taps come from the cell's own ladder, fed from the tail mirror} -380 -240 0 0 0.2 0.2 {}
 T {vco: NMOS cross-coupled LC core with a PMOS tail at the coil's centre tap, 4-bit MIM bank and MOS varactor} -400 -620 0 0 0.3 0.3 {}
 T {tail and enable} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -72,10 +72,10 @@ C {lab_pin.sym} 420 20 0 0 {name=l31 lab=outn}
 C {lab_pin.sym} 380 50 0 0 {name=l32 lab=outp}
 C {lab_pin.sym} 420 80 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 420 50 0 0 {name=l34 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C2 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 20 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 800 80 0 0 {name=l36 lab=outn}
-T {fixed 87 fF puts code 0 at 6.9 GHz} 840 30 0 0 0.2 0.2 {}
+T {fixed 74 fF puts code 0 at 6.9 GHz with the larger varactor} 840 30 0 0 0.2 0.2 {}
 T {band bank (code 15 is the lowest band)} 1300 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 50 0 0 {name=C10 model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 20 0 0 {name=l37 lab=outp}
@@ -97,10 +97,10 @@ T {55 kohm per unit: off nodes sit at 0.86 V, branch Q 65 when off} 1340 330 0 0
 C {sg13g2_pr/rppd.sym} 1700 350 0 0 {name=R11 w=0.5e-6 l=26.2e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
 C {lab_pin.sym} 1700 320 0 0 {name=l47 lab=bank_n0}
 C {lab_pin.sym} 1700 380 0 0 {name=l48 lab=band0_off}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 500 0 0 {name=x1 VDD=var_tap3 VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 500 0 0 {name=x1 VDD=var_tap_m VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 1460 500 0 0 {name=l49 lab=band0}
 C {lab_pin.sym} 1540 500 0 0 {name=l50 lab=band0_off}
-T {runs from the 0.86 V tap, so off nodes peak near vdd, not 0.3 V above it} 1460 530 0 0 0.2 0.2 {}
+T {runs from the 0.92 V tap, so off nodes peak near vdd, not 0.3 V above it} 1460 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 650 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 620 0 0 {name=l51 lab=bank_p0}
 C {lab_pin.sym} 1280 650 0 0 {name=l52 lab=band0}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 2200 380 0 0 {name=l68 lab=band1_off}
 C {sg13g2_pr/rppd.sym} 2600 350 0 0 {name=R13 w=0.5e-6 l=26.2e-6 model=rppd body=vss spiceprefix=X b=3 m=2}
 C {lab_pin.sym} 2600 320 0 0 {name=l69 lab=bank_n1}
 C {lab_pin.sym} 2600 380 0 0 {name=l70 lab=band1_off}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 500 0 0 {name=x2 VDD=var_tap3 VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 500 0 0 {name=x2 VDD=var_tap_m VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 2360 500 0 0 {name=l71 lab=band1}
 C {lab_pin.sym} 2440 500 0 0 {name=l72 lab=band1_off}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 650 0 0 {name=M26 l=0.13u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 3100 380 0 0 {name=l90 lab=band2_off}
 C {sg13g2_pr/rppd.sym} 3500 350 0 0 {name=R15 w=0.5e-6 l=26.2e-6 model=rppd body=vss spiceprefix=X b=3 m=4}
 C {lab_pin.sym} 3500 320 0 0 {name=l91 lab=bank_n2}
 C {lab_pin.sym} 3500 380 0 0 {name=l92 lab=band2_off}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3300 500 0 0 {name=x3 VDD=var_tap3 VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3300 500 0 0 {name=x3 VDD=var_tap_m VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 3260 500 0 0 {name=l93 lab=band2}
 C {lab_pin.sym} 3340 500 0 0 {name=l94 lab=band2_off}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3100 650 0 0 {name=M28 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
@@ -192,7 +192,7 @@ C {lab_pin.sym} 4000 380 0 0 {name=l112 lab=band3_off}
 C {sg13g2_pr/rppd.sym} 4400 350 0 0 {name=R17 w=0.5e-6 l=26.2e-6 model=rppd body=vss spiceprefix=X b=3 m=8}
 C {lab_pin.sym} 4400 320 0 0 {name=l113 lab=bank_n3}
 C {lab_pin.sym} 4400 380 0 0 {name=l114 lab=band3_off}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 4200 500 0 0 {name=x4 VDD=var_tap3 VSS=vss prefix=sg13g2_ }
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 4200 500 0 0 {name=x4 VDD=var_tap_m VSS=vss prefix=sg13g2_ }
 C {lab_pin.sym} 4160 500 0 0 {name=l115 lab=band3}
 C {lab_pin.sym} 4240 500 0 0 {name=l116 lab=band3_off}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 650 0 0 {name=M30 l=0.13u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
@@ -205,86 +205,91 @@ C {lab_pin.sym} 4420 620 0 0 {name=l121 lab=bank_n3}
 C {lab_pin.sym} 4380 650 0 0 {name=l122 lab=band3}
 C {lab_pin.sym} 4420 680 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 4420 650 0 0 {name=l124 lab=vss}
-T {varactor, three bias points} 0 830 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C30 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l125 lab=outp}
-C {lab_pin.sym} 0 930 0 0 {name=l126 lab=var_p1}
-T {140 fF coupling, 3x the varactor at its largest} 40 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1000 0 0 {name=M40 l=0.3u w=12.2u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 970 0 0 {name=l127 lab=vctrl}
-C {lab_pin.sym} 230 1000 0 0 {name=l128 lab=var_p1}
-C {lab_pin.sym} 270 1030 0 0 {name=l129 lab=vctrl}
-C {lab_pin.sym} 270 1000 0 0 {name=l130 lab=vss}
-T {inversion mode, frequency rises with vctrl} 310 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 650 1000 0 0 {name=R30 w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 650 970 0 0 {name=l131 lab=var_tap1}
-C {lab_pin.sym} 650 1030 0 0 {name=l132 lab=var_p1}
-T {5 kohm, the gate settles in 2 ns} 690 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=C31 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l133 lab=outn}
-C {lab_pin.sym} 1100 930 0 0 {name=l134 lab=var_n1}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1350 1000 0 0 {name=M41 l=0.3u w=12.2u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 970 0 0 {name=l135 lab=vctrl}
-C {lab_pin.sym} 1330 1000 0 0 {name=l136 lab=var_n1}
-C {lab_pin.sym} 1370 1030 0 0 {name=l137 lab=vctrl}
-C {lab_pin.sym} 1370 1000 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 1750 1000 0 0 {name=R31 w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 1750 970 0 0 {name=l139 lab=var_tap1}
-C {lab_pin.sym} 1750 1030 0 0 {name=l140 lab=var_n1}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C32 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l141 lab=outp}
-C {lab_pin.sym} 0 1230 0 0 {name=l142 lab=var_p2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1300 0 0 {name=M42 l=0.3u w=12.2u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 1270 0 0 {name=l143 lab=vctrl}
-C {lab_pin.sym} 230 1300 0 0 {name=l144 lab=var_p2}
-C {lab_pin.sym} 270 1330 0 0 {name=l145 lab=vctrl}
-C {lab_pin.sym} 270 1300 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/rppd.sym} 650 1300 0 0 {name=R32 w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 650 1270 0 0 {name=l147 lab=var_tap2}
-C {lab_pin.sym} 650 1330 0 0 {name=l148 lab=var_p2}
-C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=C33 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1170 0 0 {name=l149 lab=outn}
-C {lab_pin.sym} 1100 1230 0 0 {name=l150 lab=var_n2}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1350 1300 0 0 {name=M43 l=0.3u w=12.2u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 1270 0 0 {name=l151 lab=vctrl}
-C {lab_pin.sym} 1330 1300 0 0 {name=l152 lab=var_n2}
-C {lab_pin.sym} 1370 1330 0 0 {name=l153 lab=vctrl}
-C {lab_pin.sym} 1370 1300 0 0 {name=l154 lab=vss}
-C {sg13g2_pr/rppd.sym} 1750 1300 0 0 {name=R33 w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 1750 1270 0 0 {name=l155 lab=var_tap2}
-C {lab_pin.sym} 1750 1330 0 0 {name=l156 lab=var_n2}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C34 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l157 lab=outp}
-C {lab_pin.sym} 0 1530 0 0 {name=l158 lab=var_p3}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1600 0 0 {name=M44 l=0.3u w=12.2u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 1570 0 0 {name=l159 lab=vctrl}
-C {lab_pin.sym} 230 1600 0 0 {name=l160 lab=var_p3}
-C {lab_pin.sym} 270 1630 0 0 {name=l161 lab=vctrl}
-C {lab_pin.sym} 270 1600 0 0 {name=l162 lab=vss}
-C {sg13g2_pr/rppd.sym} 650 1600 0 0 {name=R34 w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 650 1570 0 0 {name=l163 lab=var_tap3}
-C {lab_pin.sym} 650 1630 0 0 {name=l164 lab=var_p3}
-C {sg13g2_pr/cap_cmim.sym} 1100 1500 0 0 {name=C35 model=cap_cmim w=9.6e-6 l=9.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1470 0 0 {name=l165 lab=outn}
-C {lab_pin.sym} 1100 1530 0 0 {name=l166 lab=var_n3}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1350 1600 0 0 {name=M45 l=0.3u w=12.2u ng=4 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 1570 0 0 {name=l167 lab=vctrl}
-C {lab_pin.sym} 1330 1600 0 0 {name=l168 lab=var_n3}
-C {lab_pin.sym} 1370 1630 0 0 {name=l169 lab=vctrl}
-C {lab_pin.sym} 1370 1600 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/rppd.sym} 1750 1600 0 0 {name=R35 w=0.5e-6 l=2.76e-6 model=rppd body=vss spiceprefix=X b=2 m=1}
-C {lab_pin.sym} 1750 1570 0 0 {name=l171 lab=var_tap3}
-C {lab_pin.sym} 1750 1630 0 0 {name=l172 lab=var_n3}
-C {sg13g2_pr/rppd.sym} 2400 950 0 0 {name=R40 w=0.5e-6 l=2.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 920 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 2400 980 0 0 {name=l174 lab=var_tap1}
-T {60 uA ladder, taps at 1.12, 0.99 and 0.86 V} 2440 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 1100 0 0 {name=R41 w=0.5e-6 l=3.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1070 0 0 {name=l175 lab=var_tap1}
-C {lab_pin.sym} 2400 1130 0 0 {name=l176 lab=var_tap2}
-C {sg13g2_pr/rppd.sym} 2400 1250 0 0 {name=R42 w=0.5e-6 l=3.89e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 1220 0 0 {name=l177 lab=var_tap2}
-C {lab_pin.sym} 2400 1280 0 0 {name=l178 lab=var_tap3}
-C {sg13g2_pr/rppd.sym} 2400 1400 0 0 {name=R43 w=0.5e-6 l=6.59e-6 model=rppd body=vss spiceprefix=X b=3 m=1}
-C {lab_pin.sym} 2400 1370 0 0 {name=l179 lab=var_tap3}
-C {lab_pin.sym} 2400 1430 0 0 {name=l180 lab=vss}
+T {varactor: three units spread across the window} 0 830 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=C30 model=cap_cmim w=9.2e-6 l=9.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l201 lab=outp}
+C {lab_pin.sym} 0 930 0 0 {name=l202 lab=var_pb}
+T {bottom unit: 128 fF, 3x its largest} 40 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1000 0 0 {name=M40 l=0.3u w=11u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 970 0 0 {name=l203 lab=vctrl}
+C {lab_pin.sym} 230 1000 0 0 {name=l204 lab=var_pb}
+C {lab_pin.sym} 270 1030 0 0 {name=l205 lab=vctrl}
+C {lab_pin.sym} 270 1000 0 0 {name=l206 lab=vss}
+T {only its upper tail reaches the window, from its 0.64 V tap, and holds K_VCO at 0.35 V} 310 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 650 1000 0 0 {name=R30 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 650 970 0 0 {name=l207 lab=var_tap_b}
+C {lab_pin.sym} 650 1030 0 0 {name=l208 lab=var_pb}
+T {27 kohm rhigh: loads the tank by under 0.05 mS a unit, and the gates recover in 4 to 11 ns} 690 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1100 900 0 0 {name=C31 model=cap_cmim w=9.2e-6 l=9.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 0 {name=l209 lab=outn}
+C {lab_pin.sym} 1100 930 0 0 {name=l210 lab=var_nb}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1350 1000 0 0 {name=M41 l=0.3u w=11u ng=3 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 970 0 0 {name=l211 lab=vctrl}
+C {lab_pin.sym} 1330 1000 0 0 {name=l212 lab=var_nb}
+C {lab_pin.sym} 1370 1030 0 0 {name=l213 lab=vctrl}
+C {lab_pin.sym} 1370 1000 0 0 {name=l214 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1750 1000 0 0 {name=R31 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1750 970 0 0 {name=l215 lab=var_tap_b}
+C {lab_pin.sym} 1750 1030 0 0 {name=l216 lab=var_nb}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C32 model=cap_cmim w=11.8e-6 l=11.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l217 lab=outp}
+C {lab_pin.sym} 0 1230 0 0 {name=l218 lab=var_pm}
+T {middle unit: 212 fF} 40 1180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1300 0 0 {name=M42 l=0.3u w=18u ng=6 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1270 0 0 {name=l219 lab=vctrl}
+C {lab_pin.sym} 230 1300 0 0 {name=l220 lab=var_pm}
+C {lab_pin.sym} 270 1330 0 0 {name=l221 lab=vctrl}
+C {lab_pin.sym} 270 1300 0 0 {name=l222 lab=vss}
+T {peaks near 0.6 V from its 0.92 V tap} 310 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 650 1300 0 0 {name=R32 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 650 1270 0 0 {name=l223 lab=var_tap_m}
+C {lab_pin.sym} 650 1330 0 0 {name=l224 lab=var_pm}
+C {sg13g2_pr/cap_cmim.sym} 1100 1200 0 0 {name=C33 model=cap_cmim w=11.8e-6 l=11.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1170 0 0 {name=l225 lab=outn}
+C {lab_pin.sym} 1100 1230 0 0 {name=l226 lab=var_nm}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1350 1300 0 0 {name=M43 l=0.3u w=18u ng=6 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1270 0 0 {name=l227 lab=vctrl}
+C {lab_pin.sym} 1330 1300 0 0 {name=l228 lab=var_nm}
+C {lab_pin.sym} 1370 1330 0 0 {name=l229 lab=vctrl}
+C {lab_pin.sym} 1370 1300 0 0 {name=l230 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1750 1300 0 0 {name=R33 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1750 1270 0 0 {name=l231 lab=var_tap_m}
+C {lab_pin.sym} 1750 1330 0 0 {name=l232 lab=var_nm}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=C34 model=cap_cmim w=14.3e-6 l=14.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l233 lab=outp}
+C {lab_pin.sym} 0 1530 0 0 {name=l234 lab=var_pt}
+T {top unit: 310 fF} 40 1480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 250 1600 0 0 {name=M44 l=0.3u w=26u ng=8 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 270 1570 0 0 {name=l235 lab=vctrl}
+C {lab_pin.sym} 230 1600 0 0 {name=l236 lab=var_pt}
+C {lab_pin.sym} 270 1630 0 0 {name=l237 lab=vctrl}
+C {lab_pin.sym} 270 1600 0 0 {name=l238 lab=vss}
+T {gate at vdd: its tail holds K_VCO at 0.85 V when vdd is 1.14 V} 310 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 650 1600 0 0 {name=R34 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 650 1570 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 650 1630 0 0 {name=l240 lab=var_pt}
+C {sg13g2_pr/cap_cmim.sym} 1100 1500 0 0 {name=C35 model=cap_cmim w=14.3e-6 l=14.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1470 0 0 {name=l241 lab=outn}
+C {lab_pin.sym} 1100 1530 0 0 {name=l242 lab=var_nt}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1350 1600 0 0 {name=M45 l=0.3u w=26u ng=8 m=1 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 1570 0 0 {name=l243 lab=vctrl}
+C {lab_pin.sym} 1330 1600 0 0 {name=l244 lab=var_nt}
+C {lab_pin.sym} 1370 1630 0 0 {name=l245 lab=vctrl}
+C {lab_pin.sym} 1370 1600 0 0 {name=l246 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1750 1600 0 0 {name=R35 w=0.5e-6 l=9e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1750 1570 0 0 {name=l247 lab=vdd}
+C {lab_pin.sym} 1750 1630 0 0 {name=l248 lab=var_nt}
+T {tap ladder} 2400 830 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=M50 l=0.5u w=6.67u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 870 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 2380 900 0 0 {name=l250 lab=tail_gate}
+C {lab_pin.sym} 2420 930 0 0 {name=l251 lab=var_tap_m}
+C {lab_pin.sym} 2420 900 0 0 {name=l252 lab=vdd}
+T {4 tail units, about 320 uA from the constant-gm current, so the taps follow neither vdd nor the tail} 2460 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1100 0 0 {name=R40 w=2e-6 l=6.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1070 0 0 {name=l253 lab=var_tap_m}
+C {lab_pin.sym} 2400 1130 0 0 {name=l254 lab=var_tap_b}
+T {taps at 0.92 and 0.64 V at tt, within 10 mV over the corners} 2440 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2400 1250 0 0 {name=R41 w=2e-6 l=14.99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2400 1220 0 0 {name=l255 lab=var_tap_b}
+C {lab_pin.sym} 2400 1280 0 0 {name=l256 lab=vss}
