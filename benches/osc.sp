@@ -19,7 +19,7 @@ osc: oscillator band sweep, held control points, output buffer mode shift and su
 * held runs: vctrl climbs from vlow in five steps of vstep, the first level tfirst long and every
 * later one tlevel. The varactor gates recover from start-up and from each step, and the script
 * reads each level's second half only, so tlevel must be retuned whenever their bias network changes.
-.param tfirst=30n tlevel=12n tedge=100p vstep=0
+.param tfirst=30n tlevel=16n tedge=100p vstep=0
 .csparam theld={tfirst + 5*tlevel}
 
 * outbuf's half input is high from tup to tdown, which lie past the end of every sweep and held run
@@ -135,17 +135,18 @@ end
 alterparam vstep = 0
 echo `cut -d" " -f14-15 /proc/$$/stat` > held_cpu_stop.txt
 
-* mode shift at the band that holds 6.4 GHz mid-window, then pushing by a supply step up and back,
-* each window 2 ns long and the first 10 ns after start-up
-alterparam code = 7
+* mode shift at the band that holds 6.4 GHz mid-window at tt, in 2 ns windows from 10 ns after
+* start-up, then pushing by a supply step up and back. The top varactor gate follows vdd through its
+* 27 kohm with an 11 ns time constant, so each pushing window starts 40 ns after its step.
+alterparam code = 6
 alterparam vlow = 0.6
 alterparam vhigh = 0.6
 alterparam tup = 12.2n
 alterparam tdown = 15.5n
-alterparam tsup_up = 18.7n
-alterparam tsup_down = 22.5n
+alterparam tsup_up = 60n
+alterparam tsup_down = 110.2n
 reset
-tran 3p 26.2n
+tran 3p 162n
 let vd = v(tankp)-v(tankn)
 let half = v(half)
 let supply = v(vdd)

@@ -12,7 +12,8 @@ namespace eval band_overlap {
     variable mode_guard 0.2e-9
     variable mode_settle 1e-9
     # settling after each supply step of the pushing run
-    variable push_settle 1.5e-9
+    variable push_settle 40e-9
+    variable push_window 10e-9
     # held runs: the deck's candidate bands, the control window and the frequency sought
     variable held_bands {5 6 7}
     variable window {0.35 0.85}
@@ -250,7 +251,7 @@ proc band_overlap::mode_frequencies {path} {
         [expr {$rise - $mode_guard - $mode_window}] [expr {$rise - $mode_guard}] \
         [expr {$rise + $mode_settle}] [expr {$rise + $mode_settle + $mode_window}] \
         [expr {$fall + $mode_settle}] [expr {$fall + $mode_settle + $mode_window}]]
-    if {[lindex $windows 3] > $fall - $mode_guard} {
+    if {[lindex $windows 3] > $fall - $mode_guard + 1e-12} {
         fail "$path: half must stay high for [expr {($mode_settle + $mode_window + $mode_guard) * 1e9}] ns"
     }
 
@@ -301,19 +302,19 @@ proc band_overlap::mode_shift {path} {
 # down, and the up window is compared with the mean of the windows before and after, which
 # cancels a linear drift.
 proc band_overlap::pushing {path} {
-    variable mode_window
     variable mode_guard
     variable push_settle
+    variable push_window
     set columns [read_columns $path {time vd supply}]
     set times [dict get $columns time]
     set supplies [dict get $columns supply]
     lassign [step_edges $path $times $supplies supply] rise fall
     set windows [list \
-        [expr {$rise - $mode_guard - $mode_window}] [expr {$rise - $mode_guard}] \
-        [expr {$rise + $push_settle}] [expr {$rise + $push_settle + $mode_window}] \
-        [expr {$fall + $push_settle}] [expr {$fall + $push_settle + $mode_window}]]
-    if {[lindex $windows 3] > $fall - $mode_guard} {
-        fail "$path: the supply must stay up for [expr {($push_settle + $mode_window + $mode_guard) * 1e9}] ns"
+        [expr {$rise - $mode_guard - $push_window}] [expr {$rise - $mode_guard}] \
+        [expr {$rise + $push_settle}] [expr {$rise + $push_settle + $push_window}] \
+        [expr {$fall + $push_settle}] [expr {$fall + $push_settle + $push_window}]]
+    if {[lindex $windows 3] > $fall - $mode_guard + 1e-12} {
+        fail "$path: the supply must stay up for [expr {($push_settle + $push_window + $mode_guard) * 1e9}] ns"
     }
     if {[lindex $windows 5] > [lindex $times end]} {
         fail "$path: the run ends before the window after the supply step"

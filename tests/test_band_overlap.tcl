@@ -69,16 +69,16 @@ proc write_mode {path f0 drift shift} {
     close $channel
 }
 
-# The pushing run: the supply steps up at 18.7 ns and back down at 22.5 ns, with 100 ps edges
+# The pushing run: the supply steps up at 60 ns and back down at 110.2 ns, with 100 ps edges
 proc push_supply {time step} {
-    if {$time < 18.7e-9 || $time > 22.6e-9} {
+    if {$time < 60e-9 || $time > 110.3e-9} {
         return 1.2
-    } elseif {$time < 18.8e-9} {
-        return [expr {1.2 + $step * ($time - 18.7e-9) / 100e-12}]
-    } elseif {$time < 22.5e-9} {
+    } elseif {$time < 60.1e-9} {
+        return [expr {1.2 + $step * ($time - 60e-9) / 100e-12}]
+    } elseif {$time < 110.2e-9} {
         return [expr {1.2 + $step}]
     }
-    return [expr {1.2 + $step * (22.6e-9 - $time) / 100e-12}]
+    return [expr {1.2 + $step * (110.3e-9 - $time) / 100e-12}]
 }
 
 proc write_push {path f0 drift pushing step} {
@@ -87,7 +87,7 @@ proc write_push {path f0 drift pushing step} {
     puts $channel " time vd supply"
     set phase 0.0
     set time 0.0
-    while {$time <= 26.2e-9} {
+    while {$time <= 162e-9} {
         set supply [push_supply $time $step]
         puts $channel [format "%.10e %.10e %.10e" $time [expr {0.9 * sin($phase)}] $supply]
         set frequency [expr {$f0 + $drift * $time + $pushing * ($supply - 1.2)}]
