@@ -1,4 +1,4 @@
-# Whole transistor loop at typical, from preset codes and a phase error
+# Whole transistor loop and the two-run form at one corner, from preset codes and a phase error
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 fconfigure stdout -buffering line
@@ -32,11 +32,16 @@ foreach file [list $header $netlist] {
     }
 }
 
-# The whole transistor deck at typical is `make lock`'s run (LOOP_WHOLE_DECK=1). In CI the two-run form
-# serves at typical as at slow and fast (architecture, Run time): locked needs the settling run and the
-# ten-cycle pair both to hold, power_mw is the supply power of the pair's transistor runs, and
-# model_error_pct holds the model against the pair's correction.
-set whole_run [expr {$corner eq "tt" && [info exists ::env(LOOP_WHOLE_DECK)] && $::env(LOOP_WHOLE_DECK) eq "1"}]
+# Whole transistor deck: by default at typical only, where it gives locked, power_mw and
+# model_error_pct. LOOP_WHOLE_DECK=0 leaves it out for a quick run by hand, and LOOP_WHOLE_DECK=1 runs
+# it at any corner (make lock CORNER=slow), so that its time can be measured there.
+set whole_run [expr {$corner eq "tt"}]
+if {[info exists ::env(LOOP_WHOLE_DECK)]} {
+    if {$::env(LOOP_WHOLE_DECK) ni {0 1}} {
+        fail "LOOP_WHOLE_DECK must be 0 or 1, not \"$::env(LOOP_WHOLE_DECK)\""
+    }
+    set whole_run $::env(LOOP_WHOLE_DECK)
+}
 
 # Presets standing in for the sequencer
 set ref_period 5e-9
@@ -82,8 +87,9 @@ proc minutes_since_start {} {
 }
 
 # ngspice processes of this bench at once, the fit's two included: four at typical, where the fit and
-# the detector walk run beside the first probe, and three elsewhere. Every run waits for a free one.
-set slots [expr {$corner eq "tt" ? 4 : 3}]
+# the detector walk run beside the first probe and the whole deck beside the settling run and the pair,
+# and three elsewhere unless the whole deck runs there too. Every run waits for a free one.
+set slots [expr {$corner eq "tt" || $whole_run ? 4 : 3}]
 set running [dict create]
 proc alive {pid} {
     if {[catch {open /proc/$pid/stat} handle]} {
@@ -113,7 +119,7 @@ proc wait_slot {{needed 1}} {
 # fit gives the band, control voltage and gain for the probes as soon as it has them, and the trim code
 # for the pair and the settling run once it ends.
 if {$corner eq "tt"} {
-    set preset [dict create band 6 wcode 12 vctrl 0.47 kvco 280e6]
+    set preset [dict create band 6 wcode 12 vctrl 0.60 kvco 280e6]
 }
 set cycles_run 10
 set top azorel
@@ -122,14 +128,18 @@ set settle_error 15e-12
 # The settling run's length comes from the model's own phase-step response at the corner: the first
 # length whose last 20 cycles spread under half the 2 ps rule, and a margin, since the model and the
 # settling run differ by about a quarter of the peak. 70 cycles, the most, kept the slow corner's tail
-# (trim code 4) to a 1.09 ps spread in the local CI run on f491a93.
+# (trim code 4) to a 1.09 ps spread in the local CI run on f491a93. The model is held against at least
+# compared_min cycles after the first closed edge, through the step's zero crossing and undershoot, so
+# a settling run has at least one cycle more. Over the first ten cycles alone a loop with a third of C1
+# reads only about 8.5 % from the nominal one.
+set compared_min 40
 set settle_max 70
 set settle_margin 5
 set settle_spread 1e-12
 set held_delay 1.5e-9
 set flags {up_seen dn_seen slow_seen fast_seen vc_low vc_high win_out trim_cmp}
-# The whole deck (make lock) runs 45 cycles. Its 25 ps step over 68 cycles (CI run on
-# commit 6eedcac) undershot to -3.3 ps by cycle 35 and crept back 0.08 ps a cycle, a 1.4 ps spread over
+# The whole deck runs 45 cycles after closing, all of them held against the model. Its 25 ps step over
+# 68 cycles (CI run on commit 6eedcac) undershot to -3.3 ps by cycle 35 and crept back 0.08 ps a cycle, a 1.4 ps spread over
 # cycles 48 to 68; cycles 25 to 45 hold the undershoot's flat bottom. A smaller step does not serve the
 # model's row: placed at 10 ps (loop bench at tt, 2026-12-21) the run started 6.0 ps off, moved
 # 1.0 ps away over three cycles as the sampler path started, and its difference from the model was 35 %
@@ -140,14 +150,16 @@ set phase_error 25e-12
 set edge_level 0.4
 set probe_delay 1e-9
 set probe_tolerance 0.3e6
-set warm_stop 60e-9
 set warm_window 10e-9
-# The loop closes at the fifth reference edge. The receiver's coupling still moves the sampling edge by
-# about 4 ps after the third edge and 2.7 ps after the fifth, and closing at the third doubled the
-# model's difference from the settling run (doc/failures/loop-model-settling.md, attempt 2).
-set enable_edge 4
-set probe_stop 24e-9
-set probe_from 6e-9
+# The loop closes at the ninth reference edge (41 ns). The varactor gates sit behind about 27 kohm of
+# rhigh, a recovery time constant near 10 ns after the tank's kick, so the frequency is read from 26 ns
+# on and the loop closes after four time constants. Closing early also costs agreement: the receiver's
+# coupling still moves the sampling edge by 4 ps after the third edge and 2.7 ps after the fifth
+# (doc/failures/loop-model-settling.md, attempt 2). Every probe runs past the closing edge, since the
+# placement takes its sampling and PFD delays there.
+set enable_edge 8
+set probe_stop 46e-9
+set probe_from 26e-9
 
 proc level {bit} {
     expr {$bit ? "{vdd}" : "0"}
@@ -244,12 +256,13 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
         lappend lines "cload_$flag $flag 0 35f"
     }
 
-    # Loop filter at the preset control voltage. The tank gets a 100 mV kick about its common mode, and the dividers a state, because from their
-    # symmetric operating points the start depends on each run's time steps, and the open-loop run must
-    # predict the closed run's oscillator and divider phases. A kick about any other common mode steps
-    # the bank, varactor and buffer bias nodes through their coupling capacitors, and their slow
-    # recovery moves the frequency by 2 to 4 MHz over the next 60 ns. The first run takes 0.6 V and
-    # gives the settled common mode to the later ones. The model's oscillator starts 0.6 of a cycle into its sine, and its dividers start at zero.
+    # Loop filter at the preset control voltage. The tank gets a 100 mV kick about its common mode, and
+    # the dividers a state, because from their symmetric operating points the start depends on each
+    # run's time steps, and the open-loop run must predict the closed run's oscillator and divider
+    # phases. A kick about any other common mode steps the bank, varactor and buffer bias nodes through
+    # their coupling capacitors, and the frequency moves by some MHz while they recover. The first run
+    # takes 0.6 V and gives the settled common mode to the later ones. The model's oscillator starts 0.6
+    # of a cycle into its sine, and its dividers start at zero.
     if {$rx_start ne ""} {
         lappend lines [format ".ic v(xtop.xpulser.rx_in)=%.4f" $rx_start]
     }
@@ -388,8 +401,8 @@ proc converges {name args} {
 }
 
 # A run goes on as its own ngspice process, once a slot is free, so the runs go on side by side. part
-# names the run's share of the processor time. The pair's runs end long before the settling run, which
-# ends the bench at every corner in CI, so they yield their cores to it.
+# names the run's share of the processor time. The pair's runs end long before the settling run and the
+# whole deck, one of which ends the bench, so they yield their cores to them.
 proc launch {part name args} {
     global dir
     wait_slot
@@ -590,9 +603,9 @@ proc probe_end {started} {
 
     # The receiver's input (ref_in less the coupling capacitor's voltage) at 500 points of the reference
     # period from the start of its rising edge, each at its last time in the run. The capacitor's mean
-    # over a period still moves by 0.7 to 0.75 of its last step each period at the run's end (8 mV at tt
-    # and 17 mV at slow from where it settles, 3 to 6 ps of the sampling edge), so the cycle is moved to
-    # the mean that the last three periods extrapolate to.
+    # over a period still moves by 0.7 to 0.75 of its last step each period at the end of a 60 ns probe
+    # (8 mV at tt and 17 mV at slow from where it settles, 3 to 6 ps of the sampling edge), so the cycle
+    # is moved to the mean that the last three periods extrapolate to.
     if {[info exists capacitor] && ![dict exists $::warm rx_cycle]} {
         set count 500
         set shift [receiver_settling $times $capacitor $stop]
@@ -653,9 +666,11 @@ proc model_step {folder parameters start cycles} {
 }
 
 # Settling run's length: the model's response from the settling run's error, and the first length whose
-# last judged cycles spread under settle_spread, with settle_margin cycles more, at most settle_max
+# last judged cycles spread under settle_spread, with settle_margin cycles more, at most settle_max. A
+# run of N cycles may end on its last edge, so it has N edges for certain, and at least compared_min + 1
+# cycles are run.
 proc settle_length {parameters} {
-    global dir settle_error settle_max settle_margin settle_spread judged_cycles
+    global dir settle_error settle_max settle_margin settle_spread judged_cycles compared_min
     set start [dict create vctrl [dict get $parameters vctrl_lock_v] vfilter [dict get $parameters vctrl_lock_v] \
         phase_error [expr {$model::settled_phase + $settle_error}]]
     set phases [dict get [model_step [file join $dir model_length] $parameters $start $settle_max] phases]
@@ -664,7 +679,7 @@ proc settle_length {parameters} {
         if {$high - $low < $settle_spread} {
             puts [format "settling length: the model's cycles %d to %d spread %.2f ps" \
                 [expr {$length - $judged_cycles}] $length [expr {($high - $low) * 1e12}]]
-            return [expr {min($length + $settle_margin, $settle_max)}]
+            return [expr {max(min($length + $settle_margin, $settle_max), $compared_min + 1)}]
         }
     }
     puts "settling length: the model does not settle within $settle_max cycles"
@@ -674,8 +689,11 @@ proc settle_length {parameters} {
 # The model's response from the same error against its own settled phase, as a run's phases from the
 # first edge after closing. One correction run makes the model's first error equal the run's.
 proc compare {name file enable verdict} {
-    global dir parameters target
+    global dir parameters target compared_min
     set phases [edge_phases $file $enable [expr {[dict get $verdict phase_final_ps] * 1e-12}]]
+    if {[llength $phases] - 1 < $compared_min} {
+        fail "$name: [llength $phases] reference edges after closing, and the model needs $compared_min cycles"
+    }
     set final [expr {[dict get $verdict phase_final_ps] * 1e-12}]
     set initial [expr {[lindex $phases 0] - $final}]
     set start [dict create vctrl [dict get $parameters vctrl_lock_v] vfilter [dict get $parameters vctrl_lock_v] \
@@ -687,9 +705,14 @@ proc compare {name file enable verdict} {
         set model_initial [expr {[lindex $model_phases 0] - $model_final}]
         dict set start phase_error [expr {[dict get $start phase_error] + $initial - $model_initial}]
     }
+    set compared [expr {min([llength $model_phases], [llength $phases]) - 1}]
+    if {$compared < $compared_min} {
+        fail "$name: the model gave [llength $model_phases] reference edges of [llength $phases]"
+    }
     set error [model::difference_pct $model_phases $phases $model_final $final]
-    puts [format "%s against the model: first error %.2f ps and %.2f ps, model pump pulses %d" $name \
-        [expr {$initial * 1e12}] [expr {$model_initial * 1e12}] [dict get $response pump_pulses]]
+    puts [format "%s against the model: first error %.2f ps and %.2f ps, %d reference cycles compared after\
+ the first closed edge, model pump pulses %d" $name [expr {$initial * 1e12}] [expr {$model_initial * 1e12}] $compared \
+        [dict get $response pump_pulses]]
     return $error
 }
 
@@ -828,38 +851,6 @@ proc supply_power {file column from to} {
     return [crossings::supply_power [dict get $data time] [dict get $data $column] $from $to $::env(SIGNOFF_VDD)]
 }
 
-# The model against the ten-cycle pair: the model's phase-step responses from the pair's first
-# correction either side of its settled phase, and the largest difference between half their difference
-# and the pair's correction at each edge, as a share of the pair's largest correction
-proc compare_pair {pair} {
-    global dir parameters
-    set corrections {}
-    foreach value [dict get $pair corrections_ps] {
-        lappend corrections [expr {$value * 1e-12}]
-    }
-    set offset [lindex $corrections 0]
-    set responses {}
-    foreach sign {1 -1} side {plus minus} {
-        set start [dict create vctrl [dict get $parameters vctrl_lock_v] vfilter [dict get $parameters vctrl_lock_v] \
-            phase_error [expr {$model::settled_phase + $sign * $offset}]]
-        lappend responses [dict get [model_step [file join $dir model_pair_$side] $parameters $start \
-            [llength $corrections]] phases]
-    }
-    set model {}
-    foreach plus [lindex $responses 0] minus [lindex $responses 1] {
-        if {$plus eq "" || $minus eq ""} {
-            break
-        }
-        lappend model [expr {($plus - $minus) / 2}]
-    }
-    set values {}
-    foreach value $model {
-        lappend values [format %.2f [expr {$value * 1e12}]]
-    }
-    puts "the model's correction by reference edge (ps): $values"
-    return [model::difference_pct $model $corrections 0.0 0.0]
-}
-
 # Phases at the reference edges after enable, each folded into one oscillator period about final
 proc edge_phases {file enable final} {
     global target
@@ -985,7 +976,7 @@ proc probe_next {result} {
             $vctrl [expr {$target / 1e9}]]
     }
 }
-set result [probe probe1 $vctrl $warm_stop [expr {$warm_stop - 2 * $warm_window}]]
+set result [probe probe1 $vctrl $probe_stop $probe_from]
 set warm [dict get $result settled]
 probe_report 1 $result
 probe_next $result
@@ -1001,7 +992,7 @@ if {$corner eq "tt"} {
     dict unset running walk
     fit::check_log [file join $zero_dir walk.log]
     add_cpu probes [time_file_cpu [file join $zero_dir walk.time]]
-    set held_zero [dict get [fit::detector [fit::detector_measure $zero_dir walk $zero_edges $zero_codes]] held_zero_s]
+    set walk [fit::detector [fit::detector_measure $zero_dir walk $zero_edges $zero_codes]]
 } else {
     if {[catch {fit_end} parameters]} {
         fail $parameters
@@ -1017,8 +1008,9 @@ if {$corner eq "tt"} {
     puts [format "fit at %s: band %d, trim code %d, %.4f V for 6.4 GHz, K_VCO %.0f MHz/V" $corner \
         [dict get $preset band] [dict get $preset wcode] [dict get $parameters vctrl_lock_v] \
         [expr {[dict get $parameters kvco_lock_hz_per_v] / 1e6}]]
-    set held_zero [dict get $parameters held_zero_s]
+    set walk $parameters
 }
+set held_zero [dict get $walk held_zero_s]
 puts [format "held zero: %.2f ps after the isolation buffer's crossing (detector walk at %s)" \
     [expr {$held_zero * 1e12}] $corner]
 
@@ -1131,18 +1123,20 @@ for {set attempt 2} {1} {incr attempt} {
     probe_next $result
 }
 
-# At typical in make lock the whole deck starts now, and the pair runs beside it and the settling run.
-if {$whole_run} {
+# The whole deck starts now, and the pair runs beside it and the settling run.
+if {$whole_run && [catch {
     lassign [place $result [expr {$held_zero + $phase_error}]] ref_delay enable
     set stop [expr {$enable + ($settle_cycles + 0.5) * $ref_period}]
     set whole_deck [launch whole loop $vctrl $ref_delay $enable $stop [concat $main_columns $extra_columns] \
         [concat $main_saves $extra_saves]]
     puts [format "whole deck launched %.1f minutes into the bench" [minutes_since_start]]
+} message]} {
+    broken "whole deck" $message
 }
 
-# The ten-cycle pair: two runs on transistors alone from the probe's start, 3 ps either side of the held
-# sample's zero on transistors (doc/failures/loop-ten-cycles-start.md), judged on half their difference
-# and half their sum. They run beside the settling run.
+# The ten-cycle pair: two runs on transistors alone from the probe's start, placed 3 ps either side of
+# the detector walk's held zero (doc/failures/loop-ten-cycles-start.md), not of the phase the loop
+# settles to, and judged on half their difference and half their sum.
 set pair_runs {}
 set pair_enables {}
 if {[catch {
@@ -1203,6 +1197,18 @@ if {[llength $pair_runs] == 2 && [catch {
     foreach name {correction_start_ps correction_end_ps correction_share drift_ps drift_end_ps} {
         puts [format "cycles_%s = %.3f" $name [dict get $pair $name]]
     }
+
+    # The pair starts about the held zero but settles toward the lock point, so a half-sum that ends near
+    # the lock point's offset from the held zero is that offset, not a common drift. Both are positive for
+    # a later sample.
+    if {[dict exists $walk lock_offset_s]} {
+        set lock_offset [format "%+.2f ps from the held zero" [expr {[dict get $walk lock_offset_s] * 1e12}]]
+        puts [format "lock_offset_ps = %.3f" [expr {[dict get $walk lock_offset_s] * 1e12}]]
+    } else {
+        set lock_offset "not given, since the walk's charge per cycle never crosses zero"
+    }
+    puts [format "ten-cycle pair: half-sum at the last edge %+.2f ps from the first; lock point on transistors %s\
+ (zero of the charge per cycle in the detector walk at %s)" [dict get $pair drift_end_ps] $lock_offset $corner]
     foreach name {corrections_ps drifts_ps} {
         set values {}
         foreach value [dict get $pair $name] {
@@ -1246,21 +1252,7 @@ if {[info exists pair_power] && [catch {
     broken "ripple" $message
 }
 
-# At typical in CI the two-run form gives the rows of the whole loop
-if {$corner eq "tt" && !$whole_run} {
-    if {[info exists settle_verdict] && [info exists pair]} {
-        puts "locked = [expr {[dict get $settle_verdict locked] == 1 && [dict get $pair locked] == 1}]"
-        puts [format "power_mw = %.3f" [expr {$pair_power * 1e3}]]
-    }
-    if {[info exists pair] && [llength $parameters]} {
-        if {[catch {compare_pair $pair} error]} {
-            broken "model agreement" $error
-        } else {
-            puts [format "model_error_pct = %.2f" $error]
-        }
-    }
-}
-if {!$whole_run} {
+if {![info exists whole_deck]} {
     report_cpu
     exit [expr {[llength $broken] > 0}]
 }

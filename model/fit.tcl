@@ -415,10 +415,22 @@ proc fit::detector {records} {
     set buffer_sine [sine [lmap t $after_buffer {expr {2 * $pi * $detector_fosc * $t}}] $held]
     set turns [expr {[dict get $buffer_sine shift] / (2 * $pi)}]
     set held_zero [expr {($turns - floor($turns)) / $detector_fosc}]
-
-    return [dict create a_v $amplitude gm_s $gm charge_per_rad $charge_per_rad width_s $walk_width \
+    set result [dict create a_v $amplitude gm_s $gm charge_per_rad $charge_per_rad width_s $walk_width \
         lead_s [mean $lead] charge_offset_c $charge_offset held_shift_rad [dict get $sine shift] \
         held_zero_s $held_zero]
+
+    # Lock point against the held zero (s, later sample positive): where the charge per cycle falls
+    # through zero, as the detector bench's static error reads it. Left out where the charge never
+    # crosses zero.
+    set charge_sine [sine [lmap t $after_buffer {expr {2 * $pi * $detector_fosc * $t}}] $charge]
+    set peak [dict get $charge_sine amplitude]
+    set offset [dict get $charge_sine offset]
+    if {$peak > abs($offset)} {
+        set lock [expr {[dict get $charge_sine shift] + $pi + asin($offset / $peak) - [dict get $buffer_sine shift]}]
+        set lock [expr {$lock - 2 * $pi * floor(($lock + $pi) / (2 * $pi))}]
+        dict set result lock_offset_s [expr {$lock / (2 * $pi * $detector_fosc)}]
+    }
+    return $result
 }
 
 proc fit::mean {values} {

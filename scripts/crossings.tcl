@@ -577,8 +577,8 @@ proc crossings::correction {path args} {
         window_drops [dict get $run window_drops]]
 }
 
-# Verdict of two runs from the same start, placed -offset_ps either side of the settled phase (the first
-# file's run on either side). Half their phase difference is the loop's correction, whose magnitude must
+# Verdict of two runs from the same start, placed -offset_ps either side of the detector's held zero, not
+# of the phase the loop settles to (the first file's run on either side). Half their phase difference is the loop's correction, whose magnitude must
 # shrink by at least -share of the offset over the judged cycles. Half their sum, from its value at the
 # first edge, is the drift that both runs share, and must stay under the offset. The pair must start the
 # offset apart to within a third of it, and each run must keep its count, its window and a quiet pump.
