@@ -85,15 +85,17 @@ test: setup
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# The main job: the whole transistor loop at typical (LOOP_WHOLE_DECK=1; CI takes the two-run form at
-# typical instead) with the two-run form beside it, every verdict and a plot of the lock transient.
+# The main job: the whole transistor loop at one corner (typical unless CORNER is given; CI runs it at
+# typical only) with the two-run form beside it, every verdict and a plot of the lock transient.
 # signoff sim exits non-zero on any missed row, so the plot is drawn and every figure the bench printed
 # is reported whatever it says, and the exit status follows the whole loop's lock.
+CORNER ?= tt
 LOCK_RUN := $(BUILD)/signoff/azorel.sim.loop
+LOCK_PLOT := doc/plots/$(if $(filter tt,$(CORNER)),lock,lock_$(CORNER)).png
 lock: setup cells model
-	@LOOP_WHOLE_DECK=1 signoff sim signoff/azorel.toml loop --corner tt; \
-	tclsh scripts/plot_lock.tcl $(LOCK_RUN) doc/plots/lock.png loop; plot=$$?; \
-	tclsh scripts/lock_report.tcl $(LOCK_RUN)/spec/loop/tt/command.log signoff/azorel.limits.toml tt || exit 1; \
+	@LOOP_WHOLE_DECK=1 signoff sim signoff/azorel.toml loop --corner $(CORNER); \
+	tclsh scripts/plot_lock.tcl $(LOCK_RUN)/spec/loop/$(CORNER) $(LOCK_PLOT) loop $(CORNER); plot=$$?; \
+	tclsh scripts/lock_report.tcl $(LOCK_RUN)/spec/loop/$(CORNER)/command.log signoff/azorel.limits.toml $(CORNER) || exit 1; \
 	exit $$plot
 
 # The cold-start sweep: the model bench at the three corners with the reference at nine points over its

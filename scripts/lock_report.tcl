@@ -1,7 +1,8 @@
 # Verdicts of the loop bench at one corner from the figures it printed, against the locked rows
 #   tclsh scripts/lock_report.tcl OUTPUT LIMITS.toml ?CORNER?
-# At tt it exits 0 when the whole transistor loop locked (loop.locked is 1) and 1 otherwise, whatever
-# the other rows; at another corner, where no whole deck runs, it exits 1 when a row is missed.
+# It exits 0 when the whole transistor loop locked (loop.locked is 1) and 1 otherwise, whatever the
+# other rows. Rows of typical alone are listed at slow and fast too where the bench printed their
+# figures (make lock CORNER=slow), but are not counted as missed there.
 
 if {[llength $argv] < 2 || [llength $argv] > 3} {
     puts stderr "usage: lock_report.tcl OUTPUT LIMITS.toml ?CORNER?"
@@ -68,11 +69,12 @@ set missed {}
 puts [format "%-26s %-28s %12s  %-12s %s" row figure value limit verdict]
 foreach row $rows {
     set corners [dict get $row corners]
-    if {[llength $corners] && [lsearch -exact $corners $corner] < 0} {
-        continue
-    }
+    set judged [expr {![llength $corners] || [lsearch -exact $corners $corner] >= 0}]
     set figure [dict get $row figure]
     set name [string range $figure [string length loop.] end]
+    if {!$judged && ![dict exists $figures $name]} {
+        continue
+    }
     set limit {}
     if {[dict exists $row min]} {
         lappend limit ">= [dict get $row min]"
@@ -93,14 +95,16 @@ foreach row $rows {
             set verdict missed
         }
     }
-    if {$verdict ne "met"} {
+    if {!$judged} {
+        append verdict " (row at [join $corners {, }])"
+    } elseif {$verdict ne "met"} {
         lappend missed [dict get $row name]
     }
     puts [format "%-26s %-28s %12s  %-12s %s" [dict get $row name] $figure $value [join $limit {, }] $verdict]
 }
 
-foreach name {cycles_correction_start_ps cycles_correction_end_ps cycles_drift_ps phase_spread_ps settle_phase_spread_ps
-        whole_cpu_minutes cpu_minutes} {
+foreach name {cycles_correction_start_ps cycles_correction_end_ps cycles_drift_ps cycles_drift_end_ps lock_offset_ps
+        phase_spread_ps settle_phase_spread_ps whole_cpu_minutes cpu_minutes} {
     if {[dict exists $figures $name]} {
         puts "$name = [dict get $figures $name]"
     }
@@ -111,16 +115,13 @@ if {[llength $missed]} {
     puts "every loop row met at $corner"
 }
 
-if {$corner ne "tt"} {
-    exit [expr {[llength $missed] > 0}]
-}
 if {![dict exists $figures locked]} {
     puts "the whole transistor loop printed no lock verdict"
     exit 1
 }
 if {[dict get $figures locked] != 1} {
-    puts "the whole transistor loop did not lock"
+    puts "the whole transistor loop did not lock at $corner"
     exit 1
 }
-puts "the whole transistor loop locked"
+puts "the whole transistor loop locked at $corner"
 exit 0

@@ -1,21 +1,27 @@
-# Lock transient plot from the loop bench at tt: the whole transistor deck (loop.data, `make lock`, which
-# draws doc/plots/lock.png) or the settling run (settling.data, CI)
-#   tclsh scripts/plot_lock.tcl RUN_FOLDER OUTPUT.png ?loop|settling?
+# Lock transient plot from the loop bench: the whole transistor deck (loop.data, drawn by `make lock`) or
+# the settling run (settling.data, CI)
+#   tclsh scripts/plot_lock.tcl RUN_FOLDER OUTPUT.png ?loop|settling? ?CORNER?
 
 source [file join [file dirname [file normalize [info script]]] crossings.tcl]
 
-if {[llength $argv] < 2 || [llength $argv] > 3} {
-    puts stderr "usage: plot_lock.tcl RUN_FOLDER OUTPUT.png ?loop|settling?"
+if {[llength $argv] < 2 || [llength $argv] > 4} {
+    puts stderr "usage: plot_lock.tcl RUN_FOLDER OUTPUT.png ?loop|settling? ?CORNER?"
     exit 2
 }
-lassign $argv folder output name
+lassign $argv folder output name corner
 if {$name eq ""} {
     set name loop
 }
-set titles {
-    loop "Whole transistor loop at tt, schematic"
-    settling "Settling run at tt: model oscillator and dividers, the other blocks as transistors (schematic)"
+if {$corner eq ""} {
+    set corner tt
 }
+if {![regexp {^[a-z]+$} $corner]} {
+    puts stderr "plot_lock: unknown corner \"$corner\""
+    exit 2
+}
+set titles [list \
+    loop "Whole transistor loop at $corner, schematic" \
+    settling "Settling run at $corner: model oscillator and dividers, the other blocks as transistors (schematic)"]
 if {![dict exists $titles $name]} {
     puts stderr "plot_lock: unknown run $name (loop or settling)"
     exit 2

@@ -441,10 +441,23 @@ test report-no-lock-figure {a run that printed no lock verdict fails, its rows m
     list $status [regexp {printed no lock verdict} $output] [regexp -line {^lock_typical .* not printed .* missed$} $output]
 } -result {1 1 1}
 
-test report-slow {at slow the rows without the whole deck are judged, and a missed one fails} -body {
+test report-slow {at slow the whole deck's rows of tt are listed but not missed, and its lock decides} -body {
     lassign [report report_locked.txt slow] status output
-    list $status [regexp {lock_typical} $output] [regexp -line {^missed at slow: lock_cycles, model_agreement_settling$} $output]
-} -result {1 0 1}
+    list $status [regexp -line {^lock_typical .* 1 +>= 1 +met \(row at tt\)$} $output] \
+        [regexp -line {^missed at slow: lock_cycles, model_agreement_settling$} $output]
+} -result {0 1 1}
+
+test report-slow-unlocked {a whole deck that does not lock at slow fails, though its row is at tt} -body {
+    lassign [report report_unlocked.txt slow] status output
+    list $status [regexp -line {^lock_typical .* missed \(row at tt\)$} $output] \
+        [regexp -line {^missed at slow: lock_cycles, model_agreement_settling$} $output] \
+        [regexp {did not lock at slow} $output]
+} -result {1 1 1 1}
+
+test report-slow-no-deck {at slow a run without the whole deck has no lock verdict and fails} -body {
+    lassign [report header.txt slow] status output
+    list $status [regexp {printed no lock verdict} $output] [regexp {lock_typical} $output]
+} -result {1 1 0}
 
 test report-missing {a missing output file fails} -body {
     lindex [report no_such_file.txt] 0
