@@ -1,9 +1,10 @@
 # Loop: the ten transistor cycles start farther from lock than placed
 
-The ten reference cycles on transistors alone start 3 ps from the settled phase of the settling run, which
-is carried over in the placement's terms (the sampling edge's delay after the isolation buffer's crossing).
-At fast the settling run locked and gave its settled phase as 2.22 ps after the crossing, so the ten cycles
-were placed at 5.2 ps. Their held samples say otherwise: -0.25 V at the first edge after the loop closed,
+The ten reference cycles on transistors alone first started 3 ps from the settled phase of the settling
+run, carried over in the placement's terms (the sampling edge's delay after the isolation buffer's
+crossing). Since attempt 2 they are placed about the held zero of the detector walk instead (below). At fast
+the settling run locked and gave its settled phase as 2.22 ps after the crossing, so the ten cycles were
+placed at 5.2 ps. Their held samples say otherwise: -0.25 V at the first edge after the loop closed,
 about 13 ps on the sine, and the held voltage crossed zero with the phase near -14.8 ps, where the run had
 started at -17.4 ps. The ten-cycle verdict took the lock point as 3 ps below the first phase (-20.4 ps), so
 the correction read as -1.27 ps, a share of -0.42, and win_out left the window for the two edges at the
@@ -92,3 +93,17 @@ answer to a step of charge or frequency. The first g_m pulse after ss_en carries
 held sample asks for (`model-settling-agreement.md`), about 1.5 mV on vctrl, which at fast's K_VCO of
 300 MHz/V is 0.45 MHz; and the open-loop frequency still falls by about 0.3 MHz between the halves of the
 probe's window. `lock_cycles` stays in `signoff/pending` at fast with these figures.
+
+## The pair's record
+
+The pair is placed 3 ps either side of the detector walk's held zero, but the loop settles where the charge
+per cycle falls through zero, which the walk also gives (`lock_offset_s` of `fit::detector`, the detector's
+nominal static error with its sign). A half-sum that ends near that offset is the loop finding its lock
+point, and one that ends elsewhere is a common drift. So the bench now prints, at every corner, the pair's
+half-sum at its last edge (`cycles_drift_end_ps`) beside the lock point (`lock_offset_ps`), both positive
+for a later sample.
+
+In the loop bench at tt on commit 2454390 (schematic, the loop closed at the ninth edge) the half-sum rose
+to +0.71 ps by the third edge and ended at -0.67 ps, while the walk put the lock point 0.10 ps before the
+held zero. The common motion is therefore mostly drift, not the detector's offset. The correction fell from
+2.98 to 0.62 ps (0.79 of the offset), and the pair locked.
