@@ -12,8 +12,9 @@ Every run waits for a free slot, with the fit counted as its two parallel runs.
 
 | Corner | Slots | What runs together |
 |---|---|---|
-| tt | 4 | the fit (2), the detector walk and the first probe; then the second probe beside the model's length run and the settling probe; then the settling run and the pair (2) (in `make lock` the whole deck as well) |
+| tt | 4 | the fit (2), the detector walk and the first probe; then the second probe beside the model's length run and the settling probe; then the settling run, the whole deck and the pair (2) |
 | slow, fast | 3 | the fit (2) alone until it gives the band; then the rest of the fit beside the first probe; then the second probe beside the model's length run and the settling probe; then the settling run and the pair (2) |
+| slow, fast with `LOOP_WHOLE_DECK=1` | 4 | as above, with the whole deck beside the settling run and the pair |
 
 ## What was changed
 
@@ -142,3 +143,37 @@ last part. The loop benches took 58.3, 56.4 and 52.2 processor minutes, and the 
 85.8 on commit 85e21e3. Their decks are the same, so the drop in processor time is the machine's (the cause was
 not examined); their wall time fell from 15.6 to 19.0 minutes to 11.9, with the model bench's phase-step check
 now beside its logic cases.
+
+## The whole deck at typical in CI again (commit 2454390)
+
+The two-run form may stand in for the whole loop only where the whole loop would take over 30 minutes a
+corner, and the whole deck took 28.2 processor minutes at tt. So the bench runs it at tt by default again,
+launched as soon as the probes and the detector walk are done, and `locked`, `power_mw` and
+`model_error_pct` come from it. `LOOP_WHOLE_DECK=0` leaves it out for a quick run by hand, and
+`LOOP_WHOLE_DECK=1` runs it at slow or fast (`make lock CORNER=slow`), so that its time can be measured
+once at each corner. The same commit closes every run at the ninth reference edge (41 ns) instead of the
+fifth, for the varactor bias of about 10 ns, so every probe runs 46 ns and reads its frequency from 26 ns,
+and every run takes 20 ns more before it closes.
+
+Loop bench at tt on that commit (`signoff sim signoff/azorel.toml loop --corner tt`, schematic, with the
+oscillator cell as it stood before its varactor bias changed), 2026-12-22, at a load of 3 to 9 on 8 cores.
+It ended 30.3 minutes after it started, with every loop row met.
+
+| Part | Processor minutes |
+|---|---|
+| fit (`model/fit_run.tcl`) | 1.72 |
+| probes: three of 46 ns and the detector walk | 7.64 |
+| operating-point trials | 9.30 |
+| ten-cycle pair, two runs | 9.71 |
+| settling run, 49 cycles, and its probe | 9.23 |
+| model's phase-step runs | 0.82 |
+| whole deck, 45 cycles | 13.33 |
+| all (`cpu_minutes`) | 51.76 |
+
+The whole deck was launched 16.4 minutes into the bench and ended 29.7 minutes in. Its 13.3 processor
+minutes are less than half of the 28.2 that `make lock` read before, for a longer deck, so the machine's
+load, not the deck, made most of that figure, and the time at each corner needs to be read again in a CI
+run. The operating-point trials grew from 3.0 to 9.3 minutes: probes 2 and 3 converged only with the
+receiver's input started 10 mV above its settled cycle, after the trials at the settled start and 10 mV
+below had failed. This was not examined further.
+
