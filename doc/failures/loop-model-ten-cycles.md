@@ -33,3 +33,7 @@ after it, so the comparison must reach well into the undershoot.
   The log names the count.
 - `tests/test_loop_agreement.tcl` holds the same comparison: above 20 % over 40 cycles, about 8.7 % over
   ten, and zero for the nominal loop against itself.
+
+In the loop bench at tt on commit 2454390 (schematic) the model differed from the whole deck by 9.60 % of
+its peak over 45 cycles and from the settling run by 11.59 % over 49. Slow and fast were not run with this
+change.
