@@ -7,6 +7,7 @@ architecture against the specification gave four more cases (C-1 to C-4). A revi
 architecture added DR-19, DR-22 and DR-23, which bear on the controller and are listed here too. A review of
 the logic, the model and the corners added DR-25 to DR-32 and DR-38 to DR-40, and a review of their fixes
 DR-33 to DR-37; rows whose fix belongs to the loop's gain over the corners name the test planned for them.
+A review of the CI cut and the two-run form added DR-41 to DR-47, and a review of their fixes DR-48 to DR-51.
 The table keeps, for each, the
 failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet,
 the last column names the key under which it waits in ``signoff/pending``.
@@ -236,9 +237,11 @@ the last column names the key under which it waits in ``signoff/pending``.
      - K_VCO of the band in use sags at the window's edges (194 to 288 MHz/V at tt, 153 to 312 at slow and
        fast, 93 from a cubic's end slope at fast's bottom edge).
      - blocker
-     - Spread the three varactor units' transitions across the window; measure K_VCO from held control points.
-     - The fit's K_VCO from held control points across the window (``model/fit.tcl``); planned: osc bench
-       rows on ``kvco_min_mhz_v`` and ``kvco_max_mhz_v`` at every corner
+     - Three varactor units of 11, 18 and 26 µm, the top gate at vdd and the others on ladder taps at 0.64 and
+       0.92 V, so that their curves overlap across the window; K_VCO from held control points.
+     - Project rows ``kvco_min`` and ``kvco_max`` on the osc bench's held staircases at every corner (tests
+       ``held-*`` in ``tests/test_band_overlap.tcl``); the fit's slices (``fit::slice_gains``);
+       ``doc/failures/vco-kvco-window.md``
    * - DR-27
      - The trim comparator's offset is worth 8 to 26 codes.
      - major
@@ -282,15 +285,16 @@ the last column names the key under which it waits in ``signoff/pending``.
    * - DR-32
      - The varactor gates' 1.4 kΩ of rppd costs the tank about a quarter of its Q.
      - major
-     - At least 20 kΩ of rhigh per gate, the taps' time constant checked against the start-up (planned).
-     - Planned: the osc bench's tank amplitude and current at every corner; the oscillator's noise sources in
-       the noise budget
+     - 27 kΩ of rhigh per gate (0.5 × 9 µm). The gates recover in 4 to 11 ns, so the osc bench holds each level
+       16 ns and the loop closes at the ninth reference edge.
+     - The osc bench's ``tank_amplitude_v`` and ``vco_current_ma`` at every corner (test ``held-amplitude``);
+       planned: the oscillator's noise sources in the noise budget (``noise_budget`` in ``signoff/pending``)
    * - DR-33
      - A K_VCO ratio does not bound the loop gain, and the A·τ target was off-centre.
      - blocker
-     - K_VCO bounded absolutely (210 to 330 MHz/V at K_SS = 4.0 µA/rad) at every corner, and the target centred
-       on the K_VCO measured over the corners (planned).
-     - Planned: rows on ``kvco_min_mhz_v`` and ``kvco_max_mhz_v``; ``loop_bandwidth`` at both window edges
+     - K_VCO bounded absolutely (210 to 330 MHz/V at K_SS = 4.0 µA/rad) at every corner; the A·τ target's
+       centring waits for the trim that reads A (DR-25).
+     - Rows ``kvco_min`` and ``kvco_max`` at every corner; ``loop_bandwidth`` in every slice (DR-41)
    * - DR-34
      - Two codes of comparator offset break the ±10 % A·τ bound.
      - major
@@ -305,21 +309,23 @@ the last column names the key under which it waits in ``signoff/pending``.
    * - DR-36
      - The top varactor unit's tap would sit above the supply.
      - major
-     - The highest transition near 0.65 to 0.7 V at slow, the top unit sized to hold K_VCO at 0.85 V (planned).
-     - Planned: ``kvco_min_mhz_v`` at slow's top edge
+     - The top unit's gate at vdd and its width (26 µm) set so that its curve's tail holds K_VCO at 0.85 V.
+     - ``kvco_min`` at slow, whose top slice reads 221.8 MHz/V
    * - DR-37
      - The extracted whole deck may not fit CI.
      - major
      - If the whole deck keeps CI over 60 minutes, or its extracted form passes 45 processor minutes, it moves
        to ``make lock`` and the two-run form serves at tt.
-     - Done before the layout: the whole deck runs in ``make lock`` (``LOOP_WHOLE_DECK=1``), whose run the README
-       records with ``whole_cpu_minutes``; in CI ``locked``, ``power_mw`` and ``model_error_pct`` at tt come
-       from the two-run form; the README's run-time table
+     - Superseded by DR-42 and DR-49: the whole deck runs in CI at tt, and its place is decided from timed
+       ``make lock`` runs that the README records.
+     - The README's run-time table
    * - DR-38
      - Supply pushing is about K_VCO itself (-224 to -347 MHz/V), because the varactor taps follow vdd.
      - major
-     - Taps from a reference that does not follow vdd wherever the headroom allows (planned).
-     - The osc bench's ``pushing_mhz_per_v`` (printed now); planned: a project row at most 100 MHz/V
+     - Taps from a ladder fed by the tail mirror. The bias reference, the tail mirror and the top gate at vdd
+       still follow the supply; the bias filters and their switches (DR-48) come next.
+     - Project row ``pushing`` (at most 100 MHz/V), read 40 ns after each supply step; not met
+       (``azorel:spec:pushing`` in ``signoff/pending``, three attempts in ``doc/failures/vco-kvco-window.md``)
    * - DR-39
      - The g_m stage leaves a reference-rate ripple on vctrl at lock, which the spur plan did not count.
      - major
@@ -332,3 +338,83 @@ the last column names the key under which it waits in ``signoff/pending``.
      - ``make setup`` installs and checks what the commands need before the long runs; ``make lock`` always
        draws its plot and prints every verdict, its exit status following the whole loop's lock.
      - ``make lock`` on a fresh clone; ``scripts/lock_report.tcl``
+   * - DR-41
+     - The bandwidth row looks only at the window's two outer slices, while the steepest slice can lie
+       mid-window (8.06 MHz at fast's 0.55 to 0.65 V slice where the edges read 4.67 and 6.87 MHz).
+     - blocker
+     - Bandwidth and margin judged in every held 0.1 V slice and at the lock point, the worst taken by its ratio
+       to the nearer bound; every slice printed at every corner.
+     - Rows ``loop_bandwidth`` and ``phase_margin``; tests ``loop_rows-*`` in ``tests/test_model.tcl`` (among
+       them ``loop_rows-steep-middle``) and ``slice_gains-*`` in ``tests/test_fit.tcl``
+   * - DR-42
+     - In CI the whole transistor loop never ran, although the whole deck fits the specification's 30 minutes
+       a corner.
+     - blocker
+     - The loop bench runs the whole deck at tt by default, launched when the probes allow, and ``locked``,
+       ``power_mw`` and ``model_error_pct`` come from it; the two-run form runs beside it.
+     - Rows ``lock_typical``, ``power`` and ``model_agreement`` from the CI log's whole deck; its processor time
+       in the README
+   * - DR-43
+     - The model's agreement at tt saw only the pair's first ten cycles (8.5 % for a loop with a third of C1,
+       22.5 % over 40 cycles).
+     - major
+     - The model is held against at least 40 reference cycles after the loop closes (the whole deck at tt, the
+       settling runs at slow and fast), and the bench fails below 40.
+     - Tests ``agreement-*`` in ``tests/test_loop_agreement.tcl`` (a third of C1 reads 22.6 % over 40 cycles);
+       rows ``model_agreement`` and ``model_agreement_settling``
+   * - DR-44
+     - The pair is placed about the detector walk's held zero, while the record said the settled phase, so the
+       pair's drift could not be told from an offset.
+     - minor
+     - The record says what the code does, and the bench prints the pair's last half-sum beside the lock point
+       from the detector walk at every corner.
+     - The loop bench's ``cycles_drift_end_ps`` and ``lock_offset_ps``; tests ``lock-offset-*`` in
+       ``tests/test_loop_agreement.tcl``; ``doc/failures/loop-ten-cycles-start.md``
+   * - DR-45
+     - On the schematic the spur is set by the g_m stage's ripple on vctrl (about -62 dBc), not by the
+       kickback.
+     - major
+     - The spur row sums the kickback's phase and the ripple's modulation at their worst relative phase
+       (planned with the layout).
+     - The loop bench's ``ripple_uv`` (printed now); planned: the spur row (``azorel:spec:reference_spur``)
+   * - DR-46
+     - The run-time budget held back a green change that met more rows.
+     - major
+     - A green change that meets more rows lands once CI passes on a clean clone within 90 minutes.
+     - Each landing's CI time in the README
+   * - DR-47
+     - The tail and bias noise give about -83 dBc/Hz at 1 MHz and 2.1 ps inside a 4 MHz loop.
+     - blocker
+     - RC low-pass filters of rhigh and cap_cmim on every bias that reaches the tank, longer tail and mirror
+       devices (planned with the oscillator's noise).
+     - Planned: the oscillator's noise by source and ``jitter`` (``noise_budget`` and ``azorel:spec:jitter`` in
+       ``signoff/pending``)
+   * - DR-48
+     - A bias filter with its corner under 100 kHz cannot settle within BIAS, and the band search then ends in
+       CALFAIL.
+     - blocker
+     - A switch across each filter resistor, closed in RESET and BIAS and opened when BAND starts, driven by
+       the sequencer (planned).
+     - Planned: an osc-bench start-up case at every corner and the logic bench's check of the switch in every
+       state
+   * - DR-49
+     - The whole deck's place in CI rested on one ``make lock`` with the bench alone, while a loaded CI run can
+       double processor time.
+     - major
+     - The 30 minutes are decided once a deck, from timed ``make lock`` runs at tt, slow and fast, recorded in
+       the README.
+     - The README's run-time table, with the deciding figures beside the CI run's
+   * - DR-50
+     - At a factor of 2 to 4 for the extracted blocks the whole deck and the settling runs leave no room in CI.
+     - major
+     - Time a loop bench and a ``make lock`` with the extracted blocks before the layout lands, and place the
+       whole deck by DR-49's rule (planned with the layout).
+     - Planned: the README's run-time table from the first layout change's CI (``layout_*`` in
+       ``signoff/pending``)
+   * - DR-51
+     - A filter's own resistor is a noise source: 1.7 MΩ on 0.94 pF gives only -94 dBc/Hz at 1 MHz on the tail
+       gate, and the varactor gates' rhigh add about -113 dBc/Hz.
+     - major
+     - At least 10 pF on the tail filter with its corner at or below 30 kHz, every rhigh counted as a source
+       (planned with the oscillator's noise).
+     - Planned: the oscillator's noise by source with every rhigh term, and ``osc_pn_1mhz``
