@@ -287,7 +287,14 @@ proc write_deck {name vctrl ref_delay enable stop columns saves} {
     # phase the step does not warp: at 6 ps the slow corner's settling run of 57 cycles followed the 3 ps
     # run within 0.09 ps at every edge (spread 0.44 against 0.45 ps) on two thirds of the processor time.
     set limit [expr {$top eq "azorel" ? "3p" : "6p"}]
-    lappend lines "set num_threads=1" "save [join $saves]" \
+    lappend lines "set num_threads=1"
+    # A trial whose stepping fails would go on to ngspice's transient operating point, 10 us of the whole
+    # deck, which took over 10 processor minutes at tt and counts as failed anyway (op_failures). Its
+    # transient is cut to 50 steps, so the next hint is tried at once.
+    if {[string match *_op $name]} {
+        lappend lines "optran 1 1 1 1p 2p 0"
+    }
+    lappend lines "save [join $saves]" \
         "tran 1p $stop 0 $limit" "wrdata [file join $dir $name.data] [join $columns]" "rusage all" ".endc" ".end"
 
     set path [file join $dir $name.sp]
@@ -1266,7 +1273,9 @@ if {[catch {crossings::verdict $file -cycles $judged_cycles -expect 32 -spread_p
     fail "lock verdict: $verdict"
 }
 
-# Supply power over the judged cycles
+# Supply power over the judged cycles. wrdata's last time point can round below the run's stop, so
+# the judged cycles end a femtosecond early (the ripple at fast found no sample at the stop).
+set stop [expr {$stop - 1e-15}]
 set start [expr {$stop - $judged_cycles * $ref_period}]
 set power [supply_power $file 14 $start $stop]
 
