@@ -183,7 +183,7 @@ test power-sum {two equal sources add 3 dB} -body {
 # ngspice noise files
 
 test raw-groups {a device's share and its own resistor, parts left out} -body {
-    set densities [osc_noise::group_densities [osc_noise::read_raw [case two_devices.raw]] xr30]
+    set densities [osc_noise::group_densities [osc_noise::read_raw [case two_devices.txt]] xr30]
     list [lmap value [dict get $densities pair] {format %.3g $value}] \
         [lmap value [dict get $densities varactor] {format %.3g $value}] \
         [lmap value [dict get $densities own] {format %.3g $value}] \
@@ -191,27 +191,27 @@ test raw-groups {a device's share and its own resistor, parts left out} -body {
 } -result {{9e-24 1.44e-24} {1.6e-23 2.56e-24} {1.6e-23 2.56e-24} 4e-24}
 
 test raw-short {a file with fewer values than its header says fails} -body {
-    error_code {osc_noise::read_raw [case short_values.raw]}
+    error_code {osc_noise::read_raw [case short_values.txt]}
 } -result {OSC_NOISE GARBLED}
 
 test raw-number {a value that is not a number fails} -body {
-    error_code {osc_noise::read_raw [case not_a_number.raw]}
+    error_code {osc_noise::read_raw [case not_a_number.txt]}
 } -result {OSC_NOISE GARBLED}
 
 test raw-unknown {a device in no group fails rather than dropping its noise} -body {
-    error_code {osc_noise::group_densities [osc_noise::read_raw [case unknown_device.raw]]}
+    error_code {osc_noise::group_densities [osc_noise::read_raw [case unknown_device.txt]]}
 } -result {OSC_NOISE UNKNOWN}
 
 test raw-total {devices that do not add to the total fail} -body {
-    error_code {osc_noise::group_densities [osc_noise::read_raw [case wrong_total.raw]]}
+    error_code {osc_noise::group_densities [osc_noise::read_raw [case wrong_total.txt]]}
 } -result {OSC_NOISE GARBLED}
 
 test raw-missing {a missing noise file fails} -body {
-    error_code {osc_noise::read_raw [case no_such.raw]}
+    error_code {osc_noise::read_raw [case no_such.txt]}
 } -result {FIT MISSING}
 
 test raw-frequency {a frequency that was not run fails} -body {
-    set densities [osc_noise::group_densities [osc_noise::read_raw [case two_devices.raw]]]
+    set densities [osc_noise::group_densities [osc_noise::read_raw [case two_devices.txt]]]
     error_code {osc_noise::at_frequency $densities pair 1e7}
 } -result {OSC_NOISE MISSING}
 
