@@ -59,7 +59,11 @@ proc osc_noise::fail {code message} {
     return -code error -errorcode [list OSC_NOISE $code] "osc_noise: $message"
 }
 
-source [file join $osc_noise::root model fit.tcl]
+# The model bench has the fit loaded already, and sourcing it again would reset its processor count
+# and priority
+if {[info commands fit::run_decks] eq ""} {
+    source [file join $osc_noise::root model fit.tcl]
+}
 
 # Deck text
 
