@@ -78,6 +78,7 @@ plots:
 	@mkdir -p $(PLOTS)
 	tclsh scripts/plot_lock.tcl $(RUN)/loop/tt $(PLOTS)/settling.png settling
 	tclsh scripts/plot_tuning.tcl $(RUN)/osc/tt $(PLOTS)/tuning.png
+	tclsh scripts/plot_phase_noise.tcl $(RUN)/model/tt $(PLOTS)/phase_noise.png
 
 test: setup
 	$(MAKE) rtl-check tests model-lock signoff

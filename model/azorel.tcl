@@ -57,6 +57,14 @@ namespace eval model {
     # The model's divider, read from the oscillator's phase, puts div_out at the fitted phase after a
     # tank crossing, taken 165 to 321 ps after it (the flip-flops it stands for took about 165 ps).
     variable model_divider_delay 165e-12
+
+    # Noise budget at typical. The reference's density is the specification's. The g_m stage's output
+    # noise is taken as 4kT·g_m, the figure of the architecture's jitter budget, since no bench runs
+    # .noise on it yet.
+    variable divide_ratio 32
+    variable reference_noise_dbc_hz -150
+    variable gm_noise_factor 1.0
+    variable noise_points_per_decade 100
 }
 
 proc model::fail {message} {
@@ -560,6 +568,169 @@ proc model::difference_pct {first second first_final second_final} {
     return [expr {100 * $worst / $peak}]
 }
 
+# The lines between the first line matching opener and the next matching closer (case-insensitive)
+proc model::spice_block {text opener closer} {
+    set inside 0
+    set body {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$inside} {
+            if {[regexp -nocase $closer $line]} {
+                return [join $body \n]
+            }
+            lappend body $line
+        } elseif {[regexp -nocase $opener $line]} {
+            set inside 1
+        }
+    }
+    return {}
+}
+
+# The sampling capacitor C_s from the sampler's own cap_cmim on vsp in the netlist, with the kit's
+# area and edge capacitance at the header's corner
+proc model::sampler_capacitance {netlist header} {
+    set handle [open $netlist]
+    set text [regsub -all {\n\+} [read $handle] " "]
+    close $handle
+    set body [spice_block $text {^\.subckt\s+sampler\s} {^\.ends}]
+    if {$body eq ""} {
+        fail "$netlist has no sampler subcircuit"
+    }
+    set found [regexp -all -inline -line -nocase {^x\S*\s+vsp\s+\S+\s+cap_cmim\s+(.*)$} $body]
+    if {[llength $found] != 2} {
+        fail "the sampler in $netlist has [expr {[llength $found] / 2}] cap_cmim on vsp, not one"
+    }
+    set sizes [dict create m 1]
+    foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*(\S+)} [lindex $found 1]] {
+        dict set sizes [string tolower $name] [spice_number $value]
+    }
+    foreach name {w l m} {
+        if {![dict exists $sizes $name] || [dict get $sizes $name] eq ""} {
+            fail "the sampler's cap_cmim has no number for $name: [lindex $found 1]"
+        }
+    }
+
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)} $text -> library section]} {
+        fail "$header loads no cornerCAP.lib section"
+    }
+    set library [file join [file dirname $header] $library]
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    set body [spice_block $text "^\\.lib\\s+[string map {. \\.} $section]\\s*\$" {^\.endl}]
+    if {![regexp -nocase -line {^\.param\s+cap_carea\s*=\s*([0-9.eE+*/ -]+)$} $body -> area]} {
+        fail "$library has no cap_carea in section $section"
+    }
+    set area [expr [string trim $area]]
+    if {![regexp -nocase -line {^\.include\s+(\S*capacitors_mod\S*\.lib)} $body -> models]} {
+        fail "section $section of $library includes no capacitor models"
+    }
+    set handle [open [file join [file dirname $library] $models]]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\.model\s+cmim_core\s+C\s+\((.*)\)} $text -> model]
+            || ![regexp -nocase {\mCJ\s*=\s*cap_carea\M} $model]
+            || ![regexp -nocase {\mCJSW\s*=\s*(\S+)} $model -> edge]
+            || [spice_number $edge] eq ""} {
+        fail "the kit's cmim_core model is not CJ=cap_carea with a CJSW"
+    }
+
+    # CJ per square micrometre and CJSW per micrometre of edge, as the kit gives w and l to the model
+    set width [expr {[dict get $sizes w] * 1e6}]
+    set length [expr {[dict get $sizes l] * 1e6}]
+    return [expr {[dict get $sizes m] * ($area * $width * $length + 2 * [spice_number $edge] * ($width + $length))}]
+}
+
+proc model::corner_temperature {header} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -line {^\.temp\s+(\S+)} $text -> temperature] || ![string is double -strict $temperature]} {
+        fail "$header sets no .temp"
+    }
+    return $temperature
+}
+
+# The noise budget's input: the detector's figures after trim, the oscillator's noise by source and
+# the linear loop's transfers at the lock point, 10 kHz to 100 MHz
+proc model::noise_input {path parameters osc c_s temperature} {
+    variable reference_period
+    variable divide_ratio
+    variable reference_noise_dbc_hz
+    variable gm_noise_factor
+    variable noise_points_per_decade
+    if {![dict exists $osc sources] || ![llength [dict get $osc sources]]} {
+        fail "the oscillator's noise has no source"
+    }
+    set width [expr {[dict get $parameters width0_s] + [dict get $parameters trim_code] * [dict get $parameters width_step_s]}]
+    set lines [list \
+        [format "f_ref_hz = %.8g" [expr {1.0 / $reference_period}]] \
+        "n = $divide_ratio" \
+        "ref_dbc_hz = $reference_noise_dbc_hz" \
+        [format "gm_s = %.6g" [dict get $parameters gm_s]] \
+        [format "a_v = %.6g" [dict get $parameters a_v]] \
+        [format "tau_s = %.6g" $width] \
+        "gm_noise_factor = $gm_noise_factor" \
+        [format "c_s_f = %.6g" $c_s] \
+        "temperature_c = $temperature"]
+    foreach source [dict get $osc sources] {
+        if {[llength $source] != 3} {
+            fail "an oscillator source is not {name l1m_dbc l10m_dbc}: $source"
+        }
+        lappend lines "osc_source = [join $source]"
+    }
+
+    set loop [loop $parameters [dict get $parameters kvco_lock_hz_per_v]]
+    lappend lines "" transfer "# f_hz |H|² |1-H|²"
+    set count [expr {4 * $noise_points_per_decade}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set frequency [expr {10e3 * 10 ** (4.0 * $k / $count)}]
+        lassign [linear::transfer $loop [expr {2 * $linear::pi * $frequency}]] through error
+        lappend lines [format "%.10g %.8g %.8g" $frequency $through $error]
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Runs the budget on the oscillator's noise (a dict as osc_noise::measure gives it). Returns its term
+# lines and jitter_ps; the densities for the plot go to densities.dat beside the input.
+proc model::noise_budget {dir parameters osc c_s temperature} {
+    variable root
+    file mkdir $dir
+    set input [file join $dir budget.txt]
+    noise_input $input $parameters $osc $c_s $temperature
+    if {[catch {exec python3 [file join $root model noise_budget.py] $input \
+            --densities [file join $dir densities.dat] 2>@1} output]} {
+        fail "the noise budget failed: $output"
+    }
+    set lines [split [string trim $output] \n]
+    set figures [lsearch -all -inline -regexp $lines {^jitter_ps = }]
+    if {[llength $figures] != 1 || ![regexp {^jitter_ps = (\S+)$} [lindex $figures 0] -> jitter]
+            || ![string is double -strict $jitter]} {
+        fail "the noise budget printed no jitter_ps: $output"
+    }
+    return [dict create lines [lsearch -all -inline -not -regexp $lines {^jitter_ps = }] jitter_ps $jitter]
+}
+
+# The oscillator's noise comes from osc_noise::measure (its ISF and .noise at the corner)
+proc model::jitter_estimate {dir parameters} {
+    variable root
+    set script [file join $root scripts osc_noise.tcl]
+    if {![file exists $script]} {
+        fail "scripts/osc_noise.tcl is missing, so the oscillator's noise was not measured"
+    }
+    uplevel #0 [list source $script]
+    file mkdir $dir
+    set osc [osc_noise::measure [file join $dir osc] $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]
+    set c_s [sampler_capacitance $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_HEADER)]
+    set temperature [corner_temperature $::env(SIGNOFF_HEADER)]
+    return [noise_budget $dir $parameters $osc $c_s $temperature]
+}
+
 proc model::main {} {
     variable reference_period
     variable bandwidth_limits
@@ -760,12 +931,32 @@ proc model::main {} {
         }
     }
 
+    # The row is judged at typical alone. Without the oscillator's noise no estimate is printed, and the
+    # row fails as unmeasured while the other figures stand.
+    set jitter {}
+    if {$::env(SIGNOFF_CORNER) eq "tt"} {
+        if {[dict exists $parameters trim_error]} {
+            puts "jitter: the trim code is a stand-in, so jitter_ps is not printed"
+        } elseif {[catch {jitter_estimate [file join $dir noise] $parameters} result]} {
+            puts "jitter: $result"
+            puts "jitter: the estimate could not run, so jitter_ps is not printed"
+        } else {
+            foreach line [dict get $result lines] {
+                puts "jitter: $line"
+            }
+            set jitter [dict get $result jitter_ps]
+        }
+    }
+
     if {![dict exists $parameters trim_error]} {
         puts [format "bw_mhz = %.4f" [expr {[lindex $worst 0] / 1e6}]]
         puts [format "pm_deg = %.3f" [lindex $worst 1]]
     }
     if {$worst_lock ne ""} {
         puts [format "lock_us = %.3f" [expr {$worst_lock * 1e6}]]
+    }
+    if {$jitter ne ""} {
+        puts "jitter_ps = $jitter"
     }
     if {$mode_case} {
         puts "mode_code_changes = $moves"

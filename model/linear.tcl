@@ -120,6 +120,14 @@ proc linear::closed_loop {loop omega} {
     magnitude [div $gain [add {1.0 0.0} $gain]]
 }
 
+# Noise transfers {|H|² |1-H|²} at omega: H = L/(1+L) carries the detector's input to the output, and
+# 1-H = 1/(1+L) carries the oscillator's own phase
+proc linear::transfer {loop omega} {
+    set gain [open_loop $loop $omega]
+    set error [div {1.0 0.0} [add {1.0 0.0} $gain]]
+    list [expr {[magnitude [mul $gain $error]] ** 2}] [expr {[magnitude $error] ** 2}]
+}
+
 # The worst of several {name bandwidth margin} records against the bandwidth limits low to high, and
 # the smallest margin. A bandwidth is judged by its ratio to the nearer limit (bandwidth / low or
 # high / bandwidth, below 1 outside), because it moves in proportion to the loop gain: 7.4 MHz (1.08)

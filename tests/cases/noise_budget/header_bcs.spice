@@ -1,0 +1,4 @@
+* tt
+.lib kit/cornerMOSlv.lib mos_tt
+.lib kit/cornerCAP.lib cap_bcs
+.temp -40

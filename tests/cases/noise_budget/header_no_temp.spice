@@ -1,0 +1,3 @@
+* tt
+.lib kit/cornerMOSlv.lib mos_tt
+.lib kit/cornerCAP.lib cap_typ
