@@ -217,11 +217,12 @@ test bench-bad-source {an oscillator source that is not a triple fails} -setup {
 
 test bench-no-oscillator {without scripts/osc_noise.tcl the estimate does not run} -setup {
     set saved $model::root
-    set model::root [temporaryDirectory]
+    set model::root [makeDirectory empty_root]
 } -body {
     error_message {model::jitter_estimate [file join [temporaryDirectory] noise] $parameters}
 } -cleanup {
     set model::root $saved
+    removeDirectory empty_root
 } -match glob -result {*scripts/osc_noise.tcl is missing*}
 
 cleanupTests
