@@ -272,10 +272,10 @@ the last column names the key under which it waits in ``signoff/pending``.
      - The loop's rows first in the locked file; the fit, the settling and ten-cycle runs and the logic bench
        cut towards their budgets (the fit, the loop, model and fault benches are still over theirs); every
        bench prints processor time; each command bench counts its own processes. The whole deck moved to
-       ``make lock`` (DR-37), the settling run to a 6 ps step limit. The fit runs beside the first probe at
-       every corner, and the settling run's chain beside the second.
-     - The README's run-time table from the clean-clone CI run on commit 42e18ed, in processor minutes (49
-       minutes in all, the spec group 35.7)
+       ``make lock`` (DR-37) and came back to CI at tt (DR-42), the settling run to a 6 ps step limit. The fit
+       runs beside the first probe at every corner, and the settling run's chain beside the second.
+     - The README's run-time table from the clean-clone CI run on commit 1a9e21a, in processor minutes (39
+       minutes in all, the spec group 29.9)
    * - DR-31
      - The model's sampler opens at a fixed 2.15 ns, which assumes a reference low phase of at least 2.45 ns.
      - minor

@@ -5,6 +5,7 @@ set packages {
     gnuplot   gnuplot-nox
     gawk      gawk
     time      time
+    python3   python3
 }
 
 # Tools of the machine image, which no package here provides
