@@ -137,6 +137,7 @@ The detector's charge per radian at the lock point is g_m·A·τ, and the model'
 - A phase-step check: the behavioural loop started 16 ps from lock (about 10 ps beyond its settled phase, at the fitted lock voltage) must follow the sampled linear loop within 20 % of the step over 100 reference cycles.
 - `lock_us`: a cold start through the controller (d_cosim) from the worst first band at each end of the reference range, 195.3 and 204.7 MHz. The band search ends in a band whose frequency at vmid lies within a band step of the target, because a band farther off slips within the search's window, and FLL starts there with vctrl at vmid, where the clamp leaves it. Of those bands, `model::worst_first_band` takes the one whose lock voltage by the tuning fit needs the most band moves (a slip where the target lies beyond the pump's reach, vc_low or vc_high where it lies outside the window), and of equals the one farthest from the target at vmid. The case starts the controller in FLL in that band (preset state 3), runs to lock or CALFAIL, and adds the bias count and a search of all four steps at full length (520 cycles of clk100, read from the RTL's constants, 5.33 µs at 195.3 MHz) to the time from reset release. `lock_us` is the longer of the two. `make cold-starts` runs the same case over the whole range (below). The cases run at a 50 ps step limit with the divider at the fitted phase after a tank crossing (`model::divider_delay`).
 - `mode_code_changes` and `mode_lock_drops`: from a preset lock in the fitted band at its control voltage for 6.4 GHz, half rate is written on at 0.5 µs and off at 1.5 µs, with the fitted mode shift applied. The model sees the preset band and code from time zero (the wrapper's `PRESET_OUTPUTS`), while the controller takes its preset state about 30 ns after reset.
+- `jitter_ps` at tt only: an estimate from simulated sensitivities and device noise. The bench runs the oscillator's noise measurement (`scripts/osc_noise.tcl`, the same as the `osc_noise` bench) and hands it to `noise_budget.py` with the fitted figures and the linear loop's |H|² and |1-H|² at the lock point. The reference's -150 dBc/Hz is multiplied by N², the g_m stage's 4kT·g_m is divided by (g_m·A)² and the duty cycle τ·f_ref, the sampler's kT/C is 2kT/(C_s·f_ref)/A² with C_s read from the sampler's netlist, and each oscillator source is fitted as a·f⁻² + b·f⁻³ through its levels at 1 and 10 MHz. The shaped densities are integrated from 10 kHz to 100 MHz, with the rms jitter sqrt(2·∫L df)/(2π·6.4 GHz). The densities go to `noise/densities.dat` for `scripts/plot_phase_noise.tcl`.
 - `cpu_s`: processor seconds (user and system) of every ngspice process of the bench, fit included.
 
 The sampler model opens 2.15 ns after clk_s rises (`t_open`) and needs the rest of the reference's low phase to settle on the sine, so every case deck and phase-step deck is checked before it runs (`model::check_reference`): a reference low for less than t_open plus 0.25 ns (50 time constants of its switch), 2.40 ns, stops the bench with a message naming the low phase. At 204.7 MHz and half duty the reference is low for 2.443 ns. A reference switched to a second source for a phase step is checked across the switch as well.
