@@ -285,7 +285,7 @@ C {lab_pin.sym} 2420 870 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} 2380 900 0 0 {name=l250 lab=tail_gate}
 C {lab_pin.sym} 2420 930 0 0 {name=l251 lab=var_tap_m}
 C {lab_pin.sym} 2420 900 0 0 {name=l252 lab=vdd}
-T {4 tail units, about 320 uA from the constant-gm current, so the taps follow neither vdd nor the tail} 2460 880 0 0 0.2 0.2 {}
+T {4 tail units, about 320 uA from the constant-gm current. At 0.28 V across it the copy is near triode, so the taps still follow 0.8 of a supply step} 2460 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 1100 0 0 {name=R40 w=2e-6 l=6.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1070 0 0 {name=l253 lab=var_tap_m}
 C {lab_pin.sym} 2400 1130 0 0 {name=l254 lab=var_tap_b}
