@@ -322,8 +322,9 @@ the last column names the key under which it waits in ``signoff/pending``.
    * - DR-38
      - Supply pushing is about K_VCO itself (-224 to -347 MHz/V), because the varactor taps follow vdd.
      - major
-     - Taps from a ladder fed by the tail mirror. The bias reference, the tail mirror and the top gate at vdd
-       still follow the supply; the bias filters and their switches (DR-48) come next.
+     - Taps from a ladder fed by the tail mirror. The bias reference, the tail mirror, the ladder's mirror (near
+       triode) and the top gate at vdd still follow the supply; the bias filters and their switches (DR-48) come
+       next.
      - Project row ``pushing`` (at most 100 MHz/V), read 40 ns after each supply step; not met
        (``azorel:spec:pushing`` in ``signoff/pending``, three attempts in ``doc/failures/vco-kvco-window.md``)
    * - DR-39
