@@ -398,17 +398,18 @@ proc osc_noise::series_rms {coefficients} {
 # Phase noise of a current into a node and of a voltage on a varactor gate
 
 # Hajimiri and Lee, "Jitter and Phase Noise in Ring Oscillators", eq. (8) for white noise and
-# eqs. (11) and (12) for flicker, where Gamma_dc takes the place of Gamma_rms:
-#   L(f) = 10 log10( Gamma^2 * S_i / (4 q_max^2 (2 pi f)^2) )
-# with S_i the one-sided current density in A^2/Hz. The 4 is that paper's; the 2 in the same place
-# in their earlier general theory gives 3 dB more. weighted is Gamma^2 * S_i in A^2/Hz, averaged over
+# eqs. (11) and (12) for flicker, where Gamma_dc takes the place of Gamma_rms. Their eq. (12),
+# kappa = Gamma_rms / (q_max omega_0) sqrt(S_i / 2), is a phase diffusion of Gamma^2 S_i / (2 q_max^2)
+# per second, so
+#   L(f) = 10 log10( Gamma^2 * S_i / (2 q_max^2 (2 pi f)^2) )
+# with S_i the one-sided current density in A^2/Hz. weighted is Gamma^2 * S_i in A^2/Hz, averaged over
 # the phases for a cyclostationary source.
 proc osc_noise::current_pn {weighted q_max offset} {
     set pi [expr {acos(-1)}]
     if {$weighted <= 0} {
         fail RANGE "no noise to convert (Gamma^2 S = $weighted)"
     }
-    return [expr {10 * log10($weighted / (4 * $q_max * $q_max * pow(2 * $pi * $offset, 2)))}]
+    return [expr {10 * log10($weighted / (2 * $q_max * $q_max * pow(2 * $pi * $offset, 2)))}]
 }
 
 # Frequency noise K^2 S_v (Hz^2/Hz) to L(f) = S_f / (2 f^2), from narrowband FM

@@ -142,13 +142,13 @@ test fourier-known {the series of a known sensitivity, both orders of its points
 
 # Conversion to phase noise
 
-test current-pn {Gamma^2 S of 1e-22 A^2/Hz at q_max 0.5 pC and 1 MHz, with the 4 of the ring paper} -body {
+test current-pn {Gamma^2 S of 1e-22 A^2/Hz at q_max 0.5 pC and 1 MHz, a diffusion of Gamma^2 S / (2 q_max^2)} -body {
     format %.2f [osc_noise::current_pn 1e-22 5e-13 1e6]
-} -result [format %.2f [expr {10 * log10(1e-22 / (4 * 25e-26 * pow(2 * acos(-1) * 1e6, 2)))}]]
+} -result [format %.2f [expr {10 * log10(1e-22 / (2 * 25e-26 * pow(2 * acos(-1) * 1e6, 2)))}]]
 
-test current-pn-value {the same by hand: -115.96 dBc/Hz, 3 dB from the general theory's 2} -body {
+test current-pn-value {the same by hand: -112.95 dBc/Hz} -body {
     format %.2f [osc_noise::current_pn 1e-22 5e-13 1e6]
-} -result -115.96
+} -result -112.95
 
 test voltage-pn {100 MHz/V on 1e-16 V^2/Hz at 1 MHz is a frequency noise of 1 Hz^2/Hz} -body {
     format %.2f [osc_noise::voltage_pn 100e6 1e-16 1e6]
