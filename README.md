@@ -38,7 +38,8 @@ cells with the kit's junction areas and the estimated wire loads) unless it says
 so nothing comes from an extracted layout. The static error is the worst of ten fixed-seed mismatch samples at
 tt. Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice has no
 periodic noise analysis. Every figure comes from a local run of `.ci/run` on commit 1a9e21a (a clean clone,
-empty HOME, on 2026-12-22).
+empty HOME, on 2026-12-22), except the phase noise and jitter, which come from the run on commit c45afcb,
+where a current source's phase noise lost a factor of 2 that had read it 3 dB low.
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -51,7 +52,7 @@ empty HOME, on 2026-12-22).
 | K_VCO of the band in use, smallest slice (project row) | 211.4 MHz/V (fast, 0.35 to 0.45 V; 215.7 at tt, 221.8 at slow) | at least 210 MHz/V | osc | met |
 | K_VCO of the band in use, largest slice (project row) | 321.6 MHz/V (slow; 320.4 at tt, 295.7 at fast) | at most 330 MHz/V | osc | met |
 | Supply pushing (project row) | -559.6 MHz/V (slow; -452.8 at tt, -435.9 at fast) | within ±100 MHz/V | osc | not met |
-| Oscillator phase noise at 1 MHz (project row) | -85.5 dBc/Hz (tt, estimate) | at most -105 dBc/Hz | osc_noise, tt | not met |
+| Oscillator phase noise at 1 MHz (project row) | -82.6 dBc/Hz (tt, estimate) | at most -105 dBc/Hz | osc_noise, tt | not met |
 | Static phase error, mismatch included | 5.13 ps (tt, sample 1; 0.31 ps in the best sample) | at most 5 ps | detector | not met |
 | Held swing A at the sampler (project row) | 0.333 V (slow; 0.501 V at fast) | at least 0.5 V | detector | not met |
 | Pump charge at zero phase error (project row) | 0.0055 fC (slow) | at most 1 fC | pfd_cp | met |
@@ -72,7 +73,7 @@ empty HOME, on 2026-12-22).
 | Model against the settling run, every cycle | 14.0 % (fast; 10.8 % at tt, 13.6 % at slow) | at most 20 % | loop, model and schematic | met |
 | Loop bandwidth after trim, worst slice | 7.56 MHz (fast, 0.75 to 0.85 V); 3.54 MHz at slow and 4.04 MHz at tt (0.35 to 0.45 V) | 3 to 8 MHz | model | met |
 | Phase margin after trim, worst slice | 63.9° (tt, 0.35 to 0.45 V) | at least 50° | model | met |
-| Integrated jitter, 10 kHz to 100 MHz | 0.975 ps rms (tt, estimate) | at most 1.5 ps (1.2 ps stretch) | model, tt | met |
+| Integrated jitter, 10 kHz to 100 MHz | 1.36 ps rms (tt, estimate) | at most 1.5 ps (1.2 ps stretch) | model, tt | met (stretch not met) |
 | Cold start | 14.61 µs (fast, 195.3 MHz from band 10) | at most 20 µs | model with the logic | met |
 | Codes moved by mode changes | 0 at every corner | 0 | model with the logic | met |
 | Lock drops on mode changes | 0 at every corner | 0 | model with the logic | met |
@@ -103,7 +104,7 @@ row above that is not met, with its reason, and every part not built.
 `doc/plots/lock.png` (the whole loop's phase and vctrl at tt), `doc/plots/tuning.png` (the bands' tuning at tt)
 and `doc/plots/phase_noise.png` (the phase noise after the loop by source at tt, an estimate) were drawn by
 `scripts/plot_lock.tcl`, `scripts/plot_tuning.tcl` and `scripts/plot_phase_noise.tcl` from that CI run's
-folders, and `doc/plots/flow_layout.png` by `scripts/plot_layout.py` from the flow bench's routed block.
+folders (the phase-noise plot from the run on commit c45afcb), and `doc/plots/flow_layout.png` by `scripts/plot_layout.py` from the flow bench's routed block.
 
 ## Commands
 
@@ -210,18 +211,18 @@ each varactor gate's rhigh acts through its unit's share of K_VCO. In the CI run
 
 | Source | L at 1 MHz (dBc/Hz) | L at 10 MHz (dBc/Hz) |
 |---|---|---|
-| tail current into the centre tap (tail, its mirror and the bias cell) | -85.7 | -111.4 |
+| tail current into the centre tap (tail, its mirror and the bias cell) | -82.7 | -108.4 |
 | varactor taps, through the ladder's mirror | -99.3 | -126.2 |
 | rhigh of the top varactor unit | -115.3 | -137.2 |
 | rhigh of the middle unit | -118.3 | -139.2 |
-| cross-coupled pair | -118.4 | -138.5 |
-| coil loss | -120.0 | -140.0 |
-| all | -85.5 | -111.2 |
+| cross-coupled pair | -115.4 | -135.5 |
+| coil loss | -117.0 | -137.0 |
+| all | -82.6 | -108.3 |
 
 The model bench at tt runs the same measurement and hands it, with the fitted loop, to `model/noise_budget.py`.
 The budget shapes the reference (-150 dBc/Hz times N²), the g_m stage's noise over (g_m·A)², the sampler's
 kT/C (2kT/(C_s·f_ref)/A², with C_s read from the sampler's netlist) and every oscillator source by the loop's
-transfer at the lock point, and integrates 10 kHz to 100 MHz. The tail's noise (950 fs) dominates the 0.975 ps
+transfer at the lock point, and integrates 10 kHz to 100 MHz. The tail's noise (1.34 ps) dominates the 1.36 ps
 estimate; the reference adds 95 fs and the varactor taps 189 fs (`doc/failures/vco-noise.md`).
 
 ## Run time

@@ -2,20 +2,20 @@
 
 ## What we saw
 
-The osc_noise bench estimates the oscillator's phase noise at tt from its impulse sensitivity and device noise, on the schematic with the osc bench's loads (band 6, vctrl 0.607 V, 6.42 GHz). On commit 22c9357 (`signoff sim signoff/azorel.toml osc_noise --corner tt`) it gave -85.5 dBc/Hz at 1 MHz and -111.2 dBc/Hz at 10 MHz, against a limit of -105 dBc/Hz at 1 MHz. These are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the figures combine a simulated sensitivity with `.noise` at frozen points of the cycle.
+The osc_noise bench estimates the oscillator's phase noise at tt from its impulse sensitivity and device noise, on the schematic with the osc bench's loads (band 6, vctrl 0.607 V, 6.42 GHz). In the local CI run on commit c45afcb it gave -82.6 dBc/Hz at 1 MHz and -108.3 dBc/Hz at 10 MHz, against a limit of -105 dBc/Hz at 1 MHz. The first run, on commit 22c9357, read every current source 3 dB low, because it took a current's phase noise as Gamma^2 S_i / (4 q_max^2 (2 pi f)^2), where the ring paper's eq. (12) gives 2 in place of the 4. These are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so the figures combine a simulated sensitivity with `.noise` at frozen points of the cycle.
 
 | Source | 1 MHz (dBc/Hz) | 10 MHz (dBc/Hz) |
 |---|---|---|
-| tail current into ct (M3, its mirror and the bias cell) | -85.7 | -111.4 |
+| tail current into ct (M3, its mirror and the bias cell) | -82.7 | -108.4 |
 | varactor gate bias (ladder taps, fed through M50) | -99.3 | -126.2 |
 | rhigh of the top varactor unit | -115.3 | -137.2 |
 | rhigh of the middle unit | -118.3 | -139.2 |
-| cross-coupled pair | -118.4 | -138.5 |
-| coil loss | -120.0 | -140.0 |
-| bank switches and fixed capacitor | -133.4 | -153.4 |
-| varactor network as a tank load | -134.2 | -154.2 |
+| cross-coupled pair | -115.4 | -135.5 |
+| coil loss | -117.0 | -137.0 |
+| bank switches and fixed capacitor | -130.4 | -150.4 |
+| varactor network as a tank load | -131.2 | -151.2 |
 | rhigh of the bottom unit | -135.5 | -155.8 |
-| all | -85.5 | -111.2 |
+| all | -82.6 | -108.3 |
 
 The sensitivities from the same run:
 
