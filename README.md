@@ -235,7 +235,9 @@ behavioural loop, 29.9 for signoff's spec group and 8.4 for its four faults. The
 priority, their ten-cycle pairs at nice 5, and the model and logic benches at nice 10. The budgets are the
 architecture's. The whole deck at tt was launched 16.7 and ended 29.4 minutes into its bench, and ended the
 spec group. A second run on commit f72c6aa, which changed only the documents and the set-up's package list,
-took 39 minutes too (spec group 30.3, faults 7.5) and gave the same table.
+took 39 minutes too (spec group 30.3, faults 7.5) and gave the same table. The run on commit c45afcb, which
+corrected the phase noise of the current sources, took 40 minutes (spec group 30.3, faults 8.1) and changed
+only the phase-noise and jitter figures.
 
 | Bench | Runs in `make test` | Processor minutes a run | In all | Budget |
 |---|---|---|---|---|
