@@ -28,7 +28,9 @@ ten-cycle runs on transistors alone placed either side of lock. The oscillator's
 impulse sensitivity and `.noise`, and a short Python noise budget turns it and the in-band terms into the
 jitter estimate. Every bench prints its processor time. The static error and held swing, the supply pushing,
 the oscillator's phase noise at 1 MHz, the spur and the layout are not met or not built yet, and every such
-row is listed in `signoff/pending`.
+row is listed in `signoff/pending`. With mismatch the gain trim fails: in 9 of the 10 mismatch samples at tt
+the trim comparator does not flip over the 32 codes, so the code search ends at 0 or 31 and the sequencer
+stops in CALFAIL without lock.
 
 ## Results
 
@@ -74,7 +76,7 @@ where a current source's phase noise lost a factor of 2 that had read it 3 dB lo
 | Loop bandwidth after trim, worst slice | 7.56 MHz (fast, 0.75 to 0.85 V); 3.54 MHz at slow and 4.04 MHz at tt (0.35 to 0.45 V) | 3 to 8 MHz | model | met |
 | Phase margin after trim, worst slice | 63.9° (tt, 0.35 to 0.45 V) | at least 50° | model | met |
 | Integrated jitter, 10 kHz to 100 MHz | 1.36 ps rms (tt, estimate) | at most 1.5 ps (1.2 ps stretch) | model, tt | met (stretch not met) |
-| Cold start | 14.61 µs (fast, 195.3 MHz from band 10) | at most 20 µs | model with the logic | met |
+| Cold start | 14.61 µs (fast, 195.3 MHz from band 10) (model, no mismatch; with mismatch the trim ends in CALFAIL in 9 of 10 samples at tt) | at most 20 µs | model with the logic | met |
 | Codes moved by mode changes | 0 at every corner | 0 | model with the logic | met |
 | Lock drops on mode changes | 0 at every corner | 0 | model with the logic | met |
 | Failed checks of the logic bench | 0 of 20 | 0 | logic, model at tt | met |
