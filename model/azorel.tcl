@@ -752,7 +752,8 @@ proc model::main {} {
     set fit_cpu [dict get $parameters cpu_s]
     foreach name {f_top_hz step c1 d1 c2 d2 c3 d3 tuning_rms_hz tuning_worst_hz band vctrl_lock_v
             kvco_lock_hz_per_v mode_shift_hz div2_delay_s divider_phase_s a_v gm_s
-            width0_s width_step_s lead_s charge_per_rad held_zero_s search_held_v receiver_v d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
+            width0_s width_step_s lead_s charge_per_rad held_zero_s zero_held_v search_held_v receiver_v tank_swing_v tank_cm_v
+            detector_tank_v d_acq_s d_lock_s i_cp_a r_ohm c1_f c2_f} {
         puts [format "fit %s: %.6g" $name [dict get $parameters $name]]
     }
     foreach point [dict get $parameters held_points] {
@@ -770,8 +771,9 @@ proc model::main {} {
         dict set parameters trim_code $fit::detector_code
         lappend missing "the trim code ([dict get $parameters trim_error])"
     } else {
-        puts [format "fit trim_code: %d (charges equal at %.2f)" [dict get $parameters trim_code] \
-            [dict get $parameters trim_crossing]]
+        puts [format "fit trim_code: %d (charges equal at %.2f; codes %s; %d holds read the other way before their end)" \
+            [dict get $parameters trim_code] [dict get $parameters trim_crossing] [dict get $parameters trim_codes] \
+            [dict get $parameters trim_unsettled]]
     }
     if {[dict exists $parameters window_error]} {
         puts "window: [dict get $parameters window_error]"

@@ -42,17 +42,18 @@ namespace eval fit {
     # model follows the measured band where the loop runs.
     variable held_weight 10.0
 
-    # Detector runs on a tank driven at 6.4 GHz, with the figures of a 6 ps step limit (below): against
-    # 3 ps, A, g_m, the held zero and the trim comparator's inputs move by under 0.4 %, 0.02 ps and
-    # 0.01 mV. The reference
+    # Detector runs on a tank driven at 6.4 GHz with the oscillator's own swing and common mode at the
+    # corner, with the figures of a 6 ps step limit (below): against 3 ps, A, g_m, the held zero and the
+    # trim comparator's inputs move by under 0.4 %, 0.02 ps and 0.01 mV. The reference
     # receiver starts in the state it settles to (from a run of the pulser alone), so the sampling edge
     # does not drift and one settling period serves the walk. The walk steps the sampling phase through
-    # one cycle in 8 periods at code 12 (A, g_m, the held sine's rising zero). The trim comparator is
-    # then read where the loop locks, at that zero, by a 5-step successive approximation as the
-    # controller's, after four periods in which the replica's peak follower charges to its level (at the
-    # first decision the charge difference is 0.02 mV, a tenth of a code, from settled). At the walk's
-    # zero the search's held voltage reads about 0.035 V, since a sample that stays at one phase differs
-    # from one that steps 45 degrees a period (tt). The window comparator is read in a last run, after
+    # one cycle in 8 periods at code 12 (A, g_m, the held sine's rising zero). At the walk's zero a
+    # sample that stays at one phase holds about 0.035 V (tt), since it differs from one that steps 45
+    # degrees a period, so a short run there places the lock point, where it holds zero. The trim
+    # comparator is read there by the controller's 5-step successive approximation, after four settling
+    # periods. As in the sequencer, each code is held for 32 periods and trim_cmp is read at the end of
+    # the hold: in the first period after a change of code the comparator can read the other way. The
+    # window comparator is read in a last run, after
     # one settling period, about where a sample at a fixed phase holds 0.04, 0.11, 0.18 and 0.25 V either
     # side of zero, placed from A and the search's held voltage. The samples land up to 0.05 V farther
     # out than placed, the run's phase stepping from one to the next, and the threshold comes from what
@@ -76,6 +77,14 @@ namespace eval fit {
     variable detector_points 8
     variable detector_code 12
     variable trim_steps 5
+    # reference periods a code is held in the search: the sequencer's 16 clk100 cycles
+    variable trim_hold 32
+    variable fixed_periods 4
+    # Differential peak (V) and common mode (V) of the test tank that drives the isolation buffer.
+    # characterise sets them to the oscillator's own at the band in use and its lock voltage; 2.43 mA
+    # a side gives 1.0 V with the buffer on the tank, and the drive scales with the swing.
+    variable tank_swing 1.0
+    variable tank_cm 0.6
     variable window_held {0.04 0.11 0.18 0.25}
     variable receiver_periods 12
 
@@ -531,7 +540,7 @@ proc fit::window_offsets {amplitude offset targets} {
 }
 
 # Trim comparator over a code walk at one phase: low below its flip, high from it on. Returns
-# {below flip}, the highest code read low and the lowest read high.
+# {below flip}, the highest code read low and the lowest read high, either empty where no code reads so.
 proc fit::trim_bracket {records} {
     set order {}
     foreach record $records {
@@ -554,38 +563,48 @@ proc fit::trim_bracket {records} {
             set below $c
         }
     }
-    if {$flip eq ""} {
-        fail TRIM "the trim comparator stays low at every code up to [lindex [lsort -integer -index 0 $order] end 0]"
-    }
-    if {$below eq ""} {
-        fail TRIM "the trim comparator is high already at code $flip"
-    }
     return [list $below $flip]
 }
 
-# Pulse-width code where the code search ends: the lowest code at which the trim comparator is high,
-# once the walk has read the code below it. Returns {code crossing}, the crossing being the code at
-# which the line through the replica-minus-reference differences passes zero; the comparator's own
-# offset puts its flip away from that crossing, and the code search follows the comparator.
+# Pulse-width code where the controller's code search ends, from its five deciding records in order:
+# from code 16, trim_cmp high clears the bit under test, then the next bit down is set. The sequencer
+# stops in CALFAIL at code 0 or 31. Returns {code crossing}, the crossing being the code at which the
+# line through the replica-minus-reference differences passes zero; the comparator's own offset puts
+# its flip away from that crossing, and the code search follows the comparator.
 proc fit::trim {records} {
-    lassign [trim_bracket $records] below flip
-    if {$flip - $below > 1} {
-        fail OPEN "the walk leaves the trim comparator's flip open between codes $below and $flip"
+    if {[llength $records] != 5} {
+        fail SHORT "the code search has [llength $records] decisions, not 5"
     }
+    trim_bracket $records
+    set code 16
+    set bit 4
     set rows {}
     set difference {}
     foreach record $records {
+        if {[dict get $record code] != $code} {
+            fail SEARCH "decision [expr {4 - $bit}] reads code [dict get $record code] where the search sets $code"
+        }
         if {![dict exists $record trim_difference] || ![string is double -strict [dict get $record trim_difference]]} {
             fail GARBLED "detector record without a number for trim_difference: $record"
         }
-        lappend rows [list 1.0 [dict get $record code]]
+        lappend rows [list 1.0 $code]
         lappend difference [dict get $record trim_difference]
+        if {[dict get $record trim]} {
+            set code [expr {$code & ~(1 << $bit)}]
+        }
+        if {$bit > 0} {
+            set code [expr {$code | (1 << ($bit - 1))}]
+        }
+        incr bit -1
+    }
+    if {$code == 0 || $code == 31} {
+        fail CALFAIL "the code search ends at code $code, where the sequencer stops in CALFAIL"
     }
     lassign [least_squares $rows $difference] difference0 difference_step
     if {$difference_step <= 0} {
         fail SIGN "the replica charge does not grow with the code against the reference"
     }
-    return [list $flip [expr {-$difference0 / $difference_step}]]
+    return [list $code [expr {-$difference0 / $difference_step}]]
 }
 
 # Dead zone and pump current from walks of the phase error (divider edge after reference edge, s)
@@ -900,19 +919,64 @@ proc fit::osc_deck {dir code schedule step} {
         ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(tankp) v(tankn) v(vctrl) v(halfp) v(halfn) v(div_out) v(half)" \
         "tran $step $stop 0 $step" \
-        "wrdata [file join $dir osc_$code.data] v(tankp)-v(tankn) v(vctrl) v(halfp)-v(halfn) v(div_out) v(half)" \
+        "wrdata [file join $dir osc_$code.data] v(tankp)-v(tankn) v(vctrl) v(halfp)-v(halfn) v(div_out) v(half)\
+            v(tankp)+v(tankn)" \
         "rusage all" ".endc"
     return [write_deck [file join $dir osc_$code.sp] "fit: oscillator band $code" $lines]
 }
 
+# Differential peak and common mode (V) of the tank over a span, from the sum of its two sides
+proc fit::tank_swing {times difference sum from to} {
+    set high {}
+    set low {}
+    set total 0.0
+    set count 0
+    foreach time $times value $difference both $sum {
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        set total [expr {$total + $both}]
+        incr count
+    }
+    if {$count < 50 || $high <= 0 || $low >= 0} {
+        fail SHORT "the tank does not swing about zero over [format %.4g $from] to [format %.4g $to] s"
+    }
+    return [list [expr {0.5 * ($high - $low)}] [expr {0.5 * $total / $count}]]
+}
+
+# The tank's swing at a control voltage, linear between the held levels {vctrl peak common_mode}
+proc fit::swing_at {swing vctrl} {
+    set points [lsort -real -index 0 $swing]
+    if {[llength $points] < 2} {
+        fail SHORT "the tank's swing is known at [llength $points] levels"
+    }
+    if {$vctrl < [lindex $points 0 0] - 1e-9 || $vctrl > [lindex $points end 0] + 1e-9} {
+        fail RANGE "vctrl [format %.4f $vctrl] V is outside the held levels"
+    }
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        if {$vctrl <= [lindex $high 0] + 1e-9} {
+            break
+        }
+    }
+    set share [expr {($vctrl - [lindex $low 0]) / ([lindex $high 0] - [lindex $low 0])}]
+    return [lmap a [lrange $low 1 2] b [lrange $high 1 2] {expr {$a + $share * ($b - $a)}}]
+}
+
 # Frequencies at the held levels. Returns a dict: points, {vctrl frequency} at each numbered level;
-# and with the mode levels, mode_shift_hz (half rate less the mean of full rate before and after, so
+# swing, {vctrl peak common_mode} there, the tank's differential peak and common mode (V); and with
+# the mode levels, mode_shift_hz (half rate less the mean of full rate before and after, so
 # that the frequency's creep after the last step cancels), div2_delay_s and divider_phase_s.
 proc fit::osc_measure {dir code schedule} {
-    set data [crossings::read_wrdata [file join $dir osc_$code.data] {2 3 4 5 6}]
+    set data [crossings::read_wrdata [file join $dir osc_$code.data] {2 3 4 5 6 7}]
     set times [dict get $data time]
     set wave [dict get $data 2]
-    set result [dict create points {}]
+    set result [dict create points {} swing {}]
     set measured [dict create]
     foreach entry [lrange $schedule 0 end-1] {
         lassign $entry name vctrl from to
@@ -924,6 +988,7 @@ proc fit::osc_measure {dir code schedule} {
         dict set measured $name $frequency
         if {[string is integer -strict $name]} {
             dict lappend result points [list $vctrl $frequency]
+            dict lappend result swing [list $vctrl {*}[tank_swing $times $wave [dict get $data 7] $from $to]]
         }
     }
     if {[dict exists $measured half]} {
@@ -1052,6 +1117,8 @@ proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
     variable detector_step
     variable detector_tail
     variable detector_warp
+    variable tank_swing
+    variable tank_cm
     if {[llength $search]} {
         set codes [lrepeat [llength $edges] 16]
     }
@@ -1072,9 +1139,9 @@ proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
         "xbias en ib_vco ib_iso ib_gm ib_div2 ib_pfd ib_out vmid vb_var vref_win vref_trim vref_lo vref_hi vdd 0 bias" \
         "rib_vco ib_vco 0 12k" "rib_div2 ib_div2 0 12k" "rib_pfd ib_pfd 0 12k" "rib_out ib_out 0 12k" \
         "cvmid vmid 0 30f" "cvb_var vb_var 0 30f" \
-        "vtankcm tankcm 0 0.6" \
-        "itankp tankcm tankp sin(0 2.43m $detector_fosc 0 0 0)" \
-        "itankn tankcm tankn sin(0 -2.43m $detector_fosc 0 0 0)" \
+        "vtankcm tankcm 0 $tank_cm" \
+        "itankp tankcm tankp sin(0 [expr {2.43e-3 * $tank_swing}] $detector_fosc 0 0 0)" \
+        "itankn tankcm tankn sin(0 [expr {-2.43e-3 * $tank_swing}] $detector_fosc 0 0 0)" \
         "rtankp tankp tankcm 220" "rtankn tankn tankcm 220" \
         "ltankp tankp tankcm [expr {0.5e-9 * $warp}]" "ltankn tankn tankcm [expr {0.5e-9 * $warp}]" \
         "ctankp tankp 0 [expr {1.19e-12 * $warp}]" "ctankn tankn 0 [expr {1.19e-12 * $warp}]" \
@@ -1116,10 +1183,11 @@ proc fit::detector_deck {dir name edges codes {receiver {}} {search {}}} {
         "cw_win_out win_out 0 30f" "cw_trim_cmp trim_cmp 0 30f"
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "save v(vsp) v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl) v(xgm.crep) v(xgm.cref) v(bufp) v(bufn)\
-            v(wcode4) v(wcode3) v(wcode2) v(wcode1) v(wcode0)" \
+            v(wcode4) v(wcode3) v(wcode2) v(wcode1) v(wcode0) v(tankp) v(tankn)" \
         "tran $detector_step $stop 0 $detector_step" \
         "wrdata [file join $dir $name.data] v(vsp)-v(vsn) v(pul) v(clk_s) v(win_out) v(trim_cmp) i(vctrl)\
-            v(xgm.crep)-v(xgm.cref) v(bufp)-v(bufn) v(wcode4) v(wcode3) v(wcode2) v(wcode1) v(wcode0)" \
+            v(xgm.crep)-v(xgm.cref) v(bufp)-v(bufn) v(wcode4) v(wcode3) v(wcode2) v(wcode1) v(wcode0)\
+            v(tankp)-v(tankn)" \
         "rusage all" ".endc"
     return [write_deck [file join $dir $name.sp] "fit: detector, $name" $lines]
 }
@@ -1166,6 +1234,55 @@ proc fit::phase_edges {phase delay offsets {settle {}}} {
 
 # One record a period after the settling ones, from the run's wrdata (see fit::detector). Without
 # codes, each period's code is read from the wcode inputs as its pulse starts.
+# The search's deciding records, the last period of each hold, and the number of holds in which an
+# earlier period from the second on read trim_cmp the other way
+proc fit::search_decisions {records hold} {
+    if {$hold < 2 || [llength $records] == 0 || [llength $records] % $hold} {
+        fail SHORT "[llength $records] search periods are not whole holds of $hold"
+    }
+    set decisions {}
+    set unsettled 0
+    for {set start 0} {$start < [llength $records]} {incr start $hold} {
+        set periods [lrange $records $start [expr {$start + $hold - 1}]]
+        set decision [lindex $periods end]
+        foreach record $periods {
+            if {[dict get $record code] != [dict get $decision code]} {
+                fail SEARCH "the code moves from [dict get $record code] to [dict get $decision code] inside a hold"
+            }
+        }
+        foreach record [lrange $periods 1 end-1] {
+            if {[dict get $record trim] != [dict get $decision trim]} {
+                incr unsettled
+                break
+            }
+        }
+        lappend decisions $decision
+    }
+    return [list $decisions $unsettled]
+}
+
+# Differential peak (V) of a detector run's tank after a time (s)
+proc fit::detector_tank {dir name from} {
+    set data [crossings::read_wrdata [file join $dir $name.data] {15}]
+    set high {}
+    set low {}
+    foreach time [dict get $data time] value [dict get $data 15] {
+        if {$time < $from} {
+            continue
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+    }
+    if {$high eq "" || $high <= 0 || $low >= 0} {
+        fail SHORT "the tank of $name does not swing about zero after [format %.4g $from] s"
+    }
+    return [expr {0.5 * ($high - $low)}]
+}
+
 proc fit::detector_measure {dir name edges codes {settle {}}} {
     variable detector_fosc
     variable detector_settle
@@ -1327,13 +1444,17 @@ proc fit::filter_measure {dir} {
 #   div2_delay_s divider_phase_s   tank crossing to the half-rate clock, and to div_out modulo a tank cycle
 #   a_v gm_s width_s lead_s charge_per_rad held_shift_rad held_zero_s   detector walk at code 12
 #                            (fit::detector)
-#   search_held_v            held voltage of the code search's samples, at the walk's zero
+#   zero_held_v              held voltage of a sample that stays at the walk's zero
+#   search_held_v            held voltage of the code search's samples, at the lock point
 #   receiver_v               start of the receiver's input in the detector runs (fit::receiver_measure)
 #   width0_s width_step_s    pulse width against code (fit::widths)
 #   sample_delay_s           sampling edge after the reference edge
 #   window_v, or window_error    window comparator threshold (fit::window), or why there is none
+#   tank_swing_v tank_cm_v   the oscillator's differential peak and common mode at the lock voltage,
+#                            which drive the detector runs; detector_tank_v, the walk's own peak
 #   trim_code trim_crossing, or trim_error   where the code search ends (fit::trim) at the held zero,
-#                            or why it fails; trim_codes, the codes it tried
+#                            or why it fails; trim_codes, each decision as code:trim_cmp; trim_unsettled, the
+#                            holds whose earlier periods read trim_cmp the other way
 #   d_acq_s d_lock_s i_cp_a  dead zones and pump current
 #   r_ohm c1_f c2_f          loop filter
 #   cpu_s                    processor seconds of the fit's ngspice processes
@@ -1355,6 +1476,10 @@ proc fit::characterise {dir {progress {}}} {
     variable walk_settle
     variable trim_settle
     variable trim_steps
+    variable trim_hold
+    variable fixed_periods
+    variable tank_swing
+    variable tank_cm
     variable window_held
     variable window_low
     variable window_high
@@ -1384,21 +1509,14 @@ proc fit::characterise {dir {progress {}}} {
     }
     lassign [target_band [tuning $points] 6.4e9 $window_low $window_high] held_band
 
-    # the walk, and the band that holds 6.4 GHz across the window with its mode step and dividers
-    set walk_edges [walk_edges $walk_settle]
-    set walk_codes [lrepeat [llength $walk_edges] $detector_code]
+    # the band that holds 6.4 GHz across the window with its mode step and dividers
     set held_schedule [osc_schedule $held_levels $held_time $held_settle 1 $held_first]
     if {$held_band in $bands} {
         fail RANGE "band $held_band holds 6.4 GHz, one of the bank's end bands"
     }
-    set receiver [receiver_measure $dir [lindex $walk_edges 0]]
-    run_decks [list [detector_deck $dir walk $walk_edges $walk_codes $receiver] \
-        [osc_deck $dir $held_band $held_schedule $osc_step]]
-    set walk [detector_measure $dir walk $walk_edges $walk_codes $walk_settle]
-    set detector [detector $walk]
-    set delay [mean [lmap record $walk {dict get $record delay}]]
-    set zero [dict get $detector held_shift_rad]
+    run_decks [list [osc_deck $dir $held_band $held_schedule $osc_step]]
     set held [osc_measure $dir $held_band $held_schedule]
+    set swing [dict get $held swing]
     set inside {}
     foreach point [dict get $held points] {
         if {[lindex $point 0] >= $window_low - 1e-9 && [lindex $point 0] <= $window_high + 1e-9} {
@@ -1435,17 +1553,50 @@ proc fit::characterise {dir {progress {}}} {
     dict set result kvco_lock_hz_per_v [band_gain $tuning $band $vctrl]
 
     # The band, its control voltage and gain are known now; a caller that starts its own runs from them
-    # (the loop bench at slow and fast) gets them before the code search and the window.
+    # (the loop bench at slow and fast) gets them before the detector runs.
     if {$progress ne ""} {
         {*}$progress [dict filter $result key band vctrl_lock_v kvco_lock_hz_per_v]
     }
 
-    # code search at that zero
-    set search_edges [phase_edges $zero $delay [lrepeat $trim_steps 0.0] $trim_settle]
-    set decisions [lrange $search_edges $trim_settle end]
+    # the walk, on a tank at the oscillator's swing and common mode at the lock voltage
+    lassign [swing_at $swing $vctrl] tank_swing tank_cm
+    dict set result tank_swing_v $tank_swing
+    dict set result tank_cm_v $tank_cm
+    set walk_edges [walk_edges $walk_settle]
+    set walk_codes [lrepeat [llength $walk_edges] $detector_code]
+    set receiver [receiver_measure $dir [lindex $walk_edges 0]]
+    run_decks [list [detector_deck $dir walk $walk_edges $walk_codes $receiver]]
+    set walk [detector_measure $dir walk $walk_edges $walk_codes $walk_settle]
+    set detector [detector $walk]
+    set delay [mean [lmap record $walk {dict get $record delay}]]
+    set zero [dict get $detector held_shift_rad]
+    dict set result detector_tank_v [detector_tank $dir walk [lindex $walk_edges $walk_settle]]
+
+    # The lock point: a sample that stays at one phase holds about 0.02 to 0.05 V at the walk's zero,
+    # since the walk's phase steps 45 degrees a period, so a short run there gives the phase at which it
+    # holds zero, as in lock.
+    set fixed_edges [phase_edges $zero $delay [lrepeat $fixed_periods 0.0] 1]
+    set fixed_codes [lrepeat [llength $fixed_edges] $detector_code]
+    run_decks [list [detector_deck $dir fixed $fixed_edges $fixed_codes [receiver_measure $dir [lindex $fixed_edges 0]]]]
+    set fixed_held [mean [lmap record [lrange [detector_measure $dir fixed $fixed_edges $fixed_codes 1] 1 end] \
+        {dict get $record held}]]
+    dict set detector zero_held_v $fixed_held
+    if {abs($fixed_held) >= [dict get $detector a_v]} {
+        fail RANGE "a sample at the walk's zero holds [format %.3f $fixed_held] V, beyond A"
+    }
+    set lock [expr {$zero - asin($fixed_held / [dict get $detector a_v])}]
+
+    # code search at the lock point, each code held as long as the sequencer holds it and read at the end
+    set search_edges [phase_edges $lock $delay [lrepeat [expr {$trim_steps * $trim_hold}] 0.0] $trim_settle]
+    set decisions {}
+    for {set step 1} {$step <= $trim_steps} {incr step} {
+        lappend decisions [lindex $search_edges [expr {$trim_settle + $step * $trim_hold - 1}]]
+    }
     run_decks [list [detector_deck $dir search $search_edges {} [receiver_measure $dir [lindex $search_edges 0]] \
         $decisions]]
-    set trim_records [detector_measure $dir search $search_edges {} $trim_settle]
+    lassign [search_decisions [detector_measure $dir search $search_edges {} $trim_settle] $trim_hold] \
+        trim_records trim_unsettled
+    dict set result trim_unsettled $trim_unsettled
 
     # the window comparator about the zero that a sample at one phase holds
     set offset [mean [lmap record $trim_records {dict get $record held}]]
@@ -1458,7 +1609,7 @@ proc fit::characterise {dir {progress {}}} {
         }
         set window_error $offsets
     } else {
-        set window_edges [phase_edges $zero $delay $offsets 1]
+        set window_edges [phase_edges $lock $delay $offsets 1]
         set window_codes [lrepeat [llength $window_edges] $detector_code]
         run_decks [list [detector_deck $dir window $window_edges $window_codes \
             [receiver_measure $dir [lindex $window_edges 0]]]]
@@ -1486,9 +1637,9 @@ proc fit::characterise {dir {progress {}}} {
     } else {
         dict set result window_v $value
     }
-    dict set result trim_codes [lmap record $trim_records {dict get $record code}]
+    dict set result trim_codes [lmap record $trim_records {format %d:%d [dict get $record code] [dict get $record trim]}]
     if {[catch {trim $trim_records} value options]} {
-        if {[lindex [dict get $options -errorcode] 1] ni {TRIM SIGN OPEN}} {
+        if {[lindex [dict get $options -errorcode] 1] ni {TRIM SIGN CALFAIL}} {
             return -options $options $value
         }
         dict set result trim_error $value
@@ -1535,10 +1686,11 @@ proc fit::model_params {parameters} {
     }
     lappend lines ".param pulse_width      = {pulse_width0 + trim_code * pulse_step}" \
         "* The pulser model's width is 0.25 ns + 1.25 ns * code / 31 from a 1 V/ns ramp, so g_m is scaled to" \
-        "* give the fitted charge at the trim code, and the replica flips half a code below it." \
+        "* give the fitted charge at the trim code, and the replica flips half a code above it, where the" \
+        "* controller's search ends at the trim code." \
         ".param model_width      = {0.25n + trim_code * 1.25n / 31}" \
         ".param gm_scaled        = {gm_value * pulse_width / model_width}" \
-        ".param gm_tau_target    = {(model_width - 0.5 * 1.25n / 31) * 1e9}" \
+        ".param gm_tau_target    = {(model_width + 0.5 * 1.25n / 31) * 1e9}" \
         ".param pulser_lead      = {pulse_lead * 1e9}"
     return [join $lines \n]\n
 }

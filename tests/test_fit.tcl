@@ -58,6 +58,33 @@ test osc_measure-held {each level's frequency, the mode step and the dividers' d
         [near [dict get $result div2_delay_s] 40e-12 2e-12] [near [dict get $result divider_phase_s] 100e-12 3e-12]
 } -result {7 1 1 1 1}
 
+test osc_measure-swing {the tank's peak and common mode at each level, and between two levels} -body {
+    set env(SIGNOFF_VDD) 1.2
+    set swing [dict get [fit::osc_measure $cases 3 $held_schedule] swing]
+    set worst 0.0
+    foreach point $swing {
+        lassign $point vctrl peak common
+        set worst [expr {max($worst, abs($peak - 0.9 - 0.2 * ($vctrl - 0.6)), abs($common - 0.45 - 0.1 * ($vctrl - 0.6)))}]
+    }
+    lassign [fit::swing_at $swing 0.62] peak common
+    list [llength $swing] [expr {$worst < 0.004}] [near $peak 0.904 0.004] [near $common 0.452 0.001]
+} -result {7 1 1 1}
+
+test swing_at-order {levels in either order give the same swing} -body {
+    set points {{0.4 0.8 0.40} {0.6 1.0 0.50}}
+    lmap order [list $points [lreverse $points]] {
+        lmap value [fit::swing_at $order 0.45] {format %.4f $value}
+    }
+} -result {{0.8500 0.4250} {0.8500 0.4250}}
+
+test swing_at-outside {a control voltage outside the held levels fails} -body {
+    list [error_code {fit::swing_at {{0.4 0.8 0.4} {0.6 1.0 0.5}} 0.7}] [error_code {fit::swing_at {{0.4 0.8 0.4}} 0.4}]
+} -result {{FIT RANGE} {FIT SHORT}}
+
+test tank_swing-flat {a tank that does not swing fails} -body {
+    error_code {fit::tank_swing [lmap k [lrepeat 100 0] {expr {1e-12 * [incr ::flat]}}] [lrepeat 100 0.1] [lrepeat 100 0.9] 0 1}
+} -result {FIT SHORT}
+
 test osc_measure-wrong-schedule {a schedule whose levels the run did not hold fails} -body {
     set env(SIGNOFF_VDD) 1.2
     error_code {fit::osc_measure $cases 3 [lreplace $held_schedule 2 2 [lreplace [lindex $held_schedule 2] 1 1 0.5]]}
@@ -291,49 +318,132 @@ test window_offsets-beyond {a held voltage beyond the sine fails} -body {
     error_code {fit::window_offsets 0.2 0.04 {0.1 0.18}}
 } -result {FIT WINDOW}
 
-test trim-known {the search ends at code 14 for a comparator flipping at 13.4, every code walked} -body {
-    lassign [fit::trim [detector_records points 32]] code crossing
-    list $code [near $crossing 13.4 1e-6]
-} -result {14 1}
+# The controller's search over a comparator that flips at flip: the five deciding records in order
+proc search_records {flip {difference_flip {}}} {
+    if {$difference_flip eq ""} {
+        set difference_flip $flip
+    }
+    set records {}
+    set code 16
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set high [expr {$code > $flip}]
+        lappend records [dict create code $code trim $high trim_difference [expr {1e-3 * ($code - $difference_flip)}]]
+        if {$high} {
+            set code [expr {$code & ~(1 << $bit)}]
+        }
+        if {$bit > 0} {
+            set code [expr {$code | (1 << ($bit - 1))}]
+        }
+    }
+    return $records
+}
 
-test trim-offset {a comparator flipping at 20.6 ends the search at code 21 whatever the charges say} -body {
-    set records [lmap record [detector_records points 32] {
-        dict set record trim [expr {[dict get $record code] > 20.6}]
-    }]
+test trim-known {a comparator flipping at 13.4 is high at 14 and low at 13, so the search ends at 13} -body {
+    set records [search_records 13.4]
     lassign [fit::trim $records] code crossing
+    list [lmap record $records {dict get $record code}] $code [near $crossing 13.4 1e-6]
+} -result {{16 8 12 14 13} 13 1}
+
+test trim-offset {a comparator flipping at 20.6 ends the search at code 20 whatever the charges say} -body {
+    lassign [fit::trim [search_records 20.6 13.4]] code crossing
     list $code [near $crossing 13.4 1e-6]
-} -result {21 1}
+} -result {20 1}
 
-test trim-bracket {the coarse walk of 8 codes brackets a flip at 13.4 between codes 12 and 16} -body {
-    fit::trim_bracket [detector_records]
-} -result {12 16}
+test trim-low-flip {a flip at 5.5 gives 16, 8, 4, 6, 5 and ends at 5} -body {
+    set records [search_records 5.5]
+    list [lmap record $records {dict get $record code}] [lindex [fit::trim $records] 0]
+} -result {{16 8 4 6 5} 5}
 
-test trim-open {a coarse walk alone leaves the code open} -body {
-    error_code {fit::trim [detector_records]}
-} -result {FIT OPEN}
+test trim-bracket {the search's reads bracket a flip at 13.4 between codes 13 and 14} -body {
+    fit::trim_bracket [search_records 13.4]
+} -result {13 14}
 
-test trim-stuck {a trim comparator low at every code fails} -body {
-    error_code {fit::trim [detector_records flip 40 points 32]}
-} -result {FIT TRIM}
+test trim-stuck {a trim comparator low at every code ends at 31, where the sequencer stops in CALFAIL} -body {
+    error_code {fit::trim [search_records 40]}
+} -result {FIT CALFAIL}
 
-test trim-high {a trim comparator high already at the lowest code fails} -body {
-    error_code {fit::trim [detector_records flip -1 points 32]}
-} -result {FIT TRIM}
+test trim-high {a trim comparator high at every code ends at 0, CALFAIL} -body {
+    error_code {fit::trim [search_records -1]}
+} -result {FIT CALFAIL}
+
+test trim-wrong-order {records whose codes are not the search's fail} -body {
+    set records [search_records 13.4]
+    lset records 2 [dict replace [lindex $records 2] code 10]
+    error_code {fit::trim $records}
+} -result {FIT SEARCH}
+
+test trim-short {four decisions are not a search} -body {
+    error_code {fit::trim [lrange [search_records 13.4] 0 3]}
+} -result {FIT SHORT}
 
 test trim-falls-again {a comparator that falls again above its flip fails} -body {
-    set records [lmap record [detector_records points 32] {
-        if {[dict get $record code] == 20} {dict set record trim 0}
-        set record
-    }]
-    error_code {fit::trim_bracket $records}
+    set records [search_records 13.4]
+    lset records 1 [dict replace [lindex $records 1] trim 1]
+    error_code {fit::trim $records}
 } -result {FIT TRIM}
 
 test trim-swapped {a replica charge that falls with the code fails} -body {
-    set records [lmap record [detector_records points 32] {
+    set records [lmap record [search_records 13.4] {
         dict set record trim_difference [expr {-[dict get $record trim_difference]}]
     }]
     error_code {fit::trim $records}
 } -result {FIT SIGN}
+
+test trim-garbled {a decision without its replica difference fails} -body {
+    set records [search_records 13.4]
+    lset records 3 [dict remove [lindex $records 3] trim_difference]
+    error_code {fit::trim $records}
+} -result {FIT GARBLED}
+
+# A detector run's wrdata whose tank column (15) swings 0.86 V peak after 1 ns and 2 V before it
+proc tank_file {name} {
+    set rows [list "time [lrepeat 14 v]"]
+    for {set k 0} {$k <= 400} {incr k} {
+        set time [expr {$k * 5e-12}]
+        set peak [expr {$time < 1e-9 ? 2.0 : 0.86}]
+        lappend rows "$time [lrepeat 13 0.0] [expr {$peak * sin(2 * acos(-1) * 6.4e9 * $time + 0.3)}]"
+    }
+    return [file dirname [makeFile [join $rows \n] $name.data]]
+}
+
+test detector_tank-known {the tank's peak after a time, not before it} -body {
+    set folder [tank_file tank]
+    near [fit::detector_tank $folder tank 1e-9] 0.86 0.01
+} -result 1
+
+test detector_tank-missing {a missing run fails} -body {
+    error_code {fit::detector_tank $cases no_such_run 0}
+} -result {CROSSINGS MISSING}
+
+# Holds of four periods at codes 16 and 8: one of them reads the other way before its end
+proc hold_records {} {
+    set records {}
+    foreach code {16 16 16 16 8 8 8 8} trim {1 1 1 1 1 0 0 0} {
+        lappend records [dict create code $code trim $trim]
+    }
+    return $records
+}
+
+test search_decisions-known {the last period of each hold decides, and one hold read the other way first} -body {
+    lassign [fit::search_decisions [hold_records] 4] decisions unsettled
+    list [lmap record $decisions {list [dict get $record code] [dict get $record trim]}] $unsettled
+} -result {{{16 1} {8 0}} 0}
+
+test search_decisions-unsettled {a read the other way in the middle of a hold counts} -body {
+    set records [hold_records]
+    lset records 6 [dict replace [lindex $records 6] trim 1]
+    lindex [fit::search_decisions $records 4] 1
+} -result 1
+
+test search_decisions-moving-code {a code that moves inside a hold fails} -body {
+    set records [hold_records]
+    lset records 2 [dict replace [lindex $records 2] code 8]
+    error_code {fit::search_decisions $records 4}
+} -result {FIT SEARCH}
+
+test search_decisions-partial {periods that are not whole holds fail} -body {
+    error_code {fit::search_decisions [lrange [hold_records] 0 6] 4}
+} -result {FIT SHORT}
 
 test phase_edges-place {edges 5 ns apart put the sample 50 ps after each at 1.0 rad plus its offset} -body {
     set edges [fit::phase_edges 1.0 50e-12 {0.0 0.5}]

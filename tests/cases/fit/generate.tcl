@@ -40,8 +40,9 @@ write_file unfinished_run.txt "Circuit: * fit\n Reference value :  3.02556e-08\n
 
 # Held oscillator levels on the fit's own schedule (band 3, with the mode step): f = 6.3 GHz +
 # 200 MHz/V * (vctrl - 0.6), 1 MHz higher while half is high; div2 toggles 40 ps after each rising
-# tank crossing and div_out rises 100 ps after every 32nd and falls 16 later. 4 ps rows.
-# Columns: time, wave, vctrl, div2 (differential), div_out, half.
+# tank crossing and div_out rises 100 ps after every 32nd and falls 16 later. The tank's differential
+# peak is 0.9 V + 0.2 * (vctrl - 0.6) and its common mode 0.45 V + 0.1 * (vctrl - 0.6). 4 ps rows.
+# Columns: time, wave, vctrl, div2 (differential), div_out, half, the two sides' sum.
 source [file join $folder .. .. .. model fit.tcl]
 set schedule [fit::osc_schedule $fit::held_levels $fit::held_time $fit::held_settle 1 $fit::held_first]
 set segments {}
@@ -52,7 +53,7 @@ foreach entry [lrange $schedule 0 end-1] {
     set start $to
 }
 set stop [lindex $schedule end 1]
-set rows [list "time v(tankp)-v(tankn) v(vctrl) v(halfp)-v(halfn) v(div_out) v(half)"]
+set rows [list "time v(tankp)-v(tankn) v(vctrl) v(halfp)-v(halfn) v(div_out) v(half) v(tankp)+v(tankn)"]
 set cycles 0.0
 set crossings {}
 set segment 0
@@ -80,7 +81,9 @@ for {set k 0} {$k * 4e-12 <= $stop} {incr k} {
     if {$count && $time - [lindex $crossings end] < 100e-12 && $divided in {0 16}} {
         set div_out [expr {1.2 - $div_out}]
     }
-    lappend rows [format "%.6e %.6e %.6e %.3f %.3f %.3f" $time [expr {sin(2 * $pi * $cycles)}] $vctrl $div2 $div_out \
-        [expr {$shift > 0 ? 1.2 : 0.0}]]
+    set peak [expr {0.9 + 0.2 * ($vctrl - 0.6)}]
+    set common [expr {0.45 + 0.1 * ($vctrl - 0.6)}]
+    lappend rows [format "%.6e %.6e %.6e %.3f %.3f %.3f %.6f" $time [expr {$peak * sin(2 * $pi * $cycles)}] $vctrl \
+        $div2 $div_out [expr {$shift > 0 ? 1.2 : 0.0}] [expr {2 * $common}]]
 }
 write_file osc_3.data [join $rows \n]\n
