@@ -19,7 +19,14 @@ Azorel detector: pulser, sampler, isolation buffer and g_m stage over one walk o
 .param ntrim=5 nwindow=2
 .param twalk={tdelay + (nsettle + ncycles)*tref}
 .param tstop={twalk + (ntrim + 1 + 2*nwindow)*5n + 200p}
-.param itank=2.43m ctank=1.19p
+
+* Tank swing (differential peak) and common mode at the corner, picked by its supply. They are the
+* oscillator's own at the band that holds 6.4 GHz and at its lock voltage (band 5 at vctrl 0.6 V),
+* slow, tt and fast in turn.
+.param tank_swing={vdd < 1.17 ? 0.867 : vdd > 1.23 ? 0.844 : 0.857}
+.param tank_cm={vdd < 1.17 ? 0.444 : vdd > 1.23 ? 0.418 : 0.431}
+.param itank={2.43m*tank_swing/1.0} ctank=1.19p
+
 * Step limit of the run (hstep), and the step the figures were set at (hset). The trapezoidal rule
 * answers a sine at f as the circuit would at tan(pi f h)/(pi h), so at a step of h the driven tank
 * would sit off its tuning; its L and C (and its wire capacitors) are scaled by (x/tan x)(tan x0/x0),
@@ -43,9 +50,11 @@ Rib_out ib_out 0 12k
 Cvmid vmid 0 30f
 Cvb_var vb_var 0 30f
 
-* Tank: 220 ohm, 0.5 nH and the rest of its capacitance a side around 0.6 V. A current drive
-* gives 1.0 V differential peak with the isolation buffer on it, and ctank keeps it near resonance.
-Vtankcm tankcm 0 0.6
+* Tank: 220 ohm, 0.5 nH and the rest of its capacitance a side around tank_cm, and ctank keeps it
+* near resonance. The current drive is scaled from 2.43 mA, which gave 1.0 V differential peak with
+* the isolation buffer on it, to tank_swing. At tt the tank swings 0.855 V differential peak around
+* 0.432 V (hand run of this circuit over 12 ns at the 9 ps step), within 0.3 % of tank_swing.
+Vtankcm tankcm 0 {tank_cm}
 Itankp tankcm tankp sin(0 {itank} {fosc} 0 0 0)
 Itankn tankcm tankn sin(0 {-itank} {fosc} 0 0 0)
 Rtankp tankp tankcm 220
