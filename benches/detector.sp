@@ -12,13 +12,14 @@ Azorel detector: pulser, sampler, isolation buffer and g_m stage over one walk o
 * The reference period is one 16th of an oscillator period longer than 5 ns, so the sampling
 * phase steps 2 pi / 16 a cycle and 16 recorded cycles cover one oscillator period evenly.
 * After the walk the reference runs at exactly 5 ns, placed by the control section, for the
-* comparator reads: ntrim cycles at the held zero and nwindow on each side of it.
+* comparator reads: ntrim codes at the held zero, each held for trim_periods periods (the logic's
+* 16 clk100 cycles), then nwindow reads on each side of it, each after a period at the held zero.
 .param vdd=1.2
 .param fosc=6.4e9 tref={5n + 1/(16*fosc)}
 .param tdelay=1n nsettle=5 ncycles=16
-.param ntrim=5 nwindow=2
+.param ntrim=5 trim_periods=32 nwindow=2
 .param twalk={tdelay + (nsettle + ncycles)*tref}
-.param tstop={twalk + (ntrim + 1 + 2*nwindow)*5n + 200p}
+.param tstop={twalk + (ntrim*trim_periods + 1 + 4*nwindow)*5n + 200p}
 
 * Tank swing (differential peak) and common mode at the corner, picked by its supply. They are the
 * oscillator's own at the band that holds 6.4 GHz and at its lock voltage (band 5 at vctrl 0.6 V),
@@ -37,7 +38,7 @@ Azorel detector: pulser, sampler, isolation buffer and g_m stage over one walk o
 .param warp={xstep/tan(xstep)*tan(xset)/xset}
 .csparam hstep={hstep}
 .csparam tstop={tstop} fosc={fosc} tref={tref} tdelay={tdelay} nsettle={nsettle} ncycles={ncycles}
-.csparam twalk={twalk} ntrim={ntrim} nwindow={nwindow}
+.csparam twalk={twalk} ntrim={ntrim} trim_periods={trim_periods} nwindow={nwindow}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -219,45 +220,51 @@ end
 let turns = fosc*(twalk + 50p) - zero/(2*pi)
 let first_edge = (ceil(turns) + zero/(2*pi))/fosc - 50p
 
-* Trim comparator at the held zero: the successive approximation of the logic's code search,
-* from 16 down, a code dropped when trim_cmp reads high. A search that ends at code 0 has not read
-* code 0, so one more cycle reads it. After each of the first 2*nwindow trim reads, a window read
-* halves one side's bracket, the two sides in turn, at the phase that gives the bracket's middle
-* on the held sine.
+* Trim comparator at the held zero, as the logic's code search: code 16 first with bit 4 under
+* test, each code held for trim_periods periods and trim_cmp read in the last of them. A high read
+* clears the bit under test, and the next lower bit is set. Every period of a hold is recorded, as
+* stage hold, and the last one as stage trim. At the final code the window comparator then halves
+* one side's bracket a period, the two sides in turn, at the phase that gives the bracket's middle
+* on the held sine. A period at the held zero goes before each window read, so that it follows an
+* inside read.
 * The held zero of the fixed 5 ns period sits about 1 ps from the walk's, and the held sample
-* settles toward it over several cycles, so each trim read moves the phase by its own held
-* voltage over A.
+* settles toward it over several cycles, so every period at the held zero moves the phase by its
+* own held voltage over A.
 let zero_shift = 0
 let code = 16
 let bit = 16
+let code_set = -1
+let hold_period = 0
+let decisions = 0
 let offset = 0
 let cycle = 0
-let trim_done = 0
-let zero_read = 0
 let window_reads = 0
 let window_next = 0
-while trim_done = 0 | window_reads < 2*nwindow
-  let bits = code
-  let weight = 16
-  while weight > 0.5
-    let level = supply*floor(bits/weight)
-    let bits = bits - weight*floor(bits/weight)
-    if weight = 16
-      alter vwcode4 dc = $&level
+while decisions < ntrim | window_reads < 2*nwindow
+  if code ne code_set
+    let bits = code
+    let weight = 16
+    while weight > 0.5
+      let level = supply*floor(bits/weight)
+      let bits = bits - weight*floor(bits/weight)
+      if weight = 16
+        alter vwcode4 dc = $&level
+      end
+      if weight = 8
+        alter vwcode3 dc = $&level
+      end
+      if weight = 4
+        alter vwcode2 dc = $&level
+      end
+      if weight = 2
+        alter vwcode1 dc = $&level
+      end
+      if weight = 1
+        alter vwcode0 dc = $&level
+      end
+      let weight = weight/2
     end
-    if weight = 8
-      alter vwcode3 dc = $&level
-    end
-    if weight = 4
-      alter vwcode2 dc = $&level
-    end
-    if weight = 2
-      alter vwcode1 dc = $&level
-    end
-    if weight = 1
-      alter vwcode0 dc = $&level
-    end
-    let weight = weight/2
+    let code_set = code
   end
   let offset = zero_shift
   if window_next
@@ -310,26 +317,27 @@ while trim_done = 0 | window_reads < 2*nwindow
     let window_reads = window_reads + 1
     let window_next = 0
   else
-    echo "trim $&code $&offset $&held $&trim $&inside" >> detector_comparators.txt
     let zero_shift = zero_shift - held/amplitude
-    if zero_read
-      let trim_done = 1
-    else
-      if trim
-        let code = code - bit
-      end
-      let bit = bit/2
-      if bit >= 1
-        let code = code + bit
+    if decisions < ntrim
+      let hold_period = hold_period + 1
+      if hold_period < trim_periods
+        echo "hold $&code $&offset $&held $&trim $&inside" >> detector_comparators.txt
       else
-        if code = 0
-          let zero_read = 1
-        else
-          let trim_done = 1
+        echo "trim $&code $&offset $&held $&trim $&inside" >> detector_comparators.txt
+        let hold_period = 0
+        let decisions = decisions + 1
+        if trim
+          let code = code - bit
+        end
+        let bit = bit/2
+        if bit >= 1
+          let code = code + bit
         end
       end
+    else
+      echo "zero $&code $&offset $&held $&trim $&inside" >> detector_comparators.txt
+      let window_next = 1
     end
-    let window_next = window_reads lt 2*nwindow
   end
 end
 

@@ -182,18 +182,22 @@ proc static_error::measure {record} {
     return $result
 }
 
-# The comparator record has one row a read: stage (walk, trim or window), pulse-width code, phase
-# offset from the held zero (rad), held voltage, trim_cmp and win_out (0 or 1), in the order of
-# the reads. Every row is a window read; only the trim rows, read at the held zero, count for the
-# trim.
+# The comparator record has one row a read: stage, pulse-width code, phase offset from the held
+# zero (rad), held voltage, trim_cmp and win_out (0 or 1), in the order of the reads. The stages are
+# walk, hold (a period of a trim hold that does not decide), trim (the last period of a hold, which
+# decides), zero (a period at the held zero after the search) and window. Every row counts as a
+# window read. Returns the deciding reads as {code state hold_states}, with the hold's earlier reads
+# in order, and the window reads as {held inside}.
 proc static_error::read_comparators {path} {
     variable number
     if {![file readable $path]} {
         fail MISSING "cannot read $path: no such file or not readable"
     }
-    set row_pattern "^\\s*(walk|trim|window)\\s+($number)\\s+($number)\\s+($number)\\s+(\[01\])\\s+(\[01\])\\s*\$"
+    set row_pattern "^\\s*(walk|hold|trim|zero|window)\\s+($number)\\s+($number)\\s+($number)\\s+(\[01\])\\s+(\[01\])\\s*\$"
     set trim {}
     set window {}
+    set hold_code {}
+    set hold_states {}
     set line_number 0
     set channel [open $path r]
     try {
@@ -205,57 +209,86 @@ proc static_error::read_comparators {path} {
             if {![regexp $row_pattern $line -> stage code offset held trim_state inside]} {
                 fail GARBLED "$path line $line_number is not a comparator read: $line"
             }
-            if {$stage eq "trim"} {
+            if {$stage in {hold trim}} {
                 if {$code != round($code) || $code < 0 || $code > 31} {
                     fail GARBLED "$path line $line_number has no pulse-width code from 0 to 31: $line"
                 }
-                lappend trim [list [expr {int(round($code))}] $trim_state]
+                set code [expr {int(round($code))}]
+                if {$hold_code ne "" && $code != $hold_code} {
+                    fail TRIM "$path line $line_number reads code $code within the hold of code $hold_code"
+                }
+                if {$stage eq "hold"} {
+                    set hold_code $code
+                    lappend hold_states $trim_state
+                } else {
+                    lappend trim [list $code $trim_state $hold_states]
+                    set hold_code {}
+                    set hold_states {}
+                }
+            } elseif {$hold_code ne ""} {
+                fail TRIM "$path line $line_number is a $stage read within the hold of code $hold_code"
             }
             lappend window [list [expr {double($held)}] $inside]
         }
     } finally {
         close $channel
     }
-    if {[llength $trim] == 0} {
-        fail SHORT "$path has no trim comparator read"
+    if {$hold_code ne ""} {
+        fail SHORT "$path ends within the hold of code $hold_code, before its deciding read"
     }
     return [dict create trim $trim window $window]
 }
 
-# Code at which trim_cmp changes state, from {code state} reads in any order. It must change
-# exactly once over the codes read, between two adjacent codes. Returns {code sense}: the lowest
-# code in the new state, and 1 if trim_cmp rises with the code or -1 if it falls.
-proc static_error::trim_flip {reads} {
-    set states [dict create]
+# The logic's gain-trim search from the deciding reads, {code state ...} in the order read. Code 16
+# is read first with bit 4 under test; trim_cmp high means the code is too large, so the bit is
+# cleared, and then the next lower bit is set and read. The code after the fifth decision is final,
+# and the sequencer stops in CALFAIL at 0 or 31. Returns {code flips calfail}, flips 1 if trim_cmp
+# read both states over the search.
+proc static_error::trim_search {reads} {
+    if {[llength $reads] < 5} {
+        fail SHORT "the trim search has [llength $reads] deciding reads, and it takes 5"
+    }
+    if {[llength $reads] > 5} {
+        fail TRIM "the trim search has [llength $reads] deciding reads, more than its 5"
+    }
+    set code 16
+    set bit 16
+    set states {}
+    set number 0
     foreach read $reads {
-        lassign $read code state
-        if {[dict exists $states $code] && [dict get $states $code] != $state} {
-            fail TRIM "trim_cmp reads both high and low at code $code"
+        lassign $read read_code state
+        incr number
+        if {$read_code != $code} {
+            fail ORDER "deciding read $number is at code $read_code, where the search from 16 reads code $code"
         }
-        dict set states $code $state
-    }
-    set codes [lsort -integer [dict keys $states]]
-    set flips {}
-    set previous {}
-    foreach code $codes {
-        if {$previous ne "" && [dict get $states $code] != [dict get $states $previous]} {
-            lappend flips [list $previous $code]
+        lappend states $state
+        if {$state} {
+            incr code -$bit
         }
-        set previous $code
+        set bit [expr {$bit / 2}]
+        if {$bit >= 1} {
+            incr code $bit
+        }
     }
-    set level [expr {[dict get $states [lindex $codes 0]] ? "high" : "low"}]
-    if {[llength $flips] == 0} {
-        fail NO_FLIP "trim_cmp reads $level at every code read, [lindex $codes 0] to [lindex $codes end],\
-            so the trim has no code at the held zero"
+    set flips [expr {1 in $states && 0 in $states}]
+    set calfail [expr {$code == 0 || $code == 31}]
+    return [list $code $flips $calfail]
+}
+
+# Holds in which a read after the first period differs from the deciding read. The first period
+# is left out because the code changes just before its sample.
+proc static_error::trim_unsettled {reads} {
+    set count 0
+    foreach read $reads {
+        lassign $read code state hold_states
+        foreach hold_state [lrange $hold_states 1 end] {
+            if {$hold_state != $state} {
+                incr count
+                break
+            }
+        }
     }
-    if {[llength $flips] > 1} {
-        fail TRIM "trim_cmp changes state [llength $flips] times over the codes: [join $flips {, }]"
-    }
-    lassign [lindex $flips 0] below flip
-    if {$flip - $below > 1} {
-        fail OPEN "trim_cmp changes state between codes $below and $flip, and the codes between were not read"
-    }
-    return [list $flip [expr {[dict get $states $flip] ? 1 : -1}]]
+    return $count
 }
 
 # The window comparator's latch remembers its last decision, so only the reads that follow an
@@ -342,19 +375,10 @@ proc static_error::main {arguments} {
     }
     set result [measure $record]
     set comparators [read_comparators $comparator_path]
-    # A sample whose comparator offset is larger than the code range has no flip. The static error is
-    # measured without trim, so the sample keeps its figures and says that its trim found no code.
-    set trim_flips 1
-    if {[catch {trim_flip [dict get $comparators trim]} flip options]} {
-        if {[dict get $options -errorcode] ne {STATIC_ERROR NO_FLIP}} {
-            return -options $options $flip
-        }
-        set trim_flips 0
-        set no_flip $flip
-    } else {
-        lassign $flip trim_code trim_sense
-    }
-    # Likewise a window comparator that reads only one way on a side, its threshold beyond the reads
+    lassign [trim_search [dict get $comparators trim]] trim_code trim_flips trim_calfail
+    set unsettled [trim_unsettled [dict get $comparators trim]]
+    # A window comparator that reads only one way on a side, its threshold beyond the reads, keeps
+    # the static error, which is measured without it, and says so.
     set window_found 1
     if {[catch {window_thresholds [after_inside [dict get $comparators window]]} thresholds options]} {
         if {[dict get $options -errorcode] ne {STATIC_ERROR WINDOW_RANGE}} {
@@ -376,13 +400,10 @@ proc static_error::main {arguments} {
     puts [format "charge_peak_fc = %.2f" [dict get $result charge_peak_fc]]
     puts [format "tau_ns = %.4f" [dict get $result tau_ns]]
     puts [format "a_tau_vns = %.4f" [dict get $result a_tau_vns]]
+    puts [format "trim_code = %d" $trim_code]
     puts [format "trim_flips = %d" $trim_flips]
-    if {$trim_flips} {
-        puts [format "trim_code = %d" $trim_code]
-        puts [format "trim_sense = %d" $trim_sense]
-    } else {
-        puts "trim: $no_flip"
-    }
+    puts [format "trim_calfail = %d" $trim_calfail]
+    puts [format "trim_unsettled = %d" $unsettled]
     puts [format "window_found = %d" $window_found]
     if {$window_found} {
         puts [format "window_v = %.4f" [expr {0.5 * ($window_high - $window_low)}]]

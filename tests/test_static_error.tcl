@@ -83,43 +83,54 @@ test cpu-ticks {1234 user and 56 system ticks at 100 a second} -body {
     format %.2f [static_error::cpu_seconds [case cpu_ticks.txt] 100]
 } -result 12.90
 
-# comparator reads after the walk: the logic's search from code 16 and a bisection each side
+# comparator reads after the walk: the logic's code search from 16, each code held, then the
+# window bisection at the final code
 
 proc comparator_file {name rows} {
     return [makeFile "# stage code offset_rad held_v trim inside\n[join $rows \n]" $name]
 }
 
-proc trim_rows {flip {rising 1}} {
+# Rows of a search against a trim_cmp that reads high from code flip up, each hold of periods
+# reads. The reads of a hold are given by unsettled, a {hold period state} list, where they differ.
+proc trim_rows {flip {periods 4} {unsettled {}}} {
     set rows {}
     set code 16
     set bit 16
+    set hold 0
     while {$bit >= 1} {
-        set high [expr {($code >= $flip) == $rising}]
-        lappend rows [list trim $code 0 0.001 $high 1]
-        if {$high == $rising} {
+        set high [expr {$code >= $flip}]
+        for {set period 1} {$period <= $periods} {incr period} {
+            set state $high
+            foreach {unsettled_hold unsettled_period unsettled_state} $unsettled {
+                if {$unsettled_hold == $hold && $unsettled_period == $period} {
+                    set state $unsettled_state
+                }
+            }
+            set stage [expr {$period < $periods ? "hold" : "trim"}]
+            lappend rows [list $stage $code 0 0.001 $state 1]
+        }
+        if {$high} {
             incr code -$bit
         }
         set bit [expr {$bit / 2}]
         if {$bit >= 1} {
             incr code $bit
         }
-    }
-    if {$code == 0} {
-        lappend rows [list trim 0 0 0.001 [expr {!$rising}] 1]
+        incr hold
     }
     return $rows
 }
 
 proc window_rows {} {
     return {
-        {walk 6 0.0 0.0010 0 1}
+        {zero 11 0.0 0.0010 0 1}
         {window 11 0.5236 0.2200 0 0}
         {window 11 0.2618 0.1139 0 1}
-        {walk 6 0.0 0.0010 0 1}
+        {zero 11 0.0 0.0010 0 1}
         {window 11 0.4581 0.1950 0 1}
         {window 11 -0.5236 -0.2200 0 0}
         {window 11 -0.1309 -0.0576 0 0}
-        {walk 6 0.0 0.0010 0 1}
+        {zero 11 0.0 0.0010 0 1}
         {window 11 -0.1963 -0.0859 0 1}
         {window 11 -0.2618 -0.1139 0 0}
     }
@@ -129,26 +140,40 @@ proc comparators {name rows} {
     return [static_error::read_comparators [comparator_file $name $rows]]
 }
 
-test trim-flip-known {the search from 16 finds a flip at code 11, each read on its own row} -body {
-    set reads [dict get [comparators flip11.txt [concat [trim_rows 11] [window_rows]]] trim]
-    list [lmap read $reads {lindex $read 0}] [static_error::trim_flip $reads]
-} -result {{16 8 12 10 11} {11 1}}
+proc search {name rows} {
+    return [static_error::trim_search [dict get [comparators $name $rows] trim]]
+}
 
-test trim-flip-falling {trim_cmp that falls with the code gives the same flip and sense -1} -body {
-    set reads {{16 0} {8 1} {12 0} {10 1} {11 0}}
-    list [static_error::trim_flip $reads] [static_error::trim_flip [lreverse $reads]]
-} -result {{11 -1} {11 -1}}
+test trim-search-known {trim_cmp high from code 12 up: the search reads 16 8 12 10 11 and ends at 11, below the flip} -body {
+    set reads [dict get [comparators flip12.txt [concat [trim_rows 12] [window_rows]]] trim]
+    list [lmap read $reads {lindex $read 0}] [static_error::trim_search $reads]
+} -result {{16 8 12 10 11} {11 1 0}}
 
-test trim-flip-order {reads in either order give the same flip} -body {
-    set reads {{16 1} {8 0} {12 1} {10 0} {11 1} {9 0}}
-    list [static_error::trim_flip $reads] [static_error::trim_flip [lreverse $reads]]
-} -result {{11 1} {11 1}}
+test trim-search-sense {trim_cmp high clears the bit under test, low keeps it} -body {
+    list [static_error::trim_search {{16 1} {8 0} {12 1} {10 0} {11 0}}] \
+        [static_error::trim_search {{16 0} {24 1} {20 1} {18 0} {19 0}}]
+} -result {{11 1 0} {19 1 0}}
 
-test trim-flip-ends {flips at code 1 and code 31, each bracketed by the reads of the search} -body {
-    set low [lmap row [trim_rows 1] {list [lindex $row 1] [lindex $row 4]}]
-    set high [lmap row [trim_rows 31] {list [lindex $row 1] [lindex $row 4]}]
-    list [static_error::trim_flip $low] [static_error::trim_flip $high]
-} -result {{1 1} {31 1}}
+test trim-search-ends {high at every code ends at 0, low at every code at 31, both in CALFAIL} -body {
+    list [search all_high.txt [trim_rows 0]] [search all_low.txt [trim_rows 32]]
+} -result {{0 0 1} {31 0 1}}
+
+test trim-search-inner-ends {flips at codes 2 and 31 end at codes 1 and 30, which lock} -body {
+    list [search flip2.txt [trim_rows 2]] [search flip31.txt [trim_rows 31]]
+} -result {{1 1 0} {30 1 0}}
+
+test trim-search-holds {every hold period is read, and only the last one decides} -body {
+    set reads [dict get [comparators holds.txt [trim_rows 12 32]] trim]
+    list [llength $reads] [lmap read $reads {llength [lindex $read 2]}] [static_error::trim_search $reads]
+} -result {5 {31 31 31 31 31} {11 1 0}}
+
+test trim-unsettled {holds whose reads after the first period differ from the deciding read} -body {
+    set settled [dict get [comparators settled.txt [trim_rows 12 32]] trim]
+    set first [dict get [comparators first.txt [trim_rows 12 32 {0 1 0 3 1 1}]] trim]
+    set late [dict get [comparators late.txt [trim_rows 12 32 {0 2 0 2 31 0 4 16 1}]] trim]
+    list [static_error::trim_unsettled $settled] [static_error::trim_unsettled $first] \
+        [static_error::trim_unsettled $late] [static_error::trim_search $late]
+} -result {0 0 3 {11 1 0}}
 
 test window-after-inside {reads after an outside read are left out, so a latch that holds outside longer moves nothing} -body {
     set reads {{0.0 1} {0.30 0} {0.15 0} {0.0 1} {0.15 1} {0.0 1} {0.22 0} {0.0 1} {-0.18 1} {-0.30 0} {-0.08 0}}
@@ -169,23 +194,37 @@ test window-record {the record's reads after an inside read give +0.2075 and -0.
 
 # bad input
 
-test trim-no-flip {trim_cmp low at every code read fails and says so} -body {
-    set reads {{16 0} {24 0} {28 0} {30 0} {31 0}}
-    list [error_code {static_error::trim_flip $reads}] \
-        [catch {static_error::trim_flip $reads} message] $message
-} -result {{STATIC_ERROR NO_FLIP} 1 {trim_cmp reads low at every code read, 16 to 31, so the trim has no code at the held zero}}
+test trim-order {deciding reads out of the search's order fail} -body {
+    list [error_code {static_error::trim_search {{16 1} {24 0} {20 0} {22 0} {23 0}}}] \
+        [catch {static_error::trim_search {{16 1} {8 0} {12 1} {11 0} {10 0}}} message] $message
+} -result {{STATIC_ERROR ORDER} 1 {deciding read 4 is at code 11, where the search from 16 reads code 10}}
 
-test trim-two-flips {trim_cmp that rises, falls and rises again fails} -body {
-    error_code {static_error::trim_flip {{4 0} {8 1} {12 0} {16 1}}}
+test trim-order-first {a search that starts below 16 fails} -body {
+    error_code {static_error::trim_search {{8 0} {12 1} {10 0} {11 0} {11 0}}}
+} -result {STATIC_ERROR ORDER}
+
+test trim-short {four deciding reads are too few, and none at all too} -body {
+    list [error_code {static_error::trim_search {{16 1} {8 0} {12 1} {10 0}}}] \
+        [error_code {search window_only.txt [window_rows]}]
+} -result {{STATIC_ERROR SHORT} {STATIC_ERROR SHORT}}
+
+test trim-extra-read {a sixth deciding read, such as one more at code 0, fails} -body {
+    error_code {static_error::trim_search {{16 1} {8 1} {4 1} {2 1} {1 1} {0 1}}}
 } -result {STATIC_ERROR TRIM}
 
-test trim-open {a flip between codes 8 and 12 with nothing read between fails} -body {
-    error_code {static_error::trim_flip {{0 0} {4 0} {8 0} {12 1} {16 1}}}
-} -result {STATIC_ERROR OPEN}
-
-test trim-contradiction {one code read both high and low fails} -body {
-    error_code {static_error::trim_flip {{11 0} {11 1} {12 1}}}
+test trim-broken-hold {a window read within a hold fails} -body {
+    set rows [trim_rows 12]
+    error_code {comparators broken.txt [linsert $rows 2 {window 16 0.3 0.12 1 0}]}
 } -result {STATIC_ERROR TRIM}
+
+test trim-hold-code {a hold whose code changes before its deciding read fails} -body {
+    set rows [trim_rows 12]
+    error_code {comparators hold_code.txt [lreplace $rows 2 2 {trim 8 0 0.001 1 1}]}
+} -result {STATIC_ERROR TRIM}
+
+test trim-open-hold {a record that ends within a hold fails} -body {
+    error_code {comparators open_hold.txt [lrange [trim_rows 12] 0 end-1]}
+} -result {STATIC_ERROR SHORT}
 
 test window-one-side {win_out never outside on the negative side fails} -body {
     set reads {{0.22 0} {0.11 1} {-0.11 1} {-0.22 1}}
@@ -202,17 +241,16 @@ test window-not-monotonic {win_out inside beyond an outside read fails} -body {
     error_code {static_error::window_thresholds $reads}
 } -result {STATIC_ERROR WINDOW}
 
-test comparators-garbled {a comparator row with a word for its trim state fails} -body {
-    error_code {comparators garbled_reads.txt {{trim 16 0 0.001 high 1}}}
-} -result {STATIC_ERROR GARBLED}
+test comparators-garbled {a comparator row with a word for its trim state or an unknown stage fails} -body {
+    list [error_code {comparators garbled_reads.txt {{trim 16 0 0.001 high 1}}}] \
+        [error_code {comparators garbled_stage.txt {{settle 16 0 0.001 1 1}}}] \
+        [error_code {comparators garbled_short.txt {{hold 16 0 0.001 1}}}]
+} -result {{STATIC_ERROR GARBLED} {STATIC_ERROR GARBLED} {STATIC_ERROR GARBLED}}
 
-test comparators-bad-code {a trim row with code 32 fails} -body {
-    error_code {comparators bad_code.txt {{trim 32 0 0.001 1 1}}}
-} -result {STATIC_ERROR GARBLED}
-
-test comparators-no-trim {a record with window reads only fails} -body {
-    error_code {comparators window_only.txt [window_rows]}
-} -result {STATIC_ERROR SHORT}
+test comparators-bad-code {hold and trim rows with code 32 or 11.5 fail} -body {
+    list [error_code {comparators bad_code.txt {{trim 32 0 0.001 1 1}}}] \
+        [error_code {comparators bad_hold.txt {{hold 11.5 0 0.001 1 1}}}]
+} -result {{STATIC_ERROR GARBLED} {STATIC_ERROR GARBLED}}
 
 test comparators-missing {a missing comparator record fails} -body {
     error_code {static_error::read_comparators [case no_such_file.txt]}
@@ -255,24 +293,33 @@ test cpu-garbled {a tick file without two numbers fails} -body {
 
 proc run_case {record {comparator_rows {}} {ticks cpu_ticks.txt}} {
     if {$comparator_rows eq ""} {
-        set comparator_rows [concat [trim_rows 11] [window_rows]]
+        set comparator_rows [concat [trim_rows 12] [window_rows]]
     }
     return [run_command [case $record] [comparator_file command_reads.txt $comparator_rows] [case $ticks]]
 }
 
-test command-output {the command prints the figures as name = number and exits 0} -body {
-    lassign [run_case lag_3ps.txt] status output
+proc printed {output} {
     set figures {}
     foreach line [split [string trim $output] \n] {
         if {[regexp {^(\w+) = (-?[0-9.]+)$} $line -> name value]} {
             lappend figures $name
-            if {$name in {trim_code trim_sense window_v cpu_s}} {
+            if {[string match trim_* $name] || $name in {window_v cpu_s}} {
                 lappend figures $value
             }
         }
     }
-    list $status $figures
-} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_flips trim_code 11 trim_sense 1 window_found window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
+    return $figures
+}
+
+test command-output {the command prints the figures as name = number and exits 0} -body {
+    lassign [run_case lag_3ps.txt] status output
+    list $status [printed $output]
+} -result {0 {static_error_ps a_v held_offset_mv charge_peak_fc tau_ns a_tau_vns trim_code 11 trim_flips 1 trim_calfail 0 trim_unsettled 0 window_found window_v 0.1537 window_high_v window_low_v cpu_s 12.9}}
+
+test command-unsettled {two unsettled holds are counted and leave the code as it is} -body {
+    lassign [run_case lag_3ps.txt [concat [trim_rows 12 32 {1 5 1 2 30 0}] [window_rows]]] status output
+    list $status [regexp -line {^trim_code = 11$} $output] [regexp -line {^trim_unsettled = 2$} $output]
+} -result {0 1 1}
 
 test command-failure {a garbled record exits 1 and names the line} -body {
     lassign [run_case garbled.txt] status output
@@ -288,20 +335,26 @@ test command-missing {a missing record exits 1} -body {
     lindex [run_case no_such_file.txt] 0
 } -result 1
 
-test command-no-flip {a trim search with no flip keeps the static error, prints trim_flips = 0 and no code} -body {
-    lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 24 0 0.001 0 1}} [window_rows]]] status output
-    list $status [regexp -line {^static_error_ps = } $output] [regexp -line {^trim_flips = 0$} $output] \
-        [regexp {trim_code} $output] [string match "*no code at the held zero*" $output]
-} -result {0 1 1 0 1}
+test command-no-flip {a search that reads low at every code keeps the static error and prints code 31 in CALFAIL} -body {
+    lassign [run_case lag_3ps.txt [concat [trim_rows 32] [window_rows]]] status output
+    list $status [regexp -line {^static_error_ps = } $output] [regexp -line {^trim_code = 31$} $output] \
+        [regexp -line {^trim_flips = 0$} $output] [regexp -line {^trim_calfail = 1$} $output]
+} -result {0 1 1 1 1}
+
+test command-calfail-zero {a search that reads high at every code prints code 0 in CALFAIL} -body {
+    lassign [run_case lag_3ps.txt [concat [trim_rows 0] [window_rows]]] status output
+    list $status [regexp -line {^trim_code = 0$} $output] [regexp -line {^trim_flips = 0$} $output] \
+        [regexp -line {^trim_calfail = 1$} $output]
+} -result {0 1 1 1}
 
 test command-no-window {a window comparator outside on a whole side keeps the static error and prints window_found = 0} -body {
-    set rows [concat [trim_rows 11] {
-        {walk 6 0.0 0.0010 0 1}
+    set rows [concat [trim_rows 12] {
+        {zero 11 0.0 0.0010 0 1}
         {window 11 0.5236 0.2200 0 0}
         {window 11 0.2618 0.1139 0 1}
-        {walk 6 0.0 0.0010 0 1}
+        {zero 11 0.0 0.0010 0 1}
         {window 11 -0.5236 -0.2200 0 0}
-        {walk 6 0.0 0.0010 0 1}
+        {zero 11 0.0 0.0010 0 1}
         {window 11 -0.1309 -0.0576 0 0}
     }]
     lassign [run_case lag_3ps.txt $rows] status output
@@ -310,11 +363,21 @@ test command-no-window {a window comparator outside on a whole side keeps the st
         [string match "*only outside on the negative side*" $output]
 } -result {0 1 1 1 0 1}
 
-test command-two-flips {a trim that changes state twice still fails the run} -body {
-    lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 20 0 0.001 1 1} {trim 24 0 0.001 0 1}} \
-        [window_rows]]] status output
-    list $status [regexp {static_error_ps} $output]
-} -result {1 0}
+test command-order {a trim search out of order fails the run and prints no figure} -body {
+    lassign [run_case lag_3ps.txt [concat {{trim 16 0 0.001 0 1} {trim 8 0 0.001 0 1} {trim 12 0 0.001 0 1}
+        {trim 14 0 0.001 0 1} {trim 15 0 0.001 0 1}} [window_rows]]] status output
+    list $status [regexp {static_error_ps} $output] [string match "*deciding read 2 is at code 8*" $output]
+} -result {1 0 1}
+
+test command-garbled-reads {a garbled comparator record fails the run} -body {
+    lassign [run_case lag_3ps.txt [concat [trim_rows 12] {{window 11 0.5236 0.2200 0 outside}}]] status output
+    list $status [regexp {static_error_ps} $output] [string match "*is not a comparator read*" $output]
+} -result {1 0 1}
+
+test command-missing-reads {a missing comparator record fails the run} -body {
+    lassign [run_command [case lag_3ps.txt] [case no_such_reads.txt] [case cpu_ticks.txt]] status output
+    list $status [string match "*cannot read*no_such_reads.txt*" $output]
+} -result {1 1}
 
 test command-no-ticks {a missing tick file exits 1, never cpu_s = 0} -body {
     lassign [run_case lag_3ps.txt {} no_such_ticks.txt] status output
