@@ -63,3 +63,28 @@ seed 1, which reproduces signoff's sample 1 static error of 5.141 ps) trim_cmp r
 31, so the post script fails with "no code at the held zero", and that sample gives no figure. The window
 thresholds in that sample are +0.238 and -0.126 V. This is the comparator offset of DR-27, which is worth more
 than the code range, not a fault of the bench.
+
+## Each code held as the sequencer holds it
+
+The search above changed the code every reference period and read trim_cmp 3.5 ns after that period's
+edge, and `trim_code` was the flip, one code above where the controller's search ends. The bench now
+runs the sequencer's TRIM state. Each code is held for 16 clk100 cycles (32 reference periods) at the held
+zero, and trim_cmp is read in the last period only. A high read clears the bit under test, the next lower
+bit is set, and the code after the fifth decision is final. The window reads come after the search, at the
+final code, each after one period at the held zero. The record gives every period: `hold` rows for the
+reads that do not decide and a `trim` row for the one that does. `scripts/static_error.tcl` prints
+`trim_code` (where the search ends), `trim_flips`, `trim_calfail` (1 at code 0 or 31, where the sequencer
+goes to CALFAIL) and `trim_unsettled`, the number of holds in which a read from period 2 on differs from
+the deciding read. The tank is now driven at the oscillator's own swing and common mode at the corner.
+
+| Corner | trim_code | trim_flips | trim_calfail | trim_unsettled | window_v | a_v | static_error_ps | cpu_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13 | 1 | 0 | 2 | 0.203 V | 0.424 V | 0.79 | 368 s |
+| slow | 5 | 1 | 0 | 2 | 0.217 V | 0.325 V | 1.84 | 374 s |
+
+These come from `signoff sim signoff/azorel.toml detector --corner CORNER --samples 0`, nominal runs,
+schematic, with two runs at once. A run now takes about 6 processor minutes where it took about 1.
+
+The unsettled holds at tt are codes 12 and 14. In a hold the held voltage alternates between about
++0.008 and -0.010 V from one period to the next, and at code 14 trim_cmp read high in one period of
+seven, the deciding one among them. So at tt the search could as well have ended at code 14.
