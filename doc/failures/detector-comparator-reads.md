@@ -87,4 +87,5 @@ schematic, with two runs at once. A run now takes about 6 processor minutes wher
 
 The unsettled holds at tt are codes 12 and 14. In a hold the held voltage alternates between about
 +0.008 and -0.010 V from one period to the next, and at code 14 trim_cmp read high in one period of
-seven, the deciding one among them. So at tt the search could as well have ended at code 14.
+seven from period 4 on, the deciding one among them. So at tt the final code rests on which period of
+that pattern is the last of the hold.
