@@ -22,10 +22,11 @@ Azorel detector: pulser, sampler, isolation buffer and g_m stage over one walk o
 .param tstop={twalk + (ntrim*trim_periods + 1 + 4*nwindow)*5n + 200p}
 
 * Tank swing (differential peak) and common mode at the corner, picked by its supply. They are the
-* oscillator's own at the band that holds 6.4 GHz and at its lock voltage (band 5 at vctrl 0.6 V),
-* slow, tt and fast in turn.
-.param tank_swing={vdd < 1.17 ? 0.867 : vdd > 1.23 ? 0.844 : 0.857}
-.param tank_cm={vdd < 1.17 ? 0.444 : vdd > 1.23 ? 0.418 : 0.431}
+* oscillator's own at the band that holds 6.4 GHz and its lock voltage, as the model's fit measures
+* them (tank_swing_v and tank_cm_v): band 5 at 0.559 V at slow, band 6 at 0.607 V at tt and at
+* 0.488 V at fast, from signoff sim of the model bench, schematic.
+.param tank_swing={vdd < 1.17 ? 0.849 : vdd > 1.23 ? 0.833 : 0.842}
+.param tank_cm={vdd < 1.17 ? 0.439 : vdd > 1.23 ? 0.415 : 0.427}
 .param itank={2.43m*tank_swing/1.0} ctank=1.19p
 
 * Step limit of the run (hstep), and the step the figures were set at (hset). The trapezoidal rule
@@ -53,8 +54,8 @@ Cvb_var vb_var 0 30f
 
 * Tank: 220 ohm, 0.5 nH and the rest of its capacitance a side around tank_cm, and ctank keeps it
 * near resonance. The current drive is scaled from 2.43 mA, which gave 1.0 V differential peak with
-* the isolation buffer on it, to tank_swing. At tt the tank swings 0.855 V differential peak around
-* 0.432 V (hand run of this circuit over 12 ns at the 9 ps step), within 0.3 % of tank_swing.
+* the isolation buffer on it, to tank_swing. The driven tank comes out 1 to 1.6 % below tank_swing
+* (detector_tank_v of the fit's walk at the three corners).
 Vtankcm tankcm 0 {tank_cm}
 Itankp tankcm tankp sin(0 {itank} {fosc} 0 0 0)
 Itankn tankcm tankn sin(0 {-itank} {fosc} 0 0 0)
