@@ -89,9 +89,9 @@ namespace eval fit {
     variable receiver_periods 12
 
     # Dead-zone walks: dz_lock, first error, step a period, periods, and the side. D_acq is walked up and
-    # D_lock down, so each pump direction is seen once. The ranges cover 50 to 130 ps and 210 to 450 ps
-    # with five periods to spare beyond the zone.
-    variable zone_walks {acq {0 30e-12 15e-12 14 1} lock {1 180e-12 30e-12 15 -1}}
+    # D_lock down, so each pump direction is seen once. The ranges cover 30 to 225 ps and 180 to 660 ps,
+    # which leaves five periods beyond D_lock at slow and cold too, where only three were left at 600 ps.
+    variable zone_walks {acq {0 30e-12 15e-12 14 1} lock {1 180e-12 30e-12 17 -1}}
     variable zone_min_charge 2e-15
     # Against a 20 ps step limit, 50 ps moves D_acq by 0.4 ps, D_lock by 8 ps and the pump current by 3 %
     # at tt, and takes 40 % fewer iterations.
