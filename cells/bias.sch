@@ -139,7 +139,7 @@ T {vb_var 0.30 V} 1000 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 670 0 0 {name=l308 lab=vref_lo}
 C {lab_pin.sym} 1000 730 0 0 {name=l309 lab=vb_var}
 C {sg13g2_pr/rppd.sym} 1250 700 0 0 {name=R7 w=1e-6 l=7.73u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {vref_trim 0.20 V: the replica reads about 0.6 of A/2, so trim_cmp flips at code 12 at tt} 1250 760 0 0 0.2 0.2 {}
+T {vref_trim 0.20 V at tt, the reference charge of the g_m stage's trim replica} 1250 760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1250 670 0 0 {name=l310 lab=vb_var}
 C {lab_pin.sym} 1250 730 0 0 {name=l311 lab=vref_trim}
 C {sg13g2_pr/rppd.sym} 1500 700 0 0 {name=R8 w=1e-6 l=15.45u model=rppd body=vss spiceprefix=X b=0 m=1}

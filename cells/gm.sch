@@ -365,28 +365,23 @@ C {lab_pin.sym} 780 2860 0 0 {name=l252 lab=ibias}
 C {lab_pin.sym} 820 2890 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 820 2860 0 0 {name=l254 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1200 2860 0 0 {name=CPK model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-T {holds the peak, droops 6 mV per pulse} 1240 2790 0 0 0.2 0.2 {}
+T {holds the peak through the hold and the pulse} 1240 2790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 2830 0 0 {name=l255 lab=vpk}
 C {lab_pin.sym} 1200 2890 0 0 {name=l256 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2860 0 0 {name=MBA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {same followers on the held value give the baseline} 1640 2790 0 0 0.2 0.2 {}
+T {one follower as MKA on the track common mode gives the baseline} 1640 2790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 2830 0 0 {name=l257 lab=vdd}
-C {lab_pin.sym} 1580 2860 0 0 {name=l258 lab=vsp}
+C {lab_pin.sym} 1580 2860 0 0 {name=l258 lab=vcm}
 C {lab_pin.sym} 1620 2890 0 0 {name=l259 lab=vbl}
 C {lab_pin.sym} 1620 2860 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2860 0 0 {name=MBB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2830 0 0 {name=l261 lab=vdd}
-C {lab_pin.sym} 1980 2860 0 0 {name=l262 lab=vsn}
-C {lab_pin.sym} 2020 2890 0 0 {name=l263 lab=vbl}
-C {lab_pin.sym} 2020 2860 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MBS l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20 uA, so vbl settles before the pulse} 40 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3120 0 0 {name=MBS l=1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1 uA as MKS, so both followers run at one density} 40 3050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 3090 0 0 {name=l265 lab=vbl}
 C {lab_pin.sym} -20 3120 0 0 {name=l266 lab=ibias}
 C {lab_pin.sym} 20 3150 0 0 {name=l267 lab=vss}
 C {lab_pin.sym} 20 3120 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 3120 0 0 {name=RXP w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {replica current (peak) for the pulse} 440 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 3120 0 0 {name=RXP w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {replica current (peak) for the pulse, short so a code moves the charges by 0.7 to 1.1 mV} 440 3050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 3090 0 0 {name=l269 lab=vpk}
 C {lab_pin.sym} 400 3150 0 0 {name=l270 lab=xrep}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3120 0 0 {name=MXP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -394,7 +389,7 @@ C {lab_pin.sym} 820 3090 0 0 {name=l271 lab=xrep}
 C {lab_pin.sym} 780 3120 0 0 {name=l272 lab=pul}
 C {lab_pin.sym} 820 3150 0 0 {name=l273 lab=crep}
 C {lab_pin.sym} 820 3120 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/rppd.sym} 1200 3120 0 0 {name=RXB w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 3120 0 0 {name=RXB w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {baseline current for the pulse, subtracted} 1240 3050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 3090 0 0 {name=l275 lab=vbl}
 C {lab_pin.sym} 1200 3150 0 0 {name=l276 lab=xbl}
@@ -403,8 +398,8 @@ C {lab_pin.sym} 1620 3090 0 0 {name=l277 lab=xbl}
 C {lab_pin.sym} 1580 3120 0 0 {name=l278 lab=pul}
 C {lab_pin.sym} 1620 3150 0 0 {name=l279 lab=cref}
 C {lab_pin.sym} 1620 3120 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 3120 0 0 {name=RXR w=0.5e-6 l=776e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {four times RX: vref_trim for half a period} 2040 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 3120 0 0 {name=RXR w=0.5e-6 l=250e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.6 times RX: vref_trim for half a period sets the trimmed A tau} 2040 3050 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2000 3090 0 0 {name=l281 lab=vref_trim}
 C {lab_pin.sym} 2000 3150 0 0 {name=l282 lab=xref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3380 0 0 {name=MXR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -535,3 +530,26 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 400 4420 0 0 {name=xtrimb VDD=vdd VSS=vss
 C {lab_pin.sym} 340 4400 0 0 {name=l378 lab=smalln}
 C {lab_pin.sym} 340 4440 0 0 {name=l379 lab=trim_cmp}
 C {lab_pin.sym} 460 4420 0 0 {name=l380 lab=trimb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4680 0 0 {name=MSCP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {track common mode: the held value sits on the sampler's pedestal} 40 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 4710 0 0 {name=l381 lab=scp}
+C {lab_pin.sym} -20 4680 0 0 {name=l382 lab=clksb}
+C {lab_pin.sym} 20 4650 0 0 {name=l383 lab=vsp}
+C {lab_pin.sym} 20 4680 0 0 {name=l384 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 4680 0 0 {name=MSCN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {smallest switch, little charge on vsp and vsn} 440 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 4710 0 0 {name=l385 lab=scn}
+C {lab_pin.sym} 380 4680 0 0 {name=l386 lab=clksb}
+C {lab_pin.sym} 420 4650 0 0 {name=l387 lab=vsn}
+C {lab_pin.sym} 420 4680 0 0 {name=l388 lab=vdd}
+C {sg13g2_pr/rhigh.sym} 800 4680 0 0 {name=RCMP w=0.5e-6 l=33e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {100 kohm of rhigh a side averages the two while tracking, short so its capacitance stays off vsp and vsn} 840 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 4650 0 0 {name=l389 lab=scp}
+C {lab_pin.sym} 800 4710 0 0 {name=l390 lab=vcm}
+C {sg13g2_pr/rhigh.sym} 1200 4680 0 0 {name=RCMN w=0.5e-6 l=33e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 4650 0 0 {name=l391 lab=scn}
+C {lab_pin.sym} 1200 4710 0 0 {name=l392 lab=vcm}
+C {sg13g2_pr/cap_cmim.sym} 1600 4680 0 0 {name=CCM model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {holds vcm over the hold, settles in about 15 ns} 1640 4610 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 4650 0 0 {name=l393 lab=vcm}
+C {lab_pin.sym} 1600 4710 0 0 {name=l394 lab=vss}

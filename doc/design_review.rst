@@ -8,6 +8,7 @@ architecture added DR-19, DR-22 and DR-23, which bear on the controller and are 
 the logic, the model and the corners added DR-25 to DR-32 and DR-38 to DR-40, and a review of their fixes
 DR-33 to DR-37; rows whose fix belongs to the loop's gain over the corners name the test planned for them.
 A review of the CI cut and the two-run form added DR-41 to DR-47, and a review of their fixes DR-48 to DR-51.
+DR-52 came from running the fit's code search as the sequencer runs it.
 The table keeps, for each, the
 failing case, its severity, the fix, and the test or run that covers it. Where that test does not exist yet,
 the last column names the key under which it waits in ``signoff/pending``.
@@ -419,3 +420,9 @@ the last column names the key under which it waits in ``signoff/pending``.
      - At least 10 pF on the tail filter with its corner at or below 30 kHz, every rhigh counted as a source
        (planned with the oscillator's noise).
      - Planned: the oscillator's noise by source with every rhigh term, and ``osc_pn_1mhz``
+   * - DR-52
+     - Run as the sequencer's search, the trim ended at code 4 at slow (2.41 MHz): its baseline read the
+       held value, on the sampler's pedestal.
+     - major
+     - Baseline follower on the track common mode; search as the sequencer's.
+     - ``loop_bandwidth``, ``phase_margin``
