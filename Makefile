@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells model layout layout-plots rtl-check tests model-lock signoff test lock cold-starts plots clean
+.PHONY: all setup cells model layout layout-plots rtl-check tests model-lock signoff test lock cold-starts crossings plots clean
 
 all: cells model
 
@@ -107,6 +107,11 @@ cold-starts: setup cells model
 	@MODEL_COLD_SWEEP=1 signoff sim signoff/azorel.toml model --corner tt,slow,fast --out $(COLD_RUN); \
 	tclsh scripts/cold_report.tcl signoff/azorel.limits.toml $(COLD_RUN)/table.md \
 	  $(foreach corner,tt slow fast,$(corner)=$(COLD_RUN)/spec/model/$(corner)/command.log)
+
+# The model bench at the crossings of supply and temperature (model/crossings.toml): the loop rows after
+# trim at slow and cold, fast and hot, and fast and hot at 1.14 V, about 30 processor minutes
+crossings: setup cells model
+	signoff sim model/crossings.toml model --out $(BUILD)/crossings
 
 # The controller through the kit's OpenROAD flow, then OpenSTA at slow and fast (flow/README.md)
 .PHONY: flow flow-plots

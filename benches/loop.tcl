@@ -994,6 +994,12 @@ if {$corner eq "tt"} {
     if {[catch {fit_end} parameters]} {
         broken "characterisation" $parameters
         set parameters {}
+    } elseif {![dict exists $parameters trim_code] || [dict get $parameters trim_code] != [dict get $preset wcode]} {
+        # the decks run at the preset code, so the model they are held against does too
+        puts "the fit's code search ends at [expr {[dict exists $parameters trim_code] ? [dict get $parameters trim_code] : "no code"}];\
+            the model runs at the preset code [dict get $preset wcode], as the decks do"
+        dict unset parameters trim_error
+        dict set parameters trim_code [dict get $preset wcode]
     }
     catch {close $zero_run}
     dict unset running walk

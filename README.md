@@ -116,6 +116,7 @@ folders (the phase-noise plot from the run on commit c45afcb), and `doc/plots/fl
 | `make test` | Builds from source, runs the project's tests and the behavioural loop, `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 | `make flow` | The controller through the kit's stock OpenROAD flow, then OpenSTA at the kit's slow and fast corners (`flow/README.md`) |
 | `make cold-starts` | The model's cold start at the three corners with the reference at nine points over its range, from both bands the band search can leave; the table goes to `build/cold-starts/table.md` and the results to `model/README.md` (about 120 processor minutes) |
+| `make crossings` | The model bench at slow and cold (ss, 1.14 V, -40 °C), fast and hot (ff, 1.26 V, 125 °C) and fast and hot at 1.14 V, judged on the loop rows after trim (`model/crossings.toml`, about 30 processor minutes); not part of `make test` |
 | `make rtl-check` | Synthesises the controller with Yosys (`read_slang`) and fails on an error |
 | `make setup` | Installs the Debian packages the commands need when they are missing and checks the machine's tools; `make lock` and `make test` run it first |
 
@@ -136,8 +137,10 @@ installs gnuplot-nox, gawk, time and python3 from Debian when they are missing, 
 
 The loop bench (`benches/loop.tcl`) stands in for the sequencer with preset codes, dz_lock high, and the
 sampler path and the pump off until the loop closes. At typical the presets are fixed (band 6, pulse-width code
-12, about 0.77 ns, vctrl 0.60 V), because the probes start before anything is fitted. At slow and fast the
-band, the code and a first control voltage come from the corner's fit (`model/fit.tcl`).
+12, about 0.77 ns, vctrl 0.60 V), because the probes start before anything is fitted, and the model that the
+runs are held against runs at that code too, wherever the fit's code search ends. At slow and fast the band,
+the code where the fit's code search ends and a first control voltage come from the corner's fit
+(`model/fit.tcl`).
 
 The open-loop probes come first. The tank gets a 100 mV kick and the dividers a given state, so a probe
 predicts the oscillator and divider phases of every later run from the same start. Every probe runs 46 ns and
@@ -301,7 +304,7 @@ NMOS. Controls are CMOS levels, and bus bits are separate ports, most significan
 | isobuf | inp inn outp outn vbias vdd vss | AC-coupled 5 mA differential stage, non-inverting, between tank and sampler |
 | sampler | inp inn clk_s clk_sb vsp vsn vdd vss | track-and-hold on cap_cmim, tracking while clk_s is high, and a dummy in antiphase |
 | pulser | ref_in clk_s clk_sb pul ref_cmos clk100 wcode4..wcode0 ss_en vdd vss | 50 ohm termination, self-biased receiver, sampling clocks, pulse of 0.25 to 1.5 ns after the sampling edge, ref/2 |
-| gm | vsp vsn pul clk_s vctrl ibias vref_win vref_trim win_out trim_cmp vdd vss | degenerated pair whose output, -g_m(vsp-vsn), flows into vctrl while pul is high; window comparator; replica trim comparator |
+| gm | vsp vsn pul clk_s vctrl ibias vref_win vref_trim win_out trim_cmp vdd vss | degenerated pair whose output, -g_m(vsp-vsn), flows into vctrl while pul is high; window comparator; trim replica, the tracked peak of vsp and vsn against their track common mode integrated over the pulse, compared with vref_trim over half a period (trim_cmp high when the pulse is too long) |
 | lpf | vctrl vss | 3.3 kohm rppd with 60 pF, and 3 pF, cap_cmim |
 | div2 | inp inn outp outn ibias vdd vss | CML master-slave divide-by-2, AC-coupled from the tank |
 | div16 | inp inn div_out vdd vss | CML-to-CMOS converter and four TSPC divide-by-2 stages |

@@ -104,7 +104,7 @@ Odd columns hold the time. The sampling phase is the reference edge (rising thro
 
 ## Fitting at a corner
 
-`fit.tcl` (namespace `fit`) measures the transistor cells at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with short decks made for the fit, and `fit::characterise DIR` returns the fitted values in SI units. The decks run in four steps, each placed by the one before, as separate ngspice processes, at most `fit::jobs` (2) at a time; the model bench's own cases use the same limit. Each process runs under `/usr/bin/time`, and `cpu_s` is the sum of their user and system seconds. `fit::model_params` turns the values into the `.param` file that the model decks include.
+`fit.tcl` (namespace `fit`) measures the transistor cells at the corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with short decks made for the fit, and `fit::characterise DIR` returns the fitted values in SI units. The decks run in six steps, each placed by the one before, as separate ngspice processes, at most `fit::jobs` (2) at a time; the model bench's own cases use the same limit. Each process runs under `/usr/bin/time`, and `cpu_s` is the sum of their user and system seconds. `fit::model_params` turns the values into the `.param` file that the model decks include.
 
 | Step | Deck | Blocks | What is fitted |
 |---|---|---|---|
@@ -112,10 +112,11 @@ Odd columns hold the time. The sampling phase is the reference edge (rising thro
 | 1 | osc_0, osc_15 | vco with coil, wire loads, isobuf into 220 fF, div2 into div16, outbuf | the bank's end bands held at 0.35, 0.5, 0.7 and 0.85 V, 1.3 ns each; with the tuning form they give the band that holds 6.4 GHz |
 | 1 | acq, lock | pfd_cp with the filter held at 0.6 V | the divider's edge walked 15 ps a period over 14 periods (D_acq, upward) and 30 ps over 15 (D_lock, downward): the zone where the charge first passes 2 fC, and the pump current from the slope beyond it |
 | 1 | filter | lpf | R, C1 and C2 from the admittance at 1 kHz and 100 MHz |
-| 2 | osc at that band | as osc_0 | vctrl held at 0.25 V for 30 ns from the kick, measured over its second half, then at 0.35 to 0.85 V in steps of 0.1 V, 1.5 ns each, measured over the last 0.9 ns; at 0.85 V half rate off, on and off again, 1.5 ns each: the mode shift, the delay of div2, and the time from a tank crossing to div_out modulo a tank cycle |
-| 2 | walk | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz, as in the detector bench | one settling period, then 8 with the sampling phase walking one cycle at code 12: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the held zero on the isolation buffer's output (where the loop bench places its runs) |
-| 3 | search | the same, reference period exactly 5 ns | four periods at the held zero for the replica's peak follower, then the controller's 5-step search of the code on trim_cmp: the trim code, and the held voltage of a sample that stays at that phase |
-| 4 | window | the same, at code 12 | one settling period, then eight phases placed where a sample at one phase holds ±0.04, ±0.11, ±0.18 and ±0.25 V, from A and the search's held voltage: the window threshold from what they hold |
+| 2 | osc at that band | as osc_0 | vctrl held at 0.25 V for 30 ns from the kick, measured over its second half, then at 0.35 to 0.85 V in steps of 0.1 V, 1.5 ns each, measured over the last 0.9 ns; at 0.85 V half rate off, on and off again, 1.5 ns each: the mode shift, the delay of div2, the time from a tank crossing to div_out modulo a tank cycle, and the tank's differential peak and common mode at each level |
+| 3 | walk | pulser, sampler, isobuf and gm on a tank driven at 6.4 GHz with the oscillator's differential peak and common mode at the lock voltage (from step 2), as in the detector bench | one settling period, then 8 with the sampling phase walking one cycle at code 12: A from a sine fit of the held voltage, g_m from charge = -g_m·held·width, the held zero on the isolation buffer's output (where the loop bench places its runs) |
+| 4 | fixed | the same, reference period exactly 5 ns | four periods at the walk's zero: the held voltage of a sample that stays at one phase, which places the lock point |
+| 5 | search | the same | four settling periods at the lock point, then the controller's 5-step search of the code on trim_cmp, each code held for 32 periods and read at the end of its hold: the trim code where the search ends |
+| 6 | window | the same, at code 12 | one settling period, then eight phases placed where a sample at one phase holds ±0.04, ±0.11, ±0.18 and ±0.25 V about the lock point: the window threshold from what they hold |
 
 The tuning fit takes the form above through every held point, with the held band's points weighted ten times, so the model follows the band in use closely (within 0.4 MHz at tt) and the end bands to 15 to 30 MHz. K_VCO in each 0.1 V slice of the window (0.35 to 0.45 V and so on up to 0.85 V) is the slope between the two held points of the band in use that bound it, not the fit's slope, and K_VCO at lock is the fit's slope at the lock voltage, which is also the gain the behavioural loop runs with there. After each 0.1 V step the frequency goes on creeping by 10 to 20 % of the step for a few nanoseconds (the varactors' bias behind their coupling capacitors). Equal steps leave every point about the same lag, so the slopes between points hardly see it, and the mode shift is taken against the mean of the full-rate frequency before and after.
 
@@ -123,7 +124,11 @@ The held band's first level is 30 ns long and its frequency is read over the sec
 
 The detector runs start the reference low with the receiver's input where the receiver run leaves it at the same time before an edge. With the reference held at its mean until its first edge, as before, the sampling edge drifted 14 ps over the first 14 periods behind the receiver's 15 ns coupling, so the trim comparator was read up to 0.05 V away from the held zero. Started this way the edge drifts 0.2 ps. The mean voltage across the coupling capacitor does not serve as the start: the input swings about 0.1 V over each period, and at tt the capacitor holds -0.30 V just before an edge against a mean of -0.20 V. The runs use a 6 ps step limit: against 3 ps, A, g_m, the held zero and the trim comparator's inputs moved by under 0.4 %, 0.02 ps and 0.01 mV, and the search found the same code.
 
-The detector's charge per radian at the lock point is g_m·A·τ, and the model's g_m is scaled so that the pulser model's own width law (0.25 ns + 1.25 ns·code/31) gives the same charge at the trim code. The trim code is the lowest code at which trim_cmp is high with the sample at the held zero, where the loop reads it, one above the code where the controller's search ends. The search's five records bracket it (codes 16, 8, 12, 10 and 11 at tt give 12), and the crossing of the replica and reference charges, from a line through the same records, is printed beside it and differs by the comparator's offset. At the walk's held zero the search's fixed phase reads a held voltage of about +0.035 V (tt, at 3 ps and at 6 ps alike), so the zero of a sample that stays at one phase, as in lock, lies about 2 ps before the zero of the walk, whose phase steps 45 degrees a period. The loop bench places its runs from the walk's zero. A comparator that never changes state leaves its value out (`window_error`, `trim_error`), and the model bench then fails after printing the rest.
+The detector's charge per radian at the lock point is g_m·A·τ, and the model's g_m is scaled so that the pulser model's own width law (0.25 ns + 1.25 ns·code/31) gives the same charge at the trim code. The trim code is the code where the controller's search ends: from code 16, a high read of trim_cmp at the end of a hold clears the bit under test and the next bit down is set, and after the fifth decision the code is final (codes 16, 8, 12, 14 and 13 read high, low, low, high and low end at 13). A search that ends at code 0 or 31 is CALFAIL, as in the sequencer, and gives no trim code. The model's replica flips half a code above the trim code, so the controller's search on the model ends there too. The crossing of the replica and reference charges, from a line through the five decisions, is printed beside the code and differs by the comparator's offset. The bench also prints the decisions (`trim_codes`, code:read) and how many holds read the other way before their end (`trim_unsettled`).
+
+At the walk's held zero a sample that stays at one phase reads about +0.035 V (tt), since the walk's phase steps 45 degrees a period, so the zero of a sample that stays at one phase, as in lock, lies about 2 ps before the walk's. The search and the window run at that lock point, where the search's samples hold about -0.005 V. The loop bench places its runs from the walk's zero. A comparator that never changes state leaves its value out (`window_error`, `trim_error`), and the model bench then fails after printing the rest.
+
+The detector runs drive the isolation buffer from a test tank whose differential peak and common mode are the oscillator's own at the band in use and its lock voltage, read from the held-band run (`tank_swing_v`, `tank_cm_v`). The tank's drive scales from 2.43 mA a side, which gave 1.0 V with the buffer on it, and the walk's tank comes out 1 to 1.6 % below the oscillator's (`detector_tank_v`).
 
 ## Model bench
 
@@ -185,7 +190,7 @@ Figures from `signoff sim signoff/azorel.toml model --corner C` on the schematic
 
 The bench is 0.2 to 1.6 minutes over its budget of 10, and the fit 1.6 to 2.7 minutes over its 3. The fit's share at tt: receiver 8 s, end bands 17 and 16 s, dead zones 19 and 25 s, held band 55 s, walk 83 s, code search 62 s, window 58 s. The fit took 275 to 366 s in the day's runs of these decks, since processor time per iteration moved by up to a factor of two with the machine's load (`doc/failures/model-fit-cost.md`). Before this fit, at commit 49aed4f, the fit took 643 processor seconds at tt and the bench 1051, with the band-8 cold starts at 190 and 122 s.
 
-`loop_bandwidth` now misses only at slow, at the top edge (2.45 MHz, K_VCO 155 MHz/V there and trim code 9). The cold start's worst first band comes from the tuning fit alone and predicted no band move at tt from either end. From band 5 at 204.7 MHz the controller still moved once: the FLL was still pumping at the end of its first count and the pump's step across R lifted vctrl above 0.85 V, so vc_high moved it to band 4. Ranking bands of equal moves by their distance from the target at vmid had picked band 5 there. At fast it predicted a move from band 9 at 195.3 MHz, and the FLL locked there without one. Every start locked within 14.7 µs with the bias and the whole search added.
+On those cells `loop_bandwidth` missed at slow, at the top edge (2.45 MHz, K_VCO 155 MHz/V there and trim code 9). With the present trim replica and the code search run as the sequencer's, the search ends at code 19 at tt, slow and fast, and the slices read 5.21 to 7.06 MHz at tt, 5.56 to 7.37 MHz at slow and 4.64 to 6.20 MHz at fast, with at least 61.9° of margin (`signoff sim` of the model bench on 2026-12-23, schematic). `make crossings` gives codes 20, 16 and 18 and worst bandwidths of 6.09, 3.09 and 3.55 MHz at slow and cold, fast and hot, and fast and hot at 1.14 V (`doc/failures/gm-trim-replica-offset.md`). The cold start's worst first band comes from the tuning fit alone and predicted no band move at tt from either end. From band 5 at 204.7 MHz the controller still moved once: the FLL was still pumping at the end of its first count and the pump's step across R lifted vctrl above 0.85 V, so vc_high moved it to band 4. Ranking bands of equal moves by their distance from the target at vmid had picked band 5 there. At fast it predicted a move from band 9 at 195.3 MHz, and the FLL locked there without one. Every start locked within 14.7 µs with the bias and the whole search added.
 
 ## Cold-start sweep
 
