@@ -1232,8 +1232,6 @@ proc fit::phase_edges {phase delay offsets {settle {}}} {
     return $edges
 }
 
-# One record a period after the settling ones, from the run's wrdata (see fit::detector). Without
-# codes, each period's code is read from the wcode inputs as its pulse starts.
 # The search's deciding records, the last period of each hold, and the number of holds in which an
 # earlier period from the second on read trim_cmp the other way
 proc fit::search_decisions {records hold} {
@@ -1283,6 +1281,8 @@ proc fit::detector_tank {dir name from} {
     return [expr {0.5 * ($high - $low)}]
 }
 
+# One record a period after the settling ones, from the run's wrdata (see fit::detector). Without
+# codes, each period's code is read from the wcode inputs as its pulse starts.
 proc fit::detector_measure {dir name edges codes {settle {}}} {
     variable detector_fosc
     variable detector_settle
