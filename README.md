@@ -28,7 +28,7 @@ ten-cycle runs on transistors alone placed either side of lock. The oscillator's
 impulse sensitivity and `.noise`, and a short Python noise budget turns it and the in-band terms into the
 jitter estimate. Every bench prints its processor time. The static error and held swing, the supply pushing,
 the oscillator's phase noise at 1 MHz, the spur and the layout are not met or not built yet, and every such
-row is listed in `signoff/pending`. With mismatch the gain trim fails: in 9 of the 10 mismatch samples at tt
+row is listed in `signoff/pending`. With mismatch the gain trim fails: in 4 of the 10 mismatch samples at tt
 the trim comparator does not flip over the 32 codes, so the code search ends at 0 or 31 and the sequencer
 stops in CALFAIL without lock.
 
@@ -39,9 +39,10 @@ passives bcs), except where the row names one corner, and comes from the schemat
 cells with the kit's junction areas and the estimated wire loads) unless it says model. No block is drawn yet,
 so nothing comes from an extracted layout. The static error is the worst of ten fixed-seed mismatch samples at
 tt. Phase noise and jitter are estimates from simulated sensitivities and device noise, since ngspice has no
-periodic noise analysis. Every figure comes from a local run of `.ci/run` on commit 1a9e21a (a clean clone,
-empty HOME, on 2026-12-22), except the phase noise and jitter, which come from the run on commit c45afcb,
-where a current source's phase noise lost a factor of 2 that had read it 3 dB low.
+periodic noise analysis. Every figure comes from a local run of `.ci/run` on commit 703da0d (a clean clone,
+empty HOME, on 2026-12-23, 57 minutes), whose spec group met 35 of 40 rows as before. That run failed only
+its g_m degeneration fault, whose patch then drew the resistor at twice its length, which the trimmed loop
+now rides out; the patch now draws it at four times its length (2.59 MHz at slow in a hand run).
 
 `build/signoff/azorel/spec/table.md` holds the full table after a run of `make test`.
 
@@ -55,8 +56,8 @@ where a current source's phase noise lost a factor of 2 that had read it 3 dB lo
 | K_VCO of the band in use, largest slice (project row) | 321.6 MHz/V (slow; 320.4 at tt, 295.7 at fast) | at most 330 MHz/V | osc | met |
 | Supply pushing (project row) | -559.6 MHz/V (slow; -452.8 at tt, -435.9 at fast) | within ±100 MHz/V | osc | not met |
 | Oscillator phase noise at 1 MHz (project row) | -82.6 dBc/Hz (tt, estimate) | at most -105 dBc/Hz | osc_noise, tt | not met |
-| Static phase error, mismatch included | 5.13 ps (tt, sample 1; 0.31 ps in the best sample) | at most 5 ps | detector | not met |
-| Held swing A at the sampler (project row) | 0.333 V (slow; 0.501 V at fast) | at least 0.5 V | detector | not met |
+| Static phase error, mismatch included | 5.39 ps (tt, sample 1; 0.28 ps in the best sample) | at most 5 ps | detector | not met |
+| Held swing A at the sampler (project row) | 0.325 V (slow; 0.474 V at fast), tank at the oscillator's own swing | at least 0.5 V | detector | not met |
 | Pump charge at zero phase error (project row) | 0.0055 fC (slow) | at most 1 fC | pfd_cp | met |
 | Pump charge 20 ps inside the zone (project row) | 0.031 fC (slow) | at most 1 fC | pfd_cp | met |
 | Wrong or missing charge 20 ps outside the zone (project row) | 0 cases | 0 | pfd_cp | met |
@@ -66,17 +67,17 @@ where a current source's phase noise lost a factor of 2 that had read it 3 dB lo
 | vc_high threshold (project row) | 0.807 V (slow) to 0.894 V (fast) | 0.80 to 0.90 V | pfd_cp | met |
 | Window comparators' hysteresis (project row) | 3.5 mV (fast) | at most 10 mV | pfd_cp | met |
 | Window comparators of the wrong sense (project row) | 0 cases | 0 | pfd_cp | met |
-| Lock of the whole transistor loop | locked: spread 1.88 ps over the last 20 of 45 closed cycles, started 29.1 ps and +0.01 MHz off | locked | loop, tt | met |
+| Lock of the whole transistor loop | locked: spread 1.79 ps over the last 20 of 45 closed cycles, started 29.1 ps and +0.01 MHz off | locked | loop, tt | met |
 | Supply power, locked whole loop | 21.8 mW (tt) | at most 36 mW | loop, tt | met |
-| Model against the whole loop, 45 cycles | 9.80 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
-| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner: spread 0.76 ps in 48 cycles (tt), 0.37 ps in 51 (slow), 0.78 ps in 46 (fast) | locked | loop | met |
+| Model against the whole loop, 45 cycles | 11.5 % of the peak (tt) | at most 20 % | loop, tt, model and schematic | met |
+| Settling run locks (model oscillator and dividers, every other block transistors) | locked at every corner: spread 0.82 ps in 49 cycles (tt), 0.82 ps in 42 (slow), 0.79 ps in 50 (fast) | locked | loop | met |
 | Pump pulses while the settling run is locked | 0 at every corner | 0 | loop | met |
-| Ten-cycle pair, 3 ps either side of the held zero | locked at every corner: correction 2.98 to 0.36 ps (tt), 3.00 to 0.89 ps (slow), 3.06 to 0.42 ps (fast), drift 1.25, 1.24 and 2.46 ps; 32 cycles in each, no pump pulse and no window drop | locked by the pair's rule | loop | met |
-| Model against the settling run, every cycle | 14.0 % (fast; 10.8 % at tt, 13.6 % at slow) | at most 20 % | loop, model and schematic | met |
-| Loop bandwidth after trim, worst slice | 7.56 MHz (fast, 0.75 to 0.85 V); 3.54 MHz at slow and 4.04 MHz at tt (0.35 to 0.45 V) | 3 to 8 MHz | model | met |
-| Phase margin after trim, worst slice | 63.9° (tt, 0.35 to 0.45 V) | at least 50° | model | met |
-| Integrated jitter, 10 kHz to 100 MHz | 1.36 ps rms (tt, estimate) | at most 1.5 ps (1.2 ps stretch) | model, tt | met (stretch not met) |
-| Cold start | 14.61 µs (fast, 195.3 MHz from band 10) (model, no mismatch; with mismatch the trim ends in CALFAIL in 9 of 10 samples at tt) | at most 20 µs | model with the logic | met |
+| Ten-cycle pair, 3 ps either side of the held zero | locked at every corner: correction 2.98 to 0.36 ps (tt), 3.01 to 0.03 ps (slow), 3.05 to 0.59 ps (fast), drift 1.12, 2.13 and 1.93 ps; 32 cycles in each, no pump pulse and no window drop | locked by the pair's rule | loop | met |
+| Model against the settling run, every cycle | 14.4 % (slow; 10.1 % at tt, 11.2 % at fast) | at most 20 % | loop, model and schematic | met |
+| Loop bandwidth after trim, worst slice | 7.37 MHz (slow, 0.55 to 0.65 V); slices 5.21 to 7.06 MHz at tt, 5.56 to 7.37 at slow, 4.64 to 6.20 at fast, trim code 19 at every corner | 3 to 8 MHz | model | met |
+| Phase margin after trim, worst slice | 61.9° (slow, 0.55 to 0.65 V) | at least 50° | model | met |
+| Integrated jitter, 10 kHz to 100 MHz | 1.17 ps rms (tt, estimate) | at most 1.5 ps (1.2 ps stretch) | model, tt | met (stretch met) |
+| Cold start | 13.94 µs (tt, 204.7 MHz from band 3) (model, no mismatch; with mismatch the trim ends in CALFAIL in 4 of 10 samples at tt) | at most 20 µs | model with the logic | met |
 | Codes moved by mode changes | 0 at every corner | 0 | model with the logic | met |
 | Lock drops on mode changes | 0 at every corner | 0 | model with the logic | met |
 | Failed checks of the logic bench | 0 of 20 | 0 | logic, model at tt | met |
@@ -248,10 +249,10 @@ only the phase-noise and jitter figures.
 |---|---|---|---|---|
 | loop at tt | fit (2.4), probes and detector walk (10.0), operating-point trials (7.2), whole deck (12.6), ten-cycle pair (8.9), settling run of 48 cycles (9.0), model (0.9); four processes at once | 51.0 | 51.0 | whole deck 28.2, the rest 35 |
 | loop at slow and fast | fit (2.4, 2.4), probes (9.8, 7.3), trials (1.3, 0.5), pair (10.1, 10.2), settling run of 51 and 46 cycles (8.6, 8.5), model (0.5, 0.5); three at once | 32.7 (slow), 29.4 (fast) | 62.0 | 45 each |
-| model | 3 corners: fit (2.4), linear loop in every slice, phase-step check, two cold starts and the mode case; at tt also the oscillator's noise and the budget; two at once, at nice 10 | 10.9 (tt), 5.8 and 6.0 | 22.7 | 10 each, the fit 3 |
+| model | 3 corners: fit (7.5, its code search held as the sequencer holds it), linear loop in every slice, phase-step check, two cold starts and the mode case; at tt also the oscillator's noise and the budget; two at once, at nice 10 (run on commit 703da0d) | 15.9 (tt), 10.7 and 10.7 | 37.3 | 10 each, the fit 3 |
 | osc | 3 corners, 16 band ramps, held staircases on bands 5 to 7 (3.6 to 3.9), the mode and supply steps | 8.0 to 8.2 | 24.4 | 8 each |
 | osc_noise | tt only, three transients and `.noise` at eight phases | 4.8 | 4.8 | |
-| detector | 3 corners and 10 mismatch samples at tt | about 1.0 | 13.0 | 3 a run |
+| detector | 3 corners and 10 mismatch samples at tt, each trim code held 32 periods (run on commit 703da0d) | about 6.1 | 80 | 3 a run |
 | pfd_cp | 3 corners | 1.9 to 2.0 | 5.7 | 4 each |
 | logic | once, 18 cases on the model with the controller, two at once, at nice 10 | 5.7 | 5.7 | 15 |
 | flow | once, the stock OpenROAD flow on two threads and OpenSTA at slow and fast | 3.7 | 3.7 | 10 |
